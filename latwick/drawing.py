@@ -1,0 +1,86 @@
+"""Drawing helpers for klayout.db"""
+
+import math
+
+import klayout.db as db
+
+from latwick import technology as tech
+
+
+class Canvas:
+    """A cell of a layout, drawn in um on the kit's layers."""
+
+    def __init__(self, layout, name):
+        self.layout = layout
+        self.cell = layout.create_cell(name)
+        self._layers = {}
+
+    def layer(self, name):
+        if name not in self._layers:
+            number, datatype = tech.LAYERS[name]
+            self._layers[name] = self.layout.layer(number, datatype)
+        return self._layers[name]
+
+    def box(self, layer, x1, y1, x2, y2):
+        """Draw a rectangle given by two corners in um."""
+        for value in (x1, y1, x2, y2):
+            if not tech.on_grid(value):
+                raise ValueError(f"{layer} corner {value} um is off the {tech.GRID} um grid")
+        left, right = sorted((x1, x2))
+        bottom, top = sorted((y1, y2))
+        shape = db.DBox(left, bottom, right, top)
+        self.cell.shapes(self.layer(layer)).insert(shape.to_itype(self.layout.dbu))
+        return shape
+
+    def ring(self, layer, x1, y1, x2, y2, width):
+        """Draw a closed rectangular ring of the given outer corners and width."""
+        self.box(layer, x1, y1, x2, y1 + width)
+        self.box(layer, x1, y2 - width, x2, y2)
+        self.box(layer, x1, y1 + width, x1 + width, y2 - width)
+        self.box(layer, x2 - width, y1 + width, x2, y2 - width)
+
+    def label(self, layer, text, x, y):
+        """Place a text label at a point in um."""
+        self.cell.shapes(self.layer(layer)).insert(db.DText(text, x, y).to_itype(self.layout.dbu))
+
+    def pin(self, metal, text, x1, y1, x2, y2):
+        """Mark a port on a metal with a pin shape and a label."""
+        self.box(f"{metal}_pin", x1, y1, x2, y2)
+        self.label(f"{metal}_label", text, tech.snap((x1 + x2) / 2), tech.snap((y1 + y2) / 2))
+
+    def cuts(self, layer, x1, y1, x2, y2, size, space):
+        """Fill a rectangle with as many square cuts as fit, centred, and return their count."""
+        left, right = sorted((x1, x2))
+        bottom, top = sorted((y1, y2))
+        columns = cut_count(right - left, size, space)
+        rows = cut_count(top - bottom, size, space)
+        if columns < 1 or rows < 1:
+            raise ValueError(f"no {layer} cut fits in {right - left:.3f} x {top - bottom:.3f} um")
+        pitch = size + space
+        span_x = columns * size + (columns - 1) * space
+        span_y = rows * size + (rows - 1) * space
+        start_x = tech.snap(left + (right - left - span_x) / 2)
+        start_y = tech.snap(bottom + (top - bottom - span_y) / 2)
+        for column in range(columns):
+            for row in range(rows):
+                x = tech.snap(start_x + column * pitch)
+                y = tech.snap(start_y + row * pitch)
+                self.box(layer, x, y, tech.snap(x + size), tech.snap(y + size))
+        return columns * rows
+
+    def place(self, child, x=0.0, y=0.0, rotation=0, mirror=False):
+        """Place a child cell at a point in um."""
+        transform = db.DCplxTrans(1.0, rotation, mirror, x, y)
+        self.cell.insert(db.DCellInstArray(child.cell_index(), transform))
+
+
+def cut_count(length, size, space):
+    """Return how many cuts of a size and spacing fit along a length."""
+    return max(0, int(math.floor((length + space) / (size + space) + 1e-9)))
+
+
+def new_layout():
+    """Return an empty layout on the kit's database unit."""
+    layout = db.Layout()
+    layout.dbu = tech.DBU
+    return layout

@@ -1,0 +1,58 @@
+"""Guard rings"""
+
+from latwick import technology as tech
+from latwick.drawing import Canvas, new_layout
+
+TAP_WIDTH = 0.41
+METAL_WIDTH = 0.41
+
+
+def ring_width():
+    """Return the drawn width of a p-tap ring including its implant."""
+    return tech.snap(TAP_WIDTH + 2 * tech.rule("implant.enclosure"))
+
+
+def draw_ptap_ring(canvas, x1, y1, x2, y2, net="VSS", pin=True):
+    """Draw a closed, contacted p-tap ring whose implant has the given outer corners.
+
+    The ring runs on tap, li and met1 all the way round, with licon and mcon cuts
+    along every side, and returns the inner corners of its implant.
+    """
+    implant = tech.rule("implant.enclosure")
+    width = ring_width()
+    canvas.ring("psdm", x1, y1, x2, y2, width)
+
+    # draw tap, li and metal on the centre line
+    tx1, ty1, tx2, ty2 = (tech.snap(v) for v in (x1 + implant, y1 + implant, x2 - implant, y2 - implant))
+    canvas.ring("tap", tx1, ty1, tx2, ty2, TAP_WIDTH)
+    canvas.ring("li", tx1, ty1, tx2, ty2, TAP_WIDTH)
+    canvas.ring("met1", tx1, ty1, tx2, ty2, METAL_WIDTH)
+
+    # contact each side
+    licon = tech.rule("licon.size")
+    mcon = tech.rule("mcon.size")
+    inset = tech.snap((TAP_WIDTH - licon) / 2)
+    end = tech.snap(TAP_WIDTH + tech.rule("licon.tap_enclosure_one_direction"))
+    sides = [
+        (tx1 + end, ty1 + inset, tx2 - end, ty1 + inset + licon),
+        (tx1 + end, ty2 - inset - licon, tx2 - end, ty2 - inset),
+        (tx1 + inset, ty1 + end, tx1 + inset + licon, ty2 - end),
+        (tx2 - inset - licon, ty1 + end, tx2 - inset, ty2 - end),
+    ]
+    for sx1, sy1, sx2, sy2 in sides:
+        sx1, sy1, sx2, sy2 = (tech.snap(v) for v in (sx1, sy1, sx2, sy2))
+        canvas.cuts("licon", sx1, sy1, sx2, sy2, licon, tech.rule("licon.space"))
+        canvas.cuts("mcon", sx1, sy1, sx2, sy2, mcon, tech.rule("mcon.space"))
+
+    if pin:
+        canvas.pin("met1", net, tx1, ty1, tech.snap(tx1 + METAL_WIDTH), tech.snap(ty1 + METAL_WIDTH))
+    return tech.snap(x1 + width), tech.snap(y1 + width), tech.snap(x2 - width), tech.snap(y2 - width)
+
+
+def ptap_guard_ring(width, height, layout=None, name=None, net="VSS"):
+    """Return a cell holding a p-tap guard ring around an opening of width x height um."""
+    layout = layout or new_layout()
+    canvas = Canvas(layout, name or f"ptap_guard_ring_{width:g}x{height:g}".replace(".", "p"))
+    band = ring_width()
+    draw_ptap_ring(canvas, 0.0, 0.0, tech.snap(width + 2 * band), tech.snap(height + 2 * band), net=net)
+    return canvas.cell
