@@ -97,6 +97,9 @@ RULES = {
     "met2.width": 0.14,
     "met2.space": 0.14,
     "met2.area": 0.0676,
+    # extra-high poly resistor implant
+    "urpm.width": 1.27,
+    "urpm.space": 0.84,
 }
 
 

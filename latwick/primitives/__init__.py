@@ -1,5 +1,7 @@
 """Layout primitives"""
 
 from latwick.primitives.guard_rings import ptap_guard_ring
+from latwick.primitives.pnp_array import pnp_array, pnp_array_netlist
 
 __all__ = ["ptap_guard_ring"]
+__all__ += ["pnp_array", "pnp_array_netlist"]

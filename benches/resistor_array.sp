@@ -1,0 +1,38 @@
+* Resistor array ratio bench
+
+* Every group carries the same 1 uA, so each unit drops the same voltage and the ratio
+* reads the units' match rather than the voltage coefficient. The low ends sit at 0.2 V.
+
+* bias the R1 and R2 array
+Xbandgap r1_a r1_b r2_a r2_b 0 resistor_array_w1p41
+Vbandgap_r1 r1_b 0 0.2
+Vbandgap_r2 r2_b 0 0.2
+Ibandgap_r1 0 r1_a 1u
+Ibandgap_r2 0 r2_a 1u
+
+* bias the equal-group array
+Xequal ra_a ra_b rb_a rb_b 0 resistor_array_w0p69
+Vequal_ra ra_b 0 0.2
+Vequal_rb rb_b 0 0.2
+Iequal_ra 0 ra_a 1u
+Iequal_rb 0 rb_a 1u
+
+.control
+op
+
+* compare each group pair with its drawn ratio
+let r1 = (v(r1_a) - v(r1_b)) / 1u
+let r2 = (v(r2_a) - v(r2_b)) / 1u
+let ra = (v(ra_a) - v(ra_b)) / 1u
+let rb = (v(rb_a) - v(rb_b)) / 1u
+let error_bandgap = 100 * abs((r2 / r1) / (21 / 4) - 1)
+let error_equal = 100 * abs(rb / ra - 1)
+
+let r1_kohm = r1 / 1000
+let r2_kohm = r2 / 1000
+echo "r1_kohm = $&r1_kohm"
+echo "r2_kohm = $&r2_kohm"
+echo "ratio_error_pct = $&error_bandgap"
+echo "ratio_error_pct = $&error_equal"
+.endc
+.end

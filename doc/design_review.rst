@@ -1,0 +1,243 @@
+Design review
+=============
+
+The design review of the architecture, titled "Design review of the first
+plan", checked the plan in "latwick architecture" against the locked limits
+and the pending list. It looked for failures in ordinary operation, at limits
+and mode changes, and in the budgets, by reading, hand calculation and short
+ngspice runs with ideal stand-ins for undesigned parts. This page shows you
+what it found, how the plan answers each finding and what is to prove it.
+The items in its section "Checked and holding" need no fix and are not
+repeated here.
+
+Reading the table
+-----------------
+
+You read each row of `Findings`_ as one finding under the review's
+identifier. S1 to S7 come from its section "Serious findings" and m1 to m9
+from its section "Minor findings", and the severity is the review's. The
+failing case is what goes wrong without the fix, with figures from the
+review and not from sign-off. The cover is the bench, test or fault that is
+to show the fix holds.
+
+Nothing of the block is simulated yet, so you will find no result here.
+Each cover says which part of the work it comes with or where it is to be
+run, and the name of a run replaces the entry once that run exists.
+`Parts that bring the covers`_ lists those parts.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 28 23
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - S1
+     - With minimum-length ring switches (5 stages, 0.42/16 starving NMOS
+       at 1.0 V, 0.5 pF loads) the frequency rises by 9.0 to 10.1 % at
+       80 C over tt, ss and ff, because the starving current falls by only
+       0.09 %/K while the swing term rises by 0.2 %/K.
+     - Serious
+     - The ring switches and the Schmitt trigger use long channels, which
+       gave -0.4 to +2.2 % with a 0.42/1 PMOS in the review. Raising VCTRL
+       towards 1.2 V is the second knob. The drift budget carries +1 % for
+       the restored resistor coefficient.
+     - Drift and resistor_tc benches at tt, ss and ff, with the sizing
+       issue.
+   * - S2
+     - A 0.15 V level shift added for amplifier headroom multiplies the M1
+       to M2 mismatch by about 7, which alone gives 1.8 % VREF sigma over
+       40 samples at tt.
+     - Serious
+     - No level shift. A wide weak-inversion NMOS pair (W/L of 10 or
+       more, 90 um2 or more each), a weak-inversion tail and 4/16
+       moderate-inversion mirror units.
+     - Mismatch bench at tt, ss and ff and an operating point at ss, 80 C
+       and 1.71 V, with the sizing issue.
+   * - S3
+     - A plain resistor_tc deck gets the kit's models first, so ngspice
+       ignores its own resistor subcircuit with only a warning and the
+       rows pass on flat resistors at every corner.
+     - Serious
+     - A command bench defines the restored resistor ahead of
+       ``$SIGNOFF_HEADER``, prints R(-25)/R(27) and R(80)/R(27) of a
+       probe, and fails when either is within 1 % of 1.
+     - The bench's probe figures and a pytest case on a flat model that
+       must fail, with the sizing issue.
+   * - S4
+     - A model fitted at tt alone misses the ring frequency at ss
+       (153.5 kHz) and ff (227.1 kHz) against 187.8 kHz at tt by 18 to
+       21 %.
+     - Serious
+     - A command bench reads SIGNOFF_PROCESS, SIGNOFF_RES and
+       SIGNOFF_CAP, and the model holds coefficient tables per corner.
+     - Model bench at ss and ff, with the Verilog-A model.
+   * - S5
+     - With B2 as one PNP unit the core current is set by an offset
+       across R1, VREF falls to between 0.1 and 0.5 V and the ring stops,
+       so the failed frequency measure voids the drift run instead of
+       failing vref_drift.
+     - Serious
+     - The drift bench prints the DC VREF before any transient and lists
+       its frequency measures in may_fail.
+     - The fault pnp_ratio_one_to_one. It can be judged once the drift row
+       holds (sizing issue) and B2 is drawn (block layout).
+   * - S6
+     - With a guard ring removed, the rule that every ring is closed holds
+       vacuously, and a list of expected rings kept in the generator goes
+       away in the same patch.
+     - Serious
+     - The layout check derives the rings it requires from the devices it
+       finds in the GDS. It fails on devices with no ring, on a missing top
+       cell and on an unreadable GDS.
+     - The ring part, guard_ring_removed and its pytest cases come with
+       the guard rings. The centroid part (``latwick/checks/centroid.py``
+       with ``tests/test_layout_check.py``) is to be run in
+       ``signoff/primitives.toml``.
+   * - S7
+     - At ff, 80 C and 1.89 V each nA drawn from the mirror gate line moves
+       VREF by about 1.4 mV through I/Gm, so a 0.1 uA start-up leakage
+       budget allows about 14 %.
+     - Serious
+     - The start-up gate is driven to its rail after start, and its
+       leakage into the gate line must stay under 1 nA at ff and 80 C.
+     - Leakage figure printed by the drift bench at ff and 80 C, with the
+       sizing issue.
+   * - m1
+     - M3 drawn as one 4/8 device falls in another model bin and gives
+       0.827 uA, where two 2/8 units give 0.998 uA.
+     - Minor
+     - M3 is two unit instances and never uses m=.
+     - The bandgap schematic of the sizing issue, then LVS of the block
+       layout.
+   * - m2
+     - The start-up bench judges settling only against each run's own
+       final values, so a wrong steady state can pass as settled.
+     - Minor
+     - The final VREF and frequency are also held against the drift
+       bench's values at the same corner and temperature.
+     - Start-up bench, with the sizing issue.
+   * - m3
+     - ``make test`` could run sign-off without building, and ``.ci/run``
+       could lose the exit status.
+     - Minor
+     - ``make test`` depends on the whole build, and ``.ci/run`` exits
+       with the status of make after it prints the pending list.
+     - The make targets and ``.ci/run``, whose primitives part is being
+       written now.
+   * - m4
+     - The ring's kickback puts 13.6 mV peak to peak of ripple on a bare
+       0.25 pF VREF node.
+     - Minor
+     - A res_xhigh_po and MIM filter feeds VCTRL inside the VCO, a MIM
+       capacitor holds VREF, and the rail bench averages VREF over whole
+       VCO periods.
+     - Filter and capacitor with the sizing issue, averaging with the
+       shared-rail bench.
+   * - m5
+     - A settle_slow_us figure near zero trips the unit check of signoff.
+     - Minor
+     - The start-up bench prints 0 when the block settles before the ramp
+       ends, and settle_slow_us is listed in as_printed.
+     - Start-up bench, with the sizing issue.
+   * - m6
+     - signoff writes its tables to ``build/signoff/NAME/spec/``, and no
+       step built the OSDI model or the Verilator library.
+     - Minor
+     - make builds both, the datasheet generator reads ``build/signoff``,
+       and a test compares the datasheet with ``report.json``.
+     - The OSDI and Verilator targets with the Verilog-A model and the
+       shared-rail bench, the test with the datasheet generator.
+   * - m7
+     - The VCO current budget was 2.5 to 5 times too low, because it left
+       out the crowbar current of the Schmitt trigger.
+     - Minor
+     - The block budget is restated at 8 to 12 uA, and the Schmitt trigger
+       uses long channels.
+     - Current bench, with the sizing issue.
+   * - m8
+     - CI would take near 60 minutes on 2 cores.
+     - Minor
+     - The start-up transients stop a fixed time after settling, and every
+       run is counted in the CI budget.
+     - Start-up bench, with the sizing issue. The CI time is known after
+       the first full CI run.
+   * - m9
+     - The primitives row for a dVEB of 51 to 57 mV passed W0p68 units by
+       only 0.3 mV, since their ideality is 1.055, and it could not catch a
+       1:7 array.
+     - Minor
+     - Before locking, the row was replaced by the area ratio from VEB of
+       the centre unit at I/8 against the eight outer units at I.
+     - pnp_area_ratio from the pnp_array bench on pnp_array_w0p68 and
+       pnp_array_w3p40, to be run in ``signoff/primitives.toml``.
+
+Parts that bring the covers
+---------------------------
+
+None of these parts is finished.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - Part
+     - What it brings
+   * - The sizing issue, "Bandgap and ring VCO: sizing and schematic,
+       every block bench on the schematic"
+     - The block sizes, the schematic, and every block bench run on the
+       schematic
+   * - The block layout
+     - The bandgap, ring VCO and whole-block layouts with their DRC, LVS
+       and extraction
+   * - The shared-rail bench
+     - The rail bench with the wake-up timer under d_cosim
+   * - The guard rings
+     - The n-well and p-tap ring primitives and the ring part of the
+       layout check
+   * - The primitives now being built
+     - The PNP 1:8 array area_ratio bench, the res_xhigh_po resistor array
+       ratio bench, the centroid layout check and the planted fault
+       resistor_array_spacing, all to be run in ``signoff/primitives.toml``
+   * - The Verilog-A model
+     - The model and its command bench
+   * - The build and CI scripts
+     - The make targets and ``.ci/run``. Their primitives part is being
+       written now, and the block's steps follow the parts above.
+   * - The datasheet generator
+     - The generated datasheet and its comparison with ``report.json``
+
+Cases from the second review of the plan
+----------------------------------------
+
+A second review of the plan found one case that the first missed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 54 15 25
+
+   * - Case
+     - Failing case
+     - Status
+     - Cover
+   * - 1
+     - The shared-rail bench never reaches the timer's largest switching
+       event. The counter leaves reset at 0, so it counts only about 100
+       VCO periods in the 500 us of a rail case and bits 7 to 15 never
+       toggle. The full carry from 65535 to 0 charges about 320 fF at once
+       beside the window edge, and no measured period contains it.
+     - Not built yet
+     - Comes with the shared-rail bench.
+
+The rail bench is to preload the counter a few counts below 65535 and set
+the compare value, so that the full carry and both edges of the listening
+window fall in measured periods. The reasons of the pending rows
+``bandgap_vco:spec:rail_vref_error``, ``rail_freq_error`` and
+``rail_freq_shift`` state this rule, since the rail bench judges all three
+over the same periods. The case stays on the pending list until the rail
+bench exists.

@@ -1,0 +1,5 @@
+"""Layout checks"""
+
+
+class LayoutCheckError(Exception):
+    """A layout check could not run on its input."""

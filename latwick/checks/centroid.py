@@ -1,0 +1,365 @@
+"""Common-centroid check"""
+
+import argparse
+import gzip
+import math
+import sys
+import traceback
+from dataclasses import dataclass, field
+from fractions import Fraction
+from pathlib import Path
+
+import klayout.db as db
+
+from latwick import technology as tech
+from latwick.checks import LayoutCheckError
+
+GDS_HEADER = b"\x00\x06\x00\x02"
+GZIP_MAGIC = b"\x1f\x8b"
+GROUND_NAMES = {"VSS", "VGND", "GND"}
+KINDS = ("pnp", "resistor")
+
+# Conductors from diffusion and tap up to metal 3, each connected to the next by its cut
+STACK = [
+    ("licon", ["diff", "ptap", "ntap", "poly"], "li"),
+    ("mcon", ["li"], "met1"),
+    ("via", ["met1"], "met2"),
+    ("via2", ["met2"], "met3"),
+]
+METALS = ["li", "met1", "met2", "met3"]
+
+
+@dataclass
+class Group:
+    """Units of one device kind on one net."""
+
+    kind: str
+    net: str
+    units: list = field(default_factory=list)
+    dbu: float = tech.DBU
+
+    def centroid_dbu(self):
+        """Return the mean of the unit centres in database units, exactly."""
+        count = len(self.units)
+        x = Fraction(sum(box.left + box.right for box in self.units), 2 * count)
+        y = Fraction(sum(box.bottom + box.top for box in self.units), 2 * count)
+        return x, y
+
+    def centroid_um(self):
+        x, y = self.centroid_dbu()
+        return float(x) * self.dbu, float(y) * self.dbu
+
+    def line(self):
+        x, y = self.centroid_um()
+        return f"{self.kind:<9s} {self.net:<24s} {len(self.units):3d} units  centroid ({x:.5f}, {y:.5f}) um"
+
+
+@dataclass
+class CentroidResult:
+    """Outcome of the check on one top cell."""
+
+    path: Path
+    top: str
+    groups: list
+    dummies: dict
+    reasons: list
+
+    @property
+    def passed(self):
+        return not self.reasons
+
+
+def check_centroids(path, top=None):
+    """Check that the matched groups of each device kind share one centroid.
+
+    Raises LayoutCheckError when the check cannot run on the layout.
+    """
+    path = Path(path)
+    layout = read_gds(path)
+    cell = top_cell(layout, path, top)
+    grid = grid_dbu(layout)
+
+    # flatten a copy so every label and unit lands in one circuit
+    work = layout.dup()
+    flat = work.cell(cell.name)
+    flat.flatten(True)
+
+    # extract nets
+    extraction, conductors, labels = extract(work, flat)
+
+    # find units and their nets
+    units = {
+        "pnp": pnp_units(work, flat, extraction, conductors),
+        "resistor": resistor_units(work, flat, extraction, conductors),
+    }
+    if not any(units.values()):
+        raise LayoutCheckError(
+            f"no PNP units (pnp marker {layer_name('pnp_marker')}) and no resistor units "
+            f"(poly_resistor {layer_name('poly_resistor')} with xhigh marker "
+            f"{layer_name('xhigh_resistor_marker')}) in top cell {cell.name} of {path}"
+        )
+
+    # group units by net, leaving out dummies
+    groups = []
+    dummies = {}
+    for kind in KINDS:
+        if not units[kind]:
+            continue
+        kind_groups, dummies[kind] = group_units(kind, units[kind], extraction, conductors, labels, work.dbu)
+        if len(kind_groups) < 2:
+            names = ", ".join(group.net for group in kind_groups) or "none"
+            raise LayoutCheckError(
+                f"{kind} units of {cell.name} form {len(kind_groups)} group(s) apart from dummies "
+                f"({names}), so there is nothing to match"
+            )
+        groups.extend(kind_groups)
+
+    # compare centroids within each kind
+    reasons = []
+    for kind in KINDS:
+        reason = mismatch([group for group in groups if group.kind == kind], grid, work.dbu)
+        if reason:
+            reasons.append(reason)
+    return CentroidResult(path, cell.name, groups, dummies, reasons)
+
+
+def read_gds(path):
+    if not path.exists():
+        raise LayoutCheckError(f"layout file {path} not found")
+    if not path.is_file():
+        raise LayoutCheckError(f"layout path {path} is not a file")
+
+    # check the header first because KLayout also reads other formats
+    try:
+        with open(path, "rb") as stream:
+            header = stream.read(4)
+        if header[:2] == GZIP_MAGIC:
+            with gzip.open(path, "rb") as stream:
+                header = stream.read(4)
+    except (OSError, EOFError) as error:
+        raise LayoutCheckError(f"layout file {path} could not be read: {error}") from error
+    if header != GDS_HEADER:
+        raise LayoutCheckError(f"layout file {path} is not GDS (it does not start with a GDS header record)")
+
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise LayoutCheckError(f"layout file {path} is not readable GDS: {error}") from error
+    return layout
+
+
+def top_cell(layout, path, top):
+    if top is not None:
+        cell = layout.cell(top)
+        if cell is None:
+            tops = ", ".join(c.name for c in layout.top_cells()) or "none"
+            raise LayoutCheckError(f"top cell {top} not found in {path} (its top cells are {tops})")
+        return cell
+    tops = layout.top_cells()
+    if not tops:
+        raise LayoutCheckError(f"layout file {path} holds no cells")
+    if len(tops) > 1:
+        names = ", ".join(c.name for c in tops)
+        raise LayoutCheckError(f"layout file {path} has several top cells ({names}), name the one to check")
+    return tops[0]
+
+
+def grid_dbu(layout):
+    steps = tech.GRID / layout.dbu
+    if abs(steps - round(steps)) > 1e-9 or round(steps) < 1:
+        raise LayoutCheckError(
+            f"database unit {layout.dbu} um does not divide the {tech.GRID} um grid into whole steps"
+        )
+    return round(steps)
+
+
+def layer_name(name):
+    number, datatype = tech.LAYERS[name]
+    return f"{number}/{datatype}"
+
+
+def region(layout, cell, name):
+    return db.Region(cell.begin_shapes_rec(layout.layer(*tech.LAYERS[name])))
+
+
+def extract(layout, cell):
+    """Return the extracted nets, the conductor layers and the label layers by metal."""
+    extraction = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
+    conductors = {}
+
+    # make the drawn conductors and cuts
+    for name in ["diff", "poly", "licon", "li", "mcon", "met1", "via", "met2", "via2", "met3"]:
+        conductors[name] = extraction.make_layer(layout.layer(*tech.LAYERS[name]), name)
+
+    # split tap into p-tap and n-tap by the p implant
+    tap = extraction.make_layer(layout.layer(*tech.LAYERS["tap"]), "tap")
+    psdm = extraction.make_layer(layout.layer(*tech.LAYERS["psdm"]), "psdm")
+    conductors["ptap"] = tap & psdm
+    conductors["ntap"] = tap - psdm
+    extraction.register(conductors["ptap"], "ptap")
+    extraction.register(conductors["ntap"], "ntap")
+
+    # connect each cut to the conductors below and above
+    for name in conductors:
+        extraction.connect(conductors[name])
+    for cut, lower, upper in STACK:
+        for below in lower:
+            extraction.connect(conductors[below], conductors[cut])
+        extraction.connect(conductors[cut], conductors[upper])
+
+    # attach labels from the label and pin layers of each metal
+    labels = {}
+    for metal in METALS:
+        labels[metal] = []
+        for purpose in ("label", "pin"):
+            name = f"{metal}_{purpose}"
+            texts = extraction.make_text_layer(layout.layer(*tech.LAYERS[name]), f"{name}_text")
+            extraction.connect(conductors[metal], texts)
+            labels[metal].append(texts)
+
+    extraction.extract_netlist()
+    return extraction, conductors, labels
+
+
+def inner_point(polygon):
+    """Return a point inside a polygon, taken from its largest trapezoid."""
+    piece = max(polygon.decompose_trapezoids(), key=lambda trapezoid: trapezoid.area())
+    points = list(piece.each_point())
+    return db.Point(
+        sum(point.x for point in points) // len(points),
+        sum(point.y for point in points) // len(points),
+    )
+
+
+def microns(point, dbu):
+    return f"({point.x * dbu:.3f}, {point.y * dbu:.3f}) um"
+
+
+def pnp_units(layout, cell, extraction, conductors):
+    """Return (unit box, net) for each PNP marker island, the net being its emitter's."""
+    islands = region(layout, cell, "pnp_marker").merged()
+    emitters = region(layout, cell, "diff") & region(layout, cell, "psdm")
+    units = []
+    for island in islands.each():
+        where = microns(island.bbox().center(), layout.dbu)
+        inside = (emitters & db.Region(island)).merged()
+        nets = {}
+        for emitter in inside.each():
+            net = extraction.probe_net(conductors["diff"], inner_point(emitter))
+            if net is None:
+                raise LayoutCheckError(f"PNP emitter in the unit at {where} has no net")
+            nets[net.cluster_id] = net
+        if not nets:
+            raise LayoutCheckError(f"PNP unit at {where} has no emitter (diff with psdm) inside its marker")
+        if len(nets) > 1:
+            raise LayoutCheckError(f"PNP unit at {where} has emitters on {len(nets)} different nets")
+        units.append((island.bbox(), next(iter(nets.values()))))
+    return units
+
+
+def resistor_units(layout, cell, extraction, conductors):
+    """Return (unit box, net) for each resistor body, the net being its poly's."""
+    bodies = (region(layout, cell, "poly_resistor") & region(layout, cell, "xhigh_resistor_marker")).merged()
+    units = []
+    for body in bodies.each():
+        net = extraction.probe_net(conductors["poly"], inner_point(body))
+        if net is None:
+            where = microns(body.bbox().center(), layout.dbu)
+            raise LayoutCheckError(f"resistor unit at {where} has no poly under its marker")
+        units.append((body.bbox(), net))
+    return units
+
+
+def net_labels(extraction, net, labels):
+    names = set()
+    for metal in METALS:
+        for texts in labels[metal]:
+            names.update(text.string for text in extraction.shapes_of_net(net, texts, True).each())
+    return names
+
+
+def is_ground(extraction, net, names, conductors):
+    if {name.upper() for name in names} & GROUND_NAMES:
+        return True
+    return not extraction.shapes_of_net(net, conductors["ptap"], True).is_empty()
+
+
+def group_units(kind, units, extraction, conductors, labels, dbu):
+    """Return the groups of one device kind and the count of its dummies."""
+    groups = {}
+    dummies = 0
+    unlabelled = []
+    for box, net in units:
+        names = net_labels(extraction, net, labels)
+        if is_ground(extraction, net, names, conductors):
+            dummies += 1
+            continue
+        if not names:
+            unlabelled.append(microns(box.center(), dbu))
+            continue
+        name = ",".join(sorted(names))
+        groups.setdefault(name, Group(kind, name, dbu=dbu)).units.append(box)
+    if unlabelled:
+        shown = ", ".join(unlabelled[:4]) + (" and more" if len(unlabelled) > 4 else "")
+        raise LayoutCheckError(
+            f"{len(unlabelled)} {kind} unit(s) sit on unlabelled nets, at {shown}; "
+            f"label each net on li, met1, met2 or met3"
+        )
+    return [groups[name] for name in sorted(groups)], dummies
+
+
+def mismatch(groups, grid, dbu):
+    """Return why the groups of one kind do not share a centroid, or None."""
+    # A single unit of a group of n moved by one grid step shifts the centroid by
+    # only 1/n of a step, which stays under the limit and passes.
+    worst = None
+    for index, first in enumerate(groups):
+        for second in groups[index + 1 :]:
+            (x1, y1), (x2, y2) = first.centroid_dbu(), second.centroid_dbu()
+            distance = (x1 - x2) ** 2 + (y1 - y2) ** 2
+            if worst is None or distance > worst[0]:
+                worst = (distance, first, second)
+    if worst is None or worst[0] < grid**2:
+        return None
+    distance, first, second = worst
+    apart = math.sqrt(distance) * dbu
+    return (
+        f"{first.kind} centroids of {first.net} and {second.net} lie {apart:.5f} um apart, "
+        f"not within the {tech.GRID} um grid step"
+    )
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        prog="python3 -m latwick.checks.centroid",
+        description="Check that matched PNP and resistor groups share a common centroid.",
+    )
+    parser.add_argument("layout", help="GDS file")
+    parser.add_argument("top", nargs="?", help="top cell (default: the single top cell)")
+    arguments = parser.parse_args(argv)
+
+    # run the check, treating a crash as a check that could not run
+    try:
+        result = check_centroids(arguments.layout, arguments.top)
+    except LayoutCheckError as error:
+        print(f"CENTROID ERROR: {error}")
+        return 2
+    except Exception as error:
+        traceback.print_exc()
+        print(f"CENTROID ERROR: the check crashed on {arguments.layout}: {error}")
+        return 2
+
+    # report each group and the verdict
+    for group in result.groups:
+        print(group.line())
+    if result.passed:
+        print("CENTROID PASS")
+        return 0
+    for reason in result.reasons:
+        print(f"CENTROID FAIL: {reason}")
+    return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
