@@ -5,7 +5,7 @@ CELLS := $(shell $(PYTHON) -c "from latwick.catalog import PRIMITIVE_CELLS; prin
 GDS := $(CELLS:%=build/gds/%.gds)
 SOURCES := $(wildcard latwick/*.py latwick/*/*.py)
 
-.PHONY: all build cells signoff test clean
+.PHONY: all build cells layout-check signoff test clean
 
 all: signoff
 
@@ -17,11 +17,15 @@ build/gds/%.gds: $(SOURCES)
 cells:
 	$(PYTHON) cells/write_cells.py
 
+layout-check: build
+	for cell in $(CELLS); do $(PYTHON) -m latwick.checks.centroid build/gds/$$cell.gds $$cell || exit 1; done
+
 signoff: build
 	signoff run signoff/primitives.toml
 
 test: build
 	$(PYTHON) -m pytest -v tests
+	$(MAKE) layout-check
 	signoff run signoff/primitives.toml
 	$(PYTHON) -m latwick.characterisation.pnp_check build/signoff/primitives/spec/pnp_array/tt/run.log
 

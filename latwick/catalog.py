@@ -17,6 +17,7 @@ PRIMITIVE_CELLS = {
         "arguments": {
             "width": 1.41,
             "unit_length": 18.4,
+            "units": 25,
             "groups": {"R1": 4, "R2": 21},
             "dummies": 1,
         },
@@ -26,6 +27,7 @@ PRIMITIVE_CELLS = {
         "arguments": {
             "width": 0.69,
             "unit_length": 8.0,
+            "units": 16,
             "groups": {"RA": 8, "RB": 8},
             "dummies": 1,
         },

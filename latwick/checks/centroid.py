@@ -79,9 +79,10 @@ def check_centroids(path, top=None):
     cell = top_cell(layout, path, top)
     grid = grid_dbu(layout)
 
-    # flatten a copy so every label and unit lands in one circuit
+    # flatten a copy so every unit lands in one circuit
     work = layout.dup()
     flat = work.cell(cell.name)
+    drop_inner_labels(work, flat)
     flat.flatten(True)
 
     # extract nets
@@ -106,11 +107,12 @@ def check_centroids(path, top=None):
         if not units[kind]:
             continue
         kind_groups, dummies[kind] = group_units(kind, units[kind], extraction, conductors, labels, work.dbu)
-        if len(kind_groups) < 2:
-            names = ", ".join(group.net for group in kind_groups) or "none"
+        if not kind_groups:
+            raise LayoutCheckError(f"every {kind} unit of {cell.name} is a dummy, so there is nothing to match")
+        if len(kind_groups) == 1:
             raise LayoutCheckError(
-                f"{kind} units of {cell.name} form {len(kind_groups)} group(s) apart from dummies "
-                f"({names}), so there is nothing to match"
+                f"the {kind} units of {cell.name} form only one group apart from dummies "
+                f"({kind_groups[0].net}), so there is nothing to match"
             )
         groups.extend(kind_groups)
 
@@ -172,6 +174,16 @@ def grid_dbu(layout):
             f"database unit {layout.dbu} um does not divide the {tech.GRID} um grid into whole steps"
         )
     return round(steps)
+
+
+def drop_inner_labels(layout, top):
+    """Remove the labels of every cell below the top, whose ports alone name nets."""
+    layers = [layout.layer(*tech.LAYERS[f"{metal}_{purpose}"]) for metal in METALS for purpose in ("label", "pin")]
+    for index in top.called_cells():
+        for layer in layers:
+            shapes = layout.cell(index).shapes(layer)
+            for text in [shape for shape in shapes.each() if shape.is_text()]:
+                shapes.erase(text)
 
 
 def layer_name(name):
@@ -303,8 +315,8 @@ def group_units(kind, units, extraction, conductors, labels, dbu):
     if unlabelled:
         shown = ", ".join(unlabelled[:4]) + (" and more" if len(unlabelled) > 4 else "")
         raise LayoutCheckError(
-            f"{len(unlabelled)} {kind} unit(s) sit on unlabelled nets, at {shown}; "
-            f"label each net on li, met1, met2 or met3"
+            f"{len(unlabelled)} {kind} unit(s) at {shown} sit on unlabelled nets "
+            f"that need a label on li, met1, met2 or met3"
         )
     return [groups[name] for name in sorted(groups)], dummies
 

@@ -101,8 +101,11 @@ def resistor_segment(layout, width, length, name=None, implants=True):
 
     The body runs up from the origin and the heads lie below and above it on li and met1.
     """
+    owned = layout is None
     layout = layout or new_layout()
     default = f"res_xhigh_po_w{width:.2f}_l{length:g}".replace(".", "p")
     canvas = Canvas(layout, name or default)
+    if owned:
+        canvas.cell.owner = layout
     draw_segment(canvas, 0.0, 0.0, width, length, implants=implants)
     return canvas.cell

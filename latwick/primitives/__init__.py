@@ -2,6 +2,8 @@
 
 from latwick.primitives.guard_rings import ptap_guard_ring
 from latwick.primitives.pnp_array import pnp_array, pnp_array_netlist
+from latwick.primitives.resistor_array import resistor_array, resistor_array_netlist
 
 __all__ = ["ptap_guard_ring"]
 __all__ += ["pnp_array", "pnp_array_netlist"]
+__all__ += ["resistor_array", "resistor_array_netlist"]

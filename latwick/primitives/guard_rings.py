@@ -51,8 +51,13 @@ def draw_ptap_ring(canvas, x1, y1, x2, y2, net="VSS", pin=True):
 
 def ptap_guard_ring(width, height, layout=None, name=None, net="VSS"):
     """Return a cell holding a p-tap guard ring around an opening of width x height um."""
+    owned = layout is None
     layout = layout or new_layout()
     canvas = Canvas(layout, name or f"ptap_guard_ring_{width:g}x{height:g}".replace(".", "p"))
+
+    # keep a new layout alive with its cell
+    if owned:
+        canvas.cell.owner = layout
     band = ring_width()
     draw_ptap_ring(canvas, 0.0, 0.0, tech.snap(width + 2 * band), tech.snap(height + 2 * band), net=net)
     return canvas.cell

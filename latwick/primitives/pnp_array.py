@@ -39,7 +39,7 @@ def pnp_array(unit, layout=None, name=None):
     base is B, and every collector ring, the substrate and the outer p-tap guard
     ring are VSS.
     """
-    check_unit(unit)
+    side = check_unit(unit)["size"]
     owned = layout is None
     layout = layout or new_layout()
     canvas = Canvas(layout, name or default_name(unit))
@@ -48,9 +48,10 @@ def pnp_array(unit, layout=None, name=None):
     # new layout carries that layout with it.
     if owned:
         canvas.cell.owner = layout
+
+    # draw or reuse the unit
     unit_name = f"pnp_unit_{unit.lower()}"
     unit_cell = layout.cell(unit_name) or pnp_unit(layout, unit, unit_name)
-    side = check_unit(unit)["size"]
     span = tech.snap(COLUMNS * side)
 
     def centre(index):

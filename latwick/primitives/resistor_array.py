@@ -116,9 +116,15 @@ def assign_tracks(spans):
 def resistor_array(width, unit_length, units, groups, dummies, layout=None, name=None):
     """Return the top cell of a one-row common-centroid res_xhigh_po array in a p-tap guard ring."""
     check_arguments(width, unit_length, units, groups, dummies)
+    owned = layout is None
     layout = layout or new_layout()
     name = name or default_name(width)
     canvas = Canvas(layout, name)
+
+    # A klayout cell does not keep its layout alive, so a cell drawn into a
+    # new layout carries that layout with it.
+    if owned:
+        canvas.cell.owner = layout
     unit = resistor.resistor_segment(layout, width, unit_length, name=f"{name}_unit", implants=False)
 
     # place units

@@ -1,0 +1,119 @@
+"""Centroid check tests"""
+
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from cases import layouts
+from latwick.checks import LayoutCheckError
+from latwick.checks.centroid import check_centroids, main
+
+ROOT = Path(__file__).resolve().parents[1]
+
+VERDICTS = [
+    ("pnp_common_centroid", True, {"EC": 1, "EO": 8}),
+    ("pnp_centre_moved", False, {"EC": 1, "EO": 8}),
+    ("resistor_interleaved", True, {"R1_A,R1_B": 2, "R2_A,R2_B": 2}),
+    ("resistor_a_left", False, {"R1_A,R1_B": 2, "R2_A,R2_B": 2}),
+    ("resistor_b_left", False, {"R1_A,R1_B": 2, "R2_A,R2_B": 2}),
+]
+
+ERRORS = [
+    ("garbled", None, "is not GDS"),
+    ("truncated", None, "is not readable GDS"),
+    ("missing", None, "not found"),
+    ("pnp_common_centroid", "no_such_cell", "top cell no_such_cell not found"),
+    ("two_tops", None, "several top cells"),
+    ("no_devices", None, "no PNP units"),
+    ("resistor_one_group", None, "only one group"),
+    ("resistor_unlabelled", None, "unlabelled nets"),
+]
+
+
+def case_path(name, directory):
+    if name == "missing":
+        return directory / "missing.gds"
+    return layouts.write(name, directory)
+
+
+@pytest.mark.parametrize("name, passed, units", VERDICTS)
+def test_verdict(name, passed, units, tmp_path, capsys):
+    print(f"case {name}: expect {'pass' if passed else 'fail'}")
+    result = check_centroids(case_path(name, tmp_path))
+    for group in result.groups:
+        print("  " + group.line())
+    print(f"  reasons: {result.reasons or 'none'}")
+    assert {group.net: len(group.units) for group in result.groups} == units
+    assert result.passed is passed
+    if name.startswith("resistor"):
+        assert result.dummies["resistor"] == 2
+
+    # run the command in process for its exit code and last line
+    assert main([str(tmp_path / f"{name}.gds")]) == (0 if passed else 1)
+    output = capsys.readouterr().out
+    print(output, end="")
+    last = output.strip().splitlines()[-1]
+    assert last == "CENTROID PASS" if passed else last.startswith("CENTROID FAIL: ")
+
+
+def test_moved_unit_reason(tmp_path):
+    print("case pnp_centre_moved: reason names both groups and the distance")
+    result = check_centroids(case_path("pnp_centre_moved", tmp_path))
+    print(f"  {result.reasons}")
+    assert len(result.reasons) == 1
+    assert "EC" in result.reasons[0] and "EO" in result.reasons[0] and "0.00500 um" in result.reasons[0]
+
+
+@pytest.mark.parametrize("name, top, message", ERRORS)
+def test_error(name, top, message, tmp_path, capsys):
+    print(f"case {name}: expect an error containing '{message}'")
+    path = case_path(name, tmp_path)
+    with pytest.raises(LayoutCheckError, match=message) as raised:
+        check_centroids(path, top)
+    print(f"  {raised.value}")
+
+    # run the command in process for its exit code and message
+    assert main([str(path), *([top] if top else [])]) == 2
+    output = capsys.readouterr().out
+    print(output, end="")
+    assert output.strip().splitlines()[-1].startswith("CENTROID ERROR: ")
+
+
+def test_command_line(tmp_path):
+    print("case command line: python3 -m latwick.checks.centroid on the interleaved resistor row")
+    completed = subprocess.run(
+        [sys.executable, "-m", "latwick.checks.centroid", str(case_path("resistor_interleaved", tmp_path))],
+        cwd=ROOT,
+        capture_output=True,
+        text=True,
+        check=False,
+    )
+    print(completed.stdout + completed.stderr)
+    lines = completed.stdout.strip().splitlines()
+    assert completed.returncode == 0
+    assert len(lines) == 3 and lines[0].startswith("resistor  R1_A,R1_B")
+    assert lines[-1] == "CENTROID PASS"
+
+
+@pytest.mark.parametrize("unit", ["W0p68L0p68", "W3p40L3p40"])
+def test_drawn_pnp_array_centroid_matches_hand_figure(unit, tmp_path):
+    from latwick.devices.pnp import UNITS
+    from latwick.drawing import new_layout
+    from latwick.primitives.pnp_array import pnp_array
+
+    # The units abut on a pitch of one unit side from the origin, so both groups
+    # centre on one and a half pitches in x and y.
+    print(f"drawing a {unit} array and checking its centroid by hand")
+    layout = new_layout()
+    cell = pnp_array(unit, layout=layout)
+    path = tmp_path / f"{cell.name}.gds"
+    layout.write(str(path))
+    result = check_centroids(path)
+    expected = 1.5 * UNITS[unit]["size"]
+    for group in result.groups:
+        print("  " + group.line())
+        x, y = group.centroid_um()
+        assert x == pytest.approx(expected, abs=1e-6) and y == pytest.approx(expected, abs=1e-6)
+    assert result.passed
