@@ -16,14 +16,14 @@ def figures(ratios=(8.0, 8.0), small=DVEB_IDEAL, large=DVEB_IDEAL):
     return {"area_ratio": list(ratios), "dveb_mv_w0p68": [small], "dveb_mv_w3p40": [large]}
 
 
-def test_reads_typical.txt():
+def test_reads_typical_log():
     print("reading the typical case log")
     read = pnp_check.read_printed(CASES / "typical.txt")
     assert read["area_ratio"] == [8.012, 7.991]
     assert read["dveb_mv_w0p68"] == [56.72]
 
 
-def test_garbled.txt_fails():
+def test_garbled_log_fails():
     print("reading a log with a garbled value")
     with pytest.raises(pnp_check.MeasurementError, match="not"):
         pnp_check.read_printed(CASES / "garbled.txt")
