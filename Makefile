@@ -9,9 +9,14 @@ SOURCES := $(wildcard latwick/*.py latwick/*/*.py)
 
 all: signoff
 
-build: $(GDS)
+# install the package and its test tools once
+build/installed: pyproject.toml
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check ".[test]"
+	mkdir -p build && touch $@
 
-build/gds/%.gds: $(SOURCES)
+build: build/installed $(GDS)
+
+build/gds/%.gds: $(SOURCES) build/installed
 	$(PYTHON) -m latwick.build build/gds --cell $*
 
 cells:

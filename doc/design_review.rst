@@ -96,9 +96,9 @@ Findings
        finds in the GDS. It fails on devices with no ring, on a missing top
        cell and on an unreadable GDS.
      - The ring part, guard_ring_removed and its pytest cases come with
-       the guard rings. The centroid part (``latwick/checks/centroid.py``
-       with ``tests/test_layout_check.py``) is to be run in
-       ``signoff/primitives.toml``.
+       the guard rings. The centroid part already fails on a missing top
+       cell, an unreadable GDS and a layout with no devices, in
+       ``tests/test_layout_check.py`` as run by ``make test``.
    * - S7
      - At ff, 80 C and 1.89 V each nA drawn from the mirror gate line moves
        VREF by about 1.4 mV through I/Gm, so a 0.1 uA start-up leakage
@@ -128,8 +128,8 @@ Findings
      - Minor
      - ``make test`` depends on the whole build, and ``.ci/run`` exits
        with the status of make after it prints the pending list.
-     - The make targets and ``.ci/run``, whose primitives part is being
-       written now.
+     - ``make test`` and ``.ci/run`` for the primitives, green on a fresh
+       clone. The block's steps come with the sizing issue.
    * - m4
      - The ring's kickback puts 13.6 mV peak to peak of ripple on a bare
        0.25 pF VREF node.
@@ -175,12 +175,13 @@ Findings
      - Before locking, the row was replaced by the area ratio from VEB of
        the centre unit at I/8 against the eight outer units at I.
      - pnp_area_ratio from the pnp_array bench on pnp_array_w0p68 and
-       pnp_array_w3p40, to be run in ``signoff/primitives.toml``.
+       pnp_array_w3p40 in ``signoff/primitives.toml``, met at tt, ss and
+       ff in the ``make test`` run that the README's results name.
 
 Parts that bring the covers
 ---------------------------
 
-None of these parts is finished.
+Only the primitives part is finished.
 
 .. list-table::
    :header-rows: 1
@@ -200,15 +201,15 @@ None of these parts is finished.
    * - The guard rings
      - The n-well and p-tap ring primitives and the ring part of the
        layout check
-   * - The primitives now being built
+   * - The PNP and resistor arrays
      - The PNP 1:8 array area_ratio bench, the res_xhigh_po resistor array
        ratio bench, the centroid layout check and the planted fault
-       resistor_array_spacing, all to be run in ``signoff/primitives.toml``
+       resistor_array_spacing, run by ``make test``
    * - The Verilog-A model
      - The model and its command bench
    * - The build and CI scripts
-     - The make targets and ``.ci/run``. Their primitives part is being
-       written now, and the block's steps follow the parts above.
+     - The make targets and ``.ci/run``. Their primitives part is done,
+       and the block's steps follow the parts above.
    * - The datasheet generator
      - The generated datasheet and its comparison with ``report.json``
 

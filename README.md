@@ -27,7 +27,8 @@ Every package that the project imports is served by PyPI. No stand-in is used.
 
 ## Commands
 
-You run both commands from the project's root after `python3 -m pip install ".[test]"`.
+You run both commands from the project's root. Each first installs the package and its test
+tools with pip, once.
 
 | Command | What it does |
 |---|---|
