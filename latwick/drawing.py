@@ -68,6 +68,18 @@ class Canvas:
                 self.box(layer, x, y, tech.snap(x + size), tech.snap(y + size))
         return columns * rows
 
+    def ring_cuts(self, layer, x1, y1, x2, y2, width, size, space, end):
+        """Fill each side of a ring of the given outer corners and width with cuts, clear of the corners by end."""
+        inset = tech.snap((width - size) / 2)
+        sides = [
+            (x1 + end, y1 + inset, x2 - end, y1 + inset + size),
+            (x1 + end, y2 - inset - size, x2 - end, y2 - inset),
+            (x1 + inset, y1 + end, x1 + inset + size, y2 - end),
+            (x2 - inset - size, y1 + end, x2 - inset, y2 - end),
+        ]
+        for sx1, sy1, sx2, sy2 in sides:
+            self.cuts(layer, *(tech.snap(v) for v in (sx1, sy1, sx2, sy2)), size, space)
+
     def place(self, child, x=0.0, y=0.0, rotation=0, mirror=False):
         """Place a child cell at a point in um."""
         transform = db.DCplxTrans(1.0, rotation, mirror, x, y)
@@ -77,6 +89,17 @@ class Canvas:
 def cut_count(length, size, space):
     """Return how many cuts of a size and spacing fit along a length."""
     return max(0, int(math.floor((length + space) / (size + space) + 1e-9)))
+
+
+def open_canvas(layout, name):
+    """Return a canvas for a new cell, in a new layout when none is given."""
+    canvas = Canvas(layout or new_layout(), name)
+
+    # A klayout cell does not keep its layout alive, so a cell drawn into a
+    # new layout carries that layout with it.
+    if layout is None:
+        canvas.cell.owner = canvas.layout
+    return canvas
 
 
 def new_layout():

@@ -3,15 +3,10 @@
 import klayout.db as db
 import pytest
 
+from geometry import flat_region
 from latwick import technology as tech
 from latwick.devices.pnp import DEVICE, UNITS
 from latwick.primitives.pnp_array import pnp_array, pnp_array_netlist
-
-
-def flat_region(cell, name):
-    layout = cell.layout()
-    layer = layout.layer(*tech.LAYERS[name])
-    return db.Region(cell.begin_shapes_rec(layer)).merged()
 
 
 def label_points(cell, name):

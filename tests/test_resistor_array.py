@@ -3,17 +3,13 @@
 import klayout.db as db
 import pytest
 
+from geometry import flat_region
 from latwick import technology as tech
 from latwick.catalog import PRIMITIVE_CELLS
 from latwick.devices.resistor import WIDTHS
 from latwick.primitives.resistor_array import arrangement, resistor_array, resistor_array_netlist
 
 CELLS = {name: entry["arguments"] for name, entry in PRIMITIVE_CELLS.items() if entry["primitive"] == "resistor_array"}
-
-
-def flat_region(cell, name):
-    layer = cell.layout().layer(*tech.LAYERS[name])
-    return db.Region(cell.begin_shapes_rec(layer)).merged()
 
 
 def label_point(cell, name, text):

@@ -1,7 +1,7 @@
 """Vertical PNP unit"""
 
 from latwick import technology as tech
-from latwick.drawing import Canvas, new_layout
+from latwick.drawing import Canvas
 
 # Distances from the unit's outer edge to each feature, in um. The emitter
 # sits at EMITTER_INSET, so a unit is the emitter side plus twice that.
@@ -30,19 +30,6 @@ def check_unit(unit):
     return UNITS[unit]
 
 
-def contact_ring(canvas, layer, x1, y1, x2, y2, width, size, space, end):
-    """Fill each side of a ring with cuts, keeping clear of the corners by end."""
-    inset = tech.snap((width - size) / 2)
-    sides = [
-        (x1 + end, y1 + inset, x2 - end, y1 + inset + size),
-        (x1 + end, y2 - inset - size, x2 - end, y2 - inset),
-        (x1 + inset, y1 + end, x1 + inset + size, y2 - end),
-        (x2 - inset - size, y1 + end, x2 - inset, y2 - end),
-    ]
-    for sx1, sy1, sx2, sy2 in sides:
-        canvas.cuts(layer, *(tech.snap(v) for v in (sx1, sy1, sx2, sy2)), size, space)
-
-
 def pnp_unit(layout, unit, name=None):
     """Return a cell of one vertical PNP unit with its base and collector rings.
 
@@ -69,7 +56,7 @@ def pnp_unit(layout, unit, name=None):
     canvas.ring("tap", cx1, cy1, cx2, cy2, COLLECTOR_TAP_WIDTH)
     canvas.ring("li", cx1, cy1, cx2, cy2, COLLECTOR_TAP_WIDTH)
     end = tech.snap(COLLECTOR_TAP_WIDTH + tech.rule("licon.tap_enclosure_one_direction"))
-    contact_ring(canvas, "licon", cx1, cy1, cx2, cy2, COLLECTOR_TAP_WIDTH, licon, tech.rule("licon.space"), end)
+    canvas.ring_cuts("licon", cx1, cy1, cx2, cy2, COLLECTOR_TAP_WIDTH, licon, tech.rule("licon.space"), end)
 
     # draw the well and the marker
     canvas.box("nwell", *inner(NWELL_INSET))
@@ -81,8 +68,8 @@ def pnp_unit(layout, unit, name=None):
     for layer in ("tap", "li", "met1"):
         canvas.ring(layer, bx1, by1, bx2, by2, BASE_TAP_WIDTH)
     end = tech.snap(BASE_TAP_WIDTH + tech.rule("licon.tap_enclosure_one_direction"))
-    contact_ring(canvas, "licon", bx1, by1, bx2, by2, BASE_TAP_WIDTH, licon, tech.rule("licon.space"), end)
-    contact_ring(canvas, "mcon", bx1, by1, bx2, by2, BASE_TAP_WIDTH, mcon, tech.rule("mcon.space"), end)
+    canvas.ring_cuts("licon", bx1, by1, bx2, by2, BASE_TAP_WIDTH, licon, tech.rule("licon.space"), end)
+    canvas.ring_cuts("mcon", bx1, by1, bx2, by2, BASE_TAP_WIDTH, mcon, tech.rule("mcon.space"), end)
 
     # draw the emitter
     ex1, ey1, ex2, ey2 = inner(EMITTER_INSET)

@@ -3,7 +3,7 @@
 import math
 
 from latwick import technology as tech
-from latwick.drawing import Canvas, new_layout
+from latwick.drawing import open_canvas
 
 # The kit's res_xhigh_po body widths and the device that each one extracts as
 WIDTHS = {
@@ -101,11 +101,7 @@ def resistor_segment(layout, width, length, name=None, implants=True):
 
     The body runs up from the origin and the heads lie below and above it on li and met1.
     """
-    owned = layout is None
-    layout = layout or new_layout()
     default = f"res_xhigh_po_w{width:.2f}_l{length:g}".replace(".", "p")
-    canvas = Canvas(layout, name or default)
-    if owned:
-        canvas.cell.owner = layout
+    canvas = open_canvas(layout, name or default)
     draw_segment(canvas, 0.0, 0.0, width, length, implants=implants)
     return canvas.cell

@@ -1,7 +1,7 @@
 """Guard rings"""
 
 from latwick import technology as tech
-from latwick.drawing import Canvas, new_layout
+from latwick.drawing import open_canvas
 
 TAP_WIDTH = 0.41
 METAL_WIDTH = 0.41
@@ -29,20 +29,9 @@ def draw_ptap_ring(canvas, x1, y1, x2, y2, net="VSS", pin=True):
     canvas.ring("met1", tx1, ty1, tx2, ty2, METAL_WIDTH)
 
     # contact each side
-    licon = tech.rule("licon.size")
-    mcon = tech.rule("mcon.size")
-    inset = tech.snap((TAP_WIDTH - licon) / 2)
     end = tech.snap(TAP_WIDTH + tech.rule("licon.tap_enclosure_one_direction"))
-    sides = [
-        (tx1 + end, ty1 + inset, tx2 - end, ty1 + inset + licon),
-        (tx1 + end, ty2 - inset - licon, tx2 - end, ty2 - inset),
-        (tx1 + inset, ty1 + end, tx1 + inset + licon, ty2 - end),
-        (tx2 - inset - licon, ty1 + end, tx2 - inset, ty2 - end),
-    ]
-    for sx1, sy1, sx2, sy2 in sides:
-        sx1, sy1, sx2, sy2 = (tech.snap(v) for v in (sx1, sy1, sx2, sy2))
-        canvas.cuts("licon", sx1, sy1, sx2, sy2, licon, tech.rule("licon.space"))
-        canvas.cuts("mcon", sx1, sy1, sx2, sy2, mcon, tech.rule("mcon.space"))
+    for layer in ("licon", "mcon"):
+        canvas.ring_cuts(layer, tx1, ty1, tx2, ty2, TAP_WIDTH, tech.rule(f"{layer}.size"), tech.rule(f"{layer}.space"), end)
 
     if pin:
         canvas.pin("met1", net, tx1, ty1, tech.snap(tx1 + METAL_WIDTH), tech.snap(ty1 + METAL_WIDTH))
@@ -51,13 +40,7 @@ def draw_ptap_ring(canvas, x1, y1, x2, y2, net="VSS", pin=True):
 
 def ptap_guard_ring(width, height, layout=None, name=None, net="VSS"):
     """Return a cell holding a p-tap guard ring around an opening of width x height um."""
-    owned = layout is None
-    layout = layout or new_layout()
-    canvas = Canvas(layout, name or f"ptap_guard_ring_{width:g}x{height:g}".replace(".", "p"))
-
-    # keep a new layout alive with its cell
-    if owned:
-        canvas.cell.owner = layout
+    canvas = open_canvas(layout, name or f"ptap_guard_ring_{width:g}x{height:g}".replace(".", "p"))
     band = ring_width()
     draw_ptap_ring(canvas, 0.0, 0.0, tech.snap(width + 2 * band), tech.snap(height + 2 * band), net=net)
     return canvas.cell

@@ -9,7 +9,7 @@ from latwick.devices.pnp import (
     check_unit,
     pnp_unit,
 )
-from latwick.drawing import Canvas, new_layout
+from latwick.drawing import open_canvas
 from latwick.primitives.guard_rings import draw_ptap_ring, ring_width
 
 PORTS = ("EC", "EO", "B", "VSS")
@@ -40,14 +40,8 @@ def pnp_array(unit, layout=None, name=None):
     ring are VSS.
     """
     side = check_unit(unit)["size"]
-    owned = layout is None
-    layout = layout or new_layout()
-    canvas = Canvas(layout, name or default_name(unit))
-
-    # A klayout cell does not keep its layout alive, so a cell drawn into a
-    # new layout carries that layout with it.
-    if owned:
-        canvas.cell.owner = layout
+    canvas = open_canvas(layout, name or default_name(unit))
+    layout = canvas.layout
 
     # draw or reuse the unit
     unit_name = f"pnp_unit_{unit.lower()}"

@@ -4,7 +4,7 @@ import math
 
 from latwick import technology as tech
 from latwick.devices import resistor
-from latwick.drawing import Canvas, new_layout
+from latwick.drawing import open_canvas
 from latwick.primitives.guard_rings import draw_ptap_ring, ring_width
 
 # Gap between the poly of neighbouring units, the kit's minimum (poly.2) under one shared URPM
@@ -116,15 +116,9 @@ def assign_tracks(spans):
 def resistor_array(width, unit_length, units, groups, dummies, layout=None, name=None):
     """Return the top cell of a one-row common-centroid res_xhigh_po array in a p-tap guard ring."""
     check_arguments(width, unit_length, units, groups, dummies)
-    owned = layout is None
-    layout = layout or new_layout()
     name = name or default_name(width)
-    canvas = Canvas(layout, name)
-
-    # A klayout cell does not keep its layout alive, so a cell drawn into a
-    # new layout carries that layout with it.
-    if owned:
-        canvas.cell.owner = layout
+    canvas = open_canvas(layout, name)
+    layout = canvas.layout
     unit = resistor.resistor_segment(layout, width, unit_length, name=f"{name}_unit", implants=False)
 
     # place units
