@@ -4,8 +4,9 @@ PYTHON ?= python3
 CELLS := $(shell $(PYTHON) -c "from latwick.catalog import PRIMITIVE_CELLS; print(' '.join(PRIMITIVE_CELLS))")
 GDS := $(CELLS:%=build/gds/%.gds)
 SOURCES := $(wildcard latwick/*.py latwick/*/*.py)
+SIZES := cells/bandgap_vco.sizes.json
 
-.PHONY: all build cells layout-check signoff test clean
+.PHONY: all build cells sizes layout-check signoff test clean
 
 all: signoff
 
@@ -14,25 +15,38 @@ build/installed: pyproject.toml
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check ".[test]"
 	mkdir -p build && touch $@
 
-build: build/installed $(GDS)
+build: build/installed $(GDS) build/design/sizes.json
 
 build/gds/%.gds: $(SOURCES) build/installed
 	$(PYTHON) -m latwick.build build/gds --cell $*
 
+# size the block from short ngspice runs
+build/design/sizes.json: $(SOURCES) signoff/bandgap_vco.limits.toml build/installed
+	$(PYTHON) -m latwick.design --output $@
+
+# take the fresh sizes into the committed schematics
+sizes: build/design/sizes.json
+	cp build/design/sizes.json $(SIZES)
+	$(MAKE) cells
+
 cells:
 	$(PYTHON) cells/write_cells.py
+	$(PYTHON) -m latwick.design.netlists $(SIZES) cells
 
 layout-check: build
 	for cell in $(CELLS); do $(PYTHON) -m latwick.checks.centroid build/gds/$$cell.gds $$cell || exit 1; done
 
 signoff: build
 	signoff run signoff/primitives.toml
+	signoff run signoff/bandgap_vco.toml
 
 test: build
-	$(PYTHON) -m pytest -v tests
+	$(PYTHON) -m pytest -v -rxX tests
 	$(MAKE) layout-check
 	signoff run signoff/primitives.toml
 	$(PYTHON) -m latwick.characterisation.pnp_check build/signoff/primitives/spec/pnp_array/tt/run.log
+	signoff run signoff/bandgap_vco.toml
+	$(PYTHON) -m latwick.characterisation.block_check build/signoff/bandgap_vco/spec
 
 clean:
-	rm -rf build/gds build/signoff
+	rm -rf build/gds build/signoff build/design

@@ -2,11 +2,10 @@
 
 import argparse
 import math
-import re
-import subprocess
 import sys
-from pathlib import Path
 
+from latwick.simulation import SimulationError as MeasurementError
+from latwick.simulation import read_printed, run_deck
 from latwick.technology import pdk_root
 
 BOLTZMANN_OVER_CHARGE = 8.617333262e-5
@@ -14,34 +13,6 @@ UNITS = {"w0p68": "W0p68L0p68", "w3p40": "W3p40L3p40"}
 CURRENT = 1e-6
 AREA_TOLERANCE = 0.05
 DVEB_TOLERANCE = 0.02
-
-_PRINTED = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
-
-
-class MeasurementError(Exception):
-    """A figure could not be read or simulated."""
-
-
-def read_printed(path):
-    """Return every 'name = number' line of a bench log as lists of floats by name."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasurementError(f"bench log {path} not found")
-    figures = {}
-    for line in path.read_text(errors="replace").splitlines():
-        match = _PRINTED.match(line)
-        if not match:
-            continue
-        name, text = match.groups()
-        try:
-            value = float(text)
-        except ValueError:
-            raise MeasurementError(f"{path}: value of {name} is not a number: {text!r}") from None
-        if not math.isfinite(value):
-            raise MeasurementError(f"{path}: value of {name} is not finite: {text!r}")
-        figures.setdefault(name, []).append(value)
-    return figures
-
 
 def thermal_voltage(temperature):
     """Return kT/q in volts at a temperature in C."""
@@ -52,35 +23,23 @@ def unit_ideality(unit, directory, corner="tt", temperature=27.0):
     """Simulate one kit PNP unit at I/8 and I and return its ideality factor and VEB pair."""
     if unit not in UNITS.values():
         raise MeasurementError(f"unknown PNP unit {unit}")
-    directory = Path(directory)
-    directory.mkdir(parents=True, exist_ok=True)
     library = pdk_root() / "libs.tech" / "combined" / "sky130.lib.spice"
     if not library.is_file():
         raise MeasurementError(f"model library {library} not found")
 
-    # write the deck and a one-thread start-up file
-    (directory / ".spiceinit").write_text("set num_threads=1\n")
-    deck = directory / f"unit_{unit}.sp"
-    deck.write_text(
+    # run the unit at both currents
+    figures = run_deck(
         f"* one {unit} unit at I/8 and I\n"
         f".lib {library} {corner}\n"
         f".temp {temperature}\n"
         f"XQ 0 0 emitter sky130_fd_pr__pnp_05v5_{unit}\n"
         f"Ibias 0 emitter {CURRENT / 8:g}\n"
         ".control\nop\necho \"veb_low = $&v(emitter)\"\n"
-        f"alter ibias {CURRENT:g}\nop\necho \"veb_high = $&v(emitter)\"\n.endc\n.end\n"
-    )
-
-    # run ngspice and read both points
-    log = directory / f"unit_{unit}.out"
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=directory, capture_output=True, text=True)
-    log.write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise MeasurementError(f"ngspice failed on {deck} (exit {result.returncode}), see {log}")
-    figures = read_printed(log)
+        f"alter ibias {CURRENT:g}\nop\necho \"veb_high = $&v(emitter)\"\n.endc\n.end\n",
+        directory, f"unit_{unit}")
     for name in ("veb_low", "veb_high"):
         if len(figures.get(name, [])) != 1:
-            raise MeasurementError(f"{log}: expected one {name} line")
+            raise MeasurementError(f"unit_{unit}: expected one {name} line")
     low, high = figures["veb_low"][0], figures["veb_high"][0]
     ideality = (high - low) / (thermal_voltage(temperature) * math.log(8))
     if not 0.9 < ideality < 1.5:

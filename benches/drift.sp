@@ -1,0 +1,52 @@
+* Drift bench
+
+* VREF is read from a DC sweep before any transient, so that a dead ring still
+* leaves vref_drift judged. The post script measures the frequency from the
+* waveforms over whole periods after the start-up has settled. The meas lines
+* time six periods of the same ring node again for the block check, and fail
+* where the ring does not run.
+
+* block under test with its clock load
+Xdut vdd 0 vref clk bandgap_vco
+Vsupply vdd 0 DC {vdd} PWL(0 0 1u {vdd})
+Cclock clk 0 50f
+
+* replica of the start-up switch, biased as M6 is, to read its leakage into the gate line
+Bgate gate_copy 0 V = v(xdut.xbandgap.gate)
+Bstartup startup_copy 0 V = v(xdut.xbandgap.startup)
+Vleak gate_copy leak_drain 0
+Xleak leak_drain startup_copy 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=2
+
+.control
+
+* sweep VREF and the start-up leakage over temperature
+dc temp -25 80 1
+wrdata drift_dc v(vref) i(vleak)
+
+* run one transient at each temperature
+option temp = -25
+tran 50n 100u 40u
+wrdata drift_tran_m25 v(clk) v(vref) v(xdut.xring.ring1)
+meas tran period_m25 trig v(xdut.xring.ring1) val=0.9 fall=2 targ v(xdut.xring.ring1) val=0.9 fall=8
+
+option temp = 0
+tran 50n 100u 40u
+wrdata drift_tran_0 v(clk) v(vref) v(xdut.xring.ring1)
+meas tran period_0 trig v(xdut.xring.ring1) val=0.9 fall=2 targ v(xdut.xring.ring1) val=0.9 fall=8
+
+option temp = 27
+tran 50n 100u 40u
+wrdata drift_tran_27 v(clk) v(vref) v(xdut.xring.ring1)
+meas tran period_27 trig v(xdut.xring.ring1) val=0.9 fall=2 targ v(xdut.xring.ring1) val=0.9 fall=8
+
+option temp = 55
+tran 50n 100u 40u
+wrdata drift_tran_55 v(clk) v(vref) v(xdut.xring.ring1)
+meas tran period_55 trig v(xdut.xring.ring1) val=0.9 fall=2 targ v(xdut.xring.ring1) val=0.9 fall=8
+
+option temp = 80
+tran 50n 100u 40u
+wrdata drift_tran_80 v(clk) v(vref) v(xdut.xring.ring1)
+meas tran period_80 trig v(xdut.xring.ring1) val=0.9 fall=2 targ v(xdut.xring.ring1) val=0.9 fall=8
+.endc
+.end

@@ -1,0 +1,31 @@
+* Start-up bench
+
+* The block starts from 0 V with a 1 us and a 1 ms supply ramp. The post script
+* holds the final VREF against the DC operating point and the final frequency
+* against the drift bench's measure, which the fast run repeats over 40 to 100 us.
+
+* block under test with its clock load
+Xdut vdd 0 vref clk bandgap_vco
+Vsupply vdd 0 DC {vdd} PWL(0 0 {ramp} {vdd})
+Cclock clk 0 50f
+.param ramp = 1u
+
+.control
+
+* read the DC operating point as the drift bench does
+op
+wrdata startup_op v(vref)
+
+* ramp the supply in 1 us
+alterparam ramp = 1u
+reset
+tran 50n 160u
+wrdata startup_fast v(clk) v(vref) v(xdut.xring.ring1)
+
+* ramp the supply in 1 ms
+alterparam ramp = 1m
+reset
+tran 100n 1.15m
+wrdata startup_slow v(clk) v(vref) v(xdut.xring.ring1)
+.endc
+.end

@@ -1,0 +1,172 @@
+"""Second measures of the block bench figures"""
+
+import argparse
+import re
+import sys
+from pathlib import Path
+
+from latwick.characterisation.block import DRIFT_TEMPERATURES, REFERENCE_TEMPERATURE
+from latwick.characterisation.waveforms import WaveformError, read_wrdata
+from latwick.simulation import SimulationError, model_header, read_printed, run_deck
+
+# The drift bench's meas spans six whole periods of the first ring node
+MEASURED_PERIODS = 6
+FREQUENCY_TOLERANCE = 0.005
+DRIFT_TOLERANCE = 0.3
+CURRENT_TOLERANCE = 0.03
+VREF_TOLERANCE = 1e-4
+CORNER_MODELS = {"tt": ("tt", "nom", "nom"), "ss": ("ss", "high", "high"), "ff": ("ff", "low", "low")}
+
+_MEASURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)(\s+\w+\s*=.*)?$")
+
+
+class CheckError(Exception):
+    """A second measure could not be made."""
+
+
+def read_measures(path, names):
+    """Return the named ngspice meas results of a run log."""
+    path = Path(path)
+    if not path.is_file():
+        raise CheckError(f"run log {path} not found")
+    found = {}
+    for line in path.read_text(errors="replace").splitlines():
+        match = _MEASURE.match(line)
+        if match and match.group(1) in names:
+            try:
+                found[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise CheckError(f"{path}: measure {match.group(1)} is not a number: {match.group(2)!r}") from None
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise CheckError(f"{path}: no measure {', '.join(missing)}")
+    return found
+
+
+def read_figures(path, names):
+    """Return one value of each named figure from a post log."""
+    try:
+        printed = read_printed(path)
+    except SimulationError as error:
+        raise CheckError(str(error)) from None
+    figures = {}
+    for name in names:
+        values = printed.get(name, [])
+        if len(values) != 1:
+            raise CheckError(f"{path}: expected one {name}, found {len(values)}")
+        figures[name] = values[0]
+    return figures
+
+
+def check_drift_frequency(folder, report):
+    """Hold the post's frequencies and freq_drift_pct against ngspice's own meas of the ring node."""
+    names = [f"period_{name}" for name in DRIFT_TEMPERATURES]
+    periods = read_measures(folder / "run.log", names)
+    figures = read_figures(folder / "post.log", [f"freq_{name}_khz" for name in DRIFT_TEMPERATURES]
+                           + ["freq_drift_pct"])
+    measured = {name: MEASURED_PERIODS / periods[f"period_{name}"] / 1e3 for name in DRIFT_TEMPERATURES}
+    for name, frequency in measured.items():
+        error = abs(figures[f"freq_{name}_khz"] / frequency - 1)
+        report(error <= FREQUENCY_TOLERANCE, f"{folder.name} frequency at {DRIFT_TEMPERATURES[name]:g} C: "
+               f"{figures[f'freq_{name}_khz']:.3f} kHz against {frequency:.3f} kHz by meas")
+    by_hand = max(100 * abs(frequency / measured["27"] - 1) for frequency in measured.values())
+    report(abs(figures["freq_drift_pct"] - by_hand) <= DRIFT_TOLERANCE,
+           f"{folder.name} freq_drift_pct: {figures['freq_drift_pct']:.3f} % against {by_hand:.3f} % by meas")
+
+
+def second_vref(folder, temperatures, corner):
+    """Return VREF at each temperature from separate operating points on the run's own cells."""
+    cells = folder / "cells.spice"
+    if not cells.is_file():
+        raise CheckError(f"cells {cells} not found")
+    lines = [f"* second VREF of {folder.name}", model_header(*CORNER_MODELS[corner]).rstrip("\n"),
+             ".option gminsteps=0", ".param vdd=1.8", f".include {cells.resolve()}",
+             "Xdut vdd 0 vref clk bandgap_vco", "Vsupply vdd 0 {vdd}", "Cclock clk 0 50f", ".control"]
+    for index, celsius in enumerate(temperatures):
+        lines += [f"option temp = {celsius:g}", "op", f'echo "vref_{index} = $&v(vref)"']
+    lines += [".endc", ".end"]
+    try:
+        printed = run_deck("\n".join(lines) + "\n", folder.parent.parent.parent / "check" / folder.name, "vref")
+    except SimulationError as error:
+        raise CheckError(str(error)) from None
+    values = []
+    for index in range(len(temperatures)):
+        found = printed.get(f"vref_{index}", [])
+        if len(found) != 1:
+            raise CheckError(f"the second VREF run printed {len(found)} values at {temperatures[index]:g} C")
+        values.append(found[0])
+    return values
+
+
+def check_drift_vref(folder, report):
+    """Hold vref_drift_pct against a hand formula on operating points simulated apart from the sweep."""
+    try:
+        temperatures, vectors = read_wrdata(folder / "drift_dc", ["vref", "leak"])
+    except WaveformError as error:
+        raise CheckError(str(error)) from None
+    figure = read_figures(folder / "post.log", ["vref_drift_pct"])["vref_drift_pct"]
+    reference_index = min(range(len(temperatures)), key=lambda index: abs(temperatures[index] - REFERENCE_TEMPERATURE))
+    worst_index = max(range(len(temperatures)),
+                      key=lambda index: abs(vectors["vref"][index] - vectors["vref"][reference_index]))
+    worst_temperature = temperatures[worst_index]
+    reference, worst = second_vref(folder, [REFERENCE_TEMPERATURE, worst_temperature], folder.name)
+    by_hand = 100 * abs(worst - reference) / reference
+    report(abs(worst - vectors["vref"][worst_index]) <= VREF_TOLERANCE
+           and abs(reference - vectors["vref"][reference_index]) <= VREF_TOLERANCE,
+           f"{folder.name} VREF at {worst_temperature:g} and 27 C: {worst:.5f} and {reference:.5f} V by op, "
+           f"{vectors['vref'][worst_index]:.5f} and {vectors['vref'][reference_index]:.5f} V in the sweep")
+    report(abs(figure - by_hand) <= 0.05 * max(by_hand, 0.02),
+           f"{folder.name} vref_drift_pct: {figure:.4f} % against {by_hand:.4f} % by hand from the op values")
+
+
+def check_current(folder, report):
+    """Hold idd_ua against ngspice's own average of the supply current."""
+    average = read_measures(folder / "run.log", ["supply_average"])["supply_average"]
+    figure = read_figures(folder / "post.log", ["idd_ua"])["idd_ua"]
+    by_meas = -1e6 * average
+    report(abs(figure / by_meas - 1) <= CURRENT_TOLERANCE,
+           f"{folder.name} idd_ua: {figure:.4f} uA against {by_meas:.4f} uA by meas")
+
+
+def run_checks(spec, report):
+    """Run every second measure on a sign-off run's spec folder."""
+    spec = Path(spec)
+    drift = sorted(path for path in (spec / "drift").glob("*") if path.is_dir())
+    if not drift:
+        raise CheckError(f"no drift runs under {spec}")
+    for folder in drift:
+        if folder.name not in CORNER_MODELS:
+            raise CheckError(f"drift run {folder.name} names no known corner")
+        check_drift_frequency(folder, report)
+        check_drift_vref(folder, report)
+    current = sorted(path for path in (spec / "current").glob("*_vdd_1.8") if path.is_dir())
+    if not current:
+        raise CheckError(f"no current runs at 1.8 V under {spec}")
+    for folder in current:
+        check_current(folder, report)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Hold the block figures against second measures.")
+    parser.add_argument("spec", help="spec folder of a bandgap_vco sign-off run")
+    arguments = parser.parse_args(argv)
+
+    # compare every figure with its second measure
+    failures = []
+
+    def report(passed, text):
+        print(f"{'pass' if passed else 'FAIL'} {text}", flush=True)
+        if not passed:
+            failures.append(text)
+
+    try:
+        run_checks(arguments.spec, report)
+    except CheckError as error:
+        print(f"BLOCK CHECK ERROR {error}")
+        return 2
+    print("BLOCK CHECK FAIL" if failures else "BLOCK CHECK PASS")
+    return 1 if failures else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,1 @@
+"""Design equations and sizing of the bandgap and ring VCO"""

@@ -1,0 +1,221 @@
+"""Block schematics from the sizes"""
+
+import argparse
+import json
+import sys
+from pathlib import Path
+
+from latwick.primitives.pnp_array import pnp_array_netlist
+from latwick.primitives.resistor_array import resistor_array_netlist
+
+NFET = "sky130_fd_pr__nfet_01v8"
+PFET = "sky130_fd_pr__pfet_01v8"
+MIM = "sky130_fd_pr__cap_mim_m3_1"
+PNP = "sky130_fd_pr__pnp_05v5_{unit}"
+
+BLOCK_CELLS = ("bandgap", "ring_vco", "bandgap_vco")
+PORTS = {
+    "bandgap": ("VDD", "VREF", "VSS"),
+    "ring_vco": ("VDD", "VREF", "CLK", "VSS"),
+    "bandgap_vco": ("VDD", "VSS", "VREF", "CLK"),
+}
+PNP_ARRAY = "pnp_array_bandgap"
+BANDGAP_RESISTORS = "resistor_array_bandgap"
+FILTER_RESISTOR = "resistor_array_filter"
+
+
+def size(value):
+    """Return a length in um as SPICE text."""
+    return f"{value:g}"
+
+
+def mos(name, drain, gate, source, bulk, device, geometry):
+    return f"X{name} {drain} {gate} {source} {bulk} {device} w={size(geometry['w'])} l={size(geometry['l'])}"
+
+
+def mim(name, top, bottom, geometry):
+    """Return one MIM unit, top plate first."""
+    return f"X{name} {top} {bottom} {MIM} w={size(geometry['w'])} l={size(geometry['l'])}"
+
+
+def resistor_array(name, array, groups):
+    return resistor_array_netlist(
+        name, array["width"], array["length"], sum(groups.values()), groups, array["dummies"]
+    )
+
+
+def bandgap_netlist(sizes):
+    """Return the bandgap subcircuit with the PNP and resistor arrays that it instantiates."""
+    core = sizes["bandgap"]
+    unit = core["mirror_unit"]
+    lines = [f".subckt bandgap {' '.join(PORTS['bandgap'])}"]
+
+    # PMOS mirror, one instance per unit
+    for branch, drain in (("M1", "emitter1"), ("M2", "r1_top"), ("M3", "VREF"), ("M4", "bias")):
+        count = core["mirror_units"][branch]
+        for index in range(count):
+            suffix = chr(ord("A") + index) if count > 1 else ""
+            lines.append(mos(f"{branch}{suffix}", drain, "gate", "VDD", "VDD", PFET, unit))
+
+    # PNP junctions B1 and B2 from the 1:8 array, B3 alone
+    lines.append(f"XB12 emitter1 r1_bottom VSS VSS {PNP_ARRAY}")
+    b3 = PNP.format(unit=core["pnp_unit"])
+    for index in range(core["b3_units"]):
+        lines.append(f"XB3_{index + 1} VSS VSS emitter3 {b3}")
+
+    # R1, R2 and R3 in one matched array
+    lines.append(f"XR r1_top r1_bottom VREF emitter3 VREF VSS VSS {BANDGAP_RESISTORS}")
+
+    # amplifier: the non-inverting input sits on the diode side of the load
+    pair = core["input_pair"]
+    for index in range(pair["fingers"]):
+        lines.append(mos(f"M8_{index + 1}", "load", "r1_top", "tail", "VSS", NFET, pair))
+    for index in range(pair["fingers"]):
+        lines.append(mos(f"M9_{index + 1}", "gate", "emitter1", "tail", "VSS", NFET, pair))
+    lines.append(mos("M10", "tail", "bias", "VSS", "VSS", NFET, core["tail"]))
+    lines.append(mos("M11", "bias", "bias", "VSS", "VSS", NFET, core["tail"]))
+    lines.append(mos("M12", "load", "load", "VDD", "VDD", PFET, core["amplifier_load"]))
+    lines.append(mos("M13", "gate", "load", "VDD", "VDD", PFET, core["amplifier_load"]))
+
+    # start-up: the pull-up lets go as VREF rises and the release holds the switch gate at VSS
+    startup = core["startup"]
+    lines.append(mos("M5", "startup", "VREF", "VDD", "VDD", PFET, startup["pull_up"]))
+    lines.append(mos("M6", "gate", "startup", "VSS", "VSS", NFET, startup["switch"]))
+    lines.append(mos("M7", "startup", "bias", "VSS", "VSS", NFET, startup["release"]))
+
+    # compensation to VDD and decoupling of VREF
+    for index in range(core["compensation"]["units"]):
+        lines.append(mim(f"C1_{index + 1}", "gate", "VDD", core["compensation"]))
+    for index in range(core["decoupling"]["units"]):
+        lines.append(mim(f"C2_{index + 1}", "VREF", "VSS", core["decoupling"]))
+    lines.append(".ends")
+
+    parts = [
+        pnp_array_netlist(PNP_ARRAY, core["pnp_unit"]),
+        resistor_array(BANDGAP_RESISTORS, core["resistor_array"], core["resistors"]),
+        "\n".join(lines) + "\n",
+    ]
+    return "\n".join(parts)
+
+
+def ring_vco_netlist(sizes):
+    """Return the ring VCO subcircuit with its filter resistor array."""
+    ring = sizes["ring_vco"]
+    stages = ring["stages"]
+    lines = [f".subckt ring_vco {' '.join(PORTS['ring_vco'])}"]
+
+    # control filter from VREF
+    lines.append(f"XRF VREF control VSS {FILTER_RESISTOR}")
+    for index in range(ring["filter_capacitor"]["units"]):
+        lines.append(mim(f"CF_{index + 1}", "control", "VSS", ring["filter_capacitor"]))
+
+    # starved stages, each loaded by a MIM unit
+    for stage in range(1, stages + 1):
+        before = f"ring{stages if stage == 1 else stage - 1}"
+        node = f"ring{stage}"
+        lines.append(mos(f"MP{stage}", node, before, "VDD", "VDD", PFET, ring["pull_up"]))
+        lines.append(mos(f"MN{stage}", node, before, f"starved{stage}", "VSS", NFET, ring["pull_down"]))
+        lines.append(mos(f"MS{stage}", f"starved{stage}", "control", "VSS", "VSS", NFET, ring["starving"]))
+        lines.append(mim(f"CL{stage}", node, "VSS", ring["load"]))
+
+    # Schmitt trigger on the last stage
+    schmitt = ring["schmitt"]
+    last = f"ring{stages}"
+    lines.append(mos("MSP1", "schmitt_p", last, "VDD", "VDD", PFET, schmitt["pmos"]))
+    lines.append(mos("MSP2", "restored", last, "schmitt_p", "VDD", PFET, schmitt["pmos"]))
+    lines.append(mos("MSP3", "schmitt_p", "restored", "VSS", "VDD", PFET, schmitt["pmos_feedback"]))
+    lines.append(mos("MSN1", "schmitt_n", last, "VSS", "VSS", NFET, schmitt["nmos"]))
+    lines.append(mos("MSN2", "restored", last, "schmitt_n", "VSS", NFET, schmitt["nmos"]))
+    lines.append(mos("MSN3", "schmitt_n", "restored", "VDD", "VSS", NFET, schmitt["nmos_feedback"]))
+
+    # buffer into CLK
+    source = "restored"
+    for index, inverter in enumerate(ring["buffer"], start=1):
+        drain = "CLK" if index == len(ring["buffer"]) else f"buffer{index}"
+        lines.append(mos(f"MBP{index}", drain, source, "VDD", "VDD", PFET, inverter["pmos"]))
+        lines.append(mos(f"MBN{index}", drain, source, "VSS", "VSS", NFET, inverter["nmos"]))
+        source = drain
+    lines.append(".ends")
+
+    filter_resistor = ring["filter_resistor"]
+    parts = [
+        resistor_array(FILTER_RESISTOR, filter_resistor, {"RF": filter_resistor["units"]}),
+        "\n".join(lines) + "\n",
+    ]
+    return "\n".join(parts)
+
+
+def bandgap_vco_netlist(sizes):
+    """Return the whole block, the bandgap feeding the ring VCO."""
+    lines = [
+        f".subckt bandgap_vco {' '.join(PORTS['bandgap_vco'])}",
+        "Xbandgap VDD VREF VSS bandgap",
+        "Xring VDD VREF CLK VSS ring_vco",
+        ".ends",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+WRITERS = {
+    "bandgap": bandgap_netlist,
+    "ring_vco": ring_vco_netlist,
+    "bandgap_vco": bandgap_vco_netlist,
+}
+
+
+def block_netlist(cell, sizes):
+    """Return one block cell's schematic text."""
+    if cell not in WRITERS:
+        raise KeyError(f"unknown block cell {cell}")
+    return WRITERS[cell](sizes)
+
+
+def simulation_netlist(sizes):
+    """Return every block cell in one text, for the design's own runs."""
+    return "\n".join(block_netlist(cell, sizes) for cell in BLOCK_CELLS)
+
+
+def cell_text(cell, sizes, source):
+    """Return one block cell's schematic file with its generated-file header."""
+    header = f"* {cell}\n* Generated by python3 -m latwick.design.netlists from {source}. Do not edit.\n\n"
+    return header + block_netlist(cell, sizes).rstrip("\n") + "\n"
+
+
+def write_cells(sizes_path, directory):
+    """Type out every block cell from a sizes file, returning the paths written."""
+    sizes_path = Path(sizes_path)
+    if not sizes_path.is_file():
+        raise FileNotFoundError(f"sizes file {sizes_path} not found")
+    sizes = json.loads(sizes_path.read_text())
+    for part in ("bandgap", "ring_vco"):
+        if part not in sizes:
+            raise KeyError(f"{sizes_path} holds no {part} sizes")
+    directory = Path(directory)
+    directory.mkdir(parents=True, exist_ok=True)
+    written = []
+    for cell in BLOCK_CELLS:
+        path = directory / f"{cell}.spice"
+        path.write_text(cell_text(cell, sizes, sizes_path.name))
+        written.append(path)
+    return written
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Type out the block schematics from a sizes file.")
+    parser.add_argument("sizes", help="sizes written by python3 -m latwick.design")
+    parser.add_argument("directory", help="folder of the cell schematics")
+    arguments = parser.parse_args(argv)
+
+    # write the three cells
+    try:
+        paths = write_cells(arguments.sizes, arguments.directory)
+    except (OSError, KeyError, ValueError) as error:
+        print(f"netlists: ERROR {error}", file=sys.stderr)
+        return 2
+    for path in paths:
+        print(f"netlists: wrote {path}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

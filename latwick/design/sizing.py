@@ -1,0 +1,266 @@
+"""Sizing of the bandgap and ring VCO"""
+
+import math
+from pathlib import Path
+
+from latwick.design import devices, equations, netlists
+from latwick.primitives.resistor_array import arrangement
+from latwick.simulation import XHIGH_SHEET, SimulationError
+
+# Targets from the architecture's first-cut budget
+BRANCH_CURRENT = 0.5e-6
+DENSITY_RATIO = 8
+VREF_TARGET = 1.0
+ZTC_MARGIN = 0.03
+RING_STAGES = 5
+RING_FREQUENCY = 200e3
+REFERENCE_TEMPERATURE = 27.0
+DRIFT_TEMPERATURES = [-25.0 + step for step in range(106)]
+
+# Devices chosen by hand, with the reasons in the design guide
+PNP_UNIT = "W3p40L3p40"
+MIRROR_UNIT = {"w": 4.0, "l": 16.0}
+MIRROR_UNITS = {"M1": 1, "M2": 1, "M3": 2, "M4": 1}
+AMPLIFIER_LOAD = {"w": 4.0, "l": 16.0}
+INPUT_PAIR = {"w": 10.0, "l": 3.0, "fingers": 4}
+TAIL = {"w": 10.0, "l": 2.0}
+STARTUP = {
+    "pull_up": {"w": 1.0, "l": 20.0},
+    "switch": {"w": 0.42, "l": 2.0},
+    "release": {"w": 4.0, "l": 1.0},
+}
+COMPENSATION = {"w": 20.0, "l": 20.0, "units": 1}
+DECOUPLING = {"w": 20.0, "l": 20.0, "units": 2}
+RESISTOR_UNIT = {"width": 1.41, "length": 18.4, "dummies": 1}
+
+STARVING_LENGTH = 20.0
+PULL_UP = {"w": 0.42, "l": 1.0}
+PULL_DOWN = {"w": 1.0, "l": 0.5}
+LOAD_SIDE_LIMIT = (8.0, 30.0)
+FILTER_RESISTOR = {"width": 0.35, "length": 18.4, "dummies": 1, "units": 8}
+FILTER_CAPACITOR = {"w": 20.0, "l": 20.0, "units": 2}
+SCHMITT = {
+    "pmos": {"w": 0.42, "l": 2.0},
+    "pmos_feedback": {"w": 0.42, "l": 1.0},
+    "nmos": {"w": 0.42, "l": 2.0},
+    "nmos_feedback": {"w": 0.42, "l": 1.0},
+}
+BUFFER = [
+    {"pmos": {"w": 0.84, "l": 0.15}, "nmos": {"w": 0.42, "l": 0.15}},
+    {"pmos": {"w": 2.0, "l": 0.15}, "nmos": {"w": 1.0, "l": 0.15}},
+]
+
+# The kit's W < 0.55 um, L > 8 um bin has a negative Pclm at ss, which BSIM4 refuses
+NARROW_LONG_WIDTH = 0.55
+NARROW_LONG_LENGTH = 8.0
+
+
+def snap(value, step=0.01):
+    return round(round(value / step) * step, 6)
+
+
+def check_bins(sizes):
+    """Raise on any MOSFET that falls in the kit's bin with no valid ss model."""
+    found = []
+
+    def visit(node, path):
+        if isinstance(node, dict):
+            if "w" in node and "l" in node and node["w"] < NARROW_LONG_WIDTH and node["l"] > NARROW_LONG_LENGTH:
+                found.append(path)
+            for key, value in node.items():
+                visit(value, f"{path}.{key}")
+        elif isinstance(node, list):
+            for index, value in enumerate(node):
+                visit(value, f"{path}[{index}]")
+
+    visit(sizes, "sizes")
+    if found:
+        raise SimulationError(f"W under {NARROW_LONG_WIDTH} um with L over {NARROW_LONG_LENGTH} um has no ss model: "
+                              + ", ".join(found))
+
+
+def junction_at(figures, current):
+    """Return VEB of one unit at 27 C and another current, from the log law and the measured ideality."""
+    vt = equations.thermal_voltage(REFERENCE_TEMPERATURE)
+    return figures["veb"][1] + figures["ideality"] * vt * math.log(current / BRANCH_CURRENT)
+
+
+def output_junction(figures, r2):
+    """Return VEB3 and its current at 27 C, fed from VREF through R2."""
+    veb3 = figures["veb"][1]
+    for _ in range(20):
+        current = (VREF_TARGET - veb3) / r2
+        veb3 = junction_at(figures, current)
+    return veb3, (VREF_TARGET - veb3) / r2
+
+
+def output_units(ideal, groups):
+    """Return the whole R3 count nearest the ideal that still leaves a common-centroid row."""
+    for count in sorted({math.floor(ideal), math.ceil(ideal), math.floor(ideal) - 1, math.ceil(ideal) + 1},
+                        key=lambda count: (abs(count - ideal), count)):
+        try:
+            arrangement({**groups, "R3": count})
+        except ValueError:
+            continue
+        return count
+    raise SimulationError(f"no R3 count near {ideal:.2f} units fits a common-centroid row beside {groups}")
+
+
+def bandgap_sizes(units):
+    return {
+        "mirror_unit": dict(MIRROR_UNIT),
+        "mirror_units": dict(MIRROR_UNITS),
+        "amplifier_load": dict(AMPLIFIER_LOAD),
+        "input_pair": dict(INPUT_PAIR),
+        "tail": dict(TAIL),
+        "startup": {key: dict(value) for key, value in STARTUP.items()},
+        "compensation": dict(COMPENSATION),
+        "decoupling": dict(DECOUPLING),
+        "pnp_unit": PNP_UNIT,
+        "b3_units": 1,
+        "resistor_array": dict(RESISTOR_UNIT),
+        "resistors": dict(units),
+    }
+
+
+def gains(figures, r1, r2):
+    """Return K from equation (6) for flat resistors and for resistors with the kit's coefficient."""
+    veb3, _ = output_junction(figures, r2)
+    slope = equations.junction_slope(figures["vg0"], figures["exponent_ptat"], figures["veb"][1])
+    eta = equations.current_exponent(slope, VREF_TARGET - veb3)
+    m = figures["exponent_ptat"] + 1
+    tc1 = -1.47e-3 - 5e-7 * XHIGH_SHEET["nom"]
+    kelvin0 = REFERENCE_TEMPERATURE + equations.KELVIN
+    flat = equations.bandgap_gain(figures["vg0"], veb3, m - eta, DENSITY_RATIO, figures["ideality"])
+    restored = equations.bandgap_gain(figures["vg0"], veb3, m - (eta - kelvin0 * tc1), DENSITY_RATIO,
+                                      figures["ideality"])
+    return flat, restored, veb3, eta
+
+
+def worst_drift_pct(values):
+    reference = values[DRIFT_TEMPERATURES.index(REFERENCE_TEMPERATURE)]
+    return max(100 * abs(value / reference - 1) for value in values)
+
+
+def size_bandgap(corner, directory, log):
+    """Return the bandgap sizes and the figures they rest on."""
+    directory = Path(directory)
+
+    # read the junction and resistor figures
+    log("simulating the PNP junctions")
+    junction = devices.junction(corner, directory / "junction", PNP_UNIT, BRANCH_CURRENT)
+    vt0 = equations.thermal_voltage(REFERENCE_TEMPERATURE)
+    ideality = junction["dveb"][1] / (vt0 * math.log(DENSITY_RATIO))
+    vg0, exponent = equations.fit_junction(list(devices.TEMPERATURES), junction["veb"], REFERENCE_TEMPERATURE)
+    figures = {"veb": junction["veb"], "dveb": junction["dveb"], "ideality": ideality, "vg0": vg0,
+               "exponent_ptat": exponent}
+    log(f"VEB {junction['veb'][1]:.4f} V, dVEB {1000 * junction['dveb'][1]:.2f} mV, n {ideality:.4f}, "
+        f"VG0 {vg0:.4f} V, m {exponent + 1:.3f}")
+    unit = devices.resistance(corner, directory / "resistor", "sky130_fd_pr__res_xhigh_po_1p41",
+                              RESISTOR_UNIT["length"])
+    figures["resistor_unit_ohm"] = unit
+    log(f"res_xhigh_po_1p41 unit of {RESISTOR_UNIT['length']:g} um: {unit / 1000:.2f} kOhm")
+
+    # set R1 for the branch current and K from equation (6)
+    n1 = round(junction["dveb"][1] / BRANCH_CURRENT / unit)
+    r1 = n1 * unit
+    flat, restored, veb3, eta = gains(figures, r1, 10.5 * r1 / 2)
+    flat, restored, veb3, eta = gains(figures, r1, (flat + restored) / 4 * r1)
+    figures.update({"gain_flat": flat, "gain_restored": restored, "veb3": veb3, "eta3": eta})
+    log(f"R1 {n1} units, K {flat:.3f} with flat resistors and {restored:.3f} with their coefficient restored")
+
+    # trim R2 and R3 by simulating the candidates flat and restored
+    centre = round((flat + restored) / 2 * n1 / 2)
+    best = None
+    for n2 in (centre - 1, centre, centre + 1):
+        r2 = n2 * unit
+        veb3, _ = output_junction(figures, r2)
+        gain = 2 * n2 / n1
+        n3 = output_units(equations.output_resistor(VREF_TARGET, veb3, gain, junction["dveb"][1], r2) / unit,
+                          {"R1": n1, "R2": n2})
+        sizes = {"bandgap": bandgap_sizes({"R1": n1, "R2": n2, "R3": n3})}
+        drifts = []
+        for restored_tc in (False, True):
+            label = "restored" if restored_tc else "flat"
+            values = devices.bandgap_sweep(corner, directory / f"trim_{n2}_{label}", sizes, DRIFT_TEMPERATURES,
+                                           restored=restored_tc)
+            drifts.append(worst_drift_pct(values))
+        log(f"R2 {n2} units, R3 {n3}: drift {drifts[0]:.3f} % flat and {drifts[1]:.3f} % restored")
+        if best is None or max(drifts) < best[0]:
+            best = (max(drifts), n2, n3)
+    _, n2, n3 = best
+
+    # scale R3 so that the simulated VREF meets the target
+    vref = devices.bandgap_sweep(corner, directory / "vref", {"bandgap": bandgap_sizes(
+        {"R1": n1, "R2": n2, "R3": n3})}, [REFERENCE_TEMPERATURE - 5, REFERENCE_TEMPERATURE,
+                                           REFERENCE_TEMPERATURE + 5])[1]
+    unscaled = vref * (n2 + n3) / n3
+    n3 = output_units(n2 * VREF_TARGET / (unscaled - VREF_TARGET), {"R1": n1, "R2": n2})
+    figures["vref_unscaled"] = unscaled
+    log(f"R2 {n2} units, R3 {n3} units for VREF {VREF_TARGET:g} V (VEB3 + K dVEB = {unscaled:.4f} V)")
+    return bandgap_sizes({"R1": n1, "R2": n2, "R3": n3}), figures
+
+
+def ring_sizes(starving_width, load_side):
+    return {
+        "stages": RING_STAGES,
+        "pull_up": dict(PULL_UP),
+        "pull_down": dict(PULL_DOWN),
+        "starving": {"w": starving_width, "l": STARVING_LENGTH},
+        "load": {"w": load_side, "l": load_side},
+        "filter_resistor": dict(FILTER_RESISTOR),
+        "filter_capacitor": dict(FILTER_CAPACITOR),
+        "schmitt": {key: dict(value) for key, value in SCHMITT.items()},
+        "buffer": [{key: dict(value) for key, value in inverter.items()} for inverter in BUFFER],
+    }
+
+
+def size_ring(corners, directory, log):
+    """Return the ring VCO sizes and the figures they rest on."""
+    directory = Path(directory)
+    figures = {}
+
+    # check that VREF biases the starving NMOS above its zero-coefficient point
+    probe = {"w": 1.0, "l": STARVING_LENGTH}
+    ztc = {}
+    for name, corner in corners.items():
+        ztc[name] = devices.zero_tc_voltage(corner, directory / f"ztc_{name}", probe, vds=0.9)
+    figures["ztc_v"] = ztc
+    log("zero-coefficient gate voltage " + ", ".join(f"{value:.3f} V at {name}" for name, value in ztc.items()))
+    if max(ztc.values()) + ZTC_MARGIN > VREF_TARGET:
+        raise SimulationError(f"VREF {VREF_TARGET:g} V is within {ZTC_MARGIN:g} V of the zero-coefficient point")
+
+    # take the swing from |Vtp| of a 1/1 PMOS at 100 nA
+    tt = corners["tt"]
+    vsg = devices.pmos_threshold(tt, directory / "threshold", {"w": 1.0, "l": 1.0}, 100e-9)
+    swing = vsg[1]
+    figures["vtp_v"] = vsg
+    log(f"|Vtp| {swing:.3f} V at 27 C")
+
+    # size the load for 0.5 pF and the starving current from equation (3)
+    area = devices.capacitance(tt, directory / "mim", {"w": 10.0, "l": 10.0}) / 100.0
+    side = snap(math.sqrt(0.5e-12 / area), 0.5)
+    side = min(max(side, LOAD_SIDE_LIMIT[0]), LOAD_SIDE_LIMIT[1])
+    load = area * side * side
+    current = equations.ring_current(RING_FREQUENCY, RING_STAGES, load, swing)
+    per_width = devices.mos_current(tt, directory / "starving", netlists.NFET, probe, VREF_TARGET, 0.9)[1]
+    width = snap(max(current / per_width, NARROW_LONG_WIDTH))
+    figures.update({"mim_f_per_um2": area, "load_f": load, "starving_current_a": current})
+    log(f"load {side:g} x {side:g} um ({load * 1e15:.0f} fF), starving current {current * 1e9:.0f} nA, "
+        f"W {width:g} um at L {STARVING_LENGTH:g} um")
+
+    # trim the starving width once by simulating the ring
+    frequency = devices.ring_frequency(tt, directory / "ring", {"ring_vco": ring_sizes(width, side)}, VREF_TARGET)
+    width = snap(max(width * RING_FREQUENCY / frequency, NARROW_LONG_WIDTH))
+    figures["first_frequency_hz"] = frequency
+    log(f"ring at {frequency / 1000:.1f} kHz, starving width trimmed to {width:g} um")
+    return ring_sizes(width, side), figures
+
+
+def size_block(corners, directory, log=print):
+    """Return the sizes of the whole block with the device figures behind them."""
+    bandgap, bandgap_figures = size_bandgap(corners["tt"], Path(directory) / "bandgap", log)
+    ring, ring_figures = size_ring(corners, Path(directory) / "ring", log)
+    sizes = {"bandgap": bandgap, "ring_vco": ring, "figures": {"bandgap": bandgap_figures, "ring_vco": ring_figures}}
+    check_bins(sizes)
+    return sizes

@@ -1,0 +1,90 @@
+"""Second measure check tests"""
+
+import shutil
+from pathlib import Path
+
+import pytest
+
+from latwick.characterisation import block_check
+
+CASES = Path(__file__).parent / "cases" / "block_check"
+
+
+def case_folder(tmp_path, case, name):
+    """Copy one case into a run folder, its logs under the names that signoff gives them."""
+    folder = tmp_path / name
+    folder.mkdir(parents=True)
+    for source, target in (("run.txt", "run.log"), ("post.txt", "post.log")):
+        shutil.copy(CASES / case / source, folder / target)
+    return folder
+
+
+def collect():
+    results = []
+    return results, lambda passed, text: results.append((passed, text))
+
+
+def test_drift_frequencies_agree_with_the_measures(tmp_path):
+    print("drift case whose frequencies lie 0.2 % above the meas")
+    results, report = collect()
+    block_check.check_drift_frequency(case_folder(tmp_path, "tt", "tt"), report)
+    assert len(results) == 6 and all(passed for passed, _ in results)
+
+
+def test_doubled_frequency_is_caught(tmp_path):
+    print("drift case with the 27 C frequency doubled")
+    folder = case_folder(tmp_path, "tt", "tt")
+    post = folder / "post.log"
+    post.write_text(post.read_text().replace("freq_27_khz = 200.4", "freq_27_khz = 400.8"))
+    results, report = collect()
+    block_check.check_drift_frequency(folder, report)
+    assert [text for passed, text in results if not passed] == [results[2][1]]
+
+
+def test_drift_percentage_off_by_a_factor_of_two_is_caught(tmp_path):
+    print("drift case with freq_drift_pct halved")
+    folder = case_folder(tmp_path, "tt", "tt")
+    post = folder / "post.log"
+    post.write_text(post.read_text().replace("freq_drift_pct = 2.73973", "freq_drift_pct = 1.36986"))
+    results, report = collect()
+    block_check.check_drift_frequency(folder, report)
+    assert not results[-1][0]
+
+
+def test_current_agrees_with_the_measure(tmp_path):
+    print("current case 0.02 % from the meas")
+    results, report = collect()
+    block_check.check_current(case_folder(tmp_path, "current", "tt_temp_27_vdd_1.8"), report)
+    assert results and all(passed for passed, _ in results)
+
+
+def test_current_of_the_wrong_sense_is_caught(tmp_path):
+    print("current case with the post's figure negated")
+    folder = case_folder(tmp_path, "current", "tt_temp_27_vdd_1.8")
+    (folder / "post.log").write_text("idd_ua = -4.0209\n")
+    results, report = collect()
+    block_check.check_current(folder, report)
+    assert not results[0][0]
+
+
+def test_missing_measure_fails(tmp_path):
+    print("drift case whose run log lost the 80 C measure")
+    folder = case_folder(tmp_path, "tt", "tt")
+    run = folder / "run.log"
+    run.write_text("\n".join(line for line in run.read_text().splitlines() if "period_80" not in line) + "\n")
+    with pytest.raises(block_check.CheckError, match="period_80"):
+        block_check.check_drift_frequency(folder, collect()[1])
+
+
+def test_garbled_measure_fails(tmp_path):
+    print("current case with a garbled measure")
+    folder = case_folder(tmp_path, "current", "tt_temp_27_vdd_1.8")
+    (folder / "run.log").write_text("supply_average      =  -4.02e-0x6 from=  4.0e-05 to=  1.0e-04\n")
+    with pytest.raises(block_check.CheckError, match="not a number"):
+        block_check.check_current(folder, collect()[1])
+
+
+def test_spec_folder_without_drift_runs_fails(tmp_path, capsys):
+    print("checking an empty spec folder")
+    assert block_check.main([str(tmp_path)]) == 2
+    assert "BLOCK CHECK ERROR" in capsys.readouterr().out

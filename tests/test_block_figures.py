@@ -1,0 +1,256 @@
+"""Block bench figure tests"""
+
+import math
+
+import pytest
+
+from cases import waveforms
+from latwick.characterisation import block
+from latwick.characterisation.waveforms import WaveformError
+
+
+def parabola(cold, hot):
+    """Return VREF(T) of 1 V at 27 C that is off by the given fractions at -25 and 80 C."""
+    def vref(celsius):
+        if celsius <= 27:
+            return 1.0 + cold * ((27 - celsius) / 52) ** 2
+        return 1.0 + hot * ((celsius - 27) / 53) ** 2
+    return vref
+
+
+def test_drift_takes_the_cold_end_when_it_is_worse(tmp_path):
+    print("drift with the cold end 0.6 % off and the hot end 0.2 % off")
+    waveforms.write_drift(tmp_path, parabola(-0.006, 0.002))
+    figures, notes = block.drift_figures(tmp_path, 1.8)
+    assert figures["vref_drift_pct"] == pytest.approx(0.6, abs=1e-6)
+    assert not notes
+
+
+def test_drift_takes_the_hot_end_when_it_is_worse(tmp_path):
+    print("drift with the cold end 0.2 % off and the hot end 0.6 % off")
+    waveforms.write_drift(tmp_path, parabola(-0.002, 0.006))
+    figures, _ = block.drift_figures(tmp_path, 1.8)
+    assert figures["vref_drift_pct"] == pytest.approx(0.6, abs=1e-6)
+
+
+def test_drift_just_past_the_limit_reads_past_it(tmp_path):
+    print("drift of 1.01 % at 80 C")
+    waveforms.write_drift(tmp_path, parabola(0.0, -0.0101))
+    figures, _ = block.drift_figures(tmp_path, 1.8)
+    assert figures["vref_drift_pct"] == pytest.approx(1.01, abs=1e-6)
+    assert figures["vref_drift_pct"] > 1.0
+
+
+def test_frequency_drift_takes_the_worse_end_in_both_orders(tmp_path):
+    for cold, hot, worst in ((208e3, 198e3, 4.0), (198e3, 208e3, 4.0)):
+        print(f"frequency {cold / 1e3:g} kHz cold and {hot / 1e3:g} kHz hot against 200 kHz")
+        directory = tmp_path / f"case_{int(cold)}"
+        waveforms.write_drift(directory, frequencies={"m25": cold, "80": hot})
+        figures, _ = block.drift_figures(directory, 1.8)
+        assert figures["freq_drift_pct"] == pytest.approx(worst, abs=0.05)
+
+
+def test_frequency_just_past_the_limit_reads_past_it(tmp_path):
+    print("frequency 8.1 % high at 80 C")
+    waveforms.write_drift(tmp_path, frequencies={"80": 216.2e3})
+    figures, _ = block.drift_figures(tmp_path, 1.8)
+    assert figures["freq_drift_pct"] > 8.0
+
+
+def test_dead_ring_leaves_only_the_vref_figure(tmp_path):
+    print("drift with the ring dead at 80 C")
+    waveforms.write_drift(tmp_path, parabola(-0.002, 0.002), dead=("80",))
+    figures, notes = block.drift_figures(tmp_path, 1.8)
+    assert "vref_drift_pct" in figures
+    assert "freq_drift_pct" not in figures
+    assert any("80 C" in note for note in notes)
+
+
+def test_leakage_is_the_largest_over_the_sweep(tmp_path):
+    print("leakage rising with temperature")
+    waveforms.write_drift(tmp_path, leak=1e-12)
+    figures, _ = block.drift_figures(tmp_path, 1.8)
+    assert figures["startup_leak_na"] == pytest.approx(1e-3 * 1.8, rel=1e-6)
+
+
+def test_missing_drift_file_fails(tmp_path):
+    print("drift with no DC sweep file")
+    waveforms.write_drift(tmp_path)
+    (tmp_path / "drift_dc").unlink()
+    with pytest.raises(WaveformError, match="not found"):
+        block.drift_figures(tmp_path, 1.8)
+
+
+def test_garbled_drift_file_fails(tmp_path):
+    print("drift with a garbled transient line")
+    waveforms.write_drift(tmp_path)
+    path = tmp_path / "drift_tran_27"
+    path.write_text(path.read_text() + " 1.0e-4 nan? 1.0e-4 0.9 1.0e-4 0.9\n")
+    with pytest.raises(WaveformError, match="unreadable"):
+        block.drift_figures(tmp_path, 1.8)
+
+
+def test_short_sweep_fails(tmp_path):
+    print("drift sweep that stops at 79 C")
+    waveforms.write_drift(tmp_path)
+    path = tmp_path / "drift_dc"
+    path.write_text("\n".join(path.read_text().splitlines()[:-1]) + "\n")
+    with pytest.raises(WaveformError, match="not -25 to 80"):
+        block.drift_figures(tmp_path, 1.8)
+
+
+def test_clock_that_stops_fails(tmp_path):
+    print("ring running with the clock flat")
+    times, ring, _, _ = waveforms.oscillation(0, 60e-6, 200e3)
+    with pytest.raises(WaveformError, match="clock gives 0 edges"):
+        block.clock_frequency(times, ring, [0.0] * len(times), 1.8)
+
+
+def test_supply_shift_takes_the_worse_supply_in_both_orders(tmp_path):
+    for low, high in ((203e3, 199e3), (199e3, 203e3)):
+        print(f"{low / 1e3:g} kHz at 1.71 V and {high / 1e3:g} kHz at 1.89 V against 200 kHz")
+        directory = tmp_path / f"case_{int(low)}"
+        waveforms.write_supply(directory, {"171": low, "180": 200e3, "189": high})
+        figures, _ = block.supply_figures(directory)
+        assert figures["freq_shift_pct"] == pytest.approx(1.5, abs=0.03)
+
+
+def test_supply_shift_just_past_the_limit_reads_past_it(tmp_path):
+    print("2.1 % shift at 1.89 V")
+    waveforms.write_supply(tmp_path, {"171": 200e3, "180": 200e3, "189": 204.2e3})
+    figures, _ = block.supply_figures(tmp_path)
+    assert figures["freq_shift_pct"] > 2.0
+
+
+def test_missing_supply_file_fails(tmp_path):
+    print("supply bench with the 1.89 V file missing")
+    waveforms.write_supply(tmp_path, {"171": 200e3, "180": 200e3})
+    with pytest.raises(WaveformError, match="not found"):
+        block.supply_figures(tmp_path)
+
+
+def test_current_is_the_average_over_whole_periods(tmp_path):
+    print("5 uA with a ripple at the VCO frequency")
+    waveforms.write_current(tmp_path, 5e-6)
+    figures, _ = block.current_figures(tmp_path, 1.8)
+    assert figures["idd_ua"] == pytest.approx(5.0, rel=2e-3)
+
+
+def test_current_just_past_the_limit_reads_past_it(tmp_path):
+    print("20.1 uA")
+    waveforms.write_current(tmp_path, 20.1e-6)
+    figures, _ = block.current_figures(tmp_path, 1.8)
+    assert figures["idd_ua"] > 20.0
+
+
+def test_settle_time_follows_the_exponential_by_hand():
+    print("frequency settling as 1 - exp(-t/tau) after a 1 us ramp")
+    tau, ramp = 10e-6, 1e-6
+    times, ring, clock, vref = waveforms.oscillation(
+        0, 300e-6, 200e3, 200, frequency_at=lambda t: 200e3 * (1 - math.exp(-t / tau)) + 1e3)
+    series = block.period_series(times, ring, vref, 1.8)
+    frequency, level = block.final_values(series)
+
+    # the last period outside 2 % ends about tau ln(1/0.02) after the start
+    expected = tau * math.log(200e3 / (0.02 * frequency)) - ramp
+    settled = block.settle_after(series, ramp, frequency, level)
+    assert settled == pytest.approx(expected, abs=1 / frequency)
+
+
+def test_settle_before_the_ramp_ends_reads_zero():
+    print("block settled before a 1 ms ramp ends")
+    times, ring, clock, vref = waveforms.oscillation(0, 1.15e-3, 200e3, 50)
+    series = block.period_series(times, ring, vref, 1.8)
+    frequency, level = block.final_values(series)
+    assert block.settle_after(series, 1e-3, frequency, level) == 0.0
+
+
+def test_vref_just_past_its_band_is_unsettled():
+    print("VREF 1.01 % off until 30 us")
+    times, ring, clock, vref = waveforms.oscillation(
+        0, 160e-6, 200e3, 200, vref_at=lambda t: 1.0101 if t < 30e-6 else 1.0)
+    series = block.period_series(times, ring, vref, 1.8)
+    frequency, level = block.final_values(series)
+
+    # the last period wholly at 1.0101 V runs from 22.5 to 27.5 us
+    settled = block.settle_after(series, 1e-6, frequency, level)
+    assert settled == pytest.approx(26.5e-6, abs=1e-8)
+
+
+def test_vref_just_inside_its_band_is_settled():
+    print("VREF 0.99 % off until 30 us")
+    times, ring, clock, vref = waveforms.oscillation(
+        0, 160e-6, 200e3, 200, vref_at=lambda t: 1.0099 if t < 30e-6 else 1.0)
+    series = block.period_series(times, ring, vref, 1.8)
+    frequency, level = block.final_values(series)
+
+    # the block counts as settled from its first whole period, which starts at 2.5 us
+    assert block.settle_after(series, 1e-6, frequency, level) == pytest.approx(1.5e-6, abs=1e-9)
+
+
+def test_startup_final_vref_past_the_drift_value_leaves_the_figure_out(tmp_path):
+    print("both ramps end 1.01 % above the DC VREF")
+    steady = (None, lambda t: 1.0101)
+    waveforms.write_startup(tmp_path, steady, steady, vref_op=1.0)
+    figures, notes = block.startup_figures(tmp_path, 1.8)
+    assert "settle_fast_us" not in figures and "settle_slow_us" not in figures
+    assert len(notes) == 2
+
+
+def test_startup_final_vref_inside_the_drift_value_gives_the_figures(tmp_path):
+    print("both ramps end 0.99 % above the DC VREF")
+    steady = (None, lambda t: 1.0099)
+    waveforms.write_startup(tmp_path, steady, steady, vref_op=1.0)
+    figures, notes = block.startup_figures(tmp_path, 1.8)
+    assert figures["settle_fast_us"] == pytest.approx(1.5, abs=1e-6)
+    assert figures["settle_slow_us"] == 0.0
+    assert not notes
+
+
+def test_startup_with_a_dead_clock_fails(tmp_path):
+    print("start-up with the ring running and the clock flat at the end")
+    steady = (None, None)
+    waveforms.write_startup(tmp_path, steady, steady)
+    path = tmp_path / "startup_slow"
+    lines = []
+    for line in path.read_text().splitlines():
+        fields = line.split()
+        fields[1] = "0.0"
+        lines.append(" ".join(fields))
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(WaveformError, match="clock gives 0 edges"):
+        block.startup_figures(tmp_path, 1.8)
+
+
+def test_startup_with_the_operating_point_missing_fails(tmp_path):
+    print("start-up bench with no operating point file")
+    steady = (None, None)
+    waveforms.write_startup(tmp_path, steady, steady)
+    (tmp_path / "startup_op").unlink()
+    with pytest.raises(WaveformError, match="not found"):
+        block.startup_figures(tmp_path, 1.8)
+
+
+def test_command_without_a_run_folder_fails(monkeypatch, capsys):
+    print("post script with SIGNOFF_DIR unset")
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert block.main(["drift"]) == 2
+    assert "SIGNOFF_DIR" in capsys.readouterr().out
+
+
+def test_command_without_a_supply_fails(tmp_path, monkeypatch, capsys):
+    print("post script with SIGNOFF_VDD unset")
+    waveforms.write_drift(tmp_path)
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    assert block.main(["drift", "--directory", str(tmp_path)]) == 2
+    assert "SIGNOFF_VDD" in capsys.readouterr().out
+
+
+def test_command_prints_figures(tmp_path, monkeypatch, capsys):
+    print("post script on a clean drift run")
+    waveforms.write_drift(tmp_path, parabola(-0.002, 0.002))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    assert block.main(["drift", "--directory", str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    assert "vref_drift_pct = 0.2" in out
+    assert "freq_drift_pct = " in out

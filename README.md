@@ -5,10 +5,12 @@ timing block of an always-on wake-up receiver built from them. The block, `bandg
 bandgap reference whose output VREF drives a current-starved ring VCO. Its plan is the project's
 architecture document, and its specification is the pair of locked limits files in `signoff/`.
 
-This release holds the two cells at the centre of the bandgap, the 1:8 PNP array and the
-res_xhigh_po resistor array, each at two sizes and signed off in DRC, LVS and extraction. The
-block itself, its other primitives and its hand-over views are not built yet. `signoff/pending`
-lists every part that is still open.
+This release holds two parts. The 1:8 PNP array and the res_xhigh_po resistor array, the cells
+at the centre of the bandgap, are each drawn at two sizes and signed off in DRC, LVS and
+extraction. The block is sized and its schematic is typed out, and every block bench runs on that
+schematic. The block has no layout yet, so sign-off judges each of its rows on the schematic only,
+and no row of the block is signed off. The other primitives and the hand-over views are not built
+yet. `signoff/pending` lists every part that is still open.
 
 ## What you need
 
@@ -16,7 +18,7 @@ lists every part that is still open.
 |---|---|
 | `signoff` | the project's sign-off: DRC (KLayout and Magic full rules), LVS, extraction and the specification benches |
 | Python 3.11 with `klayout` and `pytest` | the generators, the layout check and the tests |
-| ngspice, Magic, Netgen, KLayout | run by `signoff`, and ngspice by the hand check |
+| ngspice, Magic, Netgen, KLayout | run by `signoff`, and ngspice by the sizing, the hand checks and the tests |
 | the sky130A kit under `$PDK_ROOT` | layers, rules and device models |
 
 `signoff` is a tool that the project needs and does not ship. Its last line is its verdict, and
@@ -32,12 +34,14 @@ tools with pip, once.
 
 | Command | What it does |
 |---|---|
-| `make` | draws every catalogued cell into `build/gds/` and runs `signoff run signoff/primitives.toml` |
-| `make test` | builds the same layouts, runs the tests, runs the sign-off and the PNP hand check |
+| `make` | draws every catalogued cell into `build/gds/`, sizes the block into `build/design/sizes.json`, and runs `signoff run signoff/primitives.toml` and `signoff run signoff/bandgap_vco.toml` |
+| `make test` | builds the same, runs the tests, both sign-offs, the PNP hand check and the block's second measures |
 
-`make cells` types out the schematics in `cells/` again from the catalogue. A test fails when the
-committed schematics differ from a fresh write. `.ci/run` installs what it needs, runs
-`make test` and prints `signoff/pending`.
+`make cells` types out the schematics in `cells/` again, the primitives from the catalogue and
+the block from `cells/bandgap_vco.sizes.json`. `make sizes` first copies a fresh sizing into that
+file. Tests fail when the committed sizes differ from a fresh sizing or the committed schematics
+from a fresh write. `.ci/run` installs what it needs, runs `make test` and prints
+`signoff/pending`. `make test` lists each known miss as an expected failure.
 
 ## Primitive cells
 
@@ -59,7 +63,7 @@ Each cell is drawn and netlisted from the same entry of `latwick/catalog.py`.
 | VSS | collectors, substrate, p-tap guard ring and dummy units |
 
 The PNP array places the single unit at the centre, so the centroids of the two emitter groups
-coincide. The R1 and R2 groups are the bandgap's, with R2/R1 = 21/4, so K = 2 R2/R1 = 10.5.
+coincide. The R1 and R2 groups follow the first-cut ratio of the architecture, R2/R1 = 21/4.
 
 ## Benches
 
@@ -113,6 +117,76 @@ dVEB within 0.01 % for n = 1.0119.
 The planted fault `resistor_array_spacing` cuts the unit gap to 0.19 um, below the kit's poly
 spacing of 0.21 um, and sign-off's DRC caught it in the same run. The centroid check passed on
 all four built layouts.
+
+## The block
+
+`bandgap_vco` holds the cells `bandgap` and `ring_vco`. `python3 -m latwick.design` sizes both from
+short ngspice runs of the kit's devices and writes `build/design/sizes.json`, and
+`python3 -m latwick.design.netlists SIZES DIR` types out `cells/bandgap.spice`,
+`cells/ring_vco.spice` and `cells/bandgap_vco.spice` from a sizes file.
+
+| Port | Direction | Meaning |
+|---|---|---|
+| VDD | supply | 1.71 to 1.89 V |
+| VSS | ground | ground and substrate |
+| VREF | analog output | bandgap output, about 1.0 V, for gate loads only |
+| CLK | digital output | VCO clock, full swing, for a logic load of 50 fF |
+
+The bandgap is the reference paper's circuit with the resistor at the output. A 4/16 PMOS mirror
+feeds B1, one W3p40 PNP unit, and B2, eight units in series with R1, from a `pnp_array`, and M3,
+two mirror units, feeds the output node with R3 to ground beside R2 and B3. R1, R2 and R3 are
+4, 20 and 98 units of one `resistor_array`, so K = 2 R2/R1 = 10. An amplifier with a 40/3 NMOS
+input pair per side and a weak-inversion tail holds the emitter of B1 and the top of R1 together.
+A start-up pull-up on VREF drives the gate of its 0.42/2 switch to VSS once the core runs. C1 sits
+between the mirror gate line and VDD, and 800 um2 of MIM holds VREF.
+
+The ring VCO takes VREF through a res_xhigh_po and MIM low-pass to VCTRL. Five stages with 0.42/1
+PMOS and 1/0.5 NMOS switches are each starved by a 0.65/20 NMOS and loaded by a 15.5 x 15.5 um MIM
+capacitor. A Schmitt trigger with long channels restores the last stage, and two inverters drive
+CLK.
+
+| Bench | Figures | What it does |
+|---|---|---|
+| `benches/drift.sp` | `vref_drift_pct`, `freq_drift_pct`, `startup_leak_na` | a DC sweep from -25 to 80 C in 1 C steps, then one transient at each of -25, 0, 27, 55 and 80 C |
+| `benches/mismatch.sp` | `vref_v` | the operating point of one mismatch sample |
+| `benches/psrr.sp` | `psrr_10k_db`, `psrr_1m_db` | a unit AC source on VDD |
+| `benches/supply.sp` | `freq_shift_pct` | transients at 1.71, 1.8 and 1.89 V in one run |
+| `benches/current.sp` | `idd_ua` | the VDD current over whole VCO periods |
+| `benches/startup.sp` | `settle_fast_us`, `settle_slow_us` | start from 0 V with a 1 us and a 1 ms supply ramp |
+| `python3 -m latwick.characterisation.resistor_tc` | `probe_ratio_cold`, `probe_ratio_hot`, `vref_drift_pct`, `freq_drift_pct` | the drift bench with the res_xhigh_po coefficients restored |
+| `benches/headroom.sp` | tail, pair and mirror voltages | the operating point at 1.71 V, judged by no row |
+
+Each transient ramps VDD in 1 us, waits 40 us and measures the next 60 us. The frequency is
+timed over whole periods on the slow falling edge of the first ring node, and the clock must give
+as many edges. `latwick.characterisation.block` reads each bench's waveforms and prints its figures.
+When the ring does not run, the drift bench still prints `vref_drift_pct` and leaves
+`freq_drift_pct` out, so that its row fails.
+
+The start-up bench holds the final VREF within 1 % of the DC operating point and the final
+frequency within 2 % of the drift bench's own measure at the same corner and temperature. Its
+settle time is counted from the end of the ramp to the start of the last period after which every
+period stays within both bands, and it is 0 when the block has settled before the ramp ends.
+
+ngspice drops the temperature coefficients of res_xhigh_po, whose value is an expression. The
+`resistor_tc` bench writes signoff's header again with its resistor include pointed at a copy of
+the kit's resistor models in which the body and both heads follow `temper`. It prints the ratios
+of one probe unit and fails when either lies within 1 % of 1. The restored subcircuit can not
+stand ahead of the kit's models in the same deck, because ngspice then fails on the kit's own
+definition, as a test shows.
+
+`python3 -m latwick.characterisation.block_check build/signoff/bandgap_vco/spec` holds the drift
+frequencies and `freq_drift_pct` against ngspice's own `meas` of the clock, `vref_drift_pct`
+against separate operating points at 27 C and the worst temperature, and `idd_ua` against
+ngspice's average of the supply current. It ends in PASS or FAIL, or ERROR with exit status 2.
+
+The results on the schematic, with the run that made them, are in `doc/schematic_results.rst`.
+
+## Planted faults of the block
+
+| Fault | Patch | Caught by |
+|---|---|---|
+| `pnp_ratio_one_to_one` | B2 netlisted as one unit | vref_drift on the schematic |
+| `r2_halved` | R2 at 10 units in the sizes | vref_drift on the schematic |
 
 ## Open items
 
