@@ -20,10 +20,12 @@ failing case is what goes wrong without the fix, with figures from the
 review and not from sign-off. The cover is the bench, test or fault that is
 to show the fix holds.
 
-Nothing of the block is simulated yet, so you will find no result here.
-Each cover says which part of the work it comes with or where it is to be
-run, and the name of a run replaces the entry once that run exists.
-`Parts that bring the covers`_ lists those parts.
+The block is sized and every block bench runs on its schematic, so a cover
+that the sizing issue brings names its run and result. Those results hold on
+the schematic only, since the block has no layout yet. "The block run" below
+is the ``.ci/run`` on a fresh clone that ``doc/schematic_results.rst`` names,
+where you find every row's figures. A cover that a later part brings says
+which part, and `Parts that bring the covers`_ lists those parts.
 
 Findings
 --------
@@ -47,8 +49,11 @@ Findings
        gave -0.4 to +2.2 % with a 0.42/1 PMOS in the review. Raising VCTRL
        towards 1.2 V is the second knob. The drift budget carries +1 % for
        the restored resistor coefficient.
-     - Drift and resistor_tc benches at tt, ss and ff, with the sizing
-       issue.
+     - Drift and resistor_tc benches at tt, ss and ff in the block run.
+       With 0.42/1 PMOS and 1/0.5 NMOS switches the ring at 80 C sits
+       -1.2 % (tt), -0.9 % (ss) and -1.7 % (ff) from its 27 C frequency,
+       and the worst freq_drift over -25 to 80 C is 2.68 % at ff, or
+       2.00 % with the coefficient restored.
    * - S2
      - A 0.15 V level shift added for amplifier headroom multiplies the M1
        to M2 mismatch by about 7, which alone gives 1.8 % VREF sigma over
@@ -57,8 +62,13 @@ Findings
      - No level shift. A wide weak-inversion NMOS pair (W/L of 10 or
        more, 90 um2 or more each), a weak-inversion tail and 4/16
        moderate-inversion mirror units.
-     - Mismatch bench at tt, ss and ff and an operating point at ss, 80 C
-       and 1.71 V, with the sizing issue.
+     - Mismatch bench in the block run: vref_sigma 0.0080 (tt), 0.0082
+       (ss) and 0.0078 (ff) over 40 samples. The headroom bench, run by
+       ``signoff sim signoff/bandgap_vco.toml headroom --schematic``, gave
+       at ss, 80 C and 1.71 V a pair VGS of 0.430 V and 0.130 V across the
+       tail. At ss, -25 C and 1.71 V the mirror VSG is 1.300 V, above the
+       review's 1.24 V, and the amplifier output sits at 0.410 V, which
+       still leaves its pair 0.20 V of drain to source voltage.
    * - S3
      - A plain resistor_tc deck gets the kit's models first, so ngspice
        ignores its own resistor subcircuit with only a warning and the
@@ -67,8 +77,15 @@ Findings
      - A command bench defines the restored resistor ahead of
        ``$SIGNOFF_HEADER``, prints R(-25)/R(27) and R(80)/R(27) of a
        probe, and fails when either is within 1 % of 1.
-     - The bench's probe figures and a pytest case on a flat model that
-       must fail, with the sizing issue.
+     - resistor_tc in the block run: R(-25)/R(27) of 1.135, 1.127 and
+       1.143 and R(80)/R(27) of 0.877, 0.885 and 0.869 at tt, ss and ff.
+       ``test_bench_code_on_the_flat_model_fails`` runs the bench's code
+       on the kit's flat model and sees it exit with status 1. The
+       restored subcircuit could not stand ahead of the header as the fix
+       says, since ngspice fails on the kit's definition beside it
+       (``test_restored_subcircuit_beside_the_kit_one_breaks_ngspice``).
+       The bench points a copy of the header at restored resistor models
+       instead, the other way that the architecture gives.
    * - S4
      - A model fitted at tt alone misses the ring frequency at ss
        (153.5 kHz) and ff (227.1 kHz) against 187.8 kHz at tt by 18 to
@@ -85,8 +102,12 @@ Findings
      - Serious
      - The drift bench prints the DC VREF before any transient and lists
        its frequency measures in may_fail.
-     - The fault pnp_ratio_one_to_one. It can be judged once the drift row
-       holds (sizing issue) and B2 is drawn (block layout).
+     - The fault pnp_ratio_one_to_one, caught in the block run by
+       vref_drift on the schematic at 8.1 to 8.5 %. A drift run of the
+       patched schematic with ``signoff sim`` showed VREF at 0.64 V at
+       27 C and the ring stopped at most temperatures, so the bench left
+       freq_drift_pct out and still printed vref_drift_pct. It is to be
+       judged on the layout once B2 is drawn.
    * - S6
      - With a guard ring removed, the rule that every ring is closed holds
        vacuously, and a list of expected rings kept in the generator goes
@@ -106,30 +127,37 @@ Findings
      - Serious
      - The start-up gate is driven to its rail after start, and its
        leakage into the gate line must stay under 1 nA at ff and 80 C.
-     - Leakage figure printed by the drift bench at ff and 80 C, with the
-       sizing issue.
+     - startup_leak_na of the drift bench, the worst over -25 to 80 C,
+       was 3.2 pA at ff in the block run, and the block check holds it
+       under 1 nA at every corner. Under the 1:1 PNP fault, where the start-up stays
+       on, the same figure read 60 to 72 nA.
    * - m1
      - M3 drawn as one 4/8 device falls in another model bin and gives
        0.827 uA, where two 2/8 units give 0.998 uA.
      - Minor
      - M3 is two unit instances and never uses m=.
-     - The bandgap schematic of the sizing issue, then LVS of the block
-       layout.
+     - ``cells/bandgap.spice`` holds XM3A and XM3B as 4/16 units, and
+       ``test_m3_is_two_instances_of_the_mirror_unit`` checks it. LVS of
+       the block layout is still to come.
    * - m2
      - The start-up bench judges settling only against each run's own
        final values, so a wrong steady state can pass as settled.
      - Minor
      - The final VREF and frequency are also held against the drift
        bench's values at the same corner and temperature.
-     - Start-up bench, with the sizing issue.
+     - The start-up bench holds each ramp's final VREF within 1 % of the
+       DC operating point and its final frequency within 2 % of the drift
+       bench's measure, repeated in the same run, and leaves the settle
+       figure out when either misses. Its tests cover a final VREF just
+       inside and just past the band.
    * - m3
      - ``make test`` could run sign-off without building, and ``.ci/run``
        could lose the exit status.
      - Minor
      - ``make test`` depends on the whole build, and ``.ci/run`` exits
        with the status of make after it prints the pending list.
-     - ``make test`` and ``.ci/run`` for the primitives, green on a fresh
-       clone. The block's steps come with the sizing issue.
+     - ``make test`` and ``.ci/run`` run both sign-offs and the block
+       check, green on a fresh clone in the block run.
    * - m4
      - The ring's kickback puts 13.6 mV peak to peak of ripple on a bare
        0.25 pF VREF node.
@@ -137,14 +165,16 @@ Findings
      - A res_xhigh_po and MIM filter feeds VCTRL inside the VCO, a MIM
        capacitor holds VREF, and the rail bench averages VREF over whole
        VCO periods.
-     - Filter and capacitor with the sizing issue, averaging with the
-       shared-rail bench.
+     - The filter of eight res_xhigh_po_0p35 units and two 20 x 20 um MIM
+       units and 800 um2 of MIM on VREF are in the schematic. The
+       averaging comes with the shared-rail bench.
    * - m5
      - A settle_slow_us figure near zero trips the unit check of signoff.
      - Minor
      - The start-up bench prints 0 when the block settles before the ramp
        ends, and settle_slow_us is listed in as_printed.
-     - Start-up bench, with the sizing issue.
+     - The start-up bench printed settle_slow_us as 0 at every corner and
+       temperature of the block run, and lists it in as_printed.
    * - m6
      - signoff writes its tables to ``build/signoff/NAME/spec/``, and no
        step built the OSDI model or the Verilator library.
@@ -159,14 +189,16 @@ Findings
      - Minor
      - The block budget is restated at 8 to 12 uA, and the Schmitt trigger
        uses long channels.
-     - Current bench, with the sizing issue.
+     - Current bench in the block run: at most 5.60 uA, at ff, 80 C and
+       1.89 V, under the restated budget of 8 to 12 uA.
    * - m8
      - CI would take near 60 minutes on 2 cores.
      - Minor
      - The start-up transients stop a fixed time after settling, and every
        run is counted in the CI budget.
-     - Start-up bench, with the sizing issue. The CI time is known after
-       the first full CI run.
+     - The fast start-up run stops at 160 us and the slow one 150 us after
+       its ramp. The block run's sign-off took about 10 minutes on 8 cores
+       and 60 minutes of CPU time.
    * - m9
      - The primitives row for a dVEB of 51 to 57 mV passed W0p68 units by
        only 0.3 mV, since their ideality is 1.055, and it could not catch a
@@ -181,7 +213,7 @@ Findings
 Parts that bring the covers
 ---------------------------
 
-Only the primitives part is finished.
+The primitives part and the sizing issue are finished.
 
 .. list-table::
    :header-rows: 1

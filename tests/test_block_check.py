@@ -67,6 +67,30 @@ def test_current_of_the_wrong_sense_is_caught(tmp_path):
     assert not results[0][0]
 
 
+def leakage_case(tmp_path, text):
+    folder = case_folder(tmp_path, "tt", "tt")
+    (folder / "post.log").write_text(text)
+    results, report = collect()
+    block_check.check_leakage(folder, report)
+    return results
+
+
+def test_leakage_just_under_the_bound_passes(tmp_path):
+    print("start-up leakage of 0.99 nA")
+    assert leakage_case(tmp_path, "startup_leak_na = 0.99\n")[0][0]
+
+
+def test_leakage_just_past_the_bound_fails(tmp_path):
+    print("start-up leakage of 1.01 nA")
+    assert not leakage_case(tmp_path, "startup_leak_na = 1.01\n")[0][0]
+
+
+def test_missing_leakage_fails(tmp_path):
+    print("drift post log with no leakage line")
+    with pytest.raises(block_check.CheckError, match="startup_leak_na"):
+        leakage_case(tmp_path, "vref_drift_pct = 0.2\n")
+
+
 def test_missing_measure_fails(tmp_path):
     print("drift case whose run log lost the 80 C measure")
     folder = case_folder(tmp_path, "tt", "tt")

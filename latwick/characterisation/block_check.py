@@ -1,4 +1,4 @@
-"""Second measures of the block bench figures"""
+"""Second measures and bounds of the block bench figures"""
 
 import argparse
 import re
@@ -15,6 +15,9 @@ FREQUENCY_TOLERANCE = 0.005
 DRIFT_TOLERANCE = 0.3
 CURRENT_TOLERANCE = 0.03
 VREF_TOLERANCE = 1e-4
+
+# The architecture bounds the start-up leakage into the mirror gate line at every corner
+LEAKAGE_LIMIT_NA = 1.0
 CORNER_MODELS = {"tt": ("tt", "nom", "nom"), "ss": ("ss", "high", "high"), "ff": ("ff", "low", "low")}
 
 _MEASURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)(\s+\w+\s*=.*)?$")
@@ -72,6 +75,13 @@ def check_drift_frequency(folder, report):
     by_hand = max(100 * abs(frequency / measured["27"] - 1) for frequency in measured.values())
     report(abs(figures["freq_drift_pct"] - by_hand) <= DRIFT_TOLERANCE,
            f"{folder.name} freq_drift_pct: {figures['freq_drift_pct']:.3f} % against {by_hand:.3f} % by meas")
+
+
+def check_leakage(folder, report):
+    """Hold the start-up leakage of one drift run under its bound."""
+    leakage = read_figures(folder / "post.log", ["startup_leak_na"])["startup_leak_na"]
+    report(leakage <= LEAKAGE_LIMIT_NA,
+           f"{folder.name} startup_leak_na: {leakage:.4g} nA, at most {LEAKAGE_LIMIT_NA:g} nA")
 
 
 def second_vref(folder, temperatures, corner):
@@ -138,6 +148,7 @@ def run_checks(spec, report):
         if folder.name not in CORNER_MODELS:
             raise CheckError(f"drift run {folder.name} names no known corner")
         check_drift_frequency(folder, report)
+        check_leakage(folder, report)
         check_drift_vref(folder, report)
     current = sorted(path for path in (spec / "current").glob("*_vdd_1.8") if path.is_dir())
     if not current:

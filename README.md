@@ -177,7 +177,9 @@ definition, as a test shows.
 `python3 -m latwick.characterisation.block_check build/signoff/bandgap_vco/spec` holds the drift
 frequencies and `freq_drift_pct` against ngspice's own `meas` of the clock, `vref_drift_pct`
 against separate operating points at 27 C and the worst temperature, and `idd_ua` against
-ngspice's average of the supply current. It ends in PASS or FAIL, or ERROR with exit status 2.
+ngspice's average of the supply current. It also holds `startup_leak_na` of every drift run under
+1 nA, the architecture's bound on the start-up leakage into the gate line. It ends in PASS or FAIL,
+or ERROR with exit status 2.
 
 The results on the schematic, with the run that made them, are in `doc/schematic_results.rst`.
 
