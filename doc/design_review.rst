@@ -245,6 +245,36 @@ The primitives part and the sizing issue are finished.
    * - The datasheet generator
      - The generated datasheet and its comparison with ``report.json``
 
+Later findings
+--------------
+
+The review's section "Later findings" holds one more finding, L1, found by a
+random draw of one-unit moves on the four built primitive cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 28 32
+
+   * - Id
+     - Failing case
+     - Fix
+     - Cover
+   * - L1
+     - The centroid check passed two groups whose centroids lay up to one
+       grid step apart. One unit of a group of n moved by k grid steps
+       shifts its group's centroid by only k/n of a step, so twelve of 30
+       drawn moves of 1 to 10 steps passed on the four built cells.
+     - Centroids are compared exactly, as fractions of a database unit.
+       The same repair groups resistor units by their series chains, so
+       that a group with one end on VSS, two groups that share a labelled
+       node and two chains with the same labels are each found, and it
+       reports every pair of groups apart.
+     - The twelve moves in ``tests/test_centroid_moves.py``, each failing,
+       with the four built cells passing. The resistor cases in
+       ``tests/test_layout_check.py``, where two groups that meet at an
+       unlabelled node are still read as one chain and stay listed as an
+       expected failure.
+
 Cases from the second review of the plan
 ----------------------------------------
 

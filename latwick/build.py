@@ -1,24 +1,26 @@
 """Layout and schematic writer"""
 
 import argparse
+import importlib
 import sys
 from pathlib import Path
 
-from latwick.catalog import PRIMITIVE_CELLS
+from latwick.catalog import PRIMITIVE_CELLS, PRIMITIVES
 from latwick.drawing import new_layout
+
+
+def _function(reference):
+    """Return the function that a catalogue reference of the form module:name points at."""
+    module, _, name = reference.partition(":")
+    return getattr(importlib.import_module(module), name)
 
 
 def _primitive(kind):
     """Return the layout and netlist functions of one primitive."""
-    if kind == "pnp_array":
-        from latwick.primitives.pnp_array import pnp_array, pnp_array_netlist
-
-        return pnp_array, pnp_array_netlist
-    if kind == "resistor_array":
-        from latwick.primitives.resistor_array import resistor_array, resistor_array_netlist
-
-        return resistor_array, resistor_array_netlist
-    raise KeyError(f"unknown primitive {kind}")
+    if kind not in PRIMITIVES:
+        raise KeyError(f"unknown primitive {kind}")
+    entry = PRIMITIVES[kind]
+    return _function(entry["draw"]), _function(entry["netlist"])
 
 
 def cell_names():

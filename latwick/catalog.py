@@ -1,5 +1,17 @@
 """Signed-off primitive sizes"""
 
+# Each primitive names the functions that draw its layout and write its schematic
+PRIMITIVES = {
+    "pnp_array": {
+        "draw": "latwick.primitives.pnp_array:pnp_array",
+        "netlist": "latwick.primitives.pnp_array:pnp_array_netlist",
+    },
+    "resistor_array": {
+        "draw": "latwick.primitives.resistor_array:resistor_array",
+        "netlist": "latwick.primitives.resistor_array:resistor_array_netlist",
+    },
+}
+
 # Each entry names a cell that signoff/primitives.toml lists, the primitive that
 # draws it and the arguments that both its layout and its schematic are written from.
 PRIMITIVE_CELLS = {
@@ -11,7 +23,7 @@ PRIMITIVE_CELLS = {
         "primitive": "pnp_array",
         "arguments": {"unit": "W3p40L3p40"},
     },
-    # R1 and R2 of the bandgap, K = 2 R2/R1 = 10.5 with 21 and 4 equal units
+    # The first-cut R1 and R2 of the architecture, K = 2 R2/R1 = 10.5 with 4 and 21 equal units
     "resistor_array_w1p41": {
         "primitive": "resistor_array",
         "arguments": {

@@ -7,6 +7,7 @@ from pathlib import Path
 import pytest
 
 from latwick import build
+from latwick.catalog import PRIMITIVE_CELLS, PRIMITIVES
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -38,3 +39,16 @@ def test_unknown_primitive_is_refused():
     print("asking for an unknown primitive")
     with pytest.raises(KeyError):
         build._primitive("nokit_primitive")
+
+
+def test_every_catalogued_primitive_names_its_functions():
+    for kind in PRIMITIVES:
+        print(f"resolving {kind}")
+        draw, netlist = build._primitive(kind)
+        assert callable(draw) and callable(netlist)
+
+
+def test_every_cell_names_a_catalogued_primitive():
+    for name, entry in PRIMITIVE_CELLS.items():
+        print(f"reading {name}")
+        assert entry["primitive"] in PRIMITIVES

@@ -18,6 +18,10 @@ VERDICTS = [
     ("resistor_interleaved", True, {"R1_A,R1_B": 2, "R2_A,R2_B": 2}),
     ("resistor_a_left", False, {"R1_A,R1_B": 2, "R2_A,R2_B": 2}),
     ("resistor_b_left", False, {"R1_A,R1_B": 2, "R2_A,R2_B": 2}),
+    ("resistor_grounded_group", True, {"R1_A,R1_B": 2, "R2_A,R2_B": 2}),
+    ("resistor_three_groups", True, {"R1_A,R1_B": 2, "R2_A,R2_B": 2, "R3_A,R3_B": 2}),
+    ("resistor_three_groups_apart", False, {"R1_A,R1_B": 2, "R2_A,R2_B": 2, "R3_A,R3_B": 2}),
+    ("resistor_shared_node", True, {"R1_A,R1_B,R2_A,VREF": 2, "R1_A,R2_A,R2_B,VREF": 2}),
 ]
 
 ERRORS = [
@@ -58,12 +62,41 @@ def test_verdict(name, passed, units, tmp_path, capsys):
     assert last == "CENTROID PASS" if passed else last.startswith("CENTROID FAIL: ")
 
 
+@pytest.mark.xfail(strict=True, reason="two groups that meet at an unlabelled node joining only their two heads "
+                   "read as one series chain, since connectivity alone can not tell that node from a series link")
+def test_groups_sharing_an_unlabelled_node_stay_two_groups(tmp_path):
+    print("case resistor_shared_node_unlabelled: R1 and R2 joined at their A ends, which carry no label")
+    result = check_centroids(case_path("resistor_shared_node_unlabelled", tmp_path))
+    for group in result.groups:
+        print("  " + group.line())
+    assert [len(group.units) for group in result.groups] == [2, 2]
+
+
+def test_same_labels_on_separate_nets_stay_two_groups(tmp_path):
+    print("case resistor_same_labels: two chains both labelled R1_A and R1_B, not common-centroid")
+    result = check_centroids(case_path("resistor_same_labels", tmp_path))
+    for group in result.groups:
+        print("  " + group.line())
+    assert [(group.net, len(group.units)) for group in result.groups] == [("R1_A,R1_B", 2), ("R1_A,R1_B", 2)]
+    assert not result.passed
+
+
+def test_every_pair_of_three_groups_is_compared(tmp_path):
+    print("case resistor_three_groups_apart: A, B and C with three different centroids")
+    result = check_centroids(case_path("resistor_three_groups_apart", tmp_path))
+    for reason in result.reasons:
+        print(f"  {reason}")
+    assert len(result.reasons) == 3
+    for name in ("R1_A,R1_B", "R2_A,R2_B", "R3_A,R3_B"):
+        assert sum(name in reason for reason in result.reasons) == 2
+
+
 def test_moved_unit_reason(tmp_path):
     print("case pnp_centre_moved: reason names both groups and the distance")
     result = check_centroids(case_path("pnp_centre_moved", tmp_path))
     print(f"  {result.reasons}")
     assert len(result.reasons) == 1
-    assert "EC" in result.reasons[0] and "EO" in result.reasons[0] and "0.00500 um" in result.reasons[0]
+    assert "EC" in result.reasons[0] and "EO" in result.reasons[0] and "0.0050000 um" in result.reasons[0]
 
 
 @pytest.mark.parametrize("name, top, message", ERRORS)

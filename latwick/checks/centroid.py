@@ -77,7 +77,7 @@ def check_centroids(path, top=None):
     path = Path(path)
     layout = read_gds(path)
     cell = top_cell(layout, path, top)
-    grid = grid_dbu(layout)
+    grid_dbu(layout)
 
     # flatten a copy so every unit lands in one circuit
     work = layout.dup()
@@ -119,9 +119,7 @@ def check_centroids(path, top=None):
     # compare centroids within each kind
     reasons = []
     for kind in KINDS:
-        reason = mismatch([group for group in groups if group.kind == kind], grid, work.dbu)
-        if reason:
-            reasons.append(reason)
+        reasons.extend(mismatches([group for group in groups if group.kind == kind], work.dbu))
     return CentroidResult(path, cell.name, groups, dummies, reasons)
 
 
@@ -201,8 +199,15 @@ def extract(layout, cell):
     conductors = {}
 
     # make the drawn conductors and cuts
-    for name in ["diff", "poly", "licon", "li", "mcon", "met1", "via", "met2", "via2", "met3"]:
+    for name in ["diff", "licon", "li", "mcon", "met1", "via", "met2", "via2", "met3"]:
         conductors[name] = extraction.make_layer(layout.layer(*tech.LAYERS[name]), name)
+
+    # cut the resistor bodies out of poly, so that the two heads of a unit are two nets
+    poly = extraction.make_layer(layout.layer(*tech.LAYERS["poly"]), "poly_drawn")
+    body = extraction.make_layer(layout.layer(*tech.LAYERS["poly_resistor"]), "poly_resistor")
+    marker = extraction.make_layer(layout.layer(*tech.LAYERS["xhigh_resistor_marker"]), "xhigh_marker")
+    conductors["poly"] = poly - (body & marker)
+    extraction.register(conductors["poly"], "poly")
 
     # split tap into p-tap and n-tap by the p implant
     tap = extraction.make_layer(layout.layer(*tech.LAYERS["tap"]), "tap")
@@ -271,15 +276,22 @@ def pnp_units(layout, cell, extraction, conductors):
 
 
 def resistor_units(layout, cell, extraction, conductors):
-    """Return (unit box, net) for each resistor body, the net being its poly's."""
+    """Return (unit box, (net, net)) for each resistor body, the nets being its two heads'."""
     bodies = (region(layout, cell, "poly_resistor") & region(layout, cell, "xhigh_resistor_marker")).merged()
+    heads = (region(layout, cell, "poly") - bodies).merged()
     units = []
     for body in bodies.each():
-        net = extraction.probe_net(conductors["poly"], inner_point(body))
-        if net is None:
-            where = microns(body.bbox().center(), layout.dbu)
-            raise LayoutCheckError(f"resistor unit at {where} has no poly under its marker")
-        units.append((body.bbox(), net))
+        where = microns(body.bbox().center(), layout.dbu)
+        ends = heads.interacting(db.Region(body))
+        if ends.count() != 2:
+            raise LayoutCheckError(f"resistor unit at {where} has {ends.count()} poly heads, expected 2")
+        nets = []
+        for end in ends.each():
+            net = extraction.probe_net(conductors["poly"], inner_point(end))
+            if net is None:
+                raise LayoutCheckError(f"a head of the resistor unit at {where} has no net")
+            nets.append(net)
+        units.append((body.bbox(), tuple(nets)))
     return units
 
 
@@ -297,49 +309,116 @@ def is_ground(extraction, net, names, conductors):
     return not extraction.shapes_of_net(net, conductors["ptap"], True).is_empty()
 
 
+def unlabelled_error(kind, places):
+    shown = ", ".join(places[:4]) + (" and more" if len(places) > 4 else "")
+    return LayoutCheckError(
+        f"{len(places)} {kind} unit(s) at {shown} sit on unlabelled nets "
+        f"that need a label on li, met1, met2 or met3"
+    )
+
+
 def group_units(kind, units, extraction, conductors, labels, dbu):
     """Return the groups of one device kind and the count of its dummies."""
+    if kind == "resistor":
+        return resistor_groups(units, extraction, conductors, labels, dbu)
+
+    # a PNP group is every unit whose emitter is on one net
     groups = {}
-    dummies = 0
     unlabelled = []
     for box, net in units:
         names = net_labels(extraction, net, labels)
-        if is_ground(extraction, net, names, conductors):
-            dummies += 1
-            continue
         if not names:
             unlabelled.append(microns(box.center(), dbu))
             continue
-        name = ",".join(sorted(names))
-        groups.setdefault(name, Group(kind, name, dbu=dbu)).units.append(box)
+        groups.setdefault(net.cluster_id, Group(kind, ",".join(sorted(names)), dbu=dbu)).units.append(box)
     if unlabelled:
-        shown = ", ".join(unlabelled[:4]) + (" and more" if len(unlabelled) > 4 else "")
-        raise LayoutCheckError(
-            f"{len(unlabelled)} {kind} unit(s) at {shown} sit on unlabelled nets "
-            f"that need a label on li, met1, met2 or met3"
-        )
-    return [groups[name] for name in sorted(groups)], dummies
+        raise unlabelled_error(kind, unlabelled)
+    return sorted(groups.values(), key=lambda group: (group.net, group.centroid_dbu())), 0
 
 
-def mismatch(groups, grid, dbu):
-    """Return why the groups of one kind do not share a centroid, or None."""
-    # A single unit of a group of n moved by one grid step shifts the centroid by
-    # only 1/n of a step, which stays under the limit and passes.
-    worst = None
+def resistor_groups(units, extraction, conductors, labels, dbu):
+    """Return the series chains of resistor units and the count of dummies.
+
+    A dummy has both heads on ground or its two heads joined. Units are chained
+    through unlabelled nets that join exactly two heads and nothing else, so two
+    chains that meet at a labelled node, or share a ground at one end, stay apart.
+    """
+    names = {}
+    grounded = {}
+    for _, ends in units:
+        for net in ends:
+            if net.cluster_id not in names:
+                names[net.cluster_id] = net_labels(extraction, net, labels)
+                grounded[net.cluster_id] = is_ground(extraction, net, names[net.cluster_id], conductors)
+
+    # leave out the dummies
+    active = []
+    dummies = 0
+    for box, ends in units:
+        first, second = (net.cluster_id for net in ends)
+        if first == second or (grounded[first] and grounded[second]):
+            dummies += 1
+        else:
+            active.append((box, (first, second)))
+
+    # chain units through their unlabelled two-head links
+    heads = {}
+    for index, (_, ends) in enumerate(active):
+        for net in ends:
+            heads.setdefault(net, []).append(index)
+    parent = list(range(len(active)))
+
+    def root(index):
+        while parent[index] != index:
+            parent[index] = parent[parent[index]]
+            index = parent[index]
+        return index
+
+    for net, members in heads.items():
+        if len(members) == 2 and not names[net] and not grounded[net]:
+            parent[root(members[0])] = root(members[1])
+
+    # name each chain by the labels of the nets at its ends
+    chains = {}
+    for index, (box, ends) in enumerate(active):
+        chain = chains.setdefault(root(index), {"units": [], "ends": set()})
+        chain["units"].append(box)
+        for net in ends:
+            if names[net] or grounded[net] or len(heads[net]) != 2:
+                chain["ends"].add(net)
+    groups, unlabelled = [], []
+    for chain in chains.values():
+        labelled = sorted(set().union(*(names[net] for net in chain["ends"])) if chain["ends"] else set())
+        if not labelled:
+            unlabelled.extend(microns(box.center(), dbu) for box in chain["units"])
+            continue
+        group = Group("resistor", ",".join(labelled), dbu=dbu)
+        group.units.extend(chain["units"])
+        groups.append(group)
+    if unlabelled:
+        raise unlabelled_error("resistor", unlabelled)
+    return sorted(groups, key=lambda group: (group.net, group.centroid_dbu())), dummies
+
+
+def mismatches(groups, dbu):
+    """Return why the groups of one kind do not share one centroid, a line for each pair apart.
+
+    The centroids are exact fractions of a database unit, and they must be equal,
+    since one unit of a group of n moved by a grid step shifts its group's
+    centroid by only 1/n of a step.
+    """
+    reasons = []
     for index, first in enumerate(groups):
         for second in groups[index + 1 :]:
             (x1, y1), (x2, y2) = first.centroid_dbu(), second.centroid_dbu()
-            distance = (x1 - x2) ** 2 + (y1 - y2) ** 2
-            if worst is None or distance > worst[0]:
-                worst = (distance, first, second)
-    if worst is None or worst[0] < grid**2:
-        return None
-    distance, first, second = worst
-    apart = math.sqrt(distance) * dbu
-    return (
-        f"{first.kind} centroids of {first.net} and {second.net} lie {apart:.5f} um apart, "
-        f"not within the {tech.GRID} um grid step"
-    )
+            if (x1, y1) == (x2, y2):
+                continue
+            apart = math.sqrt((x1 - x2) ** 2 + (y1 - y2) ** 2) * dbu
+            reasons.append(
+                f"{first.kind} centroids of {first.net} ({len(first.units)} units) and {second.net} "
+                f"({len(second.units)} units) lie {apart:.7f} um apart, where they must coincide exactly"
+            )
+    return reasons
 
 
 def main(argv=None):

@@ -90,7 +90,7 @@ def band_bottom(end, group):
 
 
 def jumper(canvas, first, second, end, group):
-    """Join two units at one end, on met1 for the first group and on met2 for the second."""
+    """Join two units at one end, on met1 for the first group and on met2 for the others."""
     y = band_bottom(end, group)
     for x in (first, second):
         if end == "top":
@@ -98,18 +98,21 @@ def jumper(canvas, first, second, end, group):
         else:
             offset_box(canvas, "li", x, 0.0, 0.0, y, RESISTOR_WIDTH, 0.6)
         offset_box(canvas, "mcon", x, y, 0.165, 0.165, 0.335, 0.335)
-        if group == 1:
+        if group >= 1:
             offset_box(canvas, "met1", x, y, 0.0, 0.0, RESISTOR_WIDTH, BAND)
             offset_box(canvas, "via", x, y, 0.175, 0.175, 0.325, 0.325)
     metal = "met1" if group == 0 else "met2"
     offset_box(canvas, metal, first, y, 0.0, 0.0, second - first + RESISTOR_WIDTH, BAND)
 
 
-def draw_resistor_row(canvas, order, names, labelled=True):
+def draw_resistor_row(canvas, order, names, labelled=True, grounded=(), joined=(), joined_label="VREF"):
     """Draw a row of resistor units in the given order, D for a dummy, in a p-tap ring.
 
     The units of each group are joined in series and the free ends of a group carry
     the labels NAME_A and NAME_B. The dummies at the ends of the row tie to the ring.
+    A group in grounded has its B end tied to the ring too, and the groups in joined
+    share their A end through a met3 wire, which carries joined_label alone when
+    that is None.
     """
     if "D" in order.strip("D"):
         raise ValueError(f"dummies only at the ends of the row, not in {order}")
@@ -136,9 +139,36 @@ def draw_resistor_row(canvas, order, names, labelled=True):
         if labelled:
             last_free = "bottom" if ends and ends[-1] == "top" else "top"
             for suffix, x, end in (("A", units[0], "bottom"), ("B", units[-1], last_free)):
+                if suffix == "A" and letter in joined and joined_label is None:
+                    continue
                 bottom, top = pads[x, end]
                 centre = tech.snap(x + RESISTOR_WIDTH / 2)
                 canvas.label("li_label", f"{names[letter]}_{suffix}", centre, tech.snap((bottom + top) / 2))
+
+    # tie the B end of each grounded group to the ring on li
+    for letter in grounded:
+        units = [x for x, kind in zip(positions, order) if kind == letter]
+        end = "bottom" if len(units) % 2 == 0 else "top"
+        bottom, top = pads[units[-1], end]
+        if end == "bottom":
+            canvas.box("li", units[-1], tech.snap(y1 + 0.3), tech.snap(units[-1] + RESISTOR_WIDTH), top)
+        else:
+            canvas.box("li", units[-1], bottom, tech.snap(units[-1] + RESISTOR_WIDTH), tech.snap(y2 - 0.3))
+
+    # join the A ends of the joined groups through a stack up to met3
+    if joined:
+        starts = [next(x for x, kind in zip(positions, order) if kind == letter) for letter in joined]
+        for x in starts:
+            bottom, top = pads[x, "bottom"]
+            offset_box(canvas, "mcon", x, bottom, 0.165, 0.115, 0.335, 0.285)
+            offset_box(canvas, "met1", x, bottom, 0.0, 0.0, RESISTOR_WIDTH, 0.4)
+            offset_box(canvas, "via", x, bottom, 0.175, 0.125, 0.325, 0.275)
+            offset_box(canvas, "met2", x, bottom, 0.0, 0.0, RESISTOR_WIDTH, 0.4)
+            offset_box(canvas, "via2", x, bottom, 0.1, 0.05, 0.4, 0.35)
+        y = pads[starts[0], "bottom"][0]
+        canvas.box("met3", min(starts), y, tech.snap(max(starts) + RESISTOR_WIDTH), tech.snap(y + 0.4))
+        if joined_label:
+            canvas.label("met3_label", joined_label, tech.snap(min(starts) + RESISTOR_WIDTH / 2), tech.snap(y + 0.2))
 
     # tie the dummies to the ring on li
     for x, kind in zip(positions, order):
@@ -155,9 +185,10 @@ def draw_resistor_row(canvas, order, names, labelled=True):
     draw_ptap_ring(canvas, x1, y1, x2, y2, pin=False)
 
 
-def resistor_row(path, order, names=None, labelled=True):
+def resistor_row(path, order, names=None, labelled=True, grounded=(), joined=(), joined_label="VREF"):
     layout = new_layout()
-    draw_resistor_row(Canvas(layout, "resistor_row"), order, names or {"A": "R1", "B": "R2"}, labelled)
+    names = names or {"A": "R1", "B": "R2", "C": "R3"}
+    draw_resistor_row(Canvas(layout, "resistor_row"), order, names, labelled, grounded, joined, joined_label)
     return save(layout, path)
 
 
@@ -198,6 +229,12 @@ CASES = {
     "resistor_b_left": lambda path: resistor_row(path, "DBBAAD"),
     "resistor_one_group": lambda path: resistor_row(path, "DAAD"),
     "resistor_unlabelled": lambda path: resistor_row(path, "DABBAD", labelled=False),
+    "resistor_grounded_group": lambda path: resistor_row(path, "DABBAD", grounded=("B",)),
+    "resistor_three_groups": lambda path: resistor_row(path, "DABCCBAD"),
+    "resistor_three_groups_apart": lambda path: resistor_row(path, "DABCCABD"),
+    "resistor_shared_node": lambda path: resistor_row(path, "DABBAD", joined=("A", "B")),
+    "resistor_shared_node_unlabelled": lambda path: resistor_row(path, "DABBAD", joined=("A", "B"), joined_label=None),
+    "resistor_same_labels": lambda path: resistor_row(path, "DAABBD", names={"A": "R1", "B": "R1"}),
     "no_devices": empty_ring,
     "two_tops": two_tops,
     "garbled": garbled,

@@ -71,23 +71,41 @@ coincide. The R1 and R2 groups follow the first-cut ratio of the architecture, R
 |---|---|---|
 | `benches/pnp_array.sp` | `area_ratio` | the eight outer units share 1 uA, the centre unit runs at 1/8 of that, and the ratio follows from the VEB difference and the centre unit's own ideality |
 | `benches/pnp_array.sp` | `dveb_mv_w0p68`, `dveb_mv_w3p40` | VEB of the centre unit against the outer eight at the same 1 uA |
-| `benches/resistor_array.sp` | `ratio_error_pct` | each group at 1 uA, the group ratio against the drawn ratio |
+| `benches/resistor_array.sp` | `ratio_error_pct` | each group at 1 uA, the group ratio against the drawn ratio, on a netlist extracted with the wire resistance of the series links (`parasitics = "rc"`) |
 
 ## Checks beside sign-off
 
 | Command | What it checks |
 |---|---|
-| `python3 -m latwick.checks.centroid FILE.gds [TOP]` | that every matched group of PNP or resistor units shares its partner's centroid within one grid step |
+| `python3 -m latwick.checks.centroid FILE.gds [TOP]` | that every matched group of PNP or resistor units has exactly the centroid of every other group of its kind |
 | `python3 -m latwick.characterisation.pnp_check LOG` | that the bench's `area_ratio` lies within 5 % of 8 and its dVEB within 2 % of n kT/q ln 8, with n from a second simulation of one kit unit |
 
 Each prints one line per group or figure and ends in PASS or FAIL. A missing or unreadable input
 ends in ERROR with exit status 2.
 
+The centroid check sums the unit centres in database units as exact fractions, so two groups pass
+only when their centroids are equal. A PNP group is every unit whose emitter is on one net. The
+check cuts each resistor body out of its poly, so every unit has two heads. A unit with both heads
+on ground, or with its heads joined, is a dummy, and a unit with one head on ground belongs to a
+group. Units form one group when they are chained in series through nets that join exactly two
+heads and carry no label. A group is named by the labels at the ends of its chain, and two chains
+with the same labels stay two groups.
+
+### Known misses
+
+`make test` lists each known miss as an expected failure with its reason.
+
+| Case | What the check does |
+|---|---|
+| Two resistor groups meet at a node that joins only their two heads and carries no label | it reads them as one series chain, since connectivity alone can not tell that node from a series link inside a group |
+
 ## Results
 
-The figures below come from one `make test` run on the work tree of this release, with
-`signoff` 1.6c. Its verdict was `SIGNOFF OPEN`, with DRC, LVS, extraction and the planted fault
-passing on all four cells and only the mirror row open. The per-corner values are read from
+The figures below come from one `.ci/run` on a fresh clone of the commit "Compare centroids
+exactly, group resistor units by their series chains, extract the resistor arrays with wire
+resistance", with `signoff` 1.6c. The verdict of `signoff run signoff/primitives.toml` was
+`SIGNOFF OPEN`, with DRC, LVS, extraction and the planted fault passing on all four cells and only
+the mirror row open. The per-corner values are read from
 `build/signoff/primitives/spec/<bench>/<corner>/run.log` of that run, and `make test` writes them
 again each time it runs.
 
@@ -97,12 +115,14 @@ again each time it runs.
 | `area_ratio`, W3p40 array | 8.000 | 8.000 | 8.000 | pnp_area_ratio, 7.6 to 8.4 |
 | dVEB, W0p68 array | 56.70 mV | 56.73 mV | 56.67 mV | printed only |
 | dVEB, W3p40 array | 54.42 mV | 54.45 mV | 54.40 mV | printed only |
-| `ratio_error_pct`, R1 and R2 | 0.012 % | 0.014 % | 0.010 % | resistor_ratio, at most 1 % |
-| `ratio_error_pct`, RA and RB | below 1e-10 % | below 1e-10 % | below 1e-10 % | resistor_ratio, at most 1 % |
+| `ratio_error_pct`, R1 and R2 | 0.0286 % | 0.0283 % | 0.0297 % | resistor_ratio, at most 1 % |
+| `ratio_error_pct`, RA and RB | 0.00029 % | 0.00025 % | 0.00034 % | resistor_ratio, at most 1 % |
 | R1 | 108.9 kOhm | 125.2 kOhm | 92.6 kOhm | printed only |
 
-The area ratio is exactly 8 in every run because the extracted netlists hold nine identical kit
-devices and no wiring resistance. It therefore proves the device count and wiring of the two
+The resistor arrays are extracted with the resistance of their wiring, so the ratio errors
+include the metal and local interconnect of the series links. The area ratio is exactly 8 in
+every run because the extracted PNP netlists hold nine identical kit devices and no wiring
+resistance. It therefore proves the device count and wiring of the two
 emitter groups, not the layout's own matching. The PNP hand check of the same run found the
 W0p68 dVEB within 0.02 % of n kT/q ln 8 for n = 1.0543 from a lone kit unit, and the W3p40
 dVEB within 0.01 % for n = 1.0119.
@@ -115,8 +135,9 @@ dVEB within 0.01 % for n = 1.0119.
 | `resistor_array_w0p69` | 325.95 um2 | 27.11 fF |
 
 The planted fault `resistor_array_spacing` cuts the unit gap to 0.19 um, below the kit's poly
-spacing of 0.21 um, and sign-off's DRC caught it in the same run. The centroid check passed on
-all four built layouts.
+spacing of 0.21 um, and sign-off's DRC caught it in the same run. The exact centroid check passed
+on all four built layouts, and each of the twelve one-unit moves of the design review's finding L1
+failed it.
 
 ## The block
 
