@@ -23,9 +23,10 @@ to show the fix holds.
 The block is sized and every block bench runs on its schematic, so a cover
 that the sizing issue brings names its run and result. Those results hold on
 the schematic only, since the block has no layout yet. "The block run" below
-is the ``.ci/run`` on a fresh clone that ``doc/schematic_results.rst`` names,
-where you find every row's figures. A cover that a later part brings says
-which part, and `Parts that bring the covers`_ lists those parts.
+is the ``.ci/run`` on a fresh clone that the guide "Block results on the
+schematic" names, where you find every row's figures. A cover that a later
+part brings says which part, and `Parts that bring the covers`_ lists those
+parts.
 
 Findings
 --------

@@ -202,7 +202,8 @@ ngspice's average of the supply current. It also holds `startup_leak_na` of ever
 1 nA, the architecture's bound on the start-up leakage into the gate line. It ends in PASS or FAIL,
 or ERROR with exit status 2.
 
-The results on the schematic, with the run that made them, are in `doc/schematic_results.rst`.
+The results on the schematic, with the run that made them, are in the guide "Block results on the
+schematic" under `doc/`.
 
 ## Planted faults of the block
 
