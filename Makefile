@@ -45,6 +45,7 @@ test: build
 	$(MAKE) layout-check
 	signoff run signoff/primitives.toml
 	$(PYTHON) -m latwick.characterisation.pnp_check build/signoff/primitives/spec/pnp_array/tt/run.log
+	$(PYTHON) -m latwick.characterisation.mirror_check build/signoff/primitives/spec/mirror/tt/run.log
 	signoff run signoff/bandgap_vco.toml
 	$(PYTHON) -m latwick.characterisation.block_check build/signoff/bandgap_vco/spec
 

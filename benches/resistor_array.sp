@@ -25,13 +25,17 @@ let r1 = (v(r1_a) - v(r1_b)) / 1u
 let r2 = (v(r2_a) - v(r2_b)) / 1u
 let ra = (v(ra_a) - v(ra_b)) / 1u
 let rb = (v(rb_a) - v(rb_b)) / 1u
-let error_bandgap = 100 * abs((r2 / r1) / (21 / 4) - 1)
-let error_equal = 100 * abs(rb / ra - 1)
+let deviation_bandgap = 100 * ((r2 / r1) / (21 / 4) - 1)
+let deviation_equal = 100 * (rb / ra - 1)
+let error_bandgap = abs(deviation_bandgap)
+let error_equal = abs(deviation_equal)
 
 let r1_kohm = r1 / 1000
 let r2_kohm = r2 / 1000
 echo "r1_kohm = $&r1_kohm"
 echo "r2_kohm = $&r2_kohm"
+echo "deviation_w1p41_pct = $&deviation_bandgap"
+echo "deviation_w0p69_pct = $&deviation_equal"
 echo "ratio_error_pct = $&error_bandgap"
 echo "ratio_error_pct = $&error_equal"
 .endc

@@ -10,6 +10,14 @@ PRIMITIVES = {
         "draw": "latwick.primitives.resistor_array:resistor_array",
         "netlist": "latwick.primitives.resistor_array:resistor_array_netlist",
     },
+    "mirror": {
+        "draw": "latwick.primitives.mirror:mirror",
+        "netlist": "latwick.primitives.mirror:mirror_netlist",
+    },
+    "pair": {
+        "draw": "latwick.primitives.pair:pair",
+        "netlist": "latwick.primitives.pair:pair_netlist",
+    },
 }
 
 # Each entry names a cell that signoff/primitives.toml lists, the primitive that
@@ -43,5 +51,25 @@ PRIMITIVE_CELLS = {
             "groups": {"RA": 8, "RB": 8},
             "dummies": 1,
         },
+    },
+    # The bandgap's PMOS mirror as sized: M1, M2 and M3 of 4/16 units, each unit two 2/16 fingers
+    "mirror_pfet_l16": {
+        "primitive": "mirror",
+        "arguments": {"w": 4.0, "l": 16.0, "fingers": 2, "ratio": [1, 1, 2], "dummies": 1, "kind": "pfet"},
+    },
+    # The amplifier's tail bias mirror as sized: M11 and M10 of 10/2, each two 5/2 fingers
+    "mirror_nfet_l2": {
+        "primitive": "mirror",
+        "arguments": {"w": 10.0, "l": 2.0, "fingers": 2, "ratio": [1, 1], "dummies": 1, "kind": "nfet"},
+    },
+    # The bandgap's input pair as sized: four 10/3 fingers a side, ABBA over BAAB
+    "pair_w10_l3": {
+        "primitive": "pair",
+        "arguments": {"w": 10.0, "l": 3.0, "fingers": 4, "pattern": "cross", "dummies": 1},
+    },
+    # A small comparator pair: two 4/1 fingers a side, ABBA in one row
+    "pair_w4_l1": {
+        "primitive": "pair",
+        "arguments": {"w": 4.0, "l": 1.0, "fingers": 2, "pattern": "row", "dummies": 1},
     },
 }

@@ -25,6 +25,16 @@ MOVES = [
 ]
 
 
+# One finger of each MOS cell, counted left to right and bottom to top over its
+# diffusions, the first one past the dummy at the left end of the first row
+FINGER_MOVES = [
+    ("mirror_pfet_l16", 1),
+    ("mirror_nfet_l2", 1),
+    ("pair_w10_l3", 1),
+    ("pair_w4_l1", 1),
+]
+
+
 @pytest.fixture(scope="module")
 def built(tmp_path_factory):
     directory = tmp_path_factory.mktemp("gds")
@@ -62,6 +72,36 @@ def move_instance(source, target, name, corner, axis, steps):
 def test_moved_unit_fails(name, corner, axis, steps, built, tmp_path):
     print(f"moving the unit of {name} at {corner} um by {steps} grid steps in {axis}")
     moved = move_instance(built / f"{name}.gds", tmp_path / f"{name}.gds", name, corner, axis, steps)
+    result = check_centroids(moved, name)
+    for group in result.groups:
+        print("  " + group.line())
+    print(f"  reasons: {result.reasons}")
+    assert not result.passed
+
+
+def move_finger(source, target, name, index, steps=1):
+    """Move one finger's diffusion and gate by whole grid steps in x, in a copy of a built cell."""
+    layout = db.Layout()
+    layout.read(str(source))
+    top = layout.cell(name)
+    diff = layout.layer(*tech.LAYERS["diff"])
+    poly = layout.layer(*tech.LAYERS["poly"])
+    shapes = sorted(top.shapes(diff).each(), key=lambda shape: (shape.bbox().bottom, shape.bbox().left))
+    chosen = shapes[index]
+    step = db.Trans(db.Vector(round(tech.GRID / layout.dbu) * steps, 0))
+    gates = [shape for shape in top.shapes(poly).each()
+             if shape.bbox().overlaps(chosen.bbox()) and shape.bbox().top > chosen.bbox().top]
+    assert len(gates) == 1, f"{len(gates)} gate stripes cross the chosen finger of {name}"
+    for shape in [chosen, gates[0]]:
+        shape.transform(step)
+    layout.write(str(target))
+    return target
+
+
+@pytest.mark.parametrize("name, index", FINGER_MOVES)
+def test_moved_finger_fails(name, index, built, tmp_path):
+    print(f"moving finger {index} of {name} by one grid step in x")
+    moved = move_finger(built / f"{name}.gds", tmp_path / f"{name}.gds", name, index)
     result = check_centroids(moved, name)
     for group in result.groups:
         print("  " + group.line())

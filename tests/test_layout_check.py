@@ -21,6 +21,7 @@ VERDICTS = [
     ("resistor_grounded_group", True, {"R1_A,R1_B": 2, "R2_A,R2_B": 2}),
     ("resistor_three_groups", True, {"R1_A,R1_B": 2, "R2_A,R2_B": 2, "R3_A,R3_B": 2}),
     ("resistor_three_groups_apart", False, {"R1_A,R1_B": 2, "R2_A,R2_B": 2, "R3_A,R3_B": 2}),
+    ("pair_abab", False, {"DA": 4, "DB": 4}),
     ("resistor_shared_node", True, {"R1_A,R1_B,R2_A,VREF": 2, "R1_A,R2_A,R2_B,VREF": 2}),
 ]
 

@@ -17,7 +17,7 @@ from latwick.checks import LayoutCheckError
 GDS_HEADER = b"\x00\x06\x00\x02"
 GZIP_MAGIC = b"\x1f\x8b"
 GROUND_NAMES = {"VSS", "VGND", "GND"}
-KINDS = ("pnp", "resistor")
+KINDS = ("pnp", "resistor", "mos")
 
 # Conductors from diffusion and tap up to metal 3, each connected to the next by its cut
 STACK = [
@@ -37,6 +37,7 @@ class Group:
     net: str
     units: list = field(default_factory=list)
     dbu: float = tech.DBU
+    family: object = None
 
     def centroid_dbu(self):
         """Return the mean of the unit centres in database units, exactly."""
@@ -92,12 +93,14 @@ def check_centroids(path, top=None):
     units = {
         "pnp": pnp_units(work, flat, extraction, conductors),
         "resistor": resistor_units(work, flat, extraction, conductors),
+        "mos": mos_units(work, flat, extraction, conductors),
     }
     if not any(units.values()):
         raise LayoutCheckError(
-            f"no PNP units (pnp marker {layer_name('pnp_marker')}) and no resistor units "
+            f"no PNP units (pnp marker {layer_name('pnp_marker')}), no resistor units "
             f"(poly_resistor {layer_name('poly_resistor')} with xhigh marker "
-            f"{layer_name('xhigh_resistor_marker')}) in top cell {cell.name} of {path}"
+            f"{layer_name('xhigh_resistor_marker')}) and no MOS fingers (poly over diff) "
+            f"in top cell {cell.name} of {path}"
         )
 
     # group units by net, leaving out dummies
@@ -116,10 +119,13 @@ def check_centroids(path, top=None):
             )
         groups.extend(kind_groups)
 
-    # compare centroids within each kind
+    # compare centroids within each kind, and for MOS within each shared source
     reasons = []
-    for kind in KINDS:
-        reasons.extend(mismatches([group for group in groups if group.kind == kind], work.dbu))
+    families = {}
+    for group in groups:
+        families.setdefault((group.kind, group.family), []).append(group)
+    for members in families.values():
+        reasons.extend(mismatches(members, work.dbu))
     return CentroidResult(path, cell.name, groups, dummies, reasons)
 
 
@@ -199,7 +205,7 @@ def extract(layout, cell):
     conductors = {}
 
     # make the drawn conductors and cuts
-    for name in ["diff", "licon", "li", "mcon", "met1", "via", "met2", "via2", "met3"]:
+    for name in ["licon", "li", "mcon", "met1", "via", "met2", "via2", "met3"]:
         conductors[name] = extraction.make_layer(layout.layer(*tech.LAYERS[name]), name)
 
     # cut the resistor bodies out of poly, so that the two heads of a unit are two nets
@@ -208,6 +214,11 @@ def extract(layout, cell):
     marker = extraction.make_layer(layout.layer(*tech.LAYERS["xhigh_resistor_marker"]), "xhigh_marker")
     conductors["poly"] = poly - (body & marker)
     extraction.register(conductors["poly"], "poly")
+
+    # cut the channels out of diffusion, so that a finger's source and drain are two nets
+    diff = extraction.make_layer(layout.layer(*tech.LAYERS["diff"]), "diff_drawn")
+    conductors["diff"] = diff - poly
+    extraction.register(conductors["diff"], "diff")
 
     # split tap into p-tap and n-tap by the p implant
     tap = extraction.make_layer(layout.layer(*tech.LAYERS["tap"]), "tap")
@@ -295,6 +306,68 @@ def resistor_units(layout, cell, extraction, conductors):
     return units
 
 
+def mos_units(layout, cell, extraction, conductors):
+    """Return (channel box, (gate net, net, net)) for each MOS finger, the last two its diffusion ends'."""
+    diff = region(layout, cell, "diff")
+    poly = region(layout, cell, "poly")
+    channels = (diff & poly).merged()
+    ends = (diff - poly).merged()
+    units = []
+    for channel in channels.each():
+        where = microns(channel.bbox().center(), layout.dbu)
+        sides = ends.interacting(db.Region(channel))
+        if sides.count() != 2:
+            raise LayoutCheckError(f"the MOS finger at {where} has {sides.count()} diffusion ends, expected 2")
+        nets = []
+        for side in sides.each():
+            net = extraction.probe_net(conductors["diff"], inner_point(side))
+            if net is None:
+                raise LayoutCheckError(f"a diffusion end of the MOS finger at {where} has no net")
+            nets.append(net)
+        gate = extraction.probe_net(conductors["poly"], inner_point(channel))
+        if gate is None:
+            raise LayoutCheckError(f"the gate of the MOS finger at {where} has no net")
+        units.append((channel.bbox(), (gate, *nets)))
+    return units
+
+
+def mos_groups(units, extraction, labels, dbu):
+    """Return the drain groups of MOS fingers and the count of dummies.
+
+    A dummy has its two diffusion ends on one net. Of each finger's two ends, the
+    net that more fingers share is its source, and the fingers are grouped by
+    drain net within each shared source, so a mirror's outputs and a pair's two
+    sides are compared with each other.
+    """
+    active = []
+    dummies = 0
+    for box, (gate, first, second) in units:
+        if first.cluster_id == second.cluster_id:
+            dummies += 1
+        else:
+            active.append((box, first, second))
+    shared = {}
+    for _, first, second in active:
+        for net in (first, second):
+            shared[net.cluster_id] = shared.get(net.cluster_id, 0) + 1
+
+    # group by drain under each source
+    groups = {}
+    unlabelled = []
+    for box, first, second in active:
+        source, drain = sorted((first, second), key=lambda net: (-shared[net.cluster_id], net.cluster_id))
+        names = net_labels(extraction, drain, labels)
+        if not names:
+            unlabelled.append(microns(box.center(), dbu))
+            continue
+        key = (source.cluster_id, drain.cluster_id)
+        groups.setdefault(key, Group("mos", ",".join(sorted(names)), dbu=dbu, family=source.cluster_id))
+        groups[key].units.append(box)
+    if unlabelled:
+        raise unlabelled_error("mos", unlabelled)
+    return sorted(groups.values(), key=lambda group: (group.net, group.centroid_dbu())), dummies
+
+
 def net_labels(extraction, net, labels):
     names = set()
     for metal in METALS:
@@ -321,6 +394,8 @@ def group_units(kind, units, extraction, conductors, labels, dbu):
     """Return the groups of one device kind and the count of its dummies."""
     if kind == "resistor":
         return resistor_groups(units, extraction, conductors, labels, dbu)
+    if kind == "mos":
+        return mos_groups(units, extraction, labels, dbu)
 
     # a PNP group is every unit whose emitter is on one net
     groups = {}

@@ -18,9 +18,24 @@ def draw_ptap_ring(canvas, x1, y1, x2, y2, net="VSS", pin=True):
     The ring runs on tap, li and met1 all the way round, with licon and mcon cuts
     along every side, and returns the inner corners of its implant.
     """
+    return draw_tap_ring(canvas, x1, y1, x2, y2, "psdm", net, pin)
+
+
+def draw_ntap_ring(canvas, x1, y1, x2, y2, net="VDD", pin=True):
+    """Draw a closed, contacted n-tap ring in an n-well that covers the ring and all inside it.
+
+    The ring is drawn as the p-tap ring is, on nsdm, and returns the inner corners of its implant.
+    """
+    margin = tech.snap(tech.rule("nwell.enclosure_ntap") - tech.rule("implant.enclosure"))
+    canvas.box("nwell", tech.snap(x1 - margin), tech.snap(y1 - margin), tech.snap(x2 + margin), tech.snap(y2 + margin))
+    return draw_tap_ring(canvas, x1, y1, x2, y2, "nsdm", net, pin)
+
+
+def draw_tap_ring(canvas, x1, y1, x2, y2, implant_layer, net, pin):
+    """Draw a closed, contacted tap ring on one implant and return the inner corners of its implant."""
     implant = tech.rule("implant.enclosure")
     width = ring_width()
-    canvas.ring("psdm", x1, y1, x2, y2, width)
+    canvas.ring(implant_layer, x1, y1, x2, y2, width)
 
     # draw tap, li and metal on the centre line
     tx1, ty1, tx2, ty2 = (tech.snap(v) for v in (x1 + implant, y1 + implant, x2 - implant, y2 - implant))

@@ -8,6 +8,7 @@ import klayout.db as db
 from latwick import technology as tech
 from latwick.drawing import Canvas, new_layout
 from latwick.primitives.guard_rings import draw_ptap_ring
+from latwick.primitives.mos_row import Slot, draw_rows
 
 GENERATOR = "tests/cases/layouts.py"
 
@@ -192,6 +193,16 @@ def resistor_row(path, order, names=None, labelled=True, grounded=(), joined=(),
     return save(layout, path)
 
 
+def pair_abab(path):
+    """Write a pair of four 2/1 fingers a side drawn ABAB in one row, which is not common-centroid."""
+    layout = new_layout()
+    canvas = Canvas(layout, "pair_abab")
+    slots = [Slot("S", f"D{letter}", f"G{letter}") for letter in "ABABABAB"]
+    draw_rows(canvas, 2.0, 1.0, [(slots, ["S", "DA", "DB"], ["GA", "GB"])], "nfet", "VSS",
+              ["DA", "DB", "GA", "GB", "S"])
+    return save(layout, path)
+
+
 def empty_ring(path):
     """Write a layout holding a labelled p-tap ring and no device."""
     layout = new_layout()
@@ -235,6 +246,7 @@ CASES = {
     "resistor_shared_node": lambda path: resistor_row(path, "DABBAD", joined=("A", "B")),
     "resistor_shared_node_unlabelled": lambda path: resistor_row(path, "DABBAD", joined=("A", "B"), joined_label=None),
     "resistor_same_labels": lambda path: resistor_row(path, "DAABBD", names={"A": "R1", "B": "R1"}),
+    "pair_abab": pair_abab,
     "no_devices": empty_ring,
     "two_tops": two_tops,
     "garbled": garbled,

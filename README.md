@@ -5,9 +5,9 @@ timing block of an always-on wake-up receiver built from them. The block, `bandg
 bandgap reference whose output VREF drives a current-starved ring VCO. Its plan is the project's
 architecture document, and its specification is the pair of locked limits files in `signoff/`.
 
-This release holds two parts. The 1:8 PNP array and the res_xhigh_po resistor array, the cells
-at the centre of the bandgap, are each drawn at two sizes and signed off in DRC, LVS and
-extraction. The block is sized and its schematic is typed out, and every block bench runs on that
+This release holds two parts. The 1:8 PNP array, the res_xhigh_po resistor array, the
+interdigitated mirror and the common-centroid NMOS pair, the cells that the bandgap's accuracy rests
+on, are each drawn at two sizes and signed off in DRC, LVS and extraction. The block is sized and its schematic is typed out, and every block bench runs on that
 schematic. The block has no layout yet, so sign-off judges each of its rows on the schematic only,
 and no row of the block is signed off. The other primitives and the hand-over views are not built
 yet. `signoff/pending` lists every part that is still open.
@@ -53,6 +53,10 @@ Each cell is drawn and netlisted from the same entry of `latwick/catalog.py`.
 | `pnp_array_w3p40` | `pnp_array` | 3x3 pnp_05v5 W3p40L3p40 units | EC, EO, B, VSS |
 | `resistor_array_w1p41` | `resistor_array` | 25 res_xhigh_po_1p41 units of 18.4 um, groups R1 (4) and R2 (21), one dummy at each end | R1_A, R1_B, R2_A, R2_B, VSS |
 | `resistor_array_w0p69` | `resistor_array` | 16 res_xhigh_po_0p69 units of 8 um, groups RA (8) and RB (8), one dummy at each end | RA_A, RA_B, RB_A, RB_B, VSS |
+| `mirror_pfet_l16` | `mirror` | the bandgap's mirror as sized, pfet_01v8 units of 4/16 at 1:1:2, each unit two 2/16 fingers, one dummy at each end | G, D1, D2, D3, VDD |
+| `mirror_nfet_l2` | `mirror` | the amplifier's tail bias mirror as sized, nfet_01v8 units of 10/2 at 1:1, each unit two 5/2 fingers, one dummy at each end | G, D1, D2, VSS |
+| `pair_w10_l3` | `pair` | the bandgap's input pair as sized, four nfet_01v8 fingers of 10/3 a side, ABBA over BAAB, one dummy at each row end | DA, DB, GA, GB, S, VSS |
+| `pair_w4_l1` | `pair` | a small comparator pair, two nfet_01v8 fingers of 4/1 a side, ABBA in one row, one dummy at each end | DA, DB, GA, GB, S, VSS |
 
 | Port | Meaning |
 |---|---|
@@ -61,9 +65,20 @@ Each cell is drawn and netlisted from the same entry of `latwick/catalog.py`.
 | B | bases of all nine units |
 | `<group>_A`, `<group>_B` | ends of one series group of resistor units |
 | VSS | collectors, substrate, p-tap guard ring and dummy units |
+| G | shared gate line of a mirror |
+| D1, D2, D3 | mirror outputs, D1 being the reference |
+| VDD | sources and body of the PMOS mirror, its n-well and n-tap ring |
+| DA, DB, GA, GB | drain and gate of each side of a pair |
+| S | shared source of a pair |
 
 The PNP array places the single unit at the centre, so the centroids of the two emitter groups
 coincide. The R1 and R2 groups follow the first-cut ratio of the architecture, R2/R1 = 21/4.
+
+A mirror splits each unit into fingers of equal width, so that three outputs of 1, 1 and 2 units
+can share one centroid in one row, and each finger is its own instance in the schematic. A mirror
+or pair row runs its sources and drains down to met2 buses below the row and its gates up to
+buses above it, and the buses of one net in two rows meet on a met3 strap. Each dummy has its
+gate tied to its source on li and every terminal on the rail.
 
 ## Benches
 
@@ -72,12 +87,20 @@ coincide. The R1 and R2 groups follow the first-cut ratio of the architecture, R
 | `benches/pnp_array.sp` | `area_ratio` | the eight outer units share 1 uA, the centre unit runs at 1/8 of that, and the ratio follows from the VEB difference and the centre unit's own ideality |
 | `benches/pnp_array.sp` | `dveb_mv_w0p68`, `dveb_mv_w3p40` | VEB of the centre unit against the outer eight at the same 1 uA |
 | `benches/resistor_array.sp` | `ratio_error_pct` | each group at 1 uA, the group ratio against the drawn ratio, on a netlist extracted with the wire resistance of the series links (`parasitics = "rc"`) |
+| `benches/mirror.sp` | `ratio_error_pct` | D1 diode-connected at 0.5 uA, every other drain held at the voltage of D1, each output against its drawn ratio |
+| `benches/pair.sp` | `offset_w10_l3_mv`, `offset_w4_l1_mv` | both drains at 1.0 V, GA at 0.66 V, and GB set by a high-gain loop until both drains carry the same current |
+
+The mirror and resistor benches also print each output's signed deviation, and the project's own
+stretch rows in `signoff/primitives.toml` take its sigma over 40 fixed-seed mismatch samples at tt,
+ss and ff, with the pair offsets beside them.
 
 ## Checks beside sign-off
 
 | Command | What it checks |
 |---|---|
-| `python3 -m latwick.checks.centroid FILE.gds [TOP]` | that every matched group of PNP or resistor units has exactly the centroid of every other group of its kind |
+| `python3 -m latwick.checks.centroid FILE.gds [TOP]` | that every matched group of PNP units, resistor units or MOS fingers has exactly the centroid of every other group of its kind |
+| `python3 -m latwick.characterisation.mirror_check LOG` | that each output current of the mirror bench lies within 0.1 % of the same bench on the flat schematics, kit devices with no wiring |
+| `python3 -m latwick.characterisation.matching` | prints the hand estimate of each matching stretch row, with no verdict |
 | `python3 -m latwick.characterisation.pnp_check LOG` | that the bench's `area_ratio` lies within 5 % of 8 and its dVEB within 2 % of n kT/q ln 8, with n from a second simulation of one kit unit |
 
 Each prints one line per group or figure and ends in PASS or FAIL. A missing or unreadable input
@@ -89,7 +112,10 @@ check cuts each resistor body out of its poly, so every unit has two heads. A un
 on ground, or with its heads joined, is a dummy, and a unit with one head on ground belongs to a
 group. Units form one group when they are chained in series through nets that join exactly two
 heads and carry no label. A group is named by the labels at the ends of its chain, and two chains
-with the same labels stay two groups.
+with the same labels stay two groups. A MOS finger is a channel of poly over diffusion with its two
+diffusion ends. A finger whose ends are on one net is a dummy. Of the two ends, the net that more
+fingers share is the source, and the fingers of each drain net are compared with the other drain
+groups under the same source, so a mirror's outputs and a pair's two sides must share a centroid.
 
 ### Known misses
 
@@ -101,11 +127,10 @@ with the same labels stay two groups.
 
 ## Results
 
-The figures below come from one `.ci/run` on a fresh clone of the commit "Compare centroids
-exactly, group resistor units by their series chains, extract the resistor arrays with wire
-resistance", with `signoff` 1.6c. The verdict of `signoff run signoff/primitives.toml` was
-`SIGNOFF OPEN`, with DRC, LVS, extraction and the planted fault passing on all four cells and only
-the mirror row open. The per-corner values are read from
+The figures below come from one `.ci/run` on a fresh clone of the commit "Draw the interdigitated
+mirror and the common-centroid pair, and sign them off with the mirror row", with `signoff` 1.6c.
+The verdict of `signoff run signoff/primitives.toml` was `SIGNOFF PASS`, with DRC, LVS, extraction
+and the planted fault passing on all eight cells. The per-corner values are read from
 `build/signoff/primitives/spec/<bench>/<corner>/run.log` of that run, and `make test` writes them
 again each time it runs.
 
@@ -118,6 +143,34 @@ again each time it runs.
 | `ratio_error_pct`, R1 and R2 | 0.0286 % | 0.0283 % | 0.0297 % | resistor_ratio, at most 1 % |
 | `ratio_error_pct`, RA and RB | 0.00029 % | 0.00025 % | 0.00034 % | resistor_ratio, at most 1 % |
 | R1 | 108.9 kOhm | 125.2 kOhm | 92.6 kOhm | printed only |
+| `ratio_error_pct`, both mirrors, worst output | below 1e-8 % | below 1e-8 % | below 1e-8 % | mirror_ratio, at most 1 % |
+
+The mirror outputs match to rounding because every finger of the extracted netlists is the same
+kit device at the same bias. The mirror check of the same run found each output current within
+0.0001 % of the same bench on the flat schematics.
+
+These are sigmas over 40 fixed-seed mismatch samples, from the project's own stretch rows. The
+hand estimates come from `python3 -m latwick.characterisation.matching`, which takes the kit's
+mismatch coefficients, 3.356 mV um for the nfet_01v8 threshold, 5.856 mV um for the pfet_01v8
+threshold and 4.64 % um for the res_xhigh_po body, each over the square root of W L. For the
+mirrors it multiplies the threshold spread by gm/Id of one finger at 0.25 uA from an operating
+point at tt, 7.69 /V for the 2/16 pfet and 22.97 /V for the 5/2 nfet. The estimates hold the
+threshold term only.
+
+| Stretch row | tt | ss | ff | Hand estimate | Stretch bound |
+|---|---|---|---|---|---|
+| mirror_sigma_pfet_d2 | 0.988 % | 0.976 % | 0.999 % | 0.80 % | 1 % |
+| mirror_sigma_pfet_d3 | 0.689 % | 0.681 % | 0.697 % | 0.69 % | 1 % |
+| mirror_sigma_nfet_d2 | 2.487 % | 2.486 % | 2.488 % | 2.44 % | 1 %, missed |
+| resistor_sigma_w1p41 | 0.391 % | 0.392 % | 0.391 % | 0.50 % | 1 % |
+| resistor_sigma_w0p69 | 1.104 % | 1.104 % | 1.103 % | 0.99 % | 1 %, missed |
+| pair_offset_sigma_w10_l3 | 0.523 mV | 0.523 mV | 0.523 mV | 0.43 mV | 1.2 mV |
+| pair_offset_sigma_w4_l1 | 1.657 mV | 1.658 mV | 1.655 mV | 1.68 mV | 1.2 mV, missed |
+
+The PMOS D2 spread is a quarter above its threshold-only estimate, and the resistor spreads lie
+22 % under and 12 % over theirs, which this work has not explained. The tail mirror and the small
+pair miss their stretch bounds by design: the tail current does not enter VREF, and the small pair
+is only the comparator's kind.
 
 The resistor arrays are extracted with the resistance of their wiring, so the ratio errors
 include the metal and local interconnect of the series links. The area ratio is exactly 8 in
@@ -133,6 +186,10 @@ dVEB within 0.01 % for n = 1.0119.
 | `pnp_array_w3p40` | 484.52 um2 | 40.92 fF |
 | `resistor_array_w1p41` | 1278.1 um2 | 47.29 fF |
 | `resistor_array_w0p69` | 325.95 um2 | 27.11 fF |
+| `mirror_pfet_l16` | 1446.3 um2 | 313.4 fF |
+| `mirror_nfet_l2` | 207.56 um2 | 16.11 fF |
+| `pair_w10_l3` | 948.1 um2 | 77.83 fF |
+| `pair_w4_l1` | 145.66 um2 | 15.82 fF |
 
 The planted fault `resistor_array_spacing` cuts the unit gap to 0.19 um, below the kit's poly
 spacing of 0.21 um, and sign-off's DRC caught it in the same run. The exact centroid check passed
