@@ -17,7 +17,8 @@ build/installed: pyproject.toml
 
 build: build/installed $(GDS) build/design/sizes.json
 
-build/gds/%.gds: $(SOURCES) build/installed
+# The layouts need no install step, so that a planted fault's copy never reinstalls the package
+build/gds/%.gds: $(SOURCES)
 	$(PYTHON) -m latwick.build build/gds --cell $*
 
 # size the block from short ngspice runs
@@ -33,8 +34,8 @@ cells:
 	$(PYTHON) cells/write_cells.py
 	$(PYTHON) -m latwick.design.netlists $(SIZES) cells
 
-layout-check: build
-	for cell in $(CELLS); do $(PYTHON) -m latwick.checks.centroid build/gds/$$cell.gds $$cell || exit 1; done
+layout-check: $(GDS)
+	for cell in $(CELLS); do echo "layout check of $$cell"; $(PYTHON) -m latwick.checks.layout build/gds/$$cell.gds $$cell || exit 1; done
 
 signoff: build
 	signoff run signoff/primitives.toml

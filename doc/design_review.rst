@@ -117,10 +117,15 @@ Findings
      - The layout check derives the rings it requires from the devices it
        finds in the GDS. It fails on devices with no ring, on a missing top
        cell and on an unreadable GDS.
-     - The ring part, guard_ring_removed and its pytest cases come with
-       the guard rings. The centroid part already fails on a missing top
-       cell, an unreadable GDS and a layout with no devices, in
-       ``tests/test_layout_check.py`` as run by ``make test``.
+     - ``python3 -m latwick.checks.layout``, run by ``make layout-check``
+       on every catalogued cell, finds MOS channels, PNP units and
+       resistor bodies in the GDS and requires each inside a closed,
+       contacted, labelled ring of its kind. ``tests/test_rings.py``
+       fails a device with no ring, a ring with a gap, a ring bare on one
+       side, a ring of the wrong kind, an unlabelled ring, an unreadable
+       GDS, a missing top cell and a layout with no device and no ring.
+       The fault guard_ring_removed, the resistor array drawn without its
+       ring, was caught by ``make layout-check`` in sign-off.
    * - S7
      - At ff, 80 C and 1.89 V each nA drawn from the mirror gate line moves
        VREF by about 1.4 mV through I/Gm, so a 0.1 uA start-up leakage
@@ -214,7 +219,7 @@ Findings
 Parts that bring the covers
 ---------------------------
 
-The primitives part and the sizing issue are finished.
+The primitives part, the guard rings and the sizing issue are finished.
 
 .. list-table::
    :header-rows: 1

@@ -18,6 +18,14 @@ PRIMITIVES = {
         "draw": "latwick.primitives.pair:pair",
         "netlist": "latwick.primitives.pair:pair_netlist",
     },
+    "ptap_guard_ring": {
+        "draw": "latwick.primitives.guard_rings:ptap_guard_ring",
+        "netlist": "latwick.primitives.guard_rings:ptap_guard_ring_netlist",
+    },
+    "nwell_guard_ring": {
+        "draw": "latwick.primitives.guard_rings:nwell_guard_ring",
+        "netlist": "latwick.primitives.guard_rings:nwell_guard_ring_netlist",
+    },
 }
 
 # Each entry names a cell that signoff/primitives.toml lists, the primitive that
@@ -71,5 +79,22 @@ PRIMITIVE_CELLS = {
     "pair_w4_l1": {
         "primitive": "pair",
         "arguments": {"w": 4.0, "l": 1.0, "fingers": 2, "pattern": "row", "dummies": 1},
+    },
+    # Guard rings alone, around openings of a small device and of a resistor array
+    "ptap_guard_ring_10x10": {
+        "primitive": "ptap_guard_ring",
+        "arguments": {"width": 10.0, "height": 10.0},
+    },
+    "ptap_guard_ring_40x20": {
+        "primitive": "ptap_guard_ring",
+        "arguments": {"width": 40.0, "height": 20.0},
+    },
+    "nwell_guard_ring_10x10": {
+        "primitive": "nwell_guard_ring",
+        "arguments": {"width": 10.0, "height": 10.0},
+    },
+    "nwell_guard_ring_40x20": {
+        "primitive": "nwell_guard_ring",
+        "arguments": {"width": 40.0, "height": 20.0},
     },
 }

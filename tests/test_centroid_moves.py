@@ -5,6 +5,7 @@ import pytest
 
 from latwick import build
 from latwick import technology as tech
+from latwick.catalog import PRIMITIVE_CELLS
 from latwick.checks.centroid import check_centroids
 
 # The twelve one-unit moves that passed a tolerance of one grid step, each given
@@ -44,7 +45,12 @@ def built(tmp_path_factory):
     return directory
 
 
-@pytest.mark.parametrize("name", build.cell_names())
+# A guard ring cell holds no device, so only the layout check's ring part reads it
+MATCHED_CELLS = [name for name in build.cell_names()
+                 if PRIMITIVE_CELLS[name]["primitive"] not in ("ptap_guard_ring", "nwell_guard_ring")]
+
+
+@pytest.mark.parametrize("name", MATCHED_CELLS)
 def test_built_cell_passes(name, built):
     print(f"checking {name}")
     result = check_centroids(built / f"{name}.gds", name)

@@ -1,0 +1,61 @@
+"""Layout check: guard rings and common centroids"""
+
+import argparse
+import sys
+import traceback
+
+from latwick.checks import LayoutCheckError
+from latwick.checks.centroid import check_centroids
+from latwick.checks.rings import check_rings
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        prog="python3 -m latwick.checks.layout",
+        description="Check the guard rings and the common centroids of a layout.",
+    )
+    parser.add_argument("layout", help="GDS file")
+    parser.add_argument("top", nargs="?", help="top cell (default: the single top cell)")
+    arguments = parser.parse_args(argv)
+
+    # run both parts, printing each failure as it is found
+    reasons = []
+
+    def fail(reason):
+        reasons.append(reason)
+        print(f"LAYOUT CHECK FAIL: {reason}", flush=True)
+
+    try:
+        rings = check_rings(arguments.layout, arguments.top)
+        for ring in rings.rings:
+            print(ring.line(0.001))
+        counted = ", ".join(f"{count} {kind}" for kind, count in rings.devices.items() if count)
+        print(f"devices   {counted or 'none'}")
+        for reason in rings.reasons:
+            fail(reason)
+        if any(rings.devices.values()):
+            centroids = check_centroids(arguments.layout, arguments.top)
+            for group in centroids.groups:
+                print(group.line())
+            for reason in centroids.reasons:
+                fail(reason)
+        else:
+            print("centroid  a ring alone holds no devices to match")
+    except LayoutCheckError as error:
+        print(f"LAYOUT CHECK ERROR: {error}")
+        return 2
+    except Exception as error:
+        traceback.print_exc()
+        print(f"LAYOUT CHECK ERROR: the check crashed on {arguments.layout}: {error}")
+        return 2
+
+    # report the verdict
+    if reasons:
+        print(f"LAYOUT CHECK FAIL with {len(reasons)} reason{'s' if len(reasons) > 1 else ''}")
+        return 1
+    print("LAYOUT CHECK PASS")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

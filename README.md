@@ -57,6 +57,8 @@ Each cell is drawn and netlisted from the same entry of `latwick/catalog.py`.
 | `mirror_nfet_l2` | `mirror` | the amplifier's tail bias mirror as sized, nfet_01v8 units of 10/2 at 1:1, each unit two 5/2 fingers, one dummy at each end | G, D1, D2, VSS |
 | `pair_w10_l3` | `pair` | the bandgap's input pair as sized, four nfet_01v8 fingers of 10/3 a side, ABBA over BAAB, one dummy at each row end | DA, DB, GA, GB, S, VSS |
 | `pair_w4_l1` | `pair` | a small comparator pair, two nfet_01v8 fingers of 4/1 a side, ABBA in one row, one dummy at each end | DA, DB, GA, GB, S, VSS |
+| `ptap_guard_ring_10x10`, `ptap_guard_ring_40x20` | `ptap_guard_ring` | a p-tap ring around an opening of 10 x 10 or 40 x 20 um | VSS |
+| `nwell_guard_ring_10x10`, `nwell_guard_ring_40x20` | `nwell_guard_ring` | an n-tap ring in an n-well around an opening of 10 x 10 or 40 x 20 um | VDD |
 
 | Port | Meaning |
 |---|---|
@@ -98,6 +100,7 @@ ss and ff, with the pair offsets beside them.
 
 | Command | What it checks |
 |---|---|
+| `python3 -m latwick.checks.layout FILE.gds [TOP]` | the ring part and the centroid part together; `make layout-check` runs it on every catalogued cell |
 | `python3 -m latwick.checks.centroid FILE.gds [TOP]` | that every matched group of PNP units, resistor units or MOS fingers has exactly the centroid of every other group of its kind |
 | `python3 -m latwick.characterisation.mirror_check LOG` | that each output current of the mirror bench lies within 0.1 % of the same bench on the flat schematics, kit devices with no wiring |
 | `python3 -m latwick.characterisation.matching` | prints the hand estimate of each matching stretch row, with no verdict |
@@ -117,6 +120,20 @@ diffusion ends. A finger whose ends are on one net is a dummy. Of the two ends, 
 fingers share is the source, and the fingers of each drain net are compared with the other drain
 groups under the same source, so a mirror's outputs and a pair's two sides must share a centroid.
 
+The ring part finds the devices in the GDS itself, never in a generator's list: MOS channels
+(poly over diffusion, a pfet when the channel lies in n-well), PNP units (their n-well inside the
+PNP marker) and res_xhigh_po bodies. Each must lie inside the opening of a closed loop of tap of
+the kind that it needs, p-tap for an nfet, a PNP or a resistor and n-tap for a pfet. Every such
+loop must have a contact on each of the four sides of each opening and be joined to a labelled
+net. A tap with a gap encloses nothing, so the devices that it was meant to hold fail. A layout
+that holds rings and no device, such as a guard ring cell, is checked for its rings alone.
+
+| Exit status | Last line | Meaning |
+|---|---|---|
+| 0 | `LAYOUT CHECK PASS` | every device is ringed and every matched group shares its centroid |
+| 1 | `LAYOUT CHECK FAIL with N reasons` | each reason is printed on a line of its own before it |
+| 2 | `LAYOUT CHECK ERROR: ...` | the GDS can not be read, the top cell is missing, the layout holds no device and no ring, or the centroid part can not run |
+
 ### Known misses
 
 `make test` lists each known miss as an expected failure with its reason.
@@ -127,10 +144,11 @@ groups under the same source, so a mirror's outputs and a pair's two sides must 
 
 ## Results
 
-The figures below come from one `.ci/run` on a fresh clone of the commit "Draw the interdigitated
-mirror and the common-centroid pair, and sign them off with the mirror row", with `signoff` 1.6c.
-The verdict of `signoff run signoff/primitives.toml` was `SIGNOFF PASS`, with DRC, LVS, extraction
-and the planted fault passing on all eight cells. The per-corner values are read from
+The figures below come from one `.ci/run` on a fresh clone of the commit "Draw the guard rings as
+cells of their own and check every ring in the layout check", with `signoff` 1.6c. The verdict of
+`signoff run signoff/primitives.toml` was `SIGNOFF OPEN`. DRC and extraction passed on all twelve
+cells, LVS on the eight cells that hold devices, and both planted faults were caught. Only the LVS
+items of the four guard ring cells stayed open, on their "tool:" rows. The per-corner values are read from
 `build/signoff/primitives/spec/<bench>/<corner>/run.log` of that run, and `make test` writes them
 again each time it runs.
 
@@ -192,7 +210,11 @@ dVEB within 0.01 % for n = 1.0119.
 | `pair_w4_l1` | 145.66 um2 | 15.82 fF |
 
 The planted fault `resistor_array_spacing` cuts the unit gap to 0.19 um, below the kit's poly
-spacing of 0.21 um, and sign-off's DRC caught it in the same run. The exact centroid check passed
+spacing of 0.21 um, and sign-off's DRC caught it in the same run. The planted fault
+`guard_ring_removed` draws the resistor array without its p-tap ring, and `make layout-check`
+caught it in the same run. LVS can not judge the four guard ring cells, because signoff refuses a
+schematic that holds no device, so their rows stand in `signoff/pending` with a reason that starts
+with "tool:", and the layout check stands in for them. The exact centroid check passed
 on all four built layouts, and each of the twelve one-unit moves of the design review's finding L1
 failed it.
 
