@@ -68,9 +68,28 @@ def test_pair_refuses_bad_arguments():
             pair.pair_netlist("pair_test", *arguments)
 
 
-def currents(scale=1.0):
-    return {f"current_{output}_ua": [value * scale] for output, value in
-            zip(mirror_check.OUTPUTS, (0.5, 1.0, 0.5))}
+def currents(scale=1.0, errors=(0.0, 0.0, 0.0)):
+    figures = {f"current_{output}_ua": [value * scale] for output, value in
+               zip(mirror_check.OUTPUTS, (0.5, 1.0, 0.5))}
+    figures["ratio_error_pct"] = list(errors)
+    return figures
+
+
+def test_ratio_error_just_inside_a_tenth_of_the_limit_passes():
+    print("ratio errors 0.099 points apart, either run the higher")
+    assert mirror_check.compare(currents(errors=(0.2, 0.0, 0.0)), currents(errors=(0.101, 0.0, 0.0))) == []
+    assert mirror_check.compare(currents(errors=(0.101, 0.0, 0.0)), currents(errors=(0.2, 0.0, 0.0))) == []
+
+
+def test_ratio_error_just_past_a_tenth_of_the_limit_fails():
+    print("ratio errors 0.101 points apart, either run the higher")
+    assert len(mirror_check.compare(currents(errors=(0.0, 0.201, 0.0)), currents(errors=(0.0, 0.1, 0.0)))) == 1
+    assert len(mirror_check.compare(currents(errors=(0.0, 0.1, 0.0)), currents(errors=(0.0, 0.201, 0.0)))) == 1
+
+
+def test_missing_ratio_error_fails():
+    print("flat run with two ratio errors in place of three")
+    assert len(mirror_check.compare(currents(), currents(errors=(0.0, 0.0)))) == 1
 
 
 def test_flat_check_passes_just_inside_its_tolerance():

@@ -33,8 +33,22 @@ def flat_deck(cells_directory, bench=BENCH, supply=1.8):
 
 
 def compare(extracted, flat):
-    """Return failure lines where the extracted run's currents leave the flat run's by more than the tolerance."""
+    """Return failure lines where the extracted run leaves the flat one by more than the tolerance.
+
+    Each ratio_error_pct must lie within the tolerance of the flat run's, in
+    percentage points, and each output current within it, in percent.
+    """
     failures = []
+    first, second = extracted.get("ratio_error_pct", []), flat.get("ratio_error_pct", [])
+    if len(first) != len(OUTPUTS) or len(second) != len(OUTPUTS):
+        failures.append(f"expected {len(OUTPUTS)} ratio_error_pct values in each run, found {len(first)} and "
+                        f"{len(second)}")
+    else:
+        for output, one, other in zip(OUTPUTS, first, second):
+            print(f"ratio_error_pct of {output} {one:.5f} % extracted against {other:.5f} % flat")
+            if abs(one - other) > TOLERANCE_PCT:
+                failures.append(f"ratio_error_pct of {output} differs by {abs(one - other):.4f} points, "
+                                f"more than {TOLERANCE_PCT:g}")
     for output in OUTPUTS:
         name = f"current_{output}_ua"
         if len(extracted.get(name, [])) != 1 or len(flat.get(name, [])) != 1:

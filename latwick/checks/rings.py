@@ -5,7 +5,6 @@ from pathlib import Path
 
 import klayout.db as db
 
-from latwick import technology as tech
 from latwick.checks import LayoutCheckError
 from latwick.checks.centroid import extract, microns, net_labels, read_gds, region, top_cell
 

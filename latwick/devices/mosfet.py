@@ -67,11 +67,6 @@ class Finger:
         return (tech.snap(self.gate_centre - width / 2), bottom,
                 tech.snap(self.gate_centre + width / 2), tech.snap(bottom + HEAD_HEIGHT))
 
-    def box(self):
-        """Return the gate over the diffusion, the box that the centroid check reads."""
-        return (tech.snap(self.x + SOURCE_DRAIN), self.y, tech.snap(self.x + SOURCE_DRAIN + self.l),
-                tech.snap(self.y + self.w))
-
 
 def check_size(w, l):
     if w < MINIMUM_WIDTH or l < MINIMUM_LENGTH:

@@ -3,8 +3,8 @@
 from dataclasses import dataclass, field
 
 from latwick import technology as tech
-from latwick.devices.mosfet import Finger, draw_finger
-from latwick.primitives.guard_rings import draw_ntap_ring, draw_ptap_ring, ring_width
+from latwick.devices.mosfet import draw_finger
+from latwick.primitives.guard_rings import TAP_WIDTH, draw_ntap_ring, draw_ptap_ring, ring_width
 
 # Buses run on met2, the source and drain buses below a row and the gate buses above it
 BUS_WIDTH = 0.3
@@ -23,7 +23,6 @@ STRAP_END = 0.1
 VIA2 = 0.2
 RAIL_END = 0.2
 IMPLANT_ENCLOSURE = 0.125
-NWELL_ENCLOSURE = 0.18
 RING_MARGIN = 0.6
 
 
@@ -162,8 +161,8 @@ def draw_rows(canvas, w, l, rows, kind, rail, pins):
         draw_ntap_ring(canvas, x1, y1, x2, y2, net=rail, pin=True)
 
     # run every bus from the ring's left side to its strap, the rail's to the right side too
-    ring_left = tech.snap(x1 + IMPLANT_ENCLOSURE + 0.205)
-    ring_right = tech.snap(x2 - IMPLANT_ENCLOSURE - 0.205)
+    ring_left = tech.snap(x1 + IMPLANT_ENCLOSURE + TAP_WIDTH / 2)
+    ring_right = tech.snap(x2 - IMPLANT_ENCLOSURE - TAP_WIDTH / 2)
     for net, buses in result.buses.items():
         for low, high in buses:
             start = tech.snap(ring_left - RAIL_END) if net == rail else tech.snap(-0.3)

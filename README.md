@@ -102,7 +102,7 @@ ss and ff, with the pair offsets beside them.
 |---|---|
 | `python3 -m latwick.checks.layout FILE.gds [TOP]` | the ring part and the centroid part together; `make layout-check` runs it on every catalogued cell |
 | `python3 -m latwick.checks.centroid FILE.gds [TOP]` | that every matched group of PNP units, resistor units or MOS fingers has exactly the centroid of every other group of its kind |
-| `python3 -m latwick.characterisation.mirror_check LOG` | that each output current of the mirror bench lies within 0.1 % of the same bench on the flat schematics, kit devices with no wiring |
+| `python3 -m latwick.characterisation.mirror_check LOG` | that each `ratio_error_pct` of the mirror bench lies within 0.1 points, a tenth of the row's limit, and each output current within 0.1 % of the same bench on the flat schematics, kit devices with no wiring |
 | `python3 -m latwick.characterisation.matching` | prints the hand estimate of each matching stretch row, with no verdict |
 | `python3 -m latwick.characterisation.pnp_check LOG` | that the bench's `area_ratio` lies within 5 % of 8 and its dVEB within 2 % of n kT/q ln 8, with n from a second simulation of one kit unit |
 
@@ -164,8 +164,8 @@ again each time it runs.
 | `ratio_error_pct`, both mirrors, worst output | below 1e-8 % | below 1e-8 % | below 1e-8 % | mirror_ratio, at most 1 % |
 
 The mirror outputs match to rounding because every finger of the extracted netlists is the same
-kit device at the same bias. The mirror check of the same run found each output current within
-0.0001 % of the same bench on the flat schematics.
+kit device at the same bias. The mirror check of the same run found each ratio error and each
+output current equal to those of the same bench on the flat schematics to the printed digits.
 
 These are sigmas over 40 fixed-seed mismatch samples, from the project's own stretch rows. The
 hand estimates come from `python3 -m latwick.characterisation.matching`, which takes the kit's
