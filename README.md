@@ -185,8 +185,11 @@ threshold term only.
 | pair_offset_sigma_w10_l3 | 0.523 mV | 0.523 mV | 0.523 mV | 0.43 mV | 1.2 mV |
 | pair_offset_sigma_w4_l1 | 1.657 mV | 1.658 mV | 1.655 mV | 1.68 mV | 1.2 mV, missed |
 
-The PMOS D2 spread is a quarter above its threshold-only estimate, and the resistor spreads lie
-22 % under and 12 % over theirs, which this work has not explained. The tail mirror and the small
+A sigma taken from 40 samples has a standard error of about 11 % of itself, and the seeds are the
+same at every corner, so the three corners are not independent draws. The PMOS D2 spread lies 23 %
+above its threshold-only estimate and the resistor spreads 22 % under and 12 % over theirs, within
+about two standard errors, and this work has not separated the current-factor term from that
+sampling error. The tail mirror and the small
 pair miss their stretch bounds by design: the tail current does not enter VREF, and the small pair
 is only the comparator's kind.
 
