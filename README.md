@@ -5,12 +5,13 @@ timing block of an always-on wake-up receiver built from them. The block, `bandg
 bandgap reference whose output VREF drives a current-starved ring VCO. Its plan is the project's
 architecture document, and its specification is the pair of locked limits files in `signoff/`.
 
-This release holds two parts. The 1:8 PNP array, the res_xhigh_po resistor array, the
-interdigitated mirror and the common-centroid NMOS pair, the cells that the bandgap's accuracy rests
-on, are each drawn at two sizes and signed off in DRC, LVS and extraction. The block is sized and its schematic is typed out, and every block bench runs on that
-schematic. The block has no layout yet, so sign-off judges each of its rows on the schematic only,
-and no row of the block is signed off. The other primitives and the hand-over views are not built
-yet. `signoff/pending` lists every part that is still open.
+This release holds two parts. The six primitives, the 1:8 PNP array, the res_xhigh_po resistor
+array, the interdigitated mirror, the common-centroid NMOS pair and the p-tap and n-well guard
+rings, are each drawn at two sizes and signed off in DRC and extraction, and in LVS where the cell
+holds a device. The block is sized and its schematic is typed out, and every block bench runs on
+that schematic. The block has no layout yet, so sign-off judges each of its rows on the schematic
+only, and no row of the block is signed off. The hand-over views are not built yet.
+`signoff/pending` lists every part that is still open.
 
 ## What you need
 
@@ -35,7 +36,7 @@ tools with pip, once.
 | Command | What it does |
 |---|---|
 | `make` | draws every catalogued cell into `build/gds/`, sizes the block into `build/design/sizes.json`, and runs `signoff run signoff/primitives.toml` and `signoff run signoff/bandgap_vco.toml` |
-| `make test` | builds the same, runs the tests, both sign-offs, the PNP hand check and the block's second measures |
+| `make test` | builds the same, runs the tests and the layout check, both sign-offs, the PNP and mirror hand checks and the block's second measures |
 
 `make cells` types out the schematics in `cells/` again, the primitives from the catalogue and
 the block from `cells/bandgap_vco.sizes.json`. `make sizes` first copies a fresh sizing into that
