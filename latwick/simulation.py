@@ -155,6 +155,25 @@ def read_printed(source):
     return figures
 
 
+def bench_body(bench):
+    """Return the lines of a bench deck after its title, so that another deck can take them over."""
+    bench = Path(bench)
+    if not bench.is_file():
+        raise SimulationError(f"bench {bench} not found")
+    lines = bench.read_text().splitlines()
+    if not lines or not lines[0].startswith("*"):
+        raise SimulationError(f"{bench} does not start with a title line")
+    return lines[1:]
+
+
+def single(figures, name):
+    """Return the one value printed under a name, failing on none or several."""
+    values = figures.get(name, [])
+    if len(values) != 1:
+        raise SimulationError(f"expected one {name} value, found {len(values)}")
+    return values[0]
+
+
 def run_deck(text, directory, name):
     """Write one deck into its own folder, run ngspice on one thread and return its printed figures."""
     directory = Path(directory)

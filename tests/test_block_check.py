@@ -31,23 +31,25 @@ def test_drift_frequencies_agree_with_the_measures(tmp_path):
     assert len(results) == 6 and all(passed for passed, _ in results)
 
 
-def test_doubled_frequency_is_caught(tmp_path):
-    print("drift case with the 27 C frequency doubled")
+def edited_drift(tmp_path, old, new):
+    """Check the drift case with one line of its post log replaced, and return the results."""
     folder = case_folder(tmp_path, "tt", "tt")
     post = folder / "post.log"
-    post.write_text(post.read_text().replace("freq_27_khz = 200.4", "freq_27_khz = 400.8"))
+    post.write_text(post.read_text().replace(old, new))
     results, report = collect()
     block_check.check_drift_frequency(folder, report)
+    return results
+
+
+def test_doubled_frequency_is_caught(tmp_path):
+    print("drift case with the 27 C frequency doubled")
+    results = edited_drift(tmp_path, "freq_27_khz = 200.4", "freq_27_khz = 400.8")
     assert [text for passed, text in results if not passed] == [results[2][1]]
 
 
 def test_drift_percentage_off_by_a_factor_of_two_is_caught(tmp_path):
     print("drift case with freq_drift_pct halved")
-    folder = case_folder(tmp_path, "tt", "tt")
-    post = folder / "post.log"
-    post.write_text(post.read_text().replace("freq_drift_pct = 2.73973", "freq_drift_pct = 1.36986"))
-    results, report = collect()
-    block_check.check_drift_frequency(folder, report)
+    results = edited_drift(tmp_path, "freq_drift_pct = 2.73973", "freq_drift_pct = 1.36986")
     assert not results[-1][0]
 
 

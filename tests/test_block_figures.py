@@ -73,29 +73,30 @@ def test_leakage_is_the_largest_over_the_sweep(tmp_path):
     assert figures["startup_leak_na"] == pytest.approx(1e-3 * 1.8, rel=1e-6)
 
 
-def test_missing_drift_file_fails(tmp_path):
-    print("drift with no DC sweep file")
-    waveforms.write_drift(tmp_path)
-    (tmp_path / "drift_dc").unlink()
-    with pytest.raises(WaveformError, match="not found"):
-        block.drift_figures(tmp_path, 1.8)
+def remove_sweep(directory):
+    (directory / "drift_dc").unlink()
 
 
-def test_garbled_drift_file_fails(tmp_path):
-    print("drift with a garbled transient line")
-    waveforms.write_drift(tmp_path)
-    path = tmp_path / "drift_tran_27"
+def garble_transient(directory):
+    path = directory / "drift_tran_27"
     path.write_text(path.read_text() + " 1.0e-4 nan? 1.0e-4 0.9 1.0e-4 0.9\n")
-    with pytest.raises(WaveformError, match="unreadable"):
-        block.drift_figures(tmp_path, 1.8)
 
 
-def test_short_sweep_fails(tmp_path):
-    print("drift sweep that stops at 79 C")
-    waveforms.write_drift(tmp_path)
-    path = tmp_path / "drift_dc"
+def shorten_sweep(directory):
+    path = directory / "drift_dc"
     path.write_text("\n".join(path.read_text().splitlines()[:-1]) + "\n")
-    with pytest.raises(WaveformError, match="not -25 to 80"):
+
+
+@pytest.mark.parametrize("damage, message", [
+    (remove_sweep, "not found"),
+    (garble_transient, "unreadable"),
+    (shorten_sweep, "not -25 to 80"),
+])
+def test_damaged_drift_files_fail(damage, message, tmp_path):
+    print(f"drift files after {damage.__name__}: expect '{message}'")
+    waveforms.write_drift(tmp_path)
+    damage(tmp_path)
+    with pytest.raises(WaveformError, match=message):
         block.drift_figures(tmp_path, 1.8)
 
 

@@ -201,6 +201,14 @@ def startup_figures(directory, supply):
     return figures, notes
 
 
+def print_figures(label, figures, notes):
+    """Print a bench's notes under its label and its figures as name = value lines."""
+    for note in notes:
+        print(f"{label}: {note}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Print the figures of one block bench from its waveforms.")
     parser.add_argument("bench", choices=["drift", "supply", "current", "startup"])
@@ -224,11 +232,7 @@ def main(argv=None):
         print(f"{arguments.bench}: ERROR {error}")
         return 2
 
-    # print the figures
-    for note in notes:
-        print(f"{arguments.bench}: {note}")
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(arguments.bench, figures, notes)
     return 0
 
 

@@ -7,7 +7,7 @@ from pathlib import Path
 
 from latwick.characterisation.block import DRIFT_TEMPERATURES, REFERENCE_TEMPERATURE
 from latwick.characterisation.waveforms import WaveformError, read_wrdata
-from latwick.simulation import SimulationError, model_header, read_printed, run_deck
+from latwick.simulation import SimulationError, model_header, read_printed, run_deck, single
 
 # The drift bench's meas spans six whole periods of the first ring node
 MEASURED_PERIODS = 6
@@ -50,15 +50,9 @@ def read_figures(path, names):
     """Return one value of each named figure from a post log."""
     try:
         printed = read_printed(path)
+        return {name: single(printed, name) for name in names}
     except SimulationError as error:
-        raise CheckError(str(error)) from None
-    figures = {}
-    for name in names:
-        values = printed.get(name, [])
-        if len(values) != 1:
-            raise CheckError(f"{path}: expected one {name}, found {len(values)}")
-        figures[name] = values[0]
-    return figures
+        raise CheckError(f"{path}: {error}") from None
 
 
 def check_drift_frequency(folder, report):
@@ -97,15 +91,9 @@ def second_vref(folder, temperatures, corner):
     lines += [".endc", ".end"]
     try:
         printed = run_deck("\n".join(lines) + "\n", folder.parent.parent.parent / "check" / folder.name, "vref")
+        return [single(printed, f"vref_{index}") for index in range(len(temperatures))]
     except SimulationError as error:
-        raise CheckError(str(error)) from None
-    values = []
-    for index in range(len(temperatures)):
-        found = printed.get(f"vref_{index}", [])
-        if len(found) != 1:
-            raise CheckError(f"the second VREF run printed {len(found)} values at {temperatures[index]:g} C")
-        values.append(found[0])
-    return values
+        raise CheckError(f"the second VREF run of {folder.name}: {error}") from None
 
 
 def check_drift_vref(folder, report):

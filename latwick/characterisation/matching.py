@@ -5,7 +5,7 @@ import math
 import sys
 
 from latwick.catalog import PRIMITIVE_CELLS
-from latwick.simulation import SimulationError, model_header, run_deck
+from latwick.simulation import SimulationError, model_header, run_deck, single
 
 # The kit's mismatch coefficients, each over the square root of W L in um2
 THRESHOLD_MV_UM = {"nfet": 3.356, "pfet": 5.856}
@@ -59,11 +59,10 @@ def gm_over_id(kind, w, l, current, directory):
                       *body, ".control", "op",
                       f"let ratio = @m.xfinger.m{device}[gm] / abs(@m.xfinger.m{device}[id])",
                       'echo "gm_over_id = $&ratio"', ".endc", ".end"]) + "\n"
-    figures = run_deck(text, directory, f"gm_{kind}")
-    values = figures.get("gm_over_id", [])
-    if len(values) != 1 or values[0] <= 0:
-        raise SimulationError(f"the {kind} operating point gave no usable gm/Id ({values})")
-    return values[0]
+    value = single(run_deck(text, directory, f"gm_{kind}"), "gm_over_id")
+    if value <= 0:
+        raise SimulationError(f"the {kind} operating point gave a gm/Id of {value:g}")
+    return value
 
 
 def estimates(directory):

@@ -4,7 +4,8 @@ import argparse
 import sys
 from pathlib import Path
 
-from latwick.simulation import SimulationError, model_header, read_printed, run_deck
+from latwick.characterisation import print_verdict
+from latwick.simulation import SimulationError, bench_body, model_header, read_printed, run_deck
 
 ROOT = Path(__file__).resolve().parents[2]
 BENCH = ROOT / "benches" / "mirror.sp"
@@ -17,11 +18,7 @@ TOLERANCE_PCT = 0.1
 
 def flat_deck(cells_directory, bench=BENCH, supply=1.8):
     """Return the mirror bench on the cells' schematics, kit devices with no wiring, at tt."""
-    if not bench.is_file():
-        raise SimulationError(f"mirror bench {bench} not found")
-    lines = bench.read_text().splitlines()
-    if not lines or not lines[0].startswith("*"):
-        raise SimulationError(f"{bench} does not start with a title line")
+    body = bench_body(bench)
     includes = []
     for cell in CELLS:
         path = Path(cells_directory) / f"{cell}.spice"
@@ -29,7 +26,7 @@ def flat_deck(cells_directory, bench=BENCH, supply=1.8):
             raise SimulationError(f"schematic {path} not found")
         includes.append(f".include {path.resolve()}")
     head = [f"* mirror bench on flat schematics", model_header("tt").rstrip("\n"), f".param vdd={supply:g}"]
-    return "\n".join(head + includes + lines[1:]) + "\n"
+    return "\n".join(head + includes + body) + "\n"
 
 
 def compare(extracted, flat):
@@ -83,10 +80,7 @@ def main(argv=None):
         print(f"MIRROR CHECK ERROR: {error}")
         return 2
 
-    for failure in failures:
-        print(f"miss: {failure}")
-    print("MIRROR CHECK FAIL" if failures else "MIRROR CHECK PASS")
-    return 1 if failures else 0
+    return print_verdict("MIRROR CHECK", failures)
 
 
 if __name__ == "__main__":

@@ -4,6 +4,7 @@ import argparse
 import math
 import sys
 
+from latwick.characterisation import print_verdict
 from latwick.simulation import SimulationError as MeasurementError
 from latwick.simulation import read_printed, run_deck
 from latwick.technology import pdk_root
@@ -101,10 +102,7 @@ def main(argv=None):
         print(f"PNP HAND CHECK ERROR: {error}")
         return 2
 
-    for failure in failures:
-        print(f"miss: {failure}")
-    print("PNP HAND CHECK FAIL" if failures else "PNP HAND CHECK PASS")
-    return 1 if failures else 0
+    return print_verdict("PNP HAND CHECK", failures)
 
 
 if __name__ == "__main__":

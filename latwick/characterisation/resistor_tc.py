@@ -5,9 +5,9 @@ import os
 import sys
 from pathlib import Path
 
-from latwick.characterisation.block import drift_figures, supply_voltage
+from latwick.characterisation.block import drift_figures, print_figures, supply_voltage
 from latwick.characterisation.waveforms import WaveformError
-from latwick.simulation import SimulationError, restore_resistor_tc, run_deck
+from latwick.simulation import SimulationError, bench_body, restore_resistor_tc, run_deck, single
 
 ROOT = Path(__file__).resolve().parents[2]
 DRIFT_DECK = ROOT / "benches" / "drift.sp"
@@ -53,12 +53,7 @@ def probe_ratios(header_path, directory):
     body += [".endc", ".end"]
     text = deck_head("resistor_tc probe", header_path) + "\n".join(body) + "\n"
     figures = run_deck(text, directory, "probe")
-    values = {}
-    for name in PROBE_TEMPERATURES:
-        found = figures.get(f"r_{name}", [])
-        if len(found) != 1:
-            raise SimulationError(f"the probe printed {len(found)} values of r_{name}, expected 1")
-        values[name] = found[0]
+    values = {name: single(figures, f"r_{name}") for name in PROBE_TEMPERATURES}
     if values["27"] <= 0:
         raise SimulationError(f"the probe reads {values['27']:g} Ohm at 27 C")
     return values["m25"] / values["27"], values["80"] / values["27"]
@@ -71,14 +66,8 @@ def flat_ratios(cold, hot, band=FLAT_BAND):
 
 def drift_deck(header_path, netlist_path, bench=DRIFT_DECK):
     """Return the drift bench's deck with the restored resistor and the run's own netlist."""
-    if not bench.is_file():
-        raise SimulationError(f"drift bench {bench} not found")
-    lines = bench.read_text().splitlines()
-    if not lines or not lines[0].startswith("*"):
-        raise SimulationError(f"{bench} does not start with a title line")
     text = deck_head("resistor_tc drift", header_path)
-    text += f".include {netlist_path.resolve()}\n" + "\n".join(lines[1:]) + "\n"
-    return text
+    return text + f".include {netlist_path.resolve()}\n" + "\n".join(bench_body(bench)) + "\n"
 
 
 def restored_header(header_path, directory, restore):
@@ -132,10 +121,7 @@ def main(argv=None):
         print(f"resistor_tc: FAIL the probe ratio {flat[0]:.6g} lies within {100 * FLAT_BAND:g} % of 1, "
               "so the resistor is flat in this simulation")
         return 1
-    for note in notes:
-        print(f"resistor_tc: {note}")
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    print_figures("resistor_tc", figures, notes)
     return 0
 
 

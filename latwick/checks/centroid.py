@@ -4,7 +4,6 @@ import argparse
 import gzip
 import math
 import sys
-import traceback
 from dataclasses import dataclass, field
 from fractions import Fraction
 from pathlib import Path
@@ -12,7 +11,7 @@ from pathlib import Path
 import klayout.db as db
 
 from latwick import technology as tech
-from latwick.checks import LayoutCheckError
+from latwick.checks import LayoutCheckError, guarded
 
 GDS_HEADER = b"\x00\x06\x00\x02"
 GZIP_MAGIC = b"\x1f\x8b"
@@ -286,6 +285,20 @@ def pnp_units(layout, cell, extraction, conductors):
     return units
 
 
+def end_nets(extraction, conductor, pieces, device, what, where):
+    """Return the nets of the two pieces that touch a device, such as a resistor's heads or a finger's diffusion ends."""
+    ends = pieces.interacting(db.Region(device))
+    if ends.count() != 2:
+        raise LayoutCheckError(f"the {what} at {where} has {ends.count()} ends, expected 2")
+    nets = []
+    for end in ends.each():
+        net = extraction.probe_net(conductor, inner_point(end))
+        if net is None:
+            raise LayoutCheckError(f"an end of the {what} at {where} has no net")
+        nets.append(net)
+    return tuple(nets)
+
+
 def resistor_units(layout, cell, extraction, conductors):
     """Return (unit box, (net, net)) for each resistor body, the nets being its two heads'."""
     bodies = (region(layout, cell, "poly_resistor") & region(layout, cell, "xhigh_resistor_marker")).merged()
@@ -293,16 +306,7 @@ def resistor_units(layout, cell, extraction, conductors):
     units = []
     for body in bodies.each():
         where = microns(body.bbox().center(), layout.dbu)
-        ends = heads.interacting(db.Region(body))
-        if ends.count() != 2:
-            raise LayoutCheckError(f"resistor unit at {where} has {ends.count()} poly heads, expected 2")
-        nets = []
-        for end in ends.each():
-            net = extraction.probe_net(conductors["poly"], inner_point(end))
-            if net is None:
-                raise LayoutCheckError(f"a head of the resistor unit at {where} has no net")
-            nets.append(net)
-        units.append((body.bbox(), tuple(nets)))
+        units.append((body.bbox(), end_nets(extraction, conductors["poly"], heads, body, "resistor unit", where)))
     return units
 
 
@@ -315,15 +319,7 @@ def mos_units(layout, cell, extraction, conductors):
     units = []
     for channel in channels.each():
         where = microns(channel.bbox().center(), layout.dbu)
-        sides = ends.interacting(db.Region(channel))
-        if sides.count() != 2:
-            raise LayoutCheckError(f"the MOS finger at {where} has {sides.count()} diffusion ends, expected 2")
-        nets = []
-        for side in sides.each():
-            net = extraction.probe_net(conductors["diff"], inner_point(side))
-            if net is None:
-                raise LayoutCheckError(f"a diffusion end of the MOS finger at {where} has no net")
-            nets.append(net)
+        nets = end_nets(extraction, conductors["diff"], ends, channel, "MOS finger", where)
         gate = extraction.probe_net(conductors["poly"], inner_point(channel))
         if gate is None:
             raise LayoutCheckError(f"the gate of the MOS finger at {where} has no net")
@@ -506,15 +502,9 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
 
     # run the check, treating a crash as a check that could not run
-    try:
-        result = check_centroids(arguments.layout, arguments.top)
-    except LayoutCheckError as error:
-        print(f"CENTROID ERROR: {error}")
-        return 2
-    except Exception as error:
-        traceback.print_exc()
-        print(f"CENTROID ERROR: the check crashed on {arguments.layout}: {error}")
-        return 2
+    result, status = guarded("CENTROID", arguments.layout, lambda: check_centroids(arguments.layout, arguments.top))
+    if status:
+        return status
 
     # report each group and the verdict
     for group in result.groups:

@@ -2,9 +2,8 @@
 
 import argparse
 import sys
-import traceback
 
-from latwick.checks import LayoutCheckError
+from latwick.checks import guarded
 from latwick.checks.centroid import check_centroids
 from latwick.checks.rings import check_rings
 
@@ -25,7 +24,7 @@ def main(argv=None):
         reasons.append(reason)
         print(f"LAYOUT CHECK FAIL: {reason}", flush=True)
 
-    try:
+    def check():
         rings = check_rings(arguments.layout, arguments.top)
         for ring in rings.rings:
             print(ring.line(0.001))
@@ -41,13 +40,10 @@ def main(argv=None):
                 fail(reason)
         else:
             print("centroid  a ring alone holds no devices to match")
-    except LayoutCheckError as error:
-        print(f"LAYOUT CHECK ERROR: {error}")
-        return 2
-    except Exception as error:
-        traceback.print_exc()
-        print(f"LAYOUT CHECK ERROR: the check crashed on {arguments.layout}: {error}")
-        return 2
+
+    _, status = guarded("LAYOUT CHECK", arguments.layout, check)
+    if status:
+        return status
 
     # report the verdict
     if reasons:

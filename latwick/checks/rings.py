@@ -6,7 +6,7 @@ from pathlib import Path
 import klayout.db as db
 
 from latwick.checks import LayoutCheckError
-from latwick.checks.centroid import extract, microns, net_labels, read_gds, region, top_cell
+from latwick.checks.centroid import extract, inner_point, microns, net_labels, read_gds, region, top_cell
 
 # The ring that each device kind needs
 NEEDS = {"nfet": "ptap", "pfet": "ntap", "pnp": "ptap", "resistor": "ptap"}
@@ -86,7 +86,7 @@ def find_rings(layout, cell, extraction, conductors, labels):
                 continue
 
             # join the ring to a labelled net
-            net = extraction.probe_net(conductors[kind], first_inside(polygon))
+            net = extraction.probe_net(conductors[kind], inner_point(polygon))
             names = net_labels(extraction, net, labels) if net is not None else set()
             if not names:
                 reasons.append(f"{RING_NAMES[kind]} ring at {where} is joined to no labelled net")
@@ -100,13 +100,6 @@ def find_rings(layout, cell, extraction, conductors, labels):
                                        f"of its opening at {microns(opening.bbox().center(), layout.dbu)}")
                 rings.append(Ring(kind, polygon, opening, ",".join(sorted(names)) or "unlabelled"))
     return rings, reasons
-
-
-def first_inside(polygon):
-    """Return a point inside a polygon, taken from its largest trapezoid."""
-    piece = max(polygon.decompose_trapezoids(), key=lambda trapezoid: trapezoid.area())
-    points = list(piece.each_point())
-    return db.Point(sum(point.x for point in points) // len(points), sum(point.y for point in points) // len(points))
 
 
 def enclosed(box, ring):

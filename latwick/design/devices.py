@@ -4,7 +4,7 @@ from pathlib import Path
 
 from latwick.characterisation.waveforms import crossings, read_wrdata, whole_period_frequency
 from latwick.design import netlists
-from latwick.simulation import SimulationError, model_header, restore_resistor_tc, run_deck
+from latwick.simulation import SimulationError, model_header, restore_resistor_tc, run_deck, single
 
 TEMPERATURES = (-25.0, 27.0, 80.0)
 
@@ -160,10 +160,3 @@ def ring_frequency(corner, directory, sizes, control_voltage, settle=40e-6, wind
     run_deck(deck("ring frequency", model_header(*corner), "\n".join(body), "\n".join(control)), directory, "ring")
     times, vectors = read_wrdata(directory / "clock", ["clk"])
     return whole_period_frequency(crossings(times, vectors["clk"], 0.9))
-
-
-def single(figures, name):
-    values = figures.get(name, [])
-    if len(values) != 1:
-        raise SimulationError(f"expected one {name} value, found {len(values)}")
-    return values[0]
