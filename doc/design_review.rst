@@ -254,8 +254,11 @@ The primitives part, the guard rings and the sizing issue are finished.
 Later findings
 --------------
 
-The review's section "Later findings" holds one more finding, L1, found by a
-random draw of one-unit moves on the four built primitive cells.
+The review's section "Later findings" holds five more. L1 was found by a
+random draw of one-unit moves on the four built primitive cells, L2 by a
+random draw of layout mutants on the eight device cells, L3 by reading the
+printed list of open items, and L4 and L5 by running the layout check on the
+kit's own cells.
 
 .. list-table::
    :header-rows: 1
@@ -280,6 +283,56 @@ random draw of one-unit moves on the four built primitive cells.
        ``tests/test_layout_check.py``, where two groups that meet at an
        unlabelled node are still read as one chain and stay listed as an
        expected failure.
+   * - L2
+     - With the tap mesh of a PNP array deleted, or its outer side cut by
+       a 1 um slot, the layout check still passed, because each unit sat in
+       its own collector ring and the ring part asked only that each device
+       lie in some closed loop.
+     - Each matched set must lie whole inside the openings of one loop of
+       its kind, built from the tap of the set's own cell and the cells
+       above it, so that the collector ring of one unit drawn in the unit's
+       cell never stands in for the array's ring. The rule for each single
+       device stays.
+     - ``tests/test_matched_sets.py``: the mesh deleted and a slot across
+       the left, right and top side at both array sizes, and the ring
+       deleted from ``mirror_nfet_l2`` and ``resistor_array_w0p69``, each
+       failing. A set whose outermost units end one grid step inside the
+       opening passes and one grid step across it fails. The planted fault
+       ``pnp_mesh_removed`` draws both arrays without their mesh, and
+       ``make layout-check`` must fail on it.
+   * - L3
+     - With no block layout, signoff has no item under the block's drc,
+       lvs, pex and fault rows and refuses those rows, so the printed list
+       named neither the unbuilt layouts nor the open fault
+       vco_control_open.
+     - The project's rows ``latwick:layout:bandgap``,
+       ``latwick:layout:ring_vco``, ``latwick:layout:bandgap_vco`` and
+       ``latwick:fault:vco_control_open`` stand in ``signoff/pending`` until
+       the signoff rows of the layout issues take over.
+     - The pending list, which ``.ci/run`` prints.
+   * - L4
+     - The kit's PNP cell and a two-finger kit transistor, each one group,
+       ended in LAYOUT CHECK ERROR with "nothing to match".
+     - A device outside every matched set is not compared, and a set of one
+       group passes with a line that says it has nothing to match.
+     - The kit's cell sky130_fd_pr__rf_pnp_05v5_W3p40L3p40, read from the
+       kit, passes. A two-unit set with one emitter group passes its
+       centroid part with that line. A resistor row of one group passes.
+   * - L5
+     - The kit's inverter inv_1 failed with its nfet and pfet compared
+       through their shared output, and every block would have failed the
+       same way.
+     - A matched set is what one matched primitive drew, found by the mark
+       ``latwick_matched_set`` that each matched primitive puts in its own
+       top cell on the text layer. Only devices of one kind within one set
+       are compared, nfet and pfet apart, and nets outside a set need no
+       label.
+     - A composed layout of ``pnp_array_w0p68``, ``mirror_nfet_l2`` and a
+       lone nfet in its own ring passes, and fails with one unit of the
+       array moved. The kit's inverter fails for its two missing rings
+       only, with no centroid line. A cell whose mark is deleted is
+       compared with nothing, so a moved finger in it passes. That case
+       stays listed as an expected failure.
 
 Cases from the second review of the plan
 ----------------------------------------

@@ -80,6 +80,10 @@ class Canvas:
         for sx1, sy1, sx2, sy2 in sides:
             self.cuts(layer, *(tech.snap(v) for v in (sx1, sy1, sx2, sy2)), size, space)
 
+    def mark_matched_set(self):
+        """Mark this cell as one matched set, whose units the layout check compares with each other."""
+        self.label("text", tech.MATCHED_SET_TEXT, 0.0, 0.0)
+
     def place(self, child, x=0.0, y=0.0, rotation=0, mirror=False):
         """Place a child cell at a point in um."""
         transform = db.DCplxTrans(1.0, rotation, mirror, x, y)

@@ -41,7 +41,12 @@ LAYERS = {
     "npc": (95, 20),
     "pnp_marker": (82, 44),
     "boundary": (235, 4),
+    "text": (83, 44),
 }
+
+# A matched primitive marks its top cell with this text on the text layer, which
+# no DRC or LVS deck reads, so that the layout check finds each matched set in a GDS
+MATCHED_SET_TEXT = "latwick_matched_set"
 
 # Rule values come from the kit's KLayout deck and Magic's full rule set, the
 # stricter of the two where they differ. Lengths are in um.

@@ -23,6 +23,8 @@ VERDICTS = [
     ("resistor_three_groups_apart", False, {"R1_A,R1_B": 2, "R2_A,R2_B": 2, "R3_A,R3_B": 2}),
     ("pair_abab", False, {"DA": 4, "DB": 4}),
     ("resistor_shared_node", True, {"R1_A,R1_B,R2_A,VREF": 2, "R1_A,R2_A,R2_B,VREF": 2}),
+    ("resistor_one_group", True, {"R1_A,R1_B": 2}),
+    ("pair_unmarked", True, {}),
 ]
 
 ERRORS = [
@@ -32,7 +34,7 @@ ERRORS = [
     ("pnp_common_centroid", "no_such_cell", "top cell no_such_cell not found"),
     ("two_tops", None, "several top cells"),
     ("no_devices", None, "no PNP units"),
-    ("resistor_one_group", None, "only one group"),
+    ("marked_set_without_devices", None, "holds no PNP unit"),
     ("resistor_unlabelled", None, "unlabelled nets"),
 ]
 
@@ -54,6 +56,10 @@ def test_verdict(name, passed, units, tmp_path, capsys):
     assert result.passed is passed
     if name.startswith("resistor"):
         assert result.dummies["resistor"] == 2
+    if name == "resistor_one_group":
+        assert any("nothing to match" in note for note in result.notes)
+    if name == "pair_unmarked":
+        assert result.notes == ["no matched set is marked in pair_abab, so there is nothing to match"]
 
     # run the command in process for its exit code and last line
     assert main([str(tmp_path / f"{name}.gds")]) == (0 if passed else 1)
@@ -127,7 +133,8 @@ def test_command_line(tmp_path):
     print(completed.stdout + completed.stderr)
     lines = completed.stdout.strip().splitlines()
     assert completed.returncode == 0
-    assert len(lines) == 3 and lines[0].startswith("resistor  R1_A,R1_B")
+    assert len(lines) == 4 and lines[0] == "centroid  matched set resistor_row placed 1 time(s)"
+    assert lines[1].startswith("resistor  R1_A,R1_B") and lines[1].endswith("in resistor_row")
     assert lines[-1] == "CENTROID PASS"
 
 

@@ -16,7 +16,7 @@ from latwick.checks import LayoutCheckError, guarded
 GDS_HEADER = b"\x00\x06\x00\x02"
 GZIP_MAGIC = b"\x1f\x8b"
 GROUND_NAMES = {"VSS", "VGND", "GND"}
-KINDS = ("pnp", "resistor", "mos")
+KINDS = ("pnp", "resistor", "nfet", "pfet")
 
 # Conductors from diffusion and tap up to metal 3, each connected to the next by its cut
 STACK = [
@@ -37,6 +37,7 @@ class Group:
     units: list = field(default_factory=list)
     dbu: float = tech.DBU
     family: object = None
+    set: str = ""
 
     def centroid_dbu(self):
         """Return the mean of the unit centres in database units, exactly."""
@@ -51,7 +52,8 @@ class Group:
 
     def line(self):
         x, y = self.centroid_um()
-        return f"{self.kind:<9s} {self.net:<24s} {len(self.units):3d} units  centroid ({x:.5f}, {y:.5f}) um"
+        return (f"{self.kind:<9s} {self.net:<24s} {len(self.units):3d} units  centroid ({x:.5f}, {y:.5f}) um"
+                f"  in {self.set}")
 
 
 @dataclass
@@ -63,59 +65,114 @@ class CentroidResult:
     groups: list
     dummies: dict
     reasons: list
+    sets: dict = field(default_factory=dict)
+    notes: list = field(default_factory=list)
 
     @property
     def passed(self):
         return not self.reasons
 
 
-def check_centroids(path, top=None):
-    """Check that the matched groups of each device kind share one centroid.
+def find_sets(layout, cell):
+    """Return the place of every matched set below and in a cell, as {set cell index: [transformation]}.
 
-    Raises LayoutCheckError when the check cannot run on the layout.
+    A matched primitive marks its own top cell, so each instance of that cell,
+    however deep, is one set, and the cell itself is one when it is the top.
+    """
+    index = layout.find_layer(*tech.LAYERS["text"])
+    if index is None:
+        return {}
+    places = {}
+    shapes = cell.begin_shapes_rec(index)
+    while not shapes.at_end():
+        shape = shapes.shape()
+        if shape.is_text() and shape.text_string == tech.MATCHED_SET_TEXT:
+            places.setdefault(shapes.cell_index(), []).append(shapes.trans())
+        shapes.next()
+    return places
+
+
+def holds_devices(layout, cell):
+    """Tell whether a cell holds a PNP marker, a resistor body or a MOS channel anywhere below it."""
+    channels = region(layout, cell, "diff") & region(layout, cell, "poly")
+    bodies = region(layout, cell, "poly_resistor") & region(layout, cell, "xhigh_resistor_marker")
+    return not (region(layout, cell, "pnp_marker").is_empty() and channels.is_empty() and bodies.is_empty())
+
+
+def check_centroids(path, top=None):
+    """Check that the matched groups of each device kind share one centroid within each matched set.
+
+    Devices outside a matched set are not compared. Raises LayoutCheckError when
+    the check cannot run on the layout.
     """
     path = Path(path)
     layout = read_gds(path)
     cell = top_cell(layout, path, top)
     grid_dbu(layout)
 
-    # flatten a copy so every unit lands in one circuit
-    work = layout.dup()
-    flat = work.cell(cell.name)
-    drop_inner_labels(work, flat)
-    flat.flatten(True)
+    # find the matched sets
+    sets = find_sets(layout, cell)
+    if not sets:
+        if not holds_devices(layout, cell):
+            raise LayoutCheckError(
+                f"no PNP units (pnp marker {layer_name('pnp_marker')}), no resistor units "
+                f"(poly_resistor {layer_name('poly_resistor')} with xhigh marker "
+                f"{layer_name('xhigh_resistor_marker')}) and no MOS fingers (poly over diff) "
+                f"in top cell {cell.name} of {path}"
+            )
+        return CentroidResult(path, cell.name, [], {}, [], {}, [
+            f"no matched set is marked in {cell.name}, so there is nothing to match"])
 
-    # extract nets
-    extraction, conductors, labels = extract(work, flat)
+    # check each set cell once, since every instance of it is the same drawing
+    groups, reasons, notes = [], [], []
+    dummies = {}
+    for index in sorted(sets, key=lambda index: layout.cell(index).name):
+        name = layout.cell(index).name
+        notes.append(f"matched set {name} placed {len(sets[index])} time(s)")
+        set_groups, set_dummies, set_reasons, set_notes = check_set(layout, index, path)
+        groups.extend(set_groups)
+        reasons.extend(set_reasons)
+        notes.extend(set_notes)
+        for kind, count in set_dummies.items():
+            dummies[kind] = dummies.get(kind, 0) + count
+    return CentroidResult(path, cell.name, groups, dummies, reasons,
+                          {layout.cell(index).name: len(places) for index, places in sets.items()}, notes)
+
+
+def check_set(layout, index, path):
+    """Return the groups, dummy counts, reasons and notes of one matched set, read from its cell alone."""
+    work = layout.dup()
+    cell = work.cell(index)
+    name = cell.name
+
+    # flatten a copy so every unit lands in one circuit, named by the set's own ports
+    drop_inner_labels(work, cell)
+    cell.flatten(True)
+    extraction, conductors, labels = extract(work, cell)
 
     # find units and their nets
     units = {
-        "pnp": pnp_units(work, flat, extraction, conductors),
-        "resistor": resistor_units(work, flat, extraction, conductors),
-        "mos": mos_units(work, flat, extraction, conductors),
+        "pnp": pnp_units(work, cell, extraction, conductors),
+        "resistor": resistor_units(work, cell, extraction, conductors),
     }
+    units.update(mos_units(work, cell, extraction, conductors))
     if not any(units.values()):
-        raise LayoutCheckError(
-            f"no PNP units (pnp marker {layer_name('pnp_marker')}), no resistor units "
-            f"(poly_resistor {layer_name('poly_resistor')} with xhigh marker "
-            f"{layer_name('xhigh_resistor_marker')}) and no MOS fingers (poly over diff) "
-            f"in top cell {cell.name} of {path}"
-        )
+        raise LayoutCheckError(f"matched set {name} of {path} holds no PNP unit, resistor unit or MOS finger")
 
     # group units by net, leaving out dummies
-    groups = []
+    groups, notes = [], []
     dummies = {}
     for kind in KINDS:
         if not units[kind]:
             continue
         kind_groups, dummies[kind] = group_units(kind, units[kind], extraction, conductors, labels, work.dbu)
         if not kind_groups:
-            raise LayoutCheckError(f"every {kind} unit of {cell.name} is a dummy, so there is nothing to match")
+            raise LayoutCheckError(f"every {kind} unit of matched set {name} is a dummy, so the set is garbled")
+        for group in kind_groups:
+            group.set = name
         if len(kind_groups) == 1:
-            raise LayoutCheckError(
-                f"the {kind} units of {cell.name} form only one group apart from dummies "
-                f"({kind_groups[0].net}), so there is nothing to match"
-            )
+            notes.append(f"matched set {name}: its {kind} units form one group ({kind_groups[0].net}), "
+                         f"so there is nothing to match")
         groups.extend(kind_groups)
 
     # compare centroids within each kind, and for MOS within each shared source
@@ -125,7 +182,7 @@ def check_centroids(path, top=None):
         families.setdefault((group.kind, group.family), []).append(group)
     for members in families.values():
         reasons.extend(mismatches(members, work.dbu))
-    return CentroidResult(path, cell.name, groups, dummies, reasons)
+    return groups, dummies, reasons, notes
 
 
 def read_gds(path):
@@ -311,23 +368,25 @@ def resistor_units(layout, cell, extraction, conductors):
 
 
 def mos_units(layout, cell, extraction, conductors):
-    """Return (channel box, (gate net, net, net)) for each MOS finger, the last two its diffusion ends'."""
+    """Return {"nfet": units, "pfet": units}, each unit (channel box, (gate net, net, net)), the last two its diffusion ends'."""
     diff = region(layout, cell, "diff")
     poly = region(layout, cell, "poly")
+    nwell = region(layout, cell, "nwell")
     channels = (diff & poly).merged()
     ends = (diff - poly).merged()
-    units = []
+    units = {"nfet": [], "pfet": []}
     for channel in channels.each():
         where = microns(channel.bbox().center(), layout.dbu)
         nets = end_nets(extraction, conductors["diff"], ends, channel, "MOS finger", where)
         gate = extraction.probe_net(conductors["poly"], inner_point(channel))
         if gate is None:
             raise LayoutCheckError(f"the gate of the MOS finger at {where} has no net")
-        units.append((channel.bbox(), (gate, *nets)))
+        kind = "pfet" if nwell.covering(db.Region(channel)).count() else "nfet"
+        units[kind].append((channel.bbox(), (gate, *nets)))
     return units
 
 
-def mos_groups(units, extraction, labels, dbu):
+def mos_groups(kind, units, extraction, labels, dbu):
     """Return the drain groups of MOS fingers and the count of dummies.
 
     A dummy has its two diffusion ends on one net. Of each finger's two ends, the
@@ -357,10 +416,10 @@ def mos_groups(units, extraction, labels, dbu):
             unlabelled.append(microns(box.center(), dbu))
             continue
         key = (source.cluster_id, drain.cluster_id)
-        groups.setdefault(key, Group("mos", ",".join(sorted(names)), dbu=dbu, family=source.cluster_id))
+        groups.setdefault(key, Group(kind, ",".join(sorted(names)), dbu=dbu, family=source.cluster_id))
         groups[key].units.append(box)
     if unlabelled:
-        raise unlabelled_error("mos", unlabelled)
+        raise unlabelled_error(kind, unlabelled)
     return sorted(groups.values(), key=lambda group: (group.net, group.centroid_dbu())), dummies
 
 
@@ -390,8 +449,8 @@ def group_units(kind, units, extraction, conductors, labels, dbu):
     """Return the groups of one device kind and the count of its dummies."""
     if kind == "resistor":
         return resistor_groups(units, extraction, conductors, labels, dbu)
-    if kind == "mos":
-        return mos_groups(units, extraction, labels, dbu)
+    if kind in ("nfet", "pfet"):
+        return mos_groups(kind, units, extraction, labels, dbu)
 
     # a PNP group is every unit whose emitter is on one net
     groups = {}
@@ -495,7 +554,7 @@ def mismatches(groups, dbu):
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python3 -m latwick.checks.centroid",
-        description="Check that matched PNP and resistor groups share a common centroid.",
+        description="Check that the matched groups within each matched set share a common centroid.",
     )
     parser.add_argument("layout", help="GDS file")
     parser.add_argument("top", nargs="?", help="top cell (default: the single top cell)")
@@ -506,7 +565,9 @@ def main(argv=None):
     if status:
         return status
 
-    # report each group and the verdict
+    # report each set, group and the verdict
+    for note in result.notes:
+        print(f"centroid  {note}")
     for group in result.groups:
         print(group.line())
     if result.passed:

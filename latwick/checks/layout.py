@@ -34,6 +34,8 @@ def main(argv=None):
             fail(reason)
         if any(rings.devices.values()):
             centroids = check_centroids(arguments.layout, arguments.top)
+            for note in centroids.notes:
+                print(f"centroid  {note}")
             for group in centroids.groups:
                 print(group.line())
             for reason in centroids.reasons:

@@ -5,8 +5,10 @@ from pathlib import Path
 
 import klayout.db as db
 
+from latwick import technology as tech
+
 from latwick.checks import LayoutCheckError
-from latwick.checks.centroid import extract, inner_point, microns, net_labels, read_gds, region, top_cell
+from latwick.checks.centroid import extract, find_sets, inner_point, microns, net_labels, read_gds, region, top_cell
 
 # The ring that each device kind needs
 NEEDS = {"nfet": "ptap", "pfet": "ntap", "pnp": "ptap", "resistor": "ptap"}
@@ -107,14 +109,87 @@ def enclosed(box, ring):
     return not db.Region(ring.opening).covering(db.Region(box)).is_empty()
 
 
+def tap_outside(layout, cell, excluded):
+    """Return the tap of a cell and everything below it but the cells excluded, flattened into the cell."""
+    merged = db.Region()
+    shapes = cell.begin_shapes_rec(layout.layer(*tech.LAYERS["tap"]))
+    while not shapes.at_end():
+        polygon = shapes.shape().polygon
+        if shapes.cell_index() not in excluded and polygon is not None:
+            merged.insert(polygon.transformed(shapes.trans()))
+        shapes.next()
+    return merged.merged()
+
+
+def set_rings(layout, cell, sets):
+    """Return the closed loops that may ring a matched set whole, as lists of their openings by kind.
+
+    The tap drawn in the cells below a set's own cell, such as the collector ring
+    of one PNP unit, belongs to a single device, so it is left out here.
+    """
+    excluded = set()
+    for index in sets:
+        excluded.update(layout.cell(index).called_cells())
+    tap = tap_outside(layout, cell, excluded)
+    implants = {"ptap": region(layout, cell, "psdm"), "ntap": region(layout, cell, "nsdm")}
+    loops = {}
+    for kind, implant in implants.items():
+        loops[kind] = []
+        for polygon in (tap & implant).merged().each():
+            openings = [db.Region(db.Polygon(list(polygon.each_point_hole(hole)))) for hole in range(polygon.holes())]
+            if openings:
+                loops[kind].append(openings)
+    return loops
+
+
+def set_devices(layout, index, places):
+    """Return each place of a matched set with its device boxes by kind, in the top cell's coordinates."""
+    work = layout.dup()
+    cell = work.cell(index)
+    cell.flatten(True)
+    devices = find_devices(work, cell)
+    return [{kind: [box.transformed(trans) for box in boxes] for kind, boxes in devices.items() if boxes}
+            for trans in places]
+
+
+def ringed_whole(boxes, loops):
+    """Tell whether one loop holds every box inside one or other of its openings."""
+    for openings in loops:
+        if all(any(not opening.covering(db.Region(box)).is_empty() for opening in openings) for box in boxes):
+            return True
+    return False
+
+
+def check_sets(layout, cell):
+    """Return the reasons against each matched set that no single loop of its kind rings whole."""
+    sets = find_sets(layout, cell)
+    if not sets:
+        return []
+    loops = set_rings(layout, cell, sets)
+    reasons = []
+    for index, places in sorted(sets.items(), key=lambda item: layout.cell(item[0]).name):
+        name = layout.cell(index).name
+        for place in set_devices(layout, index, places):
+            for kind, boxes in place.items():
+                needed = NEEDS[kind]
+                if ringed_whole(boxes, loops[needed]):
+                    continue
+                where = microns(boxes[0].center(), layout.dbu)
+                reasons.append(f"the {len(boxes)} {kind} device(s) of matched set {name} near {where} lie inside "
+                               f"no one closed {RING_NAMES[needed]} ring drawn outside their unit cells")
+    return reasons
+
+
 def check_rings(path, top=None):
-    """Check that every device sits inside a closed, contacted, labelled ring of the kind it needs.
+    """Check that every device sits inside a closed, contacted, labelled ring of the kind it needs,
+    and that every matched set lies whole inside the openings of one such ring.
 
     Raises LayoutCheckError when the check cannot run on the layout.
     """
     path = Path(path)
     layout = read_gds(path)
     cell = top_cell(layout, path, top)
+    set_reasons = check_sets(layout, cell)
     work = layout.dup()
     flat = work.cell(cell.name)
     flat.flatten(True)
@@ -139,4 +214,5 @@ def check_rings(path, top=None):
                                f"the wrong kind, and inside no closed {RING_NAMES[needed]} ring")
             else:
                 reasons.append(f"{kind} at {where} sits inside no closed {RING_NAMES[needed]} ring")
+    reasons.extend(set_reasons)
     return RingResult(path, cell.name, rings, {kind: len(boxes) for kind, boxes in devices.items()}, reasons)

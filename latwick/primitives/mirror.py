@@ -47,6 +47,7 @@ def mirror(w, l, fingers, ratio, dummies, kind="pfet", layout=None, name=None):
     rail = RAILS[kind]
     default = f"mirror_{kind}_w{w:g}_l{l:g}".replace(".", "p")
     canvas = open_canvas(layout, name or default)
+    canvas.mark_matched_set()
     dummy = [Slot(rail, rail)] * dummies
     slots = dummy + [Slot(rail, output, "G") for output in order(ratio, fingers)] + dummy
     outputs = output_names(ratio)

@@ -45,6 +45,7 @@ def pair(w, l, fingers, pattern, dummies, layout=None, name=None):
     check_arguments(w, l, fingers, pattern, dummies)
     default = f"pair_w{w:g}_l{l:g}".replace(".", "p")
     canvas = open_canvas(layout, name or default)
+    canvas.mark_matched_set()
     dummy = [Slot("VSS", "VSS")] * dummies
     below = (["VSS"] if dummies else []) + ["S", "DA", "DB"]
     layout_rows = []

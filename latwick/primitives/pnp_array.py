@@ -41,6 +41,7 @@ def pnp_array(unit, layout=None, name=None):
     """
     side = check_unit(unit)["size"]
     canvas = open_canvas(layout, name or default_name(unit))
+    canvas.mark_matched_set()
     layout = canvas.layout
 
     # draw or reuse the unit

@@ -118,6 +118,7 @@ def resistor_array(width, unit_length, units, groups, dummies, layout=None, name
     check_arguments(width, unit_length, units, groups, dummies)
     name = name or default_name(width)
     canvas = open_canvas(layout, name)
+    canvas.mark_matched_set()
     layout = canvas.layout
     unit = resistor.resistor_segment(layout, width, unit_length, name=f"{name}_unit", implants=False)
 

@@ -66,9 +66,16 @@ def draw_pnp_array(canvas, centre_shift=0.0):
     draw_ptap_ring(canvas, -2.0, -2.0, 17.0, 17.0, net="VSS", pin=True)
 
 
+def matched_canvas(layout, name):
+    """Return a canvas for a top cell marked as one matched set."""
+    canvas = Canvas(layout, name)
+    canvas.mark_matched_set()
+    return canvas
+
+
 def pnp_array(path, centre_shift=0.0):
     layout = new_layout()
-    draw_pnp_array(Canvas(layout, "pnp_array"), centre_shift)
+    draw_pnp_array(matched_canvas(layout, "pnp_array"), centre_shift)
     return save(layout, path)
 
 
@@ -190,12 +197,30 @@ def draw_resistor_row(canvas, order, names, labelled=True, grounded=(), joined=(
 def resistor_row(path, order, names=None, labelled=True, grounded=(), joined=(), joined_label="VREF"):
     layout = new_layout()
     names = names or {"A": "R1", "B": "R2", "C": "R3"}
-    draw_resistor_row(Canvas(layout, "resistor_row"), order, names, labelled, grounded, joined, joined_label)
+    draw_resistor_row(matched_canvas(layout, "resistor_row"), order, names, labelled, grounded, joined, joined_label)
     return save(layout, path)
 
 
 def pair_abab(path):
     """Write a pair of four 2/1 fingers a side drawn ABAB in one row, which is not common-centroid."""
+    layout = new_layout()
+    canvas = matched_canvas(layout, "pair_abab")
+    slots = [Slot("S", f"D{letter}", f"G{letter}") for letter in "ABABABAB"]
+    draw_rows(canvas, 2.0, 1.0, [(slots, ["S", "DA", "DB"], ["GA", "GB"])], "nfet", "VSS",
+              ["DA", "DB", "GA", "GB", "S"])
+    return save(layout, path)
+
+
+def empty_ring(path, marked=False):
+    """Write a layout holding a labelled p-tap ring and no device, marked as a matched set or not."""
+    layout = new_layout()
+    canvas = matched_canvas(layout, "empty_ring") if marked else Canvas(layout, "empty_ring")
+    draw_ptap_ring(canvas, 0.0, 0.0, 10.0, 10.0, net="VSS", pin=True)
+    return save(layout, path)
+
+
+def unmarked_pair(path):
+    """Write the ABAB pair with no matched set marker, so that nothing in it is compared."""
     layout = new_layout()
     canvas = Canvas(layout, "pair_abab")
     slots = [Slot("S", f"D{letter}", f"G{letter}") for letter in "ABABABAB"]
@@ -204,17 +229,10 @@ def pair_abab(path):
     return save(layout, path)
 
 
-def empty_ring(path):
-    """Write a layout holding a labelled p-tap ring and no device."""
-    layout = new_layout()
-    draw_ptap_ring(Canvas(layout, "empty_ring"), 0.0, 0.0, 10.0, 10.0, net="VSS", pin=True)
-    return save(layout, path)
-
-
 def two_tops(path):
     """Write a PNP array beside a second, unrelated top cell."""
     layout = new_layout()
-    draw_pnp_array(Canvas(layout, "pnp_array"))
+    draw_pnp_array(matched_canvas(layout, "pnp_array"))
     Canvas(layout, "spare").box("met1", 0.0, 0.0, 1.0, 1.0)
     return save(layout, path)
 
@@ -248,7 +266,9 @@ CASES = {
     "resistor_shared_node_unlabelled": lambda path: resistor_row(path, "DABBAD", joined=("A", "B"), joined_label=None),
     "resistor_same_labels": lambda path: resistor_row(path, "DAABBD", names={"A": "R1", "B": "R1"}),
     "pair_abab": pair_abab,
+    "pair_unmarked": unmarked_pair,
     "no_devices": empty_ring,
+    "marked_set_without_devices": lambda path: empty_ring(path, marked=True),
     "two_tops": two_tops,
     "garbled": garbled,
     "truncated": truncated,

@@ -102,7 +102,7 @@ ss and ff, with the pair offsets beside them.
 | Command | What it checks |
 |---|---|
 | `python3 -m latwick.checks.layout FILE.gds [TOP]` | the ring part and the centroid part together; `make layout-check` runs it on every catalogued cell |
-| `python3 -m latwick.checks.centroid FILE.gds [TOP]` | that every matched group of PNP units, resistor units or MOS fingers has exactly the centroid of every other group of its kind |
+| `python3 -m latwick.checks.centroid FILE.gds [TOP]` | that within each matched set every group of PNP units, resistor units, nfet or pfet fingers has exactly the centroid of every other group of its kind |
 | `python3 -m latwick.characterisation.mirror_check LOG` | that each `ratio_error_pct` of the mirror bench lies within 0.1 points, a tenth of the row's limit, and each output current within 0.1 % of the same bench on the flat schematics, kit devices with no wiring |
 | `python3 -m latwick.characterisation.matching` | prints the hand estimate of each matching stretch row, with no verdict |
 | `python3 -m latwick.characterisation.pnp_check LOG` | that the bench's `area_ratio` lies within 5 % of 8 and its dVEB within 2 % of n kT/q ln 8, with n from a second simulation of one kit unit |
@@ -110,30 +110,43 @@ ss and ff, with the pair offsets beside them.
 Each prints one line per group or figure and ends in PASS or FAIL. A missing or unreadable input
 ends in ERROR with exit status 2.
 
-The centroid check sums the unit centres in database units as exact fractions, so two groups pass
-only when their centroids are equal. A PNP group is every unit whose emitter is on one net. The
-check cuts each resistor body out of its poly, so every unit has two heads. A unit with both heads
-on ground, or with its heads joined, is a dummy, and a unit with one head on ground belongs to a
-group. Units form one group when they are chained in series through nets that join exactly two
-heads and carry no label. A group is named by the labels at the ends of its chain, and two chains
-with the same labels stay two groups. A MOS finger is a channel of poly over diffusion with its two
-diffusion ends. A finger whose ends are on one net is a dummy. Of the two ends, the net that more
-fingers share is the source, and the fingers of each drain net are compared with the other drain
-groups under the same source, so a mirror's outputs and a pair's two sides must share a centroid.
+A matched set is what one matched primitive drew, its units, fingers and dummies. Each matched
+primitive marks its own top cell with the text `latwick_matched_set` on the text layer 83/44, which
+no DRC or LVS deck reads, and the check finds every set through that mark in the GDS, wherever the
+cell is placed. Only devices of one kind within one set are compared. A device outside every set,
+such as a lone transistor or a kit cell, is ringed but never compared, and a set whose devices
+form one group has nothing to match. Both pass with a line that says so.
+
+The centroid part reads each set's cell once, with its own port labels, because every instance of
+a cell is the same drawing. It sums the unit centres in database units as exact fractions, so two
+groups pass only when their centroids are equal. A PNP group is every unit whose emitter is on one
+net. The check cuts each resistor body out of its poly, so every unit has two heads. A unit with
+both heads on ground, or with its heads joined, is a dummy, and a unit with one head on ground
+belongs to a group. Units form one group when they are chained in series through nets that join
+exactly two heads and carry no label. A group is named by the labels at the ends of its chain, and
+two chains with the same labels stay two groups. A MOS finger is a channel of poly over diffusion
+with its two diffusion ends, an nfet or a pfet by its n-well. A finger whose ends are on one net is
+a dummy. Of the two ends, the net that more fingers share is the source, and the fingers of each
+drain net are compared with the other drain groups of their kind under the same source, so a
+mirror's outputs and a pair's two sides must share a centroid.
 
 The ring part finds the devices in the GDS itself, never in a generator's list: MOS channels
 (poly over diffusion, a pfet when the channel lies in n-well), PNP units (their n-well inside the
 PNP marker) and res_xhigh_po bodies. Each must lie inside the opening of a closed loop of tap of
 the kind that it needs, p-tap for an nfet, a PNP or a resistor and n-tap for a pfet. Every such
 loop must have a contact on each of the four sides of each opening and be joined to a labelled
-net. A tap with a gap encloses nothing, so the devices that it was meant to hold fail. A layout
-that holds rings and no device, such as a guard ring cell, is checked for its rings alone.
+net. A tap with a gap encloses nothing, so the devices that it was meant to hold fail. A matched
+set is also ringed as a whole. Every device of the set, dummies included, must lie inside the
+openings of one loop of its kind, built from the tap of the set's own cell and of the cells above
+it. Tap in the cells below the set's cell, such as the collector ring of one PNP unit, belongs to
+a single device and never stands in for the array's ring. A layout that holds rings and no device,
+such as a guard ring cell, is checked for its rings alone.
 
 | Exit status | Last line | Meaning |
 |---|---|---|
 | 0 | `LAYOUT CHECK PASS` | every device is ringed and every matched group shares its centroid |
 | 1 | `LAYOUT CHECK FAIL with N reasons` | each reason is printed on a line of its own before it |
-| 2 | `LAYOUT CHECK ERROR: ...` | the GDS can not be read, the top cell is missing, the layout holds no device and no ring, or the centroid part can not run |
+| 2 | `LAYOUT CHECK ERROR: ...` | the GDS can not be read, the top cell is missing, the layout holds no device and no ring, a matched set holds no device or only dummies, or the centroid part can not run |
 
 ### Known misses
 
@@ -142,6 +155,7 @@ that holds rings and no device, such as a guard ring cell, is checked for its ri
 | Case | What the check does |
 |---|---|
 | Two resistor groups meet at a node that joins only their two heads and carries no label | it reads them as one series chain, since connectivity alone can not tell that node from a series link inside a group |
+| A matched primitive's cell with its mark deleted and one finger moved | it passes, since a set is found only by its mark and an unmarked cell is compared with nothing |
 
 ## Results
 
