@@ -47,6 +47,7 @@ test: build
 	signoff run signoff/primitives.toml
 	$(PYTHON) -m latwick.characterisation.pnp_check build/signoff/primitives/spec/pnp_array/tt/run.log
 	$(PYTHON) -m latwick.characterisation.mirror_check build/signoff/primitives/spec/mirror/tt/run.log
+	$(PYTHON) -m latwick.characterisation.vref_spread build/signoff/primitives/report.json --directory build/hand_check/spread
 	signoff run signoff/bandgap_vco.toml
 	$(PYTHON) -m latwick.characterisation.block_check build/signoff/bandgap_vco/spec
 

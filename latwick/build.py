@@ -28,14 +28,20 @@ def cell_names():
     return list(PRIMITIVE_CELLS)
 
 
-def write_layout(name, directory):
-    """Draw one catalogued cell and write it as GDS, returning the path."""
+def draw_cell(name, layout):
+    """Draw one catalogued cell into a layout and return it."""
     entry = PRIMITIVE_CELLS[name]
     draw, _ = _primitive(entry["primitive"])
-    layout = new_layout()
     cell = draw(**entry["arguments"], layout=layout, name=name)
     if cell.name != name:
         raise RuntimeError(f"{entry['primitive']} drew {cell.name}, expected {name}")
+    return cell
+
+
+def write_layout(name, directory):
+    """Draw one catalogued cell and write it as GDS, returning the path."""
+    layout = new_layout()
+    draw_cell(name, layout)
     path = Path(directory) / f"{name}.gds"
     path.parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(path))

@@ -1,5 +1,16 @@
 """Signed-off primitive sizes"""
 
+import json
+from pathlib import Path
+
+from latwick.primitives.resistor_array import arrangement, row_counts
+
+# The block's sizes, from which the cells of its matched sets are drawn
+BLOCK_SIZES = Path(__file__).resolve().parents[1] / "cells" / "bandgap_vco.sizes.json"
+
+# Each 4/16 mirror unit is drawn as two 2/16 fingers, as in mirror_pfet_l16
+MIRROR_FINGERS = 2
+
 # Each primitive names the functions that draw its layout and write its schematic
 PRIMITIVES = {
     "pnp_array": {
@@ -98,3 +109,74 @@ PRIMITIVE_CELLS = {
         "arguments": {"width": 40.0, "height": 20.0},
     },
 }
+
+
+def two_rows_fit(groups):
+    """Tell whether resistor groups can be drawn as two mirrored common-centroid rows."""
+    if any(count % 2 for count in groups.values()):
+        return False
+    try:
+        arrangement(row_counts(groups, 2))
+    except ValueError:
+        return False
+    return True
+
+
+def bandgap_cells(sizes):
+    """Return the catalogue entries of the bandgap's matched sets, drawn at the block's own sizes."""
+    core = sizes["bandgap"]
+    resistors = core["resistor_array"]
+    units = core["mirror_units"]
+
+    # Two mirrored rows need every group split evenly and each row common-centroid on
+    # its own, so a sizing that allows neither, such as a candidate R2 of 19 units
+    # that the sizing tries, falls back to one row.
+    rows = 2 if two_rows_fit(core["resistors"]) else 1
+    return {
+        # R1, R2 and R3 in two mirrored rows, where one row would set the bandgap's width
+        "resistor_array_bandgap": {
+            "primitive": "resistor_array",
+            "arguments": {
+                "width": resistors["width"],
+                "unit_length": resistors["length"],
+                "units": sum(core["resistors"].values()),
+                "groups": dict(core["resistors"]),
+                "dummies": resistors["dummies"],
+                "rows": rows,
+            },
+        },
+        # B1 and B2 as the 3x3 array, and B3 beside it in a ring of its own, every base on VSS
+        "pnp_array_bandgap": {
+            "primitive": "pnp_array",
+            "arguments": {"unit": core["pnp_unit"], "lone": core["b3_units"], "base": "VSS"},
+        },
+        # M1, M2, M3 and M4 on the gate line, folded into two rows
+        "mirror_pfet_bandgap": {
+            "primitive": "mirror",
+            "arguments": {
+                "w": core["mirror_unit"]["w"],
+                "l": core["mirror_unit"]["l"],
+                "fingers": MIRROR_FINGERS,
+                "ratio": [units[branch] for branch in ("M1", "M2", "M3", "M4")],
+                "dummies": 1,
+                "kind": "pfet",
+                "rows": 2,
+            },
+        },
+        # the amplifier's load M12 and M13
+        "mirror_pfet_load": {
+            "primitive": "mirror",
+            "arguments": {
+                "w": core["amplifier_load"]["w"],
+                "l": core["amplifier_load"]["l"],
+                "fingers": MIRROR_FINGERS,
+                "ratio": [1, 1],
+                "dummies": 1,
+                "kind": "pfet",
+            },
+        },
+    }
+
+
+# The input pair and the tail of the bandgap are pair_w10_l3 and mirror_nfet_l2 as they stand
+PRIMITIVE_CELLS.update(bandgap_cells(json.loads(BLOCK_SIZES.read_text())))

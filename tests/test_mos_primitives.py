@@ -53,6 +53,36 @@ def test_pair_patterns():
         assert letters.count("A") == letters.count("B") == 4
 
 
+def test_two_row_mirror_shares_one_centroid():
+    print("finger order of the bandgap mirror 1:1:2:1 in two rows")
+    lower, upper = mirror.row_orders([1, 1, 2, 1], 2, 2)
+    assert upper == lower[::-1]
+    places = {}
+    for row, outputs in enumerate((lower, upper)):
+        for index, output in enumerate(outputs):
+            places.setdefault(output, []).append((index, row))
+    centres = {output: (sum(x for x, _ in spots) / len(spots), sum(y for _, y in spots) / len(spots))
+               for output, spots in places.items()}
+    print(f"  centres {centres}")
+    assert len(set(centres.values())) == 1
+    assert {output: len(spots) for output, spots in places.items()} == {"D1": 2, "D2": 2, "D3": 4, "D4": 2}
+
+
+def test_two_row_mirror_netlist():
+    print("writing the bandgap mirror's schematic in two rows")
+    text = mirror.mirror_netlist("mirror_test", 4.0, 16.0, 2, [1, 1, 2, 1], 1, "pfet", rows=2)
+    assert ".subckt mirror_test G D1 D2 D3 D4 VDD" in text
+    assert text.count("XDUMMY") == 4
+    assert text.count("XF") == 10
+    assert text.count(" D3 G VDD VDD ") == 4
+
+
+def test_two_row_mirror_refuses_an_odd_split():
+    print("a 1:1 mirror of one finger a unit can not split into two rows")
+    with pytest.raises(ValueError, match="two rows"):
+        mirror.mirror_netlist("mirror_test", 4.0, 16.0, 1, [1, 1], 1, "pfet", rows=2)
+
+
 def test_pair_netlist_has_one_instance_per_finger():
     print("writing the bandgap pair's schematic")
     text = pair.pair_netlist("pair_test", 10.0, 3.0, 4, "cross", 1)
@@ -68,10 +98,14 @@ def test_pair_refuses_bad_arguments():
             pair.pair_netlist("pair_test", *arguments)
 
 
-def currents(scale=1.0, errors=(0.0, 0.0, 0.0)):
-    figures = {f"current_{output}_ua": [value * scale] for output, value in
-               zip(mirror_check.OUTPUTS, (0.5, 1.0, 0.5))}
-    figures["ratio_error_pct"] = list(errors)
+NOMINAL_UA = {"pfet_d2": 0.5, "pfet_d3": 1.0, "nfet_d2": 0.5, "bandgap_d2": 0.5, "bandgap_d3": 1.0,
+              "bandgap_d4": 0.5, "load_d2": 0.5}
+
+
+def currents(scale=1.0, errors=(0.0, 0.0, 0.0), count=None):
+    figures = {f"current_{output}_ua": [NOMINAL_UA[output] * scale] for output in mirror_check.OUTPUTS}
+    count = len(mirror_check.OUTPUTS) if count is None else count
+    figures["ratio_error_pct"] = (list(errors) + [0.0] * count)[:count]
     return figures
 
 
@@ -88,8 +122,8 @@ def test_ratio_error_just_past_a_tenth_of_the_limit_fails():
 
 
 def test_missing_ratio_error_fails():
-    print("flat run with two ratio errors in place of three")
-    assert len(mirror_check.compare(currents(), currents(errors=(0.0, 0.0)))) == 1
+    print("flat run with one ratio error too few")
+    assert len(mirror_check.compare(currents(), currents(count=len(mirror_check.OUTPUTS) - 1))) == 1
 
 
 def test_flat_check_passes_just_inside_its_tolerance():
@@ -100,8 +134,8 @@ def test_flat_check_passes_just_inside_its_tolerance():
 
 def test_flat_check_fails_just_past_its_tolerance():
     print("extracted currents 0.101 % above and below the flat ones")
-    assert len(mirror_check.compare(currents(1.00101), currents())) == 3
-    assert len(mirror_check.compare(currents(), currents(1.00101))) == 3
+    assert len(mirror_check.compare(currents(1.00101), currents())) == len(mirror_check.OUTPUTS)
+    assert len(mirror_check.compare(currents(), currents(1.00101))) == len(mirror_check.OUTPUTS)
 
 
 def test_flat_check_fails_on_a_missing_current():

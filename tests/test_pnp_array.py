@@ -66,3 +66,39 @@ def test_unknown_unit():
         pnp_array("W9p99")
     with pytest.raises(ValueError):
         pnp_array_netlist("pnp_array_test", "W9p99")
+
+
+def test_bandgap_netlist_has_b3_and_bases_on_vss():
+    print("writing the bandgap array's netlist, one unit beside the array and every base on VSS")
+    text = pnp_array_netlist("pnp_array_test", "W3p40L3p40", lone=1, base="VSS")
+    lines = [line.split() for line in text.splitlines() if line.startswith("XQ")]
+    assert text.splitlines()[1].split() == [".subckt", "pnp_array_test", "EC", "EO", "E3", "VSS"]
+    assert len(lines) == 10
+    assert all(line[2] == "VSS" for line in lines)
+    assert [line[3] for line in lines].count("E3") == 1
+
+
+def test_bandgap_array_draws_the_lone_unit_outside_the_matched_set():
+    print("drawing the bandgap array")
+    cell = pnp_array("W3p40L3p40", lone=1, base="VSS", name="pnp_array_test")
+    layout = cell.layout()
+    assert flat_region(cell, "pnp_marker").count() == 10
+    assert set(label_points(cell, "met2_label")) == {"EC", "EO", "E3"}
+    assert "B" not in label_points(cell, "met1_label")
+
+    # find the marked set below the top cell, holding nine units
+    children = [layout.cell(index) for index in cell.each_child_cell()]
+    marked = [child for child in children if child.name == "pnp_array_test_matched"]
+    assert len(marked) == 1
+    assert flat_region(marked[0], "pnp_marker").count() == 9
+    texts = [shape.text.string for shape in marked[0].shapes(layout.layer(*tech.LAYERS["text"])).each()]
+    assert texts == [tech.MATCHED_SET_TEXT]
+    assert cell.shapes(layout.layer(*tech.LAYERS["text"])).is_empty()
+    print("  nine units in the marked set, the tenth beside it")
+
+
+@pytest.mark.parametrize("arguments, message", [({"lone": -1}, "lone"), ({"base": "nokit"}, "base")])
+def test_bad_arguments(arguments, message):
+    print(f"asking for {arguments}")
+    with pytest.raises(ValueError, match=message):
+        pnp_array_netlist("pnp_array_test", "W3p40L3p40", **arguments)

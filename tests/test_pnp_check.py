@@ -12,8 +12,9 @@ IDEAL = {"W0p68L0p68": 1.0, "W3p40L3p40": 1.0}
 DVEB_IDEAL = 1000 * pnp_check.thermal_voltage(27.0) * math.log(8)
 
 
-def figures(ratios=(8.0, 8.0), small=DVEB_IDEAL, large=DVEB_IDEAL):
-    return {"area_ratio": list(ratios), "dveb_mv_w0p68": [small], "dveb_mv_w3p40": [large]}
+def figures(ratios=(8.0, 8.0, 8.0), small=DVEB_IDEAL, large=DVEB_IDEAL, block=DVEB_IDEAL):
+    return {"area_ratio": list(ratios), "dveb_mv_w0p68": [small], "dveb_mv_w3p40": [large],
+            "dveb_mv_bandgap": [block]}
 
 
 def test_reads_typical_log():
@@ -40,14 +41,15 @@ def test_ideal_figures_pass():
     assert pnp_check.compare(figures(), IDEAL) == []
 
 
-@pytest.mark.parametrize("ratios", [(8.0, 8.41), (8.41, 8.0), (7.59, 8.0), (8.0, 7.59)])
+@pytest.mark.parametrize("ratios", [(8.0, 8.41, 8.0), (8.41, 8.0, 8.0), (7.59, 8.0, 8.0), (8.0, 7.59, 8.0),
+                                    (8.0, 8.0, 8.41), (8.0, 8.0, 7.59)])
 def test_area_ratio_just_past_tolerance_fails(ratios):
     print(f"comparing area ratios {ratios}")
     failures = pnp_check.compare(figures(ratios=ratios), IDEAL)
     assert len(failures) == 1 and "area_ratio" in failures[0]
 
 
-@pytest.mark.parametrize("ratios", [(8.0, 8.39), (7.61, 8.0)])
+@pytest.mark.parametrize("ratios", [(8.0, 8.39, 8.0), (7.61, 8.0, 8.0), (8.0, 8.0, 8.39)])
 def test_area_ratio_just_inside_tolerance_passes(ratios):
     print(f"comparing area ratios {ratios}")
     assert pnp_check.compare(figures(ratios=ratios), IDEAL) == []
@@ -58,8 +60,10 @@ def test_dveb_just_past_tolerance_fails(scale):
     print(f"comparing dVEB scaled by {scale}")
     small = pnp_check.compare(figures(small=DVEB_IDEAL * scale), IDEAL)
     large = pnp_check.compare(figures(large=DVEB_IDEAL * scale), IDEAL)
+    block = pnp_check.compare(figures(block=DVEB_IDEAL * scale), IDEAL)
     assert len(small) == 1 and "w0p68" in small[0]
     assert len(large) == 1 and "w3p40" in large[0]
+    assert len(block) == 1 and "bandgap" in block[0]
 
 
 @pytest.mark.parametrize("scale", [1.019, 0.981])
@@ -81,8 +85,8 @@ def test_missing_figure_fails():
 
 
 def test_missing_area_ratio_fails():
-    print("comparing with one area ratio")
-    assert pnp_check.compare(figures(ratios=(8.0,)), IDEAL)
+    print("comparing with two area ratios in place of three")
+    assert pnp_check.compare(figures(ratios=(8.0, 8.0)), IDEAL)
 
 
 def test_unit_ideality_matches_the_specification_note(tmp_path):

@@ -7,9 +7,15 @@ from geometry import flat_region
 from latwick import technology as tech
 from latwick.catalog import PRIMITIVE_CELLS
 from latwick.devices.resistor import WIDTHS
-from latwick.primitives.resistor_array import arrangement, resistor_array, resistor_array_netlist
+from latwick.checks.centroid import check_centroids
+from latwick.drawing import new_layout
+from latwick.primitives.resistor_array import arrangement, resistor_array, resistor_array_netlist, row_counts
 
 CELLS = {name: entry["arguments"] for name, entry in PRIMITIVE_CELLS.items() if entry["primitive"] == "resistor_array"}
+BANDGAP = "resistor_array_bandgap"
+
+# Layers that only name nets or mark the cell, left out when comparing shapes
+NAMING_LAYERS = {"text"} | {name for name in tech.LAYERS if name.endswith(("_label", "_pin"))}
 
 
 def label_point(cell, name, text):
@@ -20,14 +26,40 @@ def label_point(cell, name, text):
     raise AssertionError(f"no {text} label on {name}")
 
 
+def netlist_units(name, arguments):
+    """Return the (name, first node, second node) of every resistor line of a cell's netlist."""
+    lines = resistor_array_netlist(name, **arguments).splitlines()
+    return [tuple(line.split()[:3]) for line in lines if line.startswith("XR")]
+
+
+def chain_length(units, start, end):
+    """Walk a series chain from one port to the other and return how many units it passes."""
+    joined = {}
+    for unit, first, second in units:
+        joined.setdefault(first, []).append(unit)
+        joined.setdefault(second, []).append(unit)
+    nodes = {unit: (first, second) for unit, first, second in units}
+    assert len(joined[start]) == 1, f"{start} joins {len(joined[start])} units"
+    node, unit = start, joined[start][0]
+    for length in range(1, len(units) + 1):
+        first, second = nodes[unit]
+        node = second if node == first else first
+        if node == end:
+            return length
+        assert len(joined[node]) == 2, f"inner node {node} joins {len(joined[node])} units"
+        unit = next(other for other in joined[node] if other != unit)
+    raise AssertionError(f"the chain from {start} never reaches {end}")
+
+
 @pytest.mark.parametrize("name", sorted(CELLS))
 def test_units_and_dummies(name):
     arguments = CELLS[name]
     print(f"drawing {name}")
-    cell = resistor_array(**arguments)
+    cell = resistor_array(**arguments, name=name)
     assert cell.name == name
     bodies = flat_region(cell, "poly_resistor")
-    expected = arguments["units"] + 2 * arguments["dummies"]
+    rows = arguments.get("rows", 1)
+    expected = arguments["units"] + 2 * arguments["dummies"] * rows
     print(f"  {bodies.count()} bodies on poly_resistor, {expected} expected")
     assert bodies.count() == expected
 
@@ -37,7 +69,7 @@ def test_units_and_dummies(name):
     ground = flat_region(cell, "met1").interacting(probe)
     tied = flat_region(cell, "poly").interacting(ground)
     print(f"  {tied.count()} units tied to VSS")
-    assert tied.count() == 2 * arguments["dummies"]
+    assert tied.count() == 2 * arguments["dummies"] * rows
 
     # check the ports
     for group in arguments["groups"]:
@@ -47,7 +79,8 @@ def test_units_and_dummies(name):
 
 @pytest.mark.parametrize("name", sorted(CELLS))
 def test_common_centroid(name):
-    groups = CELLS[name]["groups"]
+    arguments = CELLS[name]
+    groups = row_counts(arguments["groups"], arguments.get("rows", 1))
     slots = arrangement(groups)
     centroids = {group: sum(i for i, g in enumerate(slots) if g == group) / count for group, count in groups.items()}
     print(f"{name}: {''.join(group[-1] for group in slots)}, centroids {centroids}")
@@ -80,7 +113,91 @@ def test_netlist_lines_and_pins(name):
     assert lines[-1] == ".ends"
     units = [line.split() for line in lines if line.startswith("XR")]
     print(f"  {len(units)} resistor lines")
-    assert len(units) == arguments["units"] + 2 * arguments["dummies"]
-    assert sum(1 for unit in units if unit[1:4] == ["VSS"] * 3) == 2 * arguments["dummies"]
+    rows = arguments.get("rows", 1)
+    assert len(units) == arguments["units"] + 2 * arguments["dummies"] * rows
+    assert sum(1 for unit in units if unit[1:4] == ["VSS"] * 3) == 2 * arguments["dummies"] * rows
     assert all(unit[4] == WIDTHS[arguments["width"]] and unit[5] == f"l={arguments['unit_length']:g}" for unit in units)
     assert "m=" not in text
+
+
+@pytest.mark.parametrize("name", sorted(CELLS))
+def test_each_group_is_one_chain(name):
+    arguments = CELLS[name]
+    units = netlist_units(name, arguments)
+    for group, count in arguments["groups"].items():
+        length = chain_length(units, f"{group}_A", f"{group}_B")
+        print(f"{name}: {group}_A to {group}_B through {length} units, {count} expected")
+        assert length == count
+        members = [unit for unit in units if any(node.startswith(f"{group}_") for node in unit[1:])]
+        assert len(members) == count
+
+
+def test_bandgap_rows_hold_units_and_dummies():
+    arguments = CELLS[BANDGAP]
+    print(f"drawing {BANDGAP} in {arguments['rows']} rows")
+    cell = resistor_array(**arguments)
+
+    # count the bodies of each row by their height
+    rows = {}
+    for body in flat_region(cell, "poly_resistor").each():
+        rows.setdefault(body.bbox().center().y, []).append(body)
+    sizes = sorted(len(bodies) for bodies in rows.values())
+    print(f"  bodies in each row {sizes}")
+    assert sizes == [63, 63]
+
+    # count the dummies of each row in the netlist
+    units = netlist_units(BANDGAP, arguments)
+    halves = [units[:63], units[63:]]
+    dummies = [sum(1 for _, first, second in half if first == second == "VSS") for half in halves]
+    print(f"  dummies in each row {dummies}")
+    assert dummies == [2, 2]
+    assert [half[0][1:] for half in halves] == [("VSS", "VSS")] * 2
+    assert [half[-1][1:] for half in halves] == [("VSS", "VSS")] * 2
+
+
+def test_bandgap_rows_are_mirror_images():
+    arguments = CELLS[BANDGAP]
+    print(f"drawing {BANDGAP}")
+    cell = resistor_array(**arguments)
+    box = flat_region(cell, "poly_resistor").bbox()
+    mirror = db.Trans(db.Trans.M0, db.Vector(0, box.bottom + box.top))
+
+    # compare the shapes of every drawn layer with their mirror image about the channel
+    for name in sorted(set(tech.LAYERS) - NAMING_LAYERS):
+        shapes = flat_region(cell, name)
+        if shapes.is_empty():
+            continue
+        print(f"  {name}: {shapes.count()} polygons")
+        assert (shapes ^ shapes.transformed(mirror)).is_empty(), f"{name} is not mirrored about the channel"
+
+    # check that each pair of mirrored units belongs to one group
+    units = netlist_units(BANDGAP, arguments)
+    groups = [{node.rsplit("_", 1)[0] for node in unit[1:]} for unit in units]
+    print(f"  {sum(1 for first, second in zip(groups[:63], groups[63:]) if first == second)} of 63 pairs in one group")
+    assert groups[:63] == groups[63:]
+
+
+def test_bandgap_groups_share_one_centroid(tmp_path):
+    arguments = CELLS[BANDGAP]
+    print(f"drawing {BANDGAP} and running the centroid check")
+    layout = new_layout()
+    resistor_array(**arguments, layout=layout, name=BANDGAP)
+    path = tmp_path / f"{BANDGAP}.gds"
+    layout.write(str(path))
+    result = check_centroids(path)
+    for group in result.groups:
+        print(f"  {group.line()}")
+    assert result.passed
+    assert {group.net: len(group.units) for group in result.groups} == {
+        f"{group}_A,{group}_B": count for group, count in arguments["groups"].items()}
+
+
+def test_rows_that_split_a_group_raise():
+    print("drawing groups of 4 and 21 units in two rows")
+    with pytest.raises(ValueError):
+        resistor_array(1.41, 18.4, 25, {"R1": 4, "R2": 21}, 1, rows=2)
+    with pytest.raises(ValueError):
+        resistor_array_netlist("split", 1.41, 18.4, 25, {"R1": 4, "R2": 21}, 1, rows=2)
+    print("drawing groups of 6 and 12 units in three rows")
+    with pytest.raises(ValueError):
+        resistor_array(1.41, 18.4, 18, {"R1": 6, "R2": 12}, 1, rows=3)

@@ -79,6 +79,7 @@ def test_resistor_array_without_its_ring_fails(tmp_path):
     print("drawing the resistor arrays from a copy with the guard_ring_removed fault applied")
     copy = tmp_path / "copy"
     shutil.copytree(ROOT / "latwick", copy / "latwick")
+    shutil.copytree(ROOT / "cells", copy / "cells")
     patch = ROOT / "tests" / "faults" / "guard_ring_removed.patch"
     subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=copy, check=True)
     subprocess.run([sys.executable, "-m", "latwick.build", str(tmp_path / "gds"), "--cell", "resistor_array_w0p69"],

@@ -12,6 +12,10 @@ THRESHOLD_MV_UM = {"nfet": 3.356, "pfet": 5.856}
 XHIGH_PCT_UM = 4.64
 FINGER_CURRENT = 0.25e-6
 
+# The name that each mirror's stretch rows carry
+MIRROR_ROWS = {"mirror_pfet_l16": "pfet", "mirror_nfet_l2": "nfet", "mirror_pfet_bandgap": "bandgap",
+               "mirror_pfet_load": "load"}
+
 
 def threshold_sigma_mv(kind, w, l):
     """Return the threshold spread of one device in mV."""
@@ -76,16 +80,18 @@ def estimates(directory):
             ratio = gm_over_id(kind, width, arguments["l"], FINGER_CURRENT, directory)
             reference = arguments["ratio"][0] * fingers
             for index, units in enumerate(arguments["ratio"][1:], start=2):
-                rows.append((f"mirror_sigma_{kind}_d{index}",
+                rows.append((f"mirror_sigma_{MIRROR_ROWS[name]}_d{index}",
                              mirror_output_pct(kind, width, arguments["l"], reference, units * fingers, ratio), "%"))
         elif entry["primitive"] == "pair":
             rows.append((f"pair_offset_sigma_{name.removeprefix('pair_')}",
                          pair_offset_mv(arguments["w"], arguments["l"], arguments["fingers"]), "mV"))
         elif entry["primitive"] == "resistor_array":
-            counts = list(arguments["groups"].values())
+            groups = list(arguments["groups"].items())
             suffix = name.removeprefix("resistor_array_")
-            rows.append((f"resistor_sigma_{suffix}",
-                         resistor_ratio_pct(arguments["width"], arguments["unit_length"], *counts), "%"))
+            _, first = groups[0]
+            for group, count in groups[1:]:
+                row = f"resistor_sigma_{suffix}" if len(groups) == 2 else f"resistor_sigma_{suffix}_{group.lower()}"
+                rows.append((row, resistor_ratio_pct(arguments["width"], arguments["unit_length"], first, count), "%"))
     return rows
 
 

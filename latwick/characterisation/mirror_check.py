@@ -9,8 +9,8 @@ from latwick.simulation import SimulationError, bench_body, model_header, read_p
 
 ROOT = Path(__file__).resolve().parents[2]
 BENCH = ROOT / "benches" / "mirror.sp"
-CELLS = ("mirror_pfet_l16", "mirror_nfet_l2")
-OUTPUTS = ("pfet_d2", "pfet_d3", "nfet_d2")
+CELLS = ("mirror_pfet_l16", "mirror_nfet_l2", "mirror_pfet_bandgap", "mirror_pfet_load")
+OUTPUTS = ("pfet_d2", "pfet_d3", "nfet_d2", "bandgap_d2", "bandgap_d3", "bandgap_d4", "load_d2")
 
 # A tenth of the mirror_ratio row's limit of 1 %
 TOLERANCE_PCT = 0.1

@@ -10,7 +10,7 @@ from latwick.simulation import read_printed, run_deck
 from latwick.technology import pdk_root
 
 BOLTZMANN_OVER_CHARGE = 8.617333262e-5
-UNITS = {"w0p68": "W0p68L0p68", "w3p40": "W3p40L3p40"}
+UNITS = {"w0p68": "W0p68L0p68", "w3p40": "W3p40L3p40", "bandgap": "W3p40L3p40"}
 CURRENT = 1e-6
 AREA_TOLERANCE = 0.05
 DVEB_TOLERANCE = 0.02
@@ -94,7 +94,7 @@ def main(argv=None):
 
         # simulate each kit unit alone
         idealities = {}
-        for unit in UNITS.values():
+        for unit in sorted(set(UNITS.values())):
             print(f"simulating one {unit} unit")
             idealities[unit], _, _ = unit_ideality(unit, arguments.directory, temperature=arguments.temperature)
         failures = compare(figures, idealities, arguments.temperature)

@@ -5,7 +5,8 @@ import json
 import sys
 from pathlib import Path
 
-from latwick.primitives.pnp_array import pnp_array_netlist
+from latwick.catalog import bandgap_cells
+from latwick.primitives.pnp_array import pnp_array_netlist, ports
 from latwick.primitives.resistor_array import resistor_array_netlist
 
 NFET = "sky130_fd_pr__nfet_01v8"
@@ -57,11 +58,12 @@ def bandgap_netlist(sizes):
             suffix = chr(ord("A") + index) if count > 1 else ""
             lines.append(mos(f"{branch}{suffix}", drain, "gate", "VDD", "VDD", PFET, unit))
 
-    # PNP junctions B1 and B2 from the 1:8 array, B3 alone
-    lines.append(f"XB12 emitter1 r1_bottom VSS VSS {PNP_ARRAY}")
-    b3 = PNP.format(unit=core["pnp_unit"])
-    for index in range(core["b3_units"]):
-        lines.append(f"XB3_{index + 1} VSS VSS emitter3 {b3}")
+    # PNP junctions B1 and B2 from the 1:8 array, B3 beside it, all from the signed-off cell
+    cells = bandgap_cells(sizes)
+    pnp = cells[PNP_ARRAY]["arguments"]
+    nets = {"EC": "emitter1", "EO": "r1_bottom", "E3": "emitter3", "B": "VSS", "VSS": "VSS"}
+    pins = " ".join(nets[port] for port in ports(pnp["lone"], pnp["base"]))
+    lines.append(f"XB {pins} {PNP_ARRAY}")
 
     # R1, R2 and R3 in one matched array
     lines.append(f"XR r1_top r1_bottom VREF emitter3 VREF VSS VSS {BANDGAP_RESISTORS}")
@@ -91,8 +93,8 @@ def bandgap_netlist(sizes):
     lines.append(".ends")
 
     parts = [
-        pnp_array_netlist(PNP_ARRAY, core["pnp_unit"]),
-        resistor_array(BANDGAP_RESISTORS, core["resistor_array"], core["resistors"]),
+        pnp_array_netlist(PNP_ARRAY, **pnp),
+        resistor_array_netlist(BANDGAP_RESISTORS, **cells[BANDGAP_RESISTORS]["arguments"]),
         "\n".join(lines) + "\n",
     ]
     return "\n".join(parts)

@@ -20,7 +20,11 @@ def finger_width(w, fingers):
     return width
 
 
-def check_arguments(w, l, fingers, ratio, dummies, kind):
+def check_arguments(w, l, fingers, ratio, dummies, kind, rows=1):
+    if rows not in (1, 2):
+        raise ValueError(f"rows is {rows}, expected 1 or 2")
+    if rows == 2 and any(count * fingers % 2 for count in ratio):
+        raise ValueError(f"ratio {ratio} of {fingers} finger(s) a unit does not split evenly into two rows")
     if kind not in DEVICES:
         raise ValueError(f"unknown device kind {kind}; kinds are {', '.join(DEVICES)}")
     if fingers < 1 or dummies < 0:
@@ -35,29 +39,53 @@ def order(ratio, fingers):
     return arrangement({name: count * fingers for name, count in zip(output_names(ratio), ratio)})
 
 
-def mirror(w, l, fingers, ratio, dummies, kind="pfet", layout=None, name=None):
-    """Return the top cell of a one-row interdigitated mirror on a shared gate line G.
+def spread(counts):
+    """Return the groups of one row, each group's fingers spread evenly along it."""
+    total = sum(counts.values())
+    places = []
+    for rank, (name, count) in enumerate(counts.items()):
+        places.extend(((index + 0.5) * total / count, rank, name) for index in range(count))
+    return [name for _, _, name in sorted(places)]
+
+
+def row_orders(ratio, fingers, rows):
+    """Return the output of each finger row by row.
+
+    Two rows hold half of every output each, the upper row the lower one read
+    backwards, so that every output's centroid falls on the middle of the pair.
+    """
+    if rows == 1:
+        return [order(ratio, fingers)]
+    lower = spread({name: count * fingers // 2 for name, count in zip(output_names(ratio), ratio)})
+    return [lower, lower[::-1]]
+
+
+def mirror(w, l, fingers, ratio, dummies, kind="pfet", layout=None, name=None, rows=1):
+    """Return the top cell of an interdigitated mirror in one or two rows on a shared gate line G.
 
     Each unit of W/L is drawn as `fingers` fingers of W/fingers. The ratio lists
     the units of each output D1, D2 and on, D1 being the reference. Every source
     and the body sit on the rail, VDD for pfet and VSS for nfet, and the dummies
     at each row end have all four terminals there.
     """
-    check_arguments(w, l, fingers, ratio, dummies, kind)
+    check_arguments(w, l, fingers, ratio, dummies, kind, rows)
     rail = RAILS[kind]
     default = f"mirror_{kind}_w{w:g}_l{l:g}".replace(".", "p")
     canvas = open_canvas(layout, name or default)
     canvas.mark_matched_set()
     dummy = [Slot(rail, rail)] * dummies
-    slots = dummy + [Slot(rail, output, "G") for output in order(ratio, fingers)] + dummy
     outputs = output_names(ratio)
-    draw_rows(canvas, finger_width(w, fingers), l, [(slots, [rail] + outputs, ["G"])], kind, rail, ["G"] + outputs)
+    layout_rows = []
+    for outputs_in_row in row_orders(ratio, fingers, rows):
+        slots = dummy + [Slot(rail, output, "G") for output in outputs_in_row] + dummy
+        layout_rows.append((slots, [rail] + outputs, ["G"]))
+    draw_rows(canvas, finger_width(w, fingers), l, layout_rows, kind, rail, ["G"] + outputs)
     return canvas.cell
 
 
-def mirror_netlist(name, w, l, fingers, ratio, dummies, kind="pfet"):
-    """Return the SPICE subcircuit the mirror is drawn to, one instance per finger and dummy."""
-    check_arguments(w, l, fingers, ratio, dummies, kind)
+def mirror_netlist(name, w, l, fingers, ratio, dummies, kind="pfet", rows=1):
+    """Return the SPICE subcircuit the mirror is drawn to, one instance per finger and dummy, row by row."""
+    check_arguments(w, l, fingers, ratio, dummies, kind, rows)
     rail = RAILS[kind]
     width = finger_width(w, fingers)
     outputs = output_names(ratio)
@@ -66,11 +94,14 @@ def mirror_netlist(name, w, l, fingers, ratio, dummies, kind="pfet"):
         f".subckt {name} G {' '.join(outputs)} {rail}",
     ]
     device = DEVICES[kind]
-    for index in range(dummies):
-        lines.append(f"XDUMMY{index + 1} {rail} {rail} {rail} {rail} {device} w={width:g} l={l:g}")
-    for index, output in enumerate(order(ratio, fingers)):
-        lines.append(f"XF{index + 1} {output} G {rail} {rail} {device} w={width:g} l={l:g}")
-    for index in range(dummies):
-        lines.append(f"XDUMMY{dummies + index + 1} {rail} {rail} {rail} {rail} {device} w={width:g} l={l:g}")
+    dummy_count = finger_count = 0
+    for outputs_in_row in row_orders(ratio, fingers, rows):
+        for output in [None] * dummies + outputs_in_row + [None] * dummies:
+            if output is None:
+                dummy_count += 1
+                lines.append(f"XDUMMY{dummy_count} {rail} {rail} {rail} {rail} {device} w={width:g} l={l:g}")
+            else:
+                finger_count += 1
+                lines.append(f"XF{finger_count} {output} G {rail} {rail} {device} w={width:g} l={l:g}")
     lines.append(".ends")
     return "\n".join(lines) + "\n"

@@ -36,7 +36,7 @@ tools with pip, once.
 | Command | What it does |
 |---|---|
 | `make` | draws every catalogued cell into `build/gds/`, sizes the block into `build/design/sizes.json`, and runs `signoff run signoff/primitives.toml` and `signoff run signoff/bandgap_vco.toml` |
-| `make test` | builds the same, runs the tests and the layout check, both sign-offs, the PNP and mirror hand checks and the block's second measures |
+| `make test` | builds the same, runs the tests and the layout check, both sign-offs, the PNP and mirror hand checks, the VREF spread from its parts and the block's second measures |
 
 `make cells` types out the schematics in `cells/` again, the primitives from the catalogue and
 the block from `cells/bandgap_vco.sizes.json`. `make sizes` first copies a fresh sizing into that
@@ -60,16 +60,25 @@ Each cell is drawn and netlisted from the same entry of `latwick/catalog.py`.
 | `pair_w4_l1` | `pair` | a small comparator pair, two nfet_01v8 fingers of 4/1 a side, ABBA in one row, one dummy at each end | DA, DB, GA, GB, S, VSS |
 | `ptap_guard_ring_10x10`, `ptap_guard_ring_40x20` | `ptap_guard_ring` | a p-tap ring around an opening of 10 x 10 or 40 x 20 um | VSS |
 | `nwell_guard_ring_10x10`, `nwell_guard_ring_40x20` | `nwell_guard_ring` | an n-tap ring in an n-well around an opening of 10 x 10 or 40 x 20 um | VDD |
+| `resistor_array_bandgap` | `resistor_array` | the bandgap's R1, R2 and R3, 4, 20 and 98 res_xhigh_po_1p41 units of 18.4 um in two mirrored rows, one dummy at each row end | R1_A, R1_B, R2_A, R2_B, R3_A, R3_B, VSS |
+| `pnp_array_bandgap` | `pnp_array` | B1 and B2 as a 3x3 array of W3p40L3p40 units, with B3 as one unit above it in a ring of its own, every base on VSS | EC, EO, E3, VSS |
+| `mirror_pfet_bandgap` | `mirror` | the bandgap's M1, M2, M3 and M4, pfet_01v8 units of 4/16 at 1:1:2:1, each unit two 2/16 fingers, in two rows with one dummy at each row end | G, D1, D2, D3, D4, VDD |
+| `mirror_pfet_load` | `mirror` | the amplifier's load M12 and M13, pfet_01v8 units of 4/16 at 1:1, each unit two 2/16 fingers, one dummy at each end | G, D1, D2, VDD |
+
+The four cells named for the bandgap take their sizes from `cells/bandgap_vco.sizes.json`, so a new
+sizing draws them again. The bandgap's input pair and its tail are `pair_w10_l3` and
+`mirror_nfet_l2` as they stand.
 
 | Port | Meaning |
 |---|---|
 | EC | emitter of the centre unit |
 | EO | emitters of the eight outer units in parallel |
-| B | bases of all nine units |
+| E3 | emitter of the unit beside the array |
+| B | bases of all nine units, where they are not on VSS |
 | `<group>_A`, `<group>_B` | ends of one series group of resistor units |
 | VSS | collectors, substrate, p-tap guard ring and dummy units |
 | G | shared gate line of a mirror |
-| D1, D2, D3 | mirror outputs, D1 being the reference |
+| D1, D2, D3, D4 | mirror outputs, D1 being the reference |
 | VDD | sources and body of the PMOS mirror, its n-well and n-tap ring |
 | DA, DB, GA, GB | drain and gate of each side of a pair |
 | S | shared source of a pair |
@@ -82,6 +91,13 @@ can share one centroid in one row, and each finger is its own instance in the sc
 or pair row runs its sources and drains down to met2 buses below the row and its gates up to
 buses above it, and the buses of one net in two rows meet on a met3 strap. Each dummy has its
 gate tied to its source on li and every terminal on the rail.
+
+A mirror in two rows holds half of every output in each row, the upper row being the lower one
+read backwards, so every output's centroid falls on the middle of the pair of rows. A resistor
+array in two rows lays each row out as a row of its own, and each group's series chain crosses
+between the rows in the channel between them. A PNP array with a unit beside it draws the 3x3
+array as a matched set of its own below the top cell, so that the unit beside it is never compared
+with the array.
 
 ## Benches
 
@@ -105,6 +121,7 @@ ss and ff, with the pair offsets beside them.
 | `python3 -m latwick.checks.centroid FILE.gds [TOP]` | that within each matched set every group of PNP units, resistor units, nfet or pfet fingers has exactly the centroid of every other group of its kind |
 | `python3 -m latwick.characterisation.mirror_check LOG` | that each `ratio_error_pct` of the mirror bench lies within 0.1 points, a tenth of the row's limit, and each output current within 0.1 % of the same bench on the flat schematics, kit devices with no wiring |
 | `python3 -m latwick.characterisation.matching` | prints the hand estimate of each matching stretch row, with no verdict |
+| `python3 -m latwick.characterisation.vref_spread REPORT` | sums the VREF spread from the measured spreads of the bandgap's parts and holds the hand gain from the amplifier input to VREF within 10 % of a second simulation, as the guide "VREF spread from its parts" under `doc/` describes |
 | `python3 -m latwick.characterisation.pnp_check LOG` | that the bench's `area_ratio` lies within 5 % of 8 and its dVEB within 2 % of n kT/q ln 8, with n from a second simulation of one kit unit |
 
 Each prints one line per group or figure and ends in PASS or FAIL. A missing or unreadable input
@@ -159,28 +176,33 @@ such as a guard ring cell, is checked for its rings alone.
 
 ## Results
 
-The figures below come from one `.ci/run` on a fresh clone of the commit "Draw the guard rings as
-cells of their own and check every ring in the layout check", with `signoff` 1.6c. The verdict of
-`signoff run signoff/primitives.toml` was `SIGNOFF OPEN`. DRC and extraction passed on all twelve
-cells, LVS on the eight cells that hold devices, and both planted faults were caught. Only the LVS
-items of the four guard ring cells stayed open, on their "tool:" rows. The per-corner values are read from
-`build/signoff/primitives/spec/<bench>/<corner>/run.log` of that run, and `make test` writes them
-again each time it runs.
+The figures below come from one `.ci/run` on a fresh clone of the commit "Draw the bandgap's
+matched sets as primitive cells at the block's own sizes", with `signoff` 1.6c. The verdict of
+`signoff run signoff/primitives.toml` was `SIGNOFF OPEN`. DRC and extraction passed on all sixteen
+cells, LVS on the twelve cells that hold devices, and the three planted faults were caught. Only the
+LVS items of the four guard ring cells stayed open, on their "tool:" rows. The per-corner values
+are read from `build/signoff/primitives/spec/<bench>/<corner>/run.log` and
+`build/signoff/primitives/spec/values.csv` of that run, and `make test` writes them again each time
+it runs.
 
 | Figure | tt | ss | ff | Specification |
 |---|---|---|---|---|
-| `area_ratio`, W0p68 array | 8.000 | 8.000 | 8.000 | pnp_area_ratio, 7.6 to 8.4 |
-| `area_ratio`, W3p40 array | 8.000 | 8.000 | 8.000 | pnp_area_ratio, 7.6 to 8.4 |
+| `area_ratio`, W0p68, W3p40 and bandgap arrays | 8.000 | 8.000 | 8.000 | pnp_area_ratio, 7.6 to 8.4 |
 | dVEB, W0p68 array | 56.70 mV | 56.73 mV | 56.67 mV | printed only |
-| dVEB, W3p40 array | 54.42 mV | 54.45 mV | 54.40 mV | printed only |
-| `ratio_error_pct`, R1 and R2 | 0.0286 % | 0.0283 % | 0.0297 % | resistor_ratio, at most 1 % |
+| dVEB, W3p40 and bandgap arrays | 54.42 mV | 54.45 mV | 54.40 mV | printed only |
+| VEB of B3 at 1 uA | 679.6 mV | 683.7 mV | 674.8 mV | printed only |
+| `ratio_error_pct`, R1 and R2 of `resistor_array_w1p41` | 0.0286 % | 0.0283 % | 0.0297 % | resistor_ratio, at most 1 % |
 | `ratio_error_pct`, RA and RB | 0.00029 % | 0.00025 % | 0.00034 % | resistor_ratio, at most 1 % |
-| R1 | 108.9 kOhm | 125.2 kOhm | 92.6 kOhm | printed only |
-| `ratio_error_pct`, both mirrors, worst output | below 1e-8 % | below 1e-8 % | below 1e-8 % | mirror_ratio, at most 1 % |
+| `ratio_error_pct`, R2/R1 of `resistor_array_bandgap` | 0.0429 % | 0.0386 % | 0.0490 % | resistor_ratio, at most 1 % |
+| `ratio_error_pct`, R3/R1 of `resistor_array_bandgap` | 0.0787 % | 0.0760 % | 0.0837 % | resistor_ratio, at most 1 % |
+| R1 of `resistor_array_w1p41` | 108.9 kOhm | 125.3 kOhm | 92.6 kOhm | printed only |
+| `ratio_error_pct`, all four mirrors, worst output | below 1e-8 % | below 1e-8 % | below 1e-8 % | mirror_ratio, at most 1 % |
 
 The mirror outputs match to rounding because every finger of the extracted netlists is the same
 kit device at the same bias. The mirror check of the same run found each ratio error and each
-output current equal to those of the same bench on the flat schematics to the printed digits.
+output current of the four mirrors equal to those of the same bench on the flat schematics to the
+printed digits. The PNP hand check found the dVEB of the bandgap's array within 0.01 % of
+n kT/q ln 8 for n = 1.0119 from a lone kit unit.
 
 These are sigmas over 40 fixed-seed mismatch samples, from the project's own stretch rows. The
 hand estimates come from `python3 -m latwick.characterisation.matching`, which takes the kit's
@@ -194,27 +216,36 @@ threshold term only.
 |---|---|---|---|---|---|
 | mirror_sigma_pfet_d2 | 0.988 % | 0.976 % | 0.999 % | 0.80 % | 1 % |
 | mirror_sigma_pfet_d3 | 0.689 % | 0.681 % | 0.697 % | 0.69 % | 1 % |
-| mirror_sigma_nfet_d2 | 2.487 % | 2.486 % | 2.488 % | 2.44 % | 1 %, missed |
-| resistor_sigma_w1p41 | 0.391 % | 0.392 % | 0.391 % | 0.50 % | 1 % |
-| resistor_sigma_w0p69 | 1.104 % | 1.104 % | 1.103 % | 0.99 % | 1 %, missed |
+| mirror_sigma_nfet_d2 | 2.770 % | 2.769 % | 2.771 % | 2.44 % | 1 %, missed |
+| mirror_sigma_bandgap_d2 | 0.869 % | 0.860 % | 0.879 % | 0.80 % | 1 % |
+| mirror_sigma_bandgap_d3 | 0.581 % | 0.574 % | 0.587 % | 0.69 % | 1 % |
+| mirror_sigma_bandgap_d4 | 0.602 % | 0.595 % | 0.609 % | 0.80 % | 1 % |
+| mirror_sigma_load_d2 | 1.047 % | 1.035 % | 1.058 % | 0.80 % | 1 %, missed |
+| resistor_sigma_w1p41 | 0.556 % | 0.556 % | 0.555 % | 0.50 % | 1 % |
+| resistor_sigma_w0p69 | 0.965 % | 0.965 % | 0.964 % | 0.99 % | 1 % |
+| resistor_sigma_bandgap_r2 | 0.542 % | 0.542 % | 0.542 % | 0.50 % | 1 % |
+| resistor_sigma_bandgap_r3 | 0.467 % | 0.467 % | 0.467 % | 0.46 % | 1 % |
 | pair_offset_sigma_w10_l3 | 0.523 mV | 0.523 mV | 0.523 mV | 0.43 mV | 1.2 mV |
 | pair_offset_sigma_w4_l1 | 1.657 mV | 1.658 mV | 1.655 mV | 1.68 mV | 1.2 mV, missed |
 
 A sigma taken from 40 samples has a standard error of about 11 % of itself, and the seeds are the
-same at every corner, so the three corners are not independent draws. The PMOS D2 spread lies 23 %
-above its threshold-only estimate and the resistor spreads 22 % under and 12 % over theirs, within
-about two standard errors, and this work has not separated the current-factor term from that
-sampling error. The tail mirror and the small
-pair miss their stretch bounds by design: the tail current does not enter VREF, and the small pair
-is only the comparator's kind.
+same at every corner, so the three corners are not independent draws. Adding the bandgap's cells
+to the benches changed the draws of the cells already there, because each sample takes its values
+in the order of the devices in the deck. The tail mirror's spread moved from 2.49 % to 2.77 % and
+the 1.41 um resistor spread from 0.39 % to 0.56 % between the runs of the commits "Draw the guard
+rings as cells of their own and check every ring in the layout check" and this one, with no change
+to those cells. The load's spread lies 31 % above its threshold-only estimate and the bandgap
+mirror's D4 24 % below, within about three standard errors, and this work has not separated the
+current-factor term from that sampling error. The tail mirror, the load and the small pair miss
+their stretch bounds. The tail current does not enter VREF, the small pair is only the comparator's
+kind, and the load enters VREF through the amplifier, which the guide "VREF spread from its parts"
+under `doc/` weighs.
 
 The resistor arrays are extracted with the resistance of their wiring, so the ratio errors
 include the metal and local interconnect of the series links. The area ratio is exactly 8 in
 every run because the extracted PNP netlists hold nine identical kit devices and no wiring
-resistance. It therefore proves the device count and wiring of the two
-emitter groups, not the layout's own matching. The PNP hand check of the same run found the
-W0p68 dVEB within 0.02 % of n kT/q ln 8 for n = 1.0543 from a lone kit unit, and the W3p40
-dVEB within 0.01 % for n = 1.0119.
+resistance. It therefore proves the device count and wiring of the two emitter groups, not the
+layout's own matching.
 
 | Cell | Area | Wiring capacitance |
 |---|---|---|
@@ -226,15 +257,19 @@ dVEB within 0.01 % for n = 1.0119.
 | `mirror_nfet_l2` | 207.56 um2 | 16.11 fF |
 | `pair_w10_l3` | 948.1 um2 | 77.83 fF |
 | `pair_w4_l1` | 145.66 um2 | 15.82 fF |
+| `resistor_array_bandgap` | 5841.1 um2 | 236.4 fF |
+| `pnp_array_bandgap` | 664.58 um2 | 21.13 fF |
+| `mirror_pfet_bandgap` | 2023.4 um2 | 438.4 fF |
+| `mirror_pfet_load` | 813.76 um2 | 166.9 fF |
 
 The planted fault `resistor_array_spacing` cuts the unit gap to 0.19 um, below the kit's poly
-spacing of 0.21 um, and sign-off's DRC caught it in the same run. The planted fault
-`guard_ring_removed` draws the resistor array without its p-tap ring, and `make layout-check`
-caught it in the same run. LVS can not judge the four guard ring cells, because signoff refuses a
-schematic that holds no device, so their rows stand in `signoff/pending` with a reason that starts
-with "tool:", and the layout check stands in for them. The exact centroid check passed
-on all four built layouts, and each of the twelve one-unit moves of the design review's finding L1
-failed it.
+spacing of 0.21 um, and sign-off's DRC caught it. The planted fault `guard_ring_removed` draws the
+resistor array without its p-tap ring, and `pnp_mesh_removed` draws both PNP arrays without their
+tap mesh, so that each unit keeps only its own collector ring. `make layout-check` caught both in
+the same run. LVS can not judge the four guard ring cells, because signoff refuses a schematic that
+holds no device, so their rows stand in `signoff/pending` with a reason that starts with "tool:",
+and the layout check stands in for them. The exact centroid check passed on every built layout,
+and each of the twelve one-unit moves of the design review's finding L1 failed it.
 
 ## The block
 
