@@ -3,6 +3,7 @@
 PYTHON ?= python3
 CELLS := $(shell $(PYTHON) -c "from latwick.catalog import PRIMITIVE_CELLS; print(' '.join(PRIMITIVE_CELLS))")
 GDS := $(CELLS:%=build/gds/%.gds)
+BLOCK_GDS := build/gds/bandgap.gds
 SOURCES := $(wildcard latwick/*.py latwick/*/*.py)
 SIZES := cells/bandgap_vco.sizes.json
 
@@ -15,11 +16,15 @@ build/installed: pyproject.toml
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check ".[test]"
 	mkdir -p build && touch $@
 
-build: build/installed $(GDS) build/design/sizes.json
+build: build/installed $(GDS) $(BLOCK_GDS) build/design/sizes.json
 
 # The layouts need no install step, so that a planted fault's copy never reinstalls the package
 build/gds/%.gds: $(SOURCES)
 	$(PYTHON) -m latwick.build build/gds --cell $*
+
+# draw the block's laid-out cells from the committed sizes
+build/gds/bandgap.gds: $(SOURCES) $(SIZES)
+	$(PYTHON) -m latwick.layout.bandgap build/gds
 
 # size the block from short ngspice runs
 build/design/sizes.json: $(SOURCES) signoff/bandgap_vco.limits.toml build/installed
@@ -34,8 +39,8 @@ cells:
 	$(PYTHON) cells/write_cells.py
 	$(PYTHON) -m latwick.design.netlists $(SIZES) cells
 
-layout-check: $(GDS)
-	for cell in $(CELLS); do echo "layout check of $$cell"; $(PYTHON) -m latwick.checks.layout build/gds/$$cell.gds $$cell || exit 1; done
+layout-check: $(GDS) $(BLOCK_GDS)
+	for cell in $(CELLS) bandgap; do echo "layout check of $$cell"; $(PYTHON) -m latwick.checks.layout build/gds/$$cell.gds $$cell || exit 1; done
 
 signoff: build
 	signoff run signoff/primitives.toml

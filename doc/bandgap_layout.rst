@@ -1,0 +1,263 @@
+Bandgap layout results
+======================
+
+This guide shows you how the bandgap is laid out, where its area goes, and how
+its VREF figures move from the schematic to the layout extracted with wire
+resistance. The generator is ``latwick/layout/bandgap.py``, and ``make build``
+writes ``build/gds/bandgap.gds`` from ``cells/bandgap_vco.sizes.json``.
+
+Floorplan
+---------
+
+The bandgap places the cells that the primitives' sign-off already judges at
+the block's own sizes. A channel of met3 trunks, one for each net, runs from
+bottom to top between two columns of cells, and every pin reaches its trunk on
+a met2 stub straight across the channel.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Column
+     - Cells, from the bottom up
+     - Pins that face the channel
+   * - Left, drawn mirrored
+     - the PNP array with C1 and the two C2 units beside it, then the
+       resistor array
+     - the resistor array's ports, EO and the PNP ring, and the met2 tracks
+       below and above the PNP row that carry EC, E3 and the capacitor plates
+   * - Right
+     - M7, the tail ``mirror_nfet_l2``, the pair ``pair_w10_l3``, M6, the
+       load ``mirror_pfet_load``, the mirror ``mirror_pfet_bandgap`` and M5
+     - every bus of each cell and its ring's corner
+
+From left to right the trunks carry r1_bottom, emitter3, emitter1, r1_top,
+VSS, VREF, bias, tail, startup, load, gate and VDD. VSS and VDD are 2 um wide,
+and the ports VDD, VREF and VSS are labelled on their trunks at the top of the
+cell. The gate line sits between the load node and VDD, which both follow the
+supply, and VREF between VSS and the bias line, for the reason that
+`Supply rejection`_ gives.
+
+Area
+----
+
+The bandgap measures 244.2 x 103.4 um, or 25243 um2, against the architecture's
+budget of about 22000 um2. The figures come from the layout of the commit that
+adds this guide.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20 20
+
+   * - Part
+     - Area
+     - Share
+   * - Resistor array
+     - 5841 um2
+     - 23.1 %
+   * - PNP array with B3
+     - 665 um2
+     - 2.6 %
+   * - PMOS mirror, load and tail mirror
+     - 3045 um2
+     - 12.1 %
+   * - Input pair
+     - 948 um2
+     - 3.8 %
+   * - Start-up devices
+     - 210 um2
+     - 0.8 %
+   * - C1 and C2, with their plate tabs
+     - 1537 um2
+     - 6.1 %
+   * - Routing channel
+     - 1509 um2
+     - 6.0 %
+   * - Tracks beside the PNP row and empty space
+     - 11487 um2
+     - 45.5 %
+
+Half of the outline is empty. The mirror of 124.4 um and the resistor array of
+105.2 um set the width of the two columns, while the pair, the tail and the
+start-up devices below the mirror are 4 to 30 um wide, and the PNP row is
+88 um wide under the resistor array.
+
+Sign-off
+--------
+
+``signoff run signoff/bandgap_vco.toml`` judges the cell ``bandgap`` with its
+layout and ``parasitics = "rc"``. In the run named in `Results`_ DRC (KLayout
+and Magic's full rules), LVS and extraction with wire resistance passed. The
+layout check passes with six matched sets, each on one centroid and ringed
+whole.
+
+Results
+-------
+
+The rows ``bandgap_vref_drift``, ``bandgap_vref_psrr_10k``,
+``bandgap_vref_psrr_1m`` and ``bandgap_vref_sigma`` hold the bandgap alone,
+with VREF loaded by the ring's control filter. They are the project's own
+stretch rows and take the specification's bounds. Each figure below is the
+worst over the row's temperatures at that corner, from ``signoff sim
+signoff/bandgap_vco.toml BENCH --corner C`` on the extracted layout and the same
+command with ``--schematic``, run on the working tree of the commit that adds
+this guide.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 20 20 20
+
+   * - Row
+     - Corner
+     - Extracted
+     - Schematic
+     - Move
+   * - bandgap_vref_drift, at most 1 %
+     - tt
+     - 0.2550 %
+     - 0.2467 %
+     - +0.0083 points
+   * -
+     - ss
+     - 0.2607 %
+     - 0.2521 %
+     - +0.0086 points
+   * -
+     - ff
+     - 0.2509 %
+     - 0.2424 %
+     - +0.0085 points
+   * - bandgap_vref_psrr_10k, at least 40 dB
+     - tt
+     - 45.42 dB at 80 C
+     - 47.28 dB at -25 C
+     - -1.86 dB
+   * -
+     - ss
+     - 44.78 dB at 80 C
+     - 48.41 dB at -25 C
+     - -3.63 dB
+   * -
+     - ff
+     - 45.69 dB at -25 C
+     - 45.81 dB at -25 C
+     - -0.13 dB
+   * - bandgap_vref_psrr_1m, at least 20 dB
+     - tt
+     - 25.78 dB at 80 C
+     - 27.57 dB at 80 C
+     - -1.80 dB
+   * -
+     - ss
+     - 26.83 dB at 80 C
+     - 28.63 dB at 80 C
+     - -1.80 dB
+   * -
+     - ff
+     - 24.68 dB at 80 C
+     - 26.50 dB at 80 C
+     - -1.82 dB
+   * - bandgap_vref_sigma, at most 0.01
+     - tt
+     - 0.00702
+     - 0.00849
+     - -0.00147
+   * -
+     - ss
+     - 0.00725
+     - 0.00873
+     - -0.00148
+   * -
+     - ff
+     - 0.00676
+     - 0.00820
+     - -0.00144
+
+Every row holds after extraction. The drift hardly moves. The rejection moves
+by less than a tenth of its bound in the worst case of each corner, but at
+single temperatures it moves by more, up to -3.95 dB at 10 kHz (ss, 27 C) and
+-3.11 dB at 1 MHz (tt, -25 C), and `Supply rejection`_ explains both. The
+spread moves by more than a tenth of its bound, and `Spread`_ says what may
+cause it.
+
+Supply rejection
+~~~~~~~~~~~~~~~~
+
+The move was taken apart at tt by adding one layout effect at a time to the
+schematic and running the body of ``benches/bandgap_psrr.sp`` on each netlist
+with plain ngspice and signoff's ngspice settings. The extracted netlists, with
+capacitance alone ("c") and with wire resistance ("rc"), came from
+``signoff``'s extraction of this layout. The scripts of that study were scratch
+work and are not kept in the project, so the table below is its record.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Netlist
+     - 10 kHz, -25 C
+     - 10 kHz, 80 C
+     - 1 MHz, -25 C
+     - 1 MHz, 80 C
+   * - Schematic
+     - 47.28 dB
+     - 48.71 dB
+     - 31.06 dB
+     - 27.57 dB
+   * - Mirror, load and tail split into the layout's fingers
+     - 48.67 dB
+     - 49.27 dB
+     - 31.06 dB
+     - 27.59 dB
+   * - And the extracted diffusion areas and perimeters
+     - 48.69 dB
+     - 49.22 dB
+     - 30.14 dB
+     - 27.01 dB
+   * - Extracted devices and wire capacitance
+     - 45.86 dB
+     - 45.43 dB
+     - 27.95 dB
+     - 25.77 dB
+   * - And wire resistance
+     - 45.85 dB
+     - 45.42 dB
+     - 27.95 dB
+     - 25.78 dB
+
+Three effects make the move, and wire resistance adds nothing.
+
+* The wire capacitance costs 2.8 to 3.8 dB at 10 kHz. At 10 kHz the gate line
+  follows the supply through C1, and every fF from it to a net that does not,
+  such as VSS, bias or emitter1, draws a ripple current that the amplifier must
+  balance with an input error. An earlier floorplan, with the gate trunk beside
+  the bias line and the gate track of C1 between E3 and VREF, lost 4.1 to 5.1
+  dB. Moving the gate trunk between the load node and VDD won back 1.3 dB. The
+  21 fF from the gate line to VSS remain, and this work has not found where
+  along the net they lie.
+* The finger split gains 0.6 to 1.4 dB at 10 kHz. Two 2/16 fingers fall in
+  another model bin of pfet_01v8 than one 4/16 device, with a threshold 20 to
+  30 mV lower and an output conductance 14 to 43 % higher at the bandgap's
+  operating point. The tail's 5/2 fingers change its devices by 2 % or less.
+* At 1 MHz the diffusion of the drains on the load node and of M3's drains on
+  VREF costs 0.6 to 0.9 dB, and the wire capacitance 1.2 to 2.2 dB, most of it
+  through the 14 fF between VDD and VREF.
+
+Spread
+~~~~~~
+
+The spread falls by about a sixth after extraction. Three causes are possible,
+and this work has not separated them. The layout draws each 4/16 mirror unit as
+two 2/16 fingers and each 10/2 tail device as two 5/2 fingers, which take the
+mismatch parameters of their own model bins. The extracted netlist lists its
+devices in another order than the schematic, so the same seeds give other
+draws. And a sigma from 40 samples has a standard error of about 11 % of
+itself, or about 0.0009 here, so the two spreads lie about 1.6 standard errors
+apart.
+
+What was not run
+----------------
+
+The block rows of the specification stay on the schematic of ``bandgap_vco``
+until the top cell is laid out. The bandgap's rows above hold the bandgap alone
+and gate nothing. The finger and bin effects above were found at tt only.

@@ -9,8 +9,10 @@ This release holds two parts. The six primitives, the 1:8 PNP array, the res_xhi
 array, the interdigitated mirror, the common-centroid NMOS pair and the p-tap and n-well guard
 rings, are each drawn at two sizes and signed off in DRC and extraction, and in LVS where the cell
 holds a device. The block is sized and its schematic is typed out, and every block bench runs on
-that schematic. The block has no layout yet, so sign-off judges each of its rows on the schematic
-only, and no row of the block is signed off. The hand-over views are not built yet.
+that schematic. The bandgap is laid out and passes DRC, LVS and extraction with wire resistance,
+but the ring VCO and the whole block are not laid out yet, so sign-off judges each row of the block
+on the schematic only, and no row of the block is signed off. The hand-over views are not built
+yet.
 `signoff/pending` lists every part that is still open.
 
 ## What you need
@@ -301,7 +303,7 @@ CLK.
 | Bench | Figures | What it does |
 |---|---|---|
 | `benches/drift.sp` | `vref_drift_pct`, `freq_drift_pct`, `startup_leak_na` | a DC sweep from -25 to 80 C in 1 C steps, then one transient at each of -25, 0, 27, 55 and 80 C |
-| `benches/mismatch.sp` | `vref_v` | the operating point of one mismatch sample |
+| `benches/mismatch.sp` | `vref_v` | the operating point of one mismatch sample, with gmin stepping allowed, since a few samples solve by nothing else |
 | `benches/psrr.sp` | `psrr_10k_db`, `psrr_1m_db` | a unit AC source on VDD |
 | `benches/supply.sp` | `freq_shift_pct` | transients at 1.71, 1.8 and 1.89 V in one run |
 | `benches/current.sp` | `idd_ua` | the VDD current over whole VCO periods |
@@ -336,6 +338,33 @@ or ERROR with exit status 2.
 
 The results on the schematic, with the run that made them, are in the guide "Block results on the
 schematic" under `doc/`.
+
+## Bandgap layout
+
+`python3 -m latwick.layout.bandgap [DIR]` draws `bandgap.gds` from `cells/bandgap_vco.sizes.json`,
+and `make build` writes it to `build/gds/`. It places the signed-off cells `resistor_array_bandgap`,
+`pnp_array_bandgap`, `mirror_pfet_bandgap`, `mirror_pfet_load`, `pair_w10_l3` and `mirror_nfet_l2`,
+draws the start-up devices M5, M6 and M7 each in a ring of its own, and draws C1 and the two C2
+units as 20 x 20 um MIM capacitors.
+
+The cells stand in two columns on either side of a routing channel. In the channel every net has
+one met3 trunk, and each cell's pins reach their trunks on met2 stubs that cross the channel
+straight. The left column holds the resistor array, the PNP array and the capacitors, drawn
+mirrored so that their pins face the channel. The PNP's EC and E3 and the capacitor plates run on
+met3 to met2 tracks below and above their row. The right column holds the mirrors, the pair, the
+tail and the start-up devices. The generator slides the right column up by grid steps until no
+stub comes closer to another than the met2 spacing. VDD and VSS run on 2 um trunks, and the ports
+VDD, VREF and VSS are labelled on their trunks in the top cell. The gate line's trunk lies between
+the load node and VDD, and VREF's between VSS and the bias line, because wire capacitance from the
+gate line to a quiet net costs supply rejection, as the guide "Bandgap layout results" shows.
+
+The layout check passes on `bandgap.gds` with six matched sets. `signoff/bandgap_vco.toml` gives
+the bandgap its layout with `parasitics = "rc"`, and the project's stretch rows `bandgap_vref_*`
+hold the bandgap alone after extraction on the benches `benches/bandgap_drift.sp`,
+`benches/bandgap_psrr.sp` and `benches/bandgap_mismatch.sp`. VREF there carries the ring's control
+filter as its load. `benches/write_bandgap_benches.py` types out the three benches from the sizes.
+The guide "Bandgap layout results" under `doc/` gives the floorplan, where the area goes, and these
+rows after extraction beside the same benches on the schematic.
 
 ## Planted faults of the block
 
