@@ -89,9 +89,15 @@ def drift_figures(directory, supply):
     figures["startup_leak_na"] = 1e9 * max(abs(value) for value in vectors["leak"])
 
     # frequency at each transient temperature
+    frequency_drift(directory, "drift_tran", supply, figures, notes)
+    return figures, notes
+
+
+def frequency_drift(directory, prefix, supply, figures, notes):
+    """Add the frequency at each drift temperature and freq_drift_pct, or a note where the ring does not run."""
     frequencies = {}
     for name in DRIFT_TEMPERATURES:
-        times, waves = read_wrdata(directory / f"drift_tran_{name}", ["clk", "vref", "ring"])
+        times, waves = read_wrdata(Path(directory) / f"{prefix}_{name}", ["clk", "vref", "ring"])
         try:
             frequencies[name] = clock_frequency(times, waves["ring"], waves["clk"], supply)
         except WaveformError as error:
@@ -102,6 +108,12 @@ def drift_figures(directory, supply):
         figures["freq_drift_pct"] = worst_deviation_pct(list(frequencies.values()), frequencies["27"])
     else:
         notes.append("freq_drift_pct is left out, so its row fails")
+
+
+def ring_drift_figures(directory, supply):
+    """Return the ring's frequency at each drift temperature, fed from a fixed VREF."""
+    figures, notes = {}, []
+    frequency_drift(directory, "ring_tran", supply, figures, notes)
     return figures, notes
 
 
@@ -211,7 +223,7 @@ def print_figures(label, figures, notes):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Print the figures of one block bench from its waveforms.")
-    parser.add_argument("bench", choices=["drift", "supply", "current", "startup"])
+    parser.add_argument("bench", choices=["drift", "supply", "current", "startup", "ring_drift"])
     parser.add_argument("--directory", help="run folder (default: $SIGNOFF_DIR)")
     arguments = parser.parse_args(argv)
 
@@ -222,6 +234,8 @@ def main(argv=None):
             raise WaveformError("no run folder: SIGNOFF_DIR is not set")
         if arguments.bench == "drift":
             figures, notes = drift_figures(directory, supply_voltage())
+        elif arguments.bench == "ring_drift":
+            figures, notes = ring_drift_figures(directory, supply_voltage())
         elif arguments.bench == "supply":
             figures, notes = supply_figures(directory)
         elif arguments.bench == "current":

@@ -1,0 +1,48 @@
+* Ring VCO drift bench, the ring alone
+
+* The bandgap only gives its VREF at 27 C for the run's corner. Its supply is then
+* switched off, and a bench source holds that VREF on the ring, so that the ring's
+* frequency drifts by the ring alone. One transient at each of -25, 0, 27, 55 and 80 C.
+
+* bandgap for the reference level, loaded by nothing
+Xbandgap bandgap_vdd reference 0 bandgap
+Vbandgap bandgap_vdd 0 {vdd}
+
+* ring under test with its clock load
+Xdut vdd vref clk 0 ring_vco
+Vsupply vdd 0 DC {vdd} PWL(0 0 1u {vdd})
+Vreference vref 0 DC 1.0
+Cclock clk 0 50f
+
+.control
+
+* take the bandgap's VREF at 27 C and hold it on the ring
+option temp = 27
+op
+let level = v(reference)
+echo "vref_source_v = $&level"
+alter vreference dc = $&level
+alter vbandgap dc = 0
+
+* run one transient at each temperature
+option temp = -25
+tran 50n 100u 40u
+wrdata ring_tran_m25 v(clk) v(vref) v(xdut.ring1)
+
+option temp = 0
+tran 50n 100u 40u
+wrdata ring_tran_0 v(clk) v(vref) v(xdut.ring1)
+
+option temp = 27
+tran 50n 100u 40u
+wrdata ring_tran_27 v(clk) v(vref) v(xdut.ring1)
+
+option temp = 55
+tran 50n 100u 40u
+wrdata ring_tran_55 v(clk) v(vref) v(xdut.ring1)
+
+option temp = 80
+tran 50n 100u 40u
+wrdata ring_tran_80 v(clk) v(vref) v(xdut.ring1)
+.endc
+.end

@@ -1,0 +1,61 @@
+* Ring VCO supply bench, the ring alone
+
+* The bandgap only gives its VREF at 27 C for the run's corner, and a bench source
+* holds that VREF on the ring. One run then steps VDD through 1.71, 1.8 and 1.89 V at
+* the run's temperature, so that the shift is taken against the 1.8 V frequency.
+
+* bandgap for the reference level, loaded by nothing
+Xbandgap bandgap_vdd reference 0 bandgap
+Vbandgap bandgap_vdd 0 1.8
+
+* ring under test with its clock load
+Xdut vdd vref clk 0 ring_vco
+Vsupply vdd 0 DC {vdd} PWL(0 0 1u {vdd})
+Vreference vref 0 DC 1.0
+Cclock clk 0 50f
+
+* read back the run's temperature after the reference is taken at 27 C
+Bthermometer thermometer 0 V = temper
+
+.control
+
+* take the run's temperature, then the bandgap's VREF at 27 C, as variables that outlive a reset
+op
+let thermometer_vector = v(thermometer)
+set run_temperature = "$&thermometer_vector"
+option temp = 27
+op
+let level_vector = v(reference)
+set level = "$&level_vector"
+echo "vref_source_v = $level"
+
+* run one transient at each supply, holding the reference after every reset. A reset
+* takes the temperature that stands when it runs, so the run's is set on both sides.
+alterparam vdd = 1.71
+option temp = $run_temperature
+reset
+alter vreference dc = $level
+alter vbandgap dc = 0
+option temp = $run_temperature
+tran 50n 100u 40u
+wrdata supply_171 v(clk) v(xdut.ring1)
+
+alterparam vdd = 1.8
+option temp = $run_temperature
+reset
+alter vreference dc = $level
+alter vbandgap dc = 0
+option temp = $run_temperature
+tran 50n 100u 40u
+wrdata supply_180 v(clk) v(xdut.ring1)
+
+alterparam vdd = 1.89
+option temp = $run_temperature
+reset
+alter vreference dc = $level
+alter vbandgap dc = 0
+option temp = $run_temperature
+tran 50n 100u 40u
+wrdata supply_189 v(clk) v(xdut.ring1)
+.endc
+.end

@@ -9,8 +9,8 @@ This release holds two parts. The six primitives, the 1:8 PNP array, the res_xhi
 array, the interdigitated mirror, the common-centroid NMOS pair and the p-tap and n-well guard
 rings, are each drawn at two sizes and signed off in DRC and extraction, and in LVS where the cell
 holds a device. The block is sized and its schematic is typed out, and every block bench runs on
-that schematic. The bandgap is laid out and passes DRC, LVS and extraction with wire resistance,
-but the ring VCO and the whole block are not laid out yet, so sign-off judges each row of the block
+that schematic. The bandgap and the ring VCO are laid out and pass DRC, LVS and extraction with
+wire resistance, but the whole block is not laid out yet, so sign-off judges each row of the block
 on the schematic only, and no row of the block is signed off. The hand-over views are not built
 yet.
 `signoff/pending` lists every part that is still open.
@@ -366,12 +366,35 @@ filter as its load. `benches/write_bandgap_benches.py` types out the three bench
 The guide "Bandgap layout results" under `doc/` gives the floorplan, where the area goes, and these
 rows after extraction beside the same benches on the schematic.
 
+## Ring VCO layout
+
+`python3 -m latwick.layout.ring_vco [DIR]` draws `ring_vco.gds` from the sizes, and `make build`
+writes it to `build/gds/`. One stage cell, holding the starving NMOS under the stage's MIM load
+and the two switches in rings of their own, is placed five times in a row. The row holds the
+stages in the order 5, 1, 4, 2, 3, so that no stage wire spans more than two stages, and each
+stage wire runs in a channel under the row and ends in a hairpin that brings all five to the same
+drawn length of 44.7 um. The Schmitt trigger and the buffer stand left of the stages around a
+channel of met3 trunks, and the filter's two MIM units stand right of them over the filter
+resistor array, `resistor_array_filter`, which lies on its side under them. One p-tap ring on VSS
+surrounds the whole ring. CLK, VDD and VSS are labelled on met3 at the top left, VREF on met3 at
+the right end, and each ring node carries its name on met2 so that a bench can probe it.
+
+The layout check passes on `ring_vco.gds`. `signoff/bandgap_vco.toml` gives the ring its layout
+with `parasitics = "rc"`, and the project's stretch rows `ring_freq_drift` and `ring_freq_supply`
+hold the ring alone after extraction on `benches/ring_drift.sp` and `benches/ring_supply.sp`. Both
+benches take the bandgap's VREF at 27 C for the run's corner, switch the bandgap off and hold that
+VREF on the ring from a bench source. `python3 -m latwick.characterisation.ring_capacitance NETLIST
+EXTRACTED SCHEMATIC` holds the ring's frequency shift on extraction within 30 % of the shift that
+f = I / (N C dV) gives for the wire capacitance that the extraction adds to each ring node. The
+guide "Ring VCO layout results" under `doc/` gives these results beside the schematic.
+
 ## Planted faults of the block
 
 | Fault | Patch | Caught by |
 |---|---|---|
 | `pnp_ratio_one_to_one` | B2 netlisted as one unit | vref_drift on the schematic |
 | `r2_halved` | R2 at 10 units in the sizes | vref_drift on the schematic |
+| `vco_control_open` | the control wire between the filter and the starving gates cut in the ring's layout generator | LVS of `ring_vco` |
 
 ## Open items
 
