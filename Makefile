@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CELLS := $(shell $(PYTHON) -c "from latwick.catalog import PRIMITIVE_CELLS; print(' '.join(PRIMITIVE_CELLS))")
 GDS := $(CELLS:%=build/gds/%.gds)
-BLOCK_GDS := build/gds/bandgap.gds build/gds/ring_vco.gds
+BLOCK_GDS := build/gds/bandgap.gds build/gds/ring_vco.gds build/gds/bandgap_vco.gds
 SOURCES := $(wildcard latwick/*.py latwick/*/*.py)
 SIZES := cells/bandgap_vco.sizes.json
 
@@ -29,6 +29,9 @@ build/gds/bandgap.gds: $(SOURCES) $(SIZES)
 build/gds/ring_vco.gds: $(SOURCES) $(SIZES)
 	$(PYTHON) -m latwick.layout.ring_vco build/gds
 
+build/gds/bandgap_vco.gds: $(SOURCES) $(SIZES)
+	$(PYTHON) -m latwick.layout.bandgap_vco build/gds
+
 # size the block from short ngspice runs
 build/design/sizes.json: $(SOURCES) signoff/bandgap_vco.limits.toml build/installed
 	$(PYTHON) -m latwick.design --output $@
@@ -46,7 +49,7 @@ cells:
 layout-check: $(GDS)
 	for cell in $(CELLS); do echo "layout check of $$cell"; $(PYTHON) -m latwick.checks.layout build/gds/$$cell.gds $$cell || exit 1; done
 	$(MAKE) $(BLOCK_GDS)
-	for cell in bandgap ring_vco; do echo "layout check of $$cell"; $(PYTHON) -m latwick.checks.layout build/gds/$$cell.gds $$cell || exit 1; done
+	for cell in bandgap ring_vco bandgap_vco; do echo "layout check of $$cell"; $(PYTHON) -m latwick.checks.layout build/gds/$$cell.gds $$cell || exit 1; done
 
 signoff: build
 	signoff run signoff/primitives.toml
@@ -63,7 +66,7 @@ test: build
 	$(PYTHON) -m latwick.characterisation.block_check build/signoff/bandgap_vco/spec
 	signoff sim signoff/bandgap_vco.toml ring_drift --corner tt --schematic --out build/signoff/ring_schematic
 	$(PYTHON) -m latwick.characterisation.ring_capacitance build/signoff/bandgap_vco/netlists/ring_vco.spice \
-		build/signoff/bandgap_vco/spec/ring_drift/tt/run.log build/signoff/ring_schematic/spec/ring_drift/tt/run.log
+		build/signoff/bandgap_vco/spec/ring_drift/tt/post.log build/signoff/ring_schematic/spec/ring_drift/tt/post.log
 
 clean:
 	rm -rf build/gds build/signoff build/design

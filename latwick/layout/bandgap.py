@@ -92,7 +92,10 @@ class Plan:
 
 
 def pin_boxes(cell):
-    """Return {label: box} of the pins drawn in a cell's own top level, in its coordinates."""
+    """Return {label: [(metal, box)]} of the pins drawn in a cell's own top level, in its coordinates.
+
+    A label with no pin shape under it names a net and is no port, so it is left out.
+    """
     layout = cell.layout()
     found = {}
     for metal in ("met1", "met2", "met3"):
@@ -103,7 +106,9 @@ def pin_boxes(cell):
                 continue
             point = db.DPoint(shape.dtext.x, shape.dtext.y)
             inside = [box for box in boxes if box.contains(point)]
-            if len(inside) != 1:
+            if not inside:
+                continue
+            if len(inside) > 1:
                 raise RuntimeError(f"label {shape.dtext.string} of {cell.name} sits on {len(inside)} pin shapes")
             found.setdefault(shape.dtext.string, []).append((metal, inside[0]))
     return found

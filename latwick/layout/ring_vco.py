@@ -703,7 +703,8 @@ def tie_to_ring(top, stage, stages, outlines, ring, resistors, trans, loop):
 
 
 def draw_trunks(top, plan, centres, routes, outer, loop):
-    """Draw the left trunks over every via of their net, and run the ports' trunks up to their pins on the top edge."""
+    """Draw the left trunks over every via of their net, run the ports' trunks up to their pins on the top edge,
+    and the supplies' down to pins on the bottom edge as well."""
     spans = {}
     for stub in plan.left + plan.right:
         low, high = spans.get(stub.net, (stub.via.y, stub.via.y))
@@ -716,10 +717,16 @@ def draw_trunks(top, plan, centres, routes, outer, loop):
         width = SUPPLY_TRUNK if net in SUPPLIES else TRUNK_WIDTH
         x = centres[net]
         upper = outer.top if net in PORTS else tech.snap(high + TRUNK_END)
-        box(top, "met3", x - width / 2, low - TRUNK_END, x + width / 2, upper)
+        lower = outer.bottom if net in SUPPLIES else tech.snap(low - TRUNK_END)
+        box(top, "met3", x - width / 2, lower, x + width / 2, upper)
         if net in PORTS:
             top.pin("met3", net, tech.snap(x - width / 2), tech.snap(upper - PORT_DEPTH), tech.snap(x + width / 2),
                     upper)
+
+        # let the supplies leave at the bottom edge too, where the block meets the bandgap
+        if net in SUPPLIES:
+            top.pin("met3", net, tech.snap(x - width / 2), lower, tech.snap(x + width / 2),
+                    tech.snap(lower + PORT_DEPTH))
 
     # land the VSS trunk on the guard ring
     x, y = centres["VSS"], tech.snap(loop.top - METAL_WIDTH / 2)

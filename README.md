@@ -388,6 +388,18 @@ EXTRACTED SCHEMATIC` holds the ring's frequency shift on extraction within 30 % 
 f = I / (N C dV) gives for the wire capacitance that the extraction adds to each ring node. The
 guide "Ring VCO layout results" under `doc/` gives these results beside the schematic.
 
+## Whole block layout
+
+`python3 -m latwick.layout.bandgap_vco [DIR]` draws `bandgap_vco.gds`, and `make build` writes it
+to `build/gds/`. The ring VCO stands above the bandgap, flush with its right edge, so that CLK leaves
+at the top, away from the bandgap. In the 8 um strip between them VREF turns onto met2 and runs to
+the ring's right end, and VSS and VDD each jog on a 2 um met3 strap from the bandgap's trunks to the
+ring's supply pins on its bottom edge. VDD, VSS, VREF and CLK are labelled on met3 in the top cell.
+The layout check passes on it.
+
+The top cell is not yet in `signoff/bandgap_vco.toml`, so no row of the block is judged after
+extraction, and `signoff/pending` holds `latwick:layout:bandgap_vco` with the reason.
+
 ## Planted faults of the block
 
 | Fault | Patch | Caught by |
