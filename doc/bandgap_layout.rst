@@ -86,10 +86,11 @@ Sign-off
 --------
 
 ``signoff run signoff/bandgap_vco.toml`` judges the cell ``bandgap`` with its
-layout and ``parasitics = "rc"``. In the run named in `Results`_ DRC (KLayout
-and Magic's full rules), LVS and extraction with wire resistance passed. The
-layout check passes with six matched sets, each on one centroid and ringed
-whole.
+layout and ``parasitics = "rc"``. In the ``.ci/run`` of the commit "Lay out the
+ring VCO with stage wires of equal length, catch vco_control_open in LVS, and
+hold the ring alone after extraction", the first to reach it, DRC (KLayout and
+Magic's full rules), LVS and extraction with wire resistance passed. The layout
+check passes with six matched sets, each on one centroid and ringed whole.
 
 Results
 -------

@@ -76,11 +76,11 @@ Sign-off
 --------
 
 ``signoff run signoff/bandgap_vco.toml`` judges the cell ``ring_vco`` with its
-layout and ``parasitics = "rc"``. DRC, LVS and extraction with wire resistance
-pass, and the layout check passes with the filter array as a matched set of one
-group. The planted fault ``vco_control_open`` leaves a 0.5 um gap in the met2
-control line between the stages and the filter, and LVS of ``ring_vco`` fails
-on it.
+layout and ``parasitics = "rc"``. The planted fault ``vco_control_open`` leaves a
+0.5 um gap in the met2 control line between the stages and the filter. In the
+``.ci/run`` of the commit that adds this guide, DRC, LVS and extraction with wire
+resistance passed, and LVS failed on the planted fault. The layout check passes
+with the filter array as a matched set of one group.
 
 Results
 -------
