@@ -1,10 +1,10 @@
 * Drift bench
 
-* VREF is read from a DC sweep before any transient, so that a dead ring still
-* leaves vref_drift judged. The post script measures the frequency from the
-* waveforms over whole periods after the start-up has settled. The meas lines
-* time six periods of the same ring node again for the block check, and fail
-* where the ring does not run.
+* VREF is read from operating points from -25 to 80 C in 1 C steps before any
+* transient, so that a dead ring still leaves vref_drift judged. The post script
+* measures the frequency from the waveforms over whole periods after the start-up
+* has settled. The meas lines time six periods of the same ring node again for the
+* block check, and fail where the ring does not run.
 
 * block under test with its clock load
 Xdut vdd 0 vref clk bandgap_vco
@@ -19,9 +19,33 @@ Xleak leak_drain startup_copy 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=2
 
 .control
 
-* sweep VREF and the start-up leakage over temperature
-dc temp -25 80 1
-wrdata drift_dc v(vref) i(vleak)
+* solve VREF and the start-up leakage afresh at each temperature
+* A DC sweep starts each point from the one before, and on the extracted block Newton
+* then stops about 0.1 mV short of the solution. Each point here is solved afresh after
+* a reset. A fresh point can land on another DC solution of the block, so a point more
+* than 10 mV from the one before is solved again from that one, says so, and may then
+* lag by the same 0.1 mV.
+* Each plot is freed once written, since 106 plots of the extracted block hold over 1 GB.
+let celsius = -25
+while celsius <= 80
+  reset
+  dc temp $&celsius $&celsius 1
+  if celsius > -25
+    if abs(v(vref) - $previous) > 0.01
+      echo "drift: solving $&celsius C again from the point before"
+      let before = celsius - 1
+      reset
+      dc temp $&before $&before 1
+      dc temp $&celsius $&celsius 1
+    end
+    set appendwrite
+  end
+  set previous = $&v(vref)
+  wrdata drift_dc v(vref) i(vleak)
+  destroy all
+  let celsius = celsius + 1
+end
+unset appendwrite
 
 * run one transient at each temperature
 option temp = -25

@@ -28,9 +28,9 @@ def cell_names():
     return list(PRIMITIVE_CELLS)
 
 
-def draw_cell(name, layout):
-    """Draw one catalogued cell into a layout and return it."""
-    entry = PRIMITIVE_CELLS[name]
+def draw_cell(name, layout, entries=None):
+    """Draw one catalogued cell into a layout and return it, from the catalogue or from given entries."""
+    entry = (PRIMITIVE_CELLS if entries is None else entries)[name]
     draw, _ = _primitive(entry["primitive"])
     cell = draw(**entry["arguments"], layout=layout, name=name)
     if cell.name != name:

@@ -112,3 +112,22 @@ def test_two_vias_of_one_net_closer_than_their_spacing_clash():
     spaced = bandgap.Plan(left=[stub("VSS", 0.0, 0.0, 2.0, 0.3)], right=[stub("VSS", 1.0, 0.25, 2.0, 0.85)])
     assert len(bandgap.conflicts(close)) == 1
     assert bandgap.conflicts(spaced) == []
+
+
+def test_single_row_resistor_array_steps_its_far_pins_out(tmp_path, capsys):
+    print("drawing the bandgap with R2 at 10 units, where the resistor array falls back to one row")
+    halved = sizes()
+    halved["bandgap"]["resistors"]["R2"] = 10
+    path = tmp_path / "halved.json"
+    path.write_text(json.dumps(halved))
+    gds = bandgap.write(tmp_path, path)
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.cell("bandgap")
+    array = next(instance for instance in top.each_inst() if instance.cell.name == "resistor_array_bandgap")
+    print(f"  array from {array.dbbox().left:.2f} um, bandgap from {top.dbbox().left:.2f} um")
+    assert top.dbbox().left < array.dbbox().left
+
+    # check the risers and the sets
+    assert layout_check.main([str(gds), "bandgap"]) == 0
+    assert capsys.readouterr().out.strip().splitlines()[-1] == "LAYOUT CHECK PASS"

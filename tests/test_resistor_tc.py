@@ -87,3 +87,44 @@ def test_restored_subcircuit_beside_the_kit_one_breaks_ngspice(tmp_path):
     assert result.returncode != 0
     assert "redefinition of .subckt sky130_fd_pr__res_xhigh_po" in result.stdout + result.stderr
     assert copy != header
+
+
+SCHEMATIC = """.subckt bandgap_vco VDD VSS VREF CLK
+Xbandgap VDD VREF VSS bandgap
+Xring VDD VREF CLK VSS ring_vco
+.ends
+"""
+
+EXTRACTED = """.subckt bandgap_vco VDD VSS VREF CLK
+X0 xbandgap_gate__a_1 xbandgap_startup VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2
+X1 xring_ring1 xring_ring5 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5
+Rw0 xbandgap_gate xbandgap_gate__a_1 12.5
+.ends
+"""
+
+BENCH_LINES = ["Bgate gate_copy 0 V = v(xdut.xbandgap.gate)", "wrdata drift v(clk) v(xdut.xring.ring1)"]
+
+
+def test_probes_stay_hierarchical_on_the_schematic():
+    print("probing the schematic netlist")
+    assert resistor_tc.netlist_probes(BENCH_LINES, SCHEMATIC) == BENCH_LINES
+
+
+def test_probes_reach_the_flat_nets_of_the_extracted_block():
+    print("probing the extracted netlist")
+    assert resistor_tc.netlist_probes(BENCH_LINES, EXTRACTED) == [
+        "Bgate gate_copy 0 V = v(xdut.xbandgap_gate)", "wrdata drift v(clk) v(xdut.xring_ring1)"]
+
+
+def test_probe_of_a_missing_net_fails():
+    print("probing a net that the extracted netlist lacks")
+    with pytest.raises(SimulationError, match="xdut.xring.ring2"):
+        resistor_tc.netlist_probes(["wrdata drift v(xdut.xring.ring2)"], EXTRACTED)
+
+
+def test_netlist_without_the_block_fails():
+    print("probing a netlist that holds no bandgap_vco")
+    with pytest.raises(SimulationError, match="no whole subcircuit bandgap_vco"):
+        resistor_tc.netlist_probes(BENCH_LINES, "* no cells\n")
+    with pytest.raises(SimulationError, match="no whole subcircuit bandgap_vco"):
+        resistor_tc.netlist_probes(BENCH_LINES, EXTRACTED.replace(".ends\n", ""))

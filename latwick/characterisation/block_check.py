@@ -16,6 +16,9 @@ DRIFT_TOLERANCE = 0.3
 CURRENT_TOLERANCE = 0.03
 VREF_TOLERANCE = 1e-4
 
+# The solver of the block's runs
+DC_OPTIONS = "klu"
+
 # The architecture bounds the start-up leakage into the mirror gate line at every corner
 LEAKAGE_LIMIT_NA = 1.0
 CORNER_MODELS = {"tt": ("tt", "nom", "nom"), "ss": ("ss", "high", "high"), "ff": ("ff", "low", "low")}
@@ -84,10 +87,11 @@ def second_vref(folder, temperatures, corner):
     if not cells.is_file():
         raise CheckError(f"cells {cells} not found")
     lines = [f"* second VREF of {folder.name}", model_header(*CORNER_MODELS[corner]).rstrip("\n"),
-             ".option gminsteps=0", ".param vdd=1.8", f".include {cells.resolve()}",
+             f".option gminsteps=0 {DC_OPTIONS}", ".param vdd=1.8", f".include {cells.resolve()}",
              "Xdut vdd 0 vref clk bandgap_vco", "Vsupply vdd 0 {vdd}", "Cclock clk 0 50f", ".control"]
+    # Without a reset an operating point starts from the one before and can stop 0.1 mV short of the solution
     for index, celsius in enumerate(temperatures):
-        lines += [f"option temp = {celsius:g}", "op", f'echo "vref_{index} = $&v(vref)"']
+        lines += ["reset", f"option temp = {celsius:g}", "op", f'echo "vref_{index} = $&v(vref)"']
     lines += [".endc", ".end"]
     try:
         printed = run_deck("\n".join(lines) + "\n", folder.parent.parent.parent / "check" / folder.name, "vref")

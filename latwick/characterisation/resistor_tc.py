@@ -2,6 +2,7 @@
 
 import argparse
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -15,6 +16,9 @@ PROBE_DEVICE = "sky130_fd_pr__res_xhigh_po_1p41"
 PROBE_LENGTH = 18.4
 PROBE_CURRENT = 1e-6
 PROBE_TEMPERATURES = {"m25": -25.0, "27": 27.0, "80": 80.0}
+
+TOP = "bandgap_vco"
+PROBE = re.compile(r"\bxdut\.([A-Za-z0-9_.]+)", re.I)
 
 # A ratio this close to 1 means that the coefficients did not reach the simulation
 FLAT_BAND = 0.01
@@ -64,10 +68,52 @@ def flat_ratios(cold, hot, band=FLAT_BAND):
     return [ratio for ratio in (cold, hot) if abs(ratio - 1) <= band]
 
 
+def subcircuit(netlist_text, name):
+    """Return the instance names and the nodes of one subcircuit of a netlist, both in lower case."""
+    instances, nodes, inside = set(), set(), False
+    for line in netlist_text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == name
+            nodes.update(word.lower() for word in words[2:] if inside)
+        elif keyword == ".ends":
+            if inside:
+                return instances, nodes
+        elif inside and keyword[0] in "xmrcdq":
+            instances.add(keyword)
+            nodes.update(word.lower() for word in words[1:] if "=" not in word)
+    raise SimulationError(f"the netlist holds no whole subcircuit {name}")
+
+
+def netlist_probes(lines, netlist_text, top=TOP):
+    """Return bench lines whose probes into the block reach its nets in this netlist.
+
+    A netlist extracted from the layout holds the block flat, with an inner net of an
+    instance named as the instance and the net joined by an underscore, so that the
+    schematic's xdut.xring.ring1 is xdut.xring_ring1 there, as signoff probes it.
+    """
+    instances, nodes = subcircuit(netlist_text, top)
+
+    def reach(match):
+        path = match.group(1).lower().split(".")
+        if len(path) == 1 or path[0] in instances:
+            return match.group(0)
+        flat = "_".join(path)
+        if flat not in nodes:
+            raise SimulationError(f"the probe {match.group(0)} names no net of {top} in this netlist")
+        return f"xdut.{flat}"
+
+    return [PROBE.sub(reach, line) for line in lines]
+
+
 def drift_deck(header_path, netlist_path, bench=DRIFT_DECK):
     """Return the drift bench's deck with the restored resistor and the run's own netlist."""
     text = deck_head("resistor_tc drift", header_path)
-    return text + f".include {netlist_path.resolve()}\n" + "\n".join(bench_body(bench)) + "\n"
+    lines = netlist_probes(bench_body(bench), netlist_path.read_text())
+    return text + f".include {netlist_path.resolve()}\n" + "\n".join(lines) + "\n"
 
 
 def restored_header(header_path, directory, restore):

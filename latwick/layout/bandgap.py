@@ -10,7 +10,7 @@ import klayout.db as db
 
 from latwick import technology as tech
 from latwick.build import draw_cell
-from latwick.catalog import BLOCK_SIZES
+from latwick.catalog import BLOCK_SIZES, PRIMITIVE_CELLS, bandgap_cells
 from latwick.devices.mim import mim_capacitor, outline
 from latwick.drawing import Canvas, new_layout
 from latwick.primitives.transistor import transistor
@@ -37,6 +37,9 @@ DROP_WIDTH = 0.6
 DROP_GAP = 1.0
 CAPACITOR_GAP = 2.0
 CELL_GAP = 2.0
+
+# A resistor array pin further than this from the array's channel side is at its far end
+FAR_END = 5.0
 
 # The right column may slide up by whole grid steps until no two stubs of different nets touch
 SLIDE_STEPS = 400
@@ -76,11 +79,12 @@ CAPACITORS = [("C1", "gate", "VDD"), ("C2_1", "VREF", "VSS"), ("C2_2", "VREF", "
 
 @dataclass
 class Stub:
-    """One met2 wire from a pin to its net's trunk, with the via that lands it."""
+    """One met2 wire from a pin to its net's trunk, or to a riser off the channel, with the via that lands it."""
 
     net: str
     box: db.DBox
     via: db.DPoint
+    on_trunk: bool = True
 
 
 @dataclass
@@ -188,7 +192,8 @@ def via(canvas, layer, point, size):
 def draw_cells(layout, sizes):
     """Draw every cell that the bandgap places and return them by name."""
     startup = sizes["bandgap"]["startup"]
-    cells = {name: draw_cell(name, layout) for name in
+    entries = {**PRIMITIVE_CELLS, **bandgap_cells(sizes)}
+    cells = {name: draw_cell(name, layout, entries) for name in
              ("resistor_array_bandgap", "pnp_array_bandgap", "mirror_pfet_bandgap", "mirror_pfet_load",
               "pair_w10_l3", "mirror_nfet_l2")}
     cells["bandgap_m5"] = transistor(startup["pull_up"]["w"], startup["pull_up"]["l"], "pfet", "VDD", "startup",
@@ -239,9 +244,19 @@ def bandgap(sizes, layout=None, name="bandgap"):
         capacitor_places.append((origin, top_net, bottom_net))
         capacitor_right = tech.snap(origin.x + x1 - CAPACITOR_GAP)
 
+    # find the resistor array's pins at its far end, which a straight stub would carry over the near ones
+    resistors = cells["resistor_array_bandgap"]
+    outline_left = resistors.dbbox().left
+    far_pins = [(PIN_NETS["resistor_array_bandgap"][label], box)
+                for label, entries in pin_boxes(resistors).items() for metal, box in entries
+                if box.left > outline_left + FAR_END]
+    far_pins.sort(key=lambda pin: pin[1].bottom)
+
     # pick a met2 level in the strip below and the gap above the row for each net
     below = {"emitter1": 0, "VDD": 1, "VSS": 2}
     above = {"VREF": 0, "emitter3": 1, "gate": 2}
+    for net, _ in far_pins:
+        above.setdefault(net, len(above))
 
     def strip_level(net):
         return tech.snap(row_bottom - LEVEL_OFFSET - below[net] * LEVEL_PITCH)
@@ -293,13 +308,26 @@ def bandgap(sizes, layout=None, name="bandgap"):
             plan.left.append(stub_to(PIN_NETS["pnp_array_bandgap"][label], box, centres, "left"))
 
     # lay the resistor array above the gap, its pins facing the channel
-    resistors = cells["resistor_array_bandgap"]
-    resistor_bottom = tech.snap(gap_level("gate") + LEVEL_OFFSET)
+    resistor_bottom = tech.snap(max(gap_level(net) for net in above) + LEVEL_OFFSET)
     trans = place(top, resistors, 0.0, resistor_bottom, flipped=True)
     left_top = tech.snap(resistor_bottom + resistors.dbbox().height())
     for label, entries in pin_boxes(resistors).items():
         for metal, box in entries:
-            plan.left.append(stub_to(PIN_NETS["resistor_array_bandgap"][label], trans * box, centres, "left"))
+            if box.left <= outline_left + FAR_END:
+                plan.left.append(stub_to(PIN_NETS["resistor_array_bandgap"][label], trans * box, centres, "left"))
+
+    # A single-row array has pins at both ends. Each far pin steps out past the array's
+    # end to a riser of its own, which drops on met3 to its net's level in the gap.
+    for order, (net, box) in enumerate(far_pins):
+        pin = trans * box
+        x = tech.snap(pin.left - (order + 1) * LEVEL_PITCH)
+        middle = tech.snap((pin.bottom + pin.top) / 2)
+        plan.left.append(Stub(net, snapped(db.DBox(tech.snap(x - VIA2_REACH), pin.bottom, pin.right, pin.top)),
+                              db.DPoint(x, middle), on_trunk=False))
+        level = gap_level(net)
+        top.box("met3", tech.snap(x - TRUNK_WIDTH / 2), tech.snap(level - TRUNK_WIDTH / 2),
+                tech.snap(x + TRUNK_WIDTH / 2), tech.snap(middle + TRUNK_WIDTH / 2))
+        level_track(net, x, level)
 
     # stack the right column, sliding it up until no stub of one net touches another's
     right_edge = tech.snap(channel_right)
@@ -341,6 +369,8 @@ def bandgap(sizes, layout=None, name="bandgap"):
     # draw the trunks over every via of their net
     spans = {}
     for stub in plan.left + plan.right:
+        if not stub.on_trunk:
+            continue
         low, high = spans.get(stub.net, (stub.via.y, stub.via.y))
         spans[stub.net] = (min(low, stub.via.y), max(high, stub.via.y))
     top_edge = tech.snap(max(left_top, right_top))

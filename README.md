@@ -8,11 +8,10 @@ architecture document, and its specification is the pair of locked limits files 
 This release holds two parts. The six primitives, the 1:8 PNP array, the res_xhigh_po resistor
 array, the interdigitated mirror, the common-centroid NMOS pair and the p-tap and n-well guard
 rings, are each drawn at two sizes and signed off in DRC and extraction, and in LVS where the cell
-holds a device. The block is sized and its schematic is typed out, and every block bench runs on
-that schematic. The bandgap and the ring VCO are laid out and pass DRC, LVS and extraction with
-wire resistance, but the whole block is not laid out yet, so sign-off judges each row of the block
-on the schematic only, and no row of the block is signed off. The hand-over views are not built
-yet.
+holds a device. The block is sized, its schematic is typed out, and the bandgap, the ring VCO and
+the whole block are laid out and pass DRC, LVS and extraction with wire resistance. Sign-off judges
+every row of the block that has a bench on the extracted block. The shared-rail bench, the
+behavioural model and the hand-over views are not built yet, so the block is not signed off.
 `signoff/pending` lists every part that is still open.
 
 ## What you need
@@ -302,7 +301,7 @@ CLK.
 
 | Bench | Figures | What it does |
 |---|---|---|
-| `benches/drift.sp` | `vref_drift_pct`, `freq_drift_pct`, `startup_leak_na` | a DC sweep from -25 to 80 C in 1 C steps, then one transient at each of -25, 0, 27, 55 and 80 C |
+| `benches/drift.sp` | `vref_drift_pct`, `freq_drift_pct`, `startup_leak_na` | an operating point solved afresh at each degree from -25 to 80 C, then one transient at each of -25, 0, 27, 55 and 80 C |
 | `benches/mismatch.sp` | `vref_v` | the operating point of one mismatch sample, with gmin stepping allowed, since a few samples solve by nothing else |
 | `benches/psrr.sp` | `psrr_10k_db`, `psrr_1m_db` | a unit AC source on VDD |
 | `benches/supply.sp` | `freq_shift_pct` | transients at 1.71, 1.8 and 1.89 V in one run |
@@ -397,16 +396,24 @@ the ring's right end, and VSS and VDD each jog on a 2 um met3 strap from the ban
 ring's supply pins on its bottom edge. VDD, VSS, VREF and CLK are labelled on met3 in the top cell.
 The layout check passes on it.
 
-The top cell is not yet in `signoff/bandgap_vco.toml`, so no row of the block is judged after
-extraction, and `signoff/pending` holds `latwick:layout:bandgap_vco` with the reason.
+`signoff/bandgap_vco.toml` gives all three cells their layouts with `parasitics = "rc"`, so every
+row of the block is judged on the extracted top cell. The extracted block holds about 9000 wire
+resistors, and the configuration has ngspice solve it with KLU, which runs its transients in well
+under half the time of the default solver. The guide "Whole block layout results" under `doc/`
+gives the block's area and its rows before and after extraction.
 
 ## Planted faults of the block
 
 | Fault | Patch | Caught by |
 |---|---|---|
-| `pnp_ratio_one_to_one` | B2 netlisted as one unit | vref_drift on the schematic |
-| `r2_halved` | R2 at 10 units in the sizes | vref_drift on the schematic |
+| `pnp_ratio_one_to_one` | B2 drawn and netlisted as one unit of the PNP array, the other seven outer emitters left open | vref_drift on the extracted block |
+| `r2_halved` | R2 at 10 units in the sizes, which the layout and the schematic both follow | vref_drift on the extracted block |
 | `vco_control_open` | the control wire between the filter and the starving gates cut in the ring's layout generator | LVS of `ring_vco` |
+| `vco_control_open_block` | the same cut | LVS of `bandgap_vco` |
+
+Each patch's first lines say that it is a deliberate test bug. Each fault's build draws the
+layouts again, and the two drift faults type out the schematics again, so that LVS still passes
+under them.
 
 ## Open items
 
