@@ -259,6 +259,7 @@ apart.
 What was not run
 ----------------
 
-The block rows of the specification stay on the schematic of ``bandgap_vco``
-until the top cell is laid out. The bandgap's rows above hold the bandgap alone
+The block rows of the specification stayed on the schematic of ``bandgap_vco``
+until the top cell was laid out, and the guide "Whole block layout results"
+gives them after extraction. The bandgap's rows above hold the bandgap alone
 and gate nothing. The finger and bin effects above were found at tt only.

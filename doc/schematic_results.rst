@@ -1,10 +1,11 @@
 Block results on the schematic
 ==============================
 
-This page gives you the figures of ``bandgap_vco`` as its schematic meets the
-specification's rows. The block has no layout yet, so sign-off judges each
-row on the schematic only, as the item ``ROW/schematic``, and none of these
-figures is signed off. They show where the design stands before extraction.
+This page gives you the figures of ``bandgap_vco`` as its schematic met the
+specification's rows before the block was laid out, when sign-off judged each
+row on the schematic only, as the item ``ROW/schematic``. None of these figures
+is signed off. Sign-off now judges the rows on the extracted block, and the
+guide "Whole block layout results" gives them beside the schematic.
 
 The run behind every figure
 ---------------------------

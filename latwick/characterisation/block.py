@@ -71,7 +71,7 @@ def value_at(scale, values, point, tolerance=1e-6):
     for position, value in zip(scale, values):
         if abs(position - point) <= tolerance:
             return value
-    raise WaveformError(f"the sweep holds no point at {point:g}")
+    raise WaveformError(f"the drift bench holds no point at {point:g}")
 
 
 def drift_figures(directory, supply):

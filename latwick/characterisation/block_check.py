@@ -101,7 +101,7 @@ def second_vref(folder, temperatures, corner):
 
 
 def check_drift_vref(folder, report):
-    """Hold vref_drift_pct against a hand formula on operating points simulated apart from the sweep."""
+    """Hold vref_drift_pct against a hand formula on operating points simulated apart from the drift bench."""
     try:
         temperatures, vectors = read_wrdata(folder / "drift_dc", ["vref", "leak"])
     except WaveformError as error:
@@ -116,7 +116,7 @@ def check_drift_vref(folder, report):
     report(abs(worst - vectors["vref"][worst_index]) <= VREF_TOLERANCE
            and abs(reference - vectors["vref"][reference_index]) <= VREF_TOLERANCE,
            f"{folder.name} VREF at {worst_temperature:g} and 27 C: {worst:.5f} and {reference:.5f} V by op, "
-           f"{vectors['vref'][worst_index]:.5f} and {vectors['vref'][reference_index]:.5f} V in the sweep")
+           f"{vectors['vref'][worst_index]:.5f} and {vectors['vref'][reference_index]:.5f} V in the drift bench")
     report(abs(figure - by_hand) <= 0.05 * max(by_hand, 0.02),
            f"{folder.name} vref_drift_pct: {figure:.4f} % against {by_hand:.4f} % by hand from the op values")
 

@@ -330,13 +330,14 @@ definition, as a test shows.
 
 `python3 -m latwick.characterisation.block_check build/signoff/bandgap_vco/spec` holds the drift
 frequencies and `freq_drift_pct` against ngspice's own `meas` of the clock, `vref_drift_pct`
-against separate operating points at 27 C and the worst temperature, and `idd_ua` against
-ngspice's average of the supply current. It also holds `startup_leak_na` of every drift run under
-1 nA, the architecture's bound on the start-up leakage into the gate line. It ends in PASS or FAIL,
-or ERROR with exit status 2.
+against separate operating points at 27 C and the worst temperature, each solved after a reset,
+and `idd_ua` against ngspice's average of the supply current. It also holds `startup_leak_na` of
+every drift run under 1 nA, the architecture's bound on the start-up leakage into the gate line.
+It ends in PASS or FAIL, or ERROR with exit status 2.
 
 The results on the schematic, with the run that made them, are in the guide "Block results on the
-schematic" under `doc/`.
+schematic" under `doc/`, and the rows before and after extraction are in the guide "Whole block
+layout results".
 
 ## Bandgap layout
 
