@@ -23,26 +23,31 @@ Xleak leak_drain startup_copy 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=2
 * A DC sweep starts each point from the one before, and on the extracted block Newton
 * then stops about 0.1 mV short of the solution. Each point here is solved afresh after
 * a reset. A fresh point can land on another DC solution of the block, so a point more
-* than 10 mV from the one before is solved again from that one, says so, and may then
-* lag by the same 0.1 mV.
+* than 10 mV from the one before, or the first point from a fresh one at 27 C, is solved
+* again from that one, says so, and may then lag by the same 0.1 mV.
 * Each plot is freed once written, since 106 plots of the extracted block hold over 1 GB.
+let before = 27
 let celsius = -25
+reset
+dc temp 27 27 1
+set previous = $&v(vref)
+destroy all
 while celsius <= 80
   reset
   dc temp $&celsius $&celsius 1
+  if abs(v(vref) - $previous) > 0.01
+    echo "drift: solving $&celsius C again from $&before C"
+    reset
+    dc temp $&before $&before 1
+    dc temp $&celsius $&celsius 1
+  end
   if celsius > -25
-    if abs(v(vref) - $previous) > 0.01
-      echo "drift: solving $&celsius C again from the point before"
-      let before = celsius - 1
-      reset
-      dc temp $&before $&before 1
-      dc temp $&celsius $&celsius 1
-    end
     set appendwrite
   end
   set previous = $&v(vref)
   wrdata drift_dc v(vref) i(vleak)
   destroy all
+  let before = celsius
   let celsius = celsius + 1
 end
 unset appendwrite

@@ -110,8 +110,11 @@ solutions at ss and ff, and fresh points, with gmin stepping or without, landed
 on another solution at one to three temperatures of ss.
 
 The bench therefore solves each degree afresh after a reset. A point that lies
-more than 10 mV from the one before is solved again from that one, which can
-leave it about 0.1 mV short, and the run log names it. In the ``.ci/run`` named
+more than 10 mV from the one before, or the first point from a fresh one at
+27 C, is solved again from that one, which can leave it about 0.1 mV short, and
+the run log names it. On a netlist of the extracted bandgap joined to the ring
+as drawn, the fresh point at -25 C landed on 0 V, and the bench solved it again
+from 27 C to 1.00045 V. In the ``.ci/run`` named
 below this happened at -15 C in the drift bench at ss and at 64 C in the
 ``resistor_tc`` bench at ss, and neither point is the worst of its run. The
 block check solves its second operating points after a reset too, and held
@@ -407,8 +410,6 @@ What was not run
   the split of vref_drift at tt only. The spread of vref_sigma was not split.
 * The row ``period_jitter`` has no bench, and the rows of the shared rail and of
   the behavioural model stand in ``signoff/pending``.
-* The drift bench checks each fresh point against the one before it, so the
-  first point, at -25 C, is not checked. On one joined netlist of the splits,
-  the extracted bandgap with the ring as drawn, that point landed on a VREF of
-  0 V and the bench gave 100 %. On the flat top cell it lands on the block's
-  VREF at tt, ss and ff.
+* The split of vref_drift with the extracted bandgap and the ring as drawn ran
+  before the drift bench checked its first point, landed on 0 V at -25 C and
+  gave 100 %, so it is left out above.

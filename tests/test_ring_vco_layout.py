@@ -27,7 +27,7 @@ def drawn(tmp_path_factory):
     directory = tmp_path_factory.mktemp("ring_vco")
     print("drawing the ring VCO from the committed sizes")
     drawing = ring_vco.draw(sizes())
-    return ring_vco.save(drawing, directory), drawing
+    return ring_vco.save(drawing.layout, drawing.cell.name, directory), drawing
 
 
 def read(path):

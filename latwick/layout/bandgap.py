@@ -1,10 +1,7 @@
 """Bandgap layout"""
 
-import argparse
-import json
 import sys
 from dataclasses import dataclass, field
-from pathlib import Path
 
 import klayout.db as db
 
@@ -13,6 +10,7 @@ from latwick.build import draw_cell
 from latwick.catalog import BLOCK_SIZES, PRIMITIVE_CELLS, bandgap_cells
 from latwick.devices.mim import mim_capacitor, outline
 from latwick.drawing import Canvas, new_layout
+from latwick.layout import command_line, read_sizes, save
 from latwick.primitives.transistor import transistor
 
 # Channel between the two columns, met3 trunks running up and met2 stubs across
@@ -386,21 +384,14 @@ def bandgap(sizes, layout=None, name="bandgap"):
 
 def write(directory, sizes_path=BLOCK_SIZES):
     """Draw the bandgap from a sizes file into directory/bandgap.gds and return the path."""
-    sizes = json.loads(Path(sizes_path).read_text())
     layout = new_layout()
-    bandgap(sizes, layout)
-    path = Path(directory) / "bandgap.gds"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    layout.write(str(path))
-    return path
+    bandgap(read_sizes(sizes_path), layout)
+    return save(layout, "bandgap", directory)
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Draw the bandgap's layout from the block's sizes.")
-    parser.add_argument("directory", nargs="?", default="build/gds")
-    parser.add_argument("--sizes", default=str(BLOCK_SIZES))
-    arguments = parser.parse_args(argv)
-    print(f"wrote {write(arguments.directory, arguments.sizes)}")
+    options = command_line("Draw the bandgap's layout from the block's sizes.", argv)
+    print(f"wrote {write(options.directory, options.sizes)}")
     return 0
 
 

@@ -1,15 +1,13 @@
 """Bandgap and ring VCO layout"""
 
-import argparse
-import json
 import sys
-from pathlib import Path
 
 import klayout.db as db
 
 from latwick import technology as tech
 from latwick.catalog import BLOCK_SIZES
 from latwick.drawing import Canvas, new_layout
+from latwick.layout import command_line, read_sizes, save
 from latwick.layout.bandgap import bandgap, pin_boxes
 from latwick.layout.ring_vco import draw as draw_ring
 
@@ -103,21 +101,14 @@ def bandgap_vco(sizes, layout=None, name="bandgap_vco"):
 
 def write(directory, sizes_path=BLOCK_SIZES):
     """Draw the block from a sizes file into directory/bandgap_vco.gds and return the path."""
-    sizes = json.loads(Path(sizes_path).read_text())
     layout = new_layout()
-    bandgap_vco(sizes, layout)
-    path = Path(directory) / "bandgap_vco.gds"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    layout.write(str(path))
-    return path
+    bandgap_vco(read_sizes(sizes_path), layout)
+    return save(layout, "bandgap_vco", directory)
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Draw the whole block's layout from its sizes.")
-    parser.add_argument("directory", nargs="?", default="build/gds")
-    parser.add_argument("--sizes", default=str(BLOCK_SIZES))
-    arguments = parser.parse_args(argv)
-    print(f"wrote {write(arguments.directory, arguments.sizes)}")
+    options = command_line("Draw the whole block's layout from its sizes.", argv)
+    print(f"wrote {write(options.directory, options.sizes)}")
     return 0
 
 

@@ -1,11 +1,8 @@
 """Ring VCO layout"""
 
-import argparse
 import itertools
-import json
 import sys
 from dataclasses import dataclass, field
-from pathlib import Path
 
 import klayout.db as db
 
@@ -14,6 +11,7 @@ from latwick.catalog import BLOCK_SIZES
 from latwick.design.netlists import FILTER_RESISTOR
 from latwick.devices.mim import bottom_pad, mim_capacitor, outline, top_pad
 from latwick.drawing import Canvas, new_layout
+from latwick.layout import command_line, read_sizes, save
 from latwick.layout.bandgap import Plan, Stub, conflicts, pin_boxes, stub_to
 from latwick.primitives.guard_rings import METAL_WIDTH, draw_ptap_ring, ring_width
 from latwick.primitives.mos_row import Slot, draw_rows
@@ -847,31 +845,16 @@ def area_lines(drawing):
     return lines
 
 
-def read_sizes(sizes_path):
-    """Return the block's sizes from a JSON file."""
-    return json.loads(Path(sizes_path).read_text())
-
-
-def save(drawing, directory):
-    """Write a drawing to directory/ring_vco.gds and return the path."""
-    path = Path(directory) / f"{drawing.cell.name}.gds"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    drawing.layout.write(str(path))
-    return path
-
-
 def write(directory, sizes_path=BLOCK_SIZES):
     """Draw the ring VCO from a sizes file into directory/ring_vco.gds and return the path."""
-    return save(draw(read_sizes(sizes_path)), directory)
+    drawing = draw(read_sizes(sizes_path))
+    return save(drawing.layout, drawing.cell.name, directory)
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Draw the ring VCO's layout from the block's sizes.")
-    parser.add_argument("directory", nargs="?", default="build/gds")
-    parser.add_argument("--sizes", default=str(BLOCK_SIZES))
-    arguments = parser.parse_args(argv)
-    drawing = draw(read_sizes(arguments.sizes))
-    print(f"wrote {save(drawing, arguments.directory)}")
+    options = command_line("Draw the ring VCO's layout from the block's sizes.", argv)
+    drawing = draw(read_sizes(options.sizes))
+    print(f"wrote {save(drawing.layout, drawing.cell.name, options.directory)}")
     print("\n".join(area_lines(drawing)))
     return 0
 
