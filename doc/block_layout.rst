@@ -66,6 +66,13 @@ bench at tt, 27 C and 1.8 V, run four at a time beside other work, one 100 us
 transient took 51 s with KLU and 129 s with the default solver, and the average
 current differed by 0.06 %.
 
+The ``.ci/run`` of the commit "Check the drift bench's first point against a
+fresh one at 27 C, and share the block layouts' file writing and command line"
+took 32 min 39 s on a fresh clone, of which the block's benches took 1147 s and
+its four faults 642 s. The start-up bench was the slowest, with 2205 s of run
+time over its nine runs, and the longest single run was ``resistor_tc`` at ff,
+with 529 s. No transient was shortened.
+
 Four planted faults run on the layout. Each patch's first lines say that it is a
 deliberate test bug.
 
@@ -132,7 +139,10 @@ degree, and plant the drift faults in the layout", on a fresh clone, whose
 verdict was ``SIGNOFF OPEN``. The figures before extraction come from
 ``signoff sim signoff/bandgap_vco.toml BENCH --schematic`` for each bench on the
 same commit. The commit that adds this guide changes neither the cells nor the
-benches. Every row below is met at every corner.
+benches. The ``.ci/run`` of the later commit "Check the drift bench's first point
+against a fresh one at 27 C, and share the block layouts' file writing and
+command line" gave the same values, line for line. Every row below is met at
+every corner.
 
 The six rows of the block's use case:
 

@@ -21,8 +21,8 @@ review and not from sign-off. The cover is the bench, test or fault that is
 to show the fix holds.
 
 The block is sized and every block bench runs on its schematic, so a cover
-that the sizing issue brings names its run and result. Those results hold on
-the schematic only, since the block has no layout yet. "The block run" below
+that the sizing issue brings names its run and result. Those results were
+taken on the schematic, before the block was laid out. "The block run" below
 is the ``.ci/run`` on a fresh clone that the guide "Block results on the
 schematic" names, where you find every row's figures. A cover that a later
 part brings says which part, and `Parts that bring the covers`_ lists those
@@ -107,8 +107,10 @@ Findings
        vref_drift on the schematic at 8.1 to 8.5 %. A drift run of the
        patched schematic with ``signoff sim`` showed VREF at 0.64 V at
        27 C and the ring stopped at most temperatures, so the bench left
-       freq_drift_pct out and still printed vref_drift_pct. It is to be
-       judged on the layout once B2 is drawn.
+       freq_drift_pct out and still printed vref_drift_pct. Since the
+       block was laid out, the fault draws B2 as one unit and vref_drift
+       catches it on the extracted block, as the guide "Whole block layout
+       results" says.
    * - S6
      - With a guard ring removed, the rule that every ring is closed holds
        vacuously, and a list of expected rings kept in the generator goes
@@ -144,7 +146,7 @@ Findings
      - M3 is two unit instances and never uses m=.
      - ``cells/bandgap.spice`` holds XM3A and XM3B as 4/16 units, and
        ``test_m3_is_two_instances_of_the_mirror_unit`` checks it. LVS of
-       the block layout is still to come.
+       the bandgap and of the whole block passes on that schematic.
    * - m2
      - The start-up bench judges settling only against each run's own
        final values, so a wrong steady state can pass as settled.
@@ -219,7 +221,7 @@ Findings
 Parts that bring the covers
 ---------------------------
 
-The primitives part, the guard rings and the sizing issue are finished.
+The primitives part, the guard rings, the sizing issue and the block layout are finished.
 
 .. list-table::
    :header-rows: 1
