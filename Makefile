@@ -7,7 +7,7 @@ BLOCK_GDS := build/gds/bandgap.gds build/gds/ring_vco.gds build/gds/bandgap_vco.
 SOURCES := $(wildcard latwick/*.py latwick/*/*.py)
 SIZES := cells/bandgap_vco.sizes.json
 
-.PHONY: all build cells sizes layout-check signoff test clean
+.PHONY: all build cells sizes layout-check signoff test parts clean
 
 all: signoff
 
@@ -64,9 +64,15 @@ test: build
 	$(PYTHON) -m latwick.characterisation.vref_spread build/signoff/primitives/report.json --directory build/hand_check/spread
 	signoff run signoff/bandgap_vco.toml
 	$(PYTHON) -m latwick.characterisation.block_check build/signoff/bandgap_vco/spec
-	signoff sim signoff/bandgap_vco.toml ring_drift --corner tt --schematic --out build/signoff/ring_schematic
+	signoff sim signoff/bandgap_vco.toml drift --corner tt --schematic --out build/signoff/block_schematic
 	$(PYTHON) -m latwick.characterisation.ring_capacitance build/signoff/bandgap_vco/netlists/ring_vco.spice \
-		build/signoff/bandgap_vco/spec/ring_drift/tt/post.log build/signoff/ring_schematic/spec/ring_drift/tt/post.log
+		build/signoff/bandgap_vco/spec/drift/tt/post.log build/signoff/block_schematic/spec/drift/tt/post.log
+
+# hold the bandgap alone and the ring alone to their stretch rows, outside CI
+PARTS := bandgap_drift bandgap_psrr bandgap_mismatch ring_drift ring_supply
+
+parts: build
+	for bench in $(PARTS); do signoff sim signoff/block_parts.toml $$bench --out build/signoff/parts_$$bench || exit 1; done
 
 clean:
 	rm -rf build/gds build/signoff build/design

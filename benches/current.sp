@@ -1,16 +1,23 @@
 * Supply current bench
 
-* The post script averages the VDD current over whole VCO periods after the
-* start-up has settled.
+* The transient starts from the operating point, and a current pulse pulls the first
+* ring node down, so the ring runs at once. The post script averages the VDD current over
+* five whole VCO periods from 20 us on, and the meas lines take ngspice's own
+* average over the same periods for the block check.
 
 * block under test with its clock load
 Xdut vdd 0 vref clk bandgap_vco
-Vsupply vdd 0 DC {vdd} PWL(0 0 1u {vdd})
+Vsupply vdd 0 DC {vdd}
 Cclock clk 0 50f
 
+* pull the first ring node down as the transient starts, so the ring runs at once
+Ikick xdut.xring.ring1 0 PULSE(0 4u 0 1n 1n 100n 1)
+
 .control
-tran 50n 100u 40u
-wrdata current v(clk) v(xdut.xring.ring1) i(vsupply)
-meas tran supply_average avg i(vsupply) from=40u to=100u
+tran 50n 70u
+wrdata current v(clk) v(vref) v(xdut.xring.ring1) v(xdut.xring.ring2) v(xdut.xring.ring3) v(xdut.xring.ring4) v(xdut.xring.ring5) i(vsupply)
+meas tran window_start when v(xdut.xring.ring1)=0.9 td=20u fall=1
+meas tran window_stop when v(xdut.xring.ring1)=0.9 td=20u fall=6
+meas tran supply_average avg i(vsupply) from=$&window_start to=$&window_stop
 .endc
 .end

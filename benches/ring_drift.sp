@@ -2,7 +2,8 @@
 
 * The bandgap only gives its VREF at 27 C for the run's corner. Its supply is then
 * switched off, and a bench source holds that VREF on the ring, so that the ring's
-* frequency drifts by the ring alone. One transient at each of -25, 0, 27, 55 and 80 C.
+* frequency drifts by the ring alone. One transient at each of -25, 0, 27, 55 and 80 C,
+* each started from its operating point, with the first ring node pulled down at once.
 
 * bandgap for the reference level, loaded by nothing
 Xbandgap bandgap_vdd reference 0 bandgap
@@ -10,9 +11,12 @@ Vbandgap bandgap_vdd 0 {vdd}
 
 * ring under test with its clock load
 Xdut vdd vref clk 0 ring_vco
-Vsupply vdd 0 DC {vdd} PWL(0 0 1u {vdd})
+Vsupply vdd 0 DC {vdd}
 Vreference vref 0 DC 1.0
 Cclock clk 0 50f
+
+* pull the first ring node down as the transient starts, so the ring runs at once
+Ikick xdut.ring1 0 PULSE(0 4u 0 1n 1n 100n 1)
 
 .control
 
@@ -26,23 +30,23 @@ alter vbandgap dc = 0
 
 * run one transient at each temperature
 option temp = -25
-tran 50n 100u 40u
-wrdata ring_tran_m25 v(clk) v(vref) v(xdut.ring1)
+tran 50n 70u
+wrdata ring_tran_m25 v(clk) v(vref) v(xdut.ring1) v(xdut.ring2) v(xdut.ring3) v(xdut.ring4) v(xdut.ring5)
 
 option temp = 0
-tran 50n 100u 40u
-wrdata ring_tran_0 v(clk) v(vref) v(xdut.ring1)
+tran 50n 70u
+wrdata ring_tran_0 v(clk) v(vref) v(xdut.ring1) v(xdut.ring2) v(xdut.ring3) v(xdut.ring4) v(xdut.ring5)
 
 option temp = 27
-tran 50n 100u 40u
-wrdata ring_tran_27 v(clk) v(vref) v(xdut.ring1)
+tran 50n 70u
+wrdata ring_tran_27 v(clk) v(vref) v(xdut.ring1) v(xdut.ring2) v(xdut.ring3) v(xdut.ring4) v(xdut.ring5)
 
 option temp = 55
-tran 50n 100u 40u
-wrdata ring_tran_55 v(clk) v(vref) v(xdut.ring1)
+tran 50n 70u
+wrdata ring_tran_55 v(clk) v(vref) v(xdut.ring1) v(xdut.ring2) v(xdut.ring3) v(xdut.ring4) v(xdut.ring5)
 
 option temp = 80
-tran 50n 100u 40u
-wrdata ring_tran_80 v(clk) v(vref) v(xdut.ring1)
+tran 50n 70u
+wrdata ring_tran_80 v(clk) v(vref) v(xdut.ring1) v(xdut.ring2) v(xdut.ring3) v(xdut.ring4) v(xdut.ring5)
 .endc
 .end

@@ -2,7 +2,8 @@
 
 * The bandgap only gives its VREF at 27 C for the run's corner, and a bench source
 * holds that VREF on the ring. One run then steps VDD through 1.71, 1.8 and 1.89 V at
-* the run's temperature, so that the shift is taken against the 1.8 V frequency.
+* the run's temperature, so that the shift is taken against the 1.8 V frequency. Each
+* transient starts from its operating point, with the first ring node pulled down at once.
 
 * bandgap for the reference level, loaded by nothing
 Xbandgap bandgap_vdd reference 0 bandgap
@@ -10,9 +11,12 @@ Vbandgap bandgap_vdd 0 1.8
 
 * ring under test with its clock load
 Xdut vdd vref clk 0 ring_vco
-Vsupply vdd 0 DC {vdd} PWL(0 0 1u {vdd})
+Vsupply vdd 0 DC {vdd}
 Vreference vref 0 DC 1.0
 Cclock clk 0 50f
+
+* pull the first ring node down as the transient starts, so the ring runs at once
+Ikick xdut.ring1 0 PULSE(0 4u 0 1n 1n 100n 1)
 
 * read back the run's temperature after the reference is taken at 27 C
 Bthermometer thermometer 0 V = temper
@@ -37,8 +41,8 @@ reset
 alter vreference dc = $level
 alter vbandgap dc = 0
 option temp = $run_temperature
-tran 50n 100u 40u
-wrdata supply_171 v(clk) v(xdut.ring1)
+tran 50n 70u
+wrdata supply_171 v(clk) v(vref) v(xdut.ring1) v(xdut.ring2) v(xdut.ring3) v(xdut.ring4) v(xdut.ring5)
 
 alterparam vdd = 1.8
 option temp = $run_temperature
@@ -46,8 +50,8 @@ reset
 alter vreference dc = $level
 alter vbandgap dc = 0
 option temp = $run_temperature
-tran 50n 100u 40u
-wrdata supply_180 v(clk) v(xdut.ring1)
+tran 50n 70u
+wrdata supply_180 v(clk) v(vref) v(xdut.ring1) v(xdut.ring2) v(xdut.ring3) v(xdut.ring4) v(xdut.ring5)
 
 alterparam vdd = 1.89
 option temp = $run_temperature
@@ -55,7 +59,7 @@ reset
 alter vreference dc = $level
 alter vbandgap dc = 0
 option temp = $run_temperature
-tran 50n 100u 40u
-wrdata supply_189 v(clk) v(xdut.ring1)
+tran 50n 70u
+wrdata supply_189 v(clk) v(vref) v(xdut.ring1) v(xdut.ring2) v(xdut.ring3) v(xdut.ring4) v(xdut.ring5)
 .endc
 .end

@@ -2,7 +2,7 @@
 
 * The block starts from 0 V with a 1 us and a 1 ms supply ramp. The post script
 * holds the final VREF against the DC operating point and the final frequency
-* against the drift bench's measure, which the fast run repeats over 40 to 100 us.
+* against five whole periods of the fast run from 40 us on.
 
 * block under test with its clock load
 Xdut vdd 0 vref clk bandgap_vco
@@ -19,13 +19,13 @@ wrdata startup_op v(vref)
 * ramp the supply in 1 us
 alterparam ramp = 1u
 reset
-tran 50n 160u
-wrdata startup_fast v(clk) v(vref) v(xdut.xring.ring1)
+tran 50n 90u
+wrdata startup_fast v(clk) v(vref) v(xdut.xring.ring1) v(xdut.xring.ring2) v(xdut.xring.ring3) v(xdut.xring.ring4) v(xdut.xring.ring5)
 
 * ramp the supply in 1 ms
 alterparam ramp = 1m
 reset
-tran 100n 1.15m
-wrdata startup_slow v(clk) v(vref) v(xdut.xring.ring1)
+tran 100n 1.05m
+wrdata startup_slow v(clk) v(vref) v(xdut.xring.ring1) v(xdut.xring.ring2) v(xdut.xring.ring3) v(xdut.xring.ring4) v(xdut.xring.ring5)
 .endc
 .end

@@ -1,6 +1,7 @@
 """ngspice runs on the kit's models"""
 
 import math
+import os
 import re
 import subprocess
 import tomllib
@@ -182,7 +183,9 @@ def run_deck(text, directory, name):
     deck = directory / f"{name}.sp"
     deck.write_text(text)
     log = directory / f"{name}.out"
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=directory, capture_output=True, text=True)
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=directory, capture_output=True, text=True,
+                            env=environment)
     log.write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise SimulationError(f"ngspice failed on {deck} (exit {result.returncode}), see {log}")

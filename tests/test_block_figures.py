@@ -79,7 +79,8 @@ def remove_sweep(directory):
 
 def garble_transient(directory):
     path = directory / "drift_tran_27"
-    path.write_text(path.read_text() + " 1.0e-4 nan? 1.0e-4 0.9 1.0e-4 0.9\n")
+    fields = ["1.0e-4", "nan?"] + ["1.0e-4", "0.9"] * 6
+    path.write_text(path.read_text() + " ".join(fields) + "\n")
 
 
 def shorten_sweep(directory):
@@ -98,6 +99,84 @@ def test_damaged_drift_files_fail(damage, message, tmp_path):
     damage(tmp_path)
     with pytest.raises(WaveformError, match=message):
         block.drift_figures(tmp_path, 1.8)
+
+
+def edit_column(path, column, change):
+    """Rewrite one column of a wrdata file through a function of time and value."""
+    lines = []
+    for line in path.read_text().splitlines():
+        fields = line.split()
+        fields[column] = f"{change(float(fields[0]), float(fields[column])):.10e}"
+        lines.append(" ".join(fields))
+    path.write_text("\n".join(lines) + "\n")
+
+
+def spike(level, at=30e-6):
+    """Return a column change that puts one point at a level."""
+    return lambda time, value: level if abs(time - at) < 1.5e-8 else value
+
+
+@pytest.mark.parametrize("column, level, passes", [
+    (5, 1.8 + 0.29, True), (5, 1.8 + 0.31, False), (11, -0.29, True), (11, -0.31, False),
+    (3, 2.11, False), (3, -0.31, False),
+])
+def test_ring_node_or_vref_past_the_rails_voids_the_run(tmp_path, column, level, passes):
+    print(f"drift transient at 27 C with column {column} at {level:g} V once")
+    waveforms.write_drift(tmp_path)
+    path = tmp_path / "drift_tran_27"
+    times = [float(line.split()[0]) for line in path.read_text().splitlines()]
+    at = min(times, key=lambda time: abs(time - 30e-6))
+    edit_column(path, column, spike(level, at))
+    if passes:
+        assert "freq_drift_pct" in block.drift_figures(tmp_path, 1.8)[0]
+    else:
+        with pytest.raises(WaveformError, match="outside -0.3 to 2.10 V, so the run is void"):
+            block.drift_figures(tmp_path, 1.8)
+
+
+def test_current_run_past_the_rails_is_void(tmp_path):
+    print("current run with ring5 at 40 V, as a diverged transient gives")
+    waveforms.write_current(tmp_path, 5e-6)
+    edit_column(tmp_path / "current", 13, lambda time, value: 40.0 if time > 60e-6 else value)
+    with pytest.raises(WaveformError, match="ring5 reaches 40.000 V"):
+        block.current_figures(tmp_path, 1.8)
+
+
+def test_supply_run_is_held_to_its_own_supply(tmp_path):
+    print("ring node at 2.15 V in the 1.89 V run, inside its rails, and in the 1.71 V run, outside them")
+    waveforms.write_supply(tmp_path, {"171": 200e3, "180": 200e3, "189": 200e3})
+    edit_column(tmp_path / "supply_189", 5, spike(2.15))
+    block.supply_figures(tmp_path)
+    edit_column(tmp_path / "supply_171", 5, spike(2.15))
+    with pytest.raises(WaveformError, match="supply_171: ring1 reaches 2.150 V"):
+        block.supply_figures(tmp_path)
+
+
+def test_transient_without_a_ring_node_fails(tmp_path):
+    print("current run written without its fifth ring node")
+    waveforms.write_current(tmp_path, 5e-6)
+    path = tmp_path / "current"
+    path.write_text("\n".join(" ".join(line.split()[:12] + line.split()[14:]) for line in path.read_text().splitlines()))
+    with pytest.raises(WaveformError, match="expected 16 columns, found 14"):
+        block.current_figures(tmp_path, 1.8)
+
+
+def test_fewer_whole_periods_than_counted_fail(tmp_path):
+    print("current run whose ring stops after 40 us, four whole periods after 20 us")
+    waveforms.write_current(tmp_path, 5e-6)
+    edit_column(tmp_path / "current", 5, lambda time, value: 1.8 if time > 40.5e-6 else value)
+    with pytest.raises(WaveformError, match="whole periods from 20 us, fewer than 5"):
+        block.current_figures(tmp_path, 1.8)
+
+
+@pytest.mark.parametrize("offset, kept", [(0.0099, True), (0.0101, False)])
+def test_transient_vref_held_to_its_operating_point(tmp_path, offset, kept):
+    print(f"transient VREF {100 * offset:g} % above the operating point at 80 C")
+    waveforms.write_drift(tmp_path)
+    edit_column(tmp_path / "drift_tran_80", 3, lambda time, value: value * (1 + offset))
+    figures, notes = block.drift_figures(tmp_path, 1.8)
+    assert ("freq_drift_pct" in figures) is kept
+    assert any("operating point" in note for note in notes) is not kept
 
 
 def test_clock_that_stops_fails(tmp_path):

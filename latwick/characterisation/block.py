@@ -7,6 +7,7 @@ from pathlib import Path
 
 from latwick.characterisation.waveforms import (
     WaveformError,
+    check_rails,
     crossings,
     period_average,
     read_wrdata,
@@ -16,15 +17,20 @@ from latwick.characterisation.waveforms import (
 
 REFERENCE_TEMPERATURE = 27.0
 DRIFT_TEMPERATURES = {"m25": -25.0, "0": 0.0, "27": 27.0, "55": 55.0, "80": 80.0}
+DRIFT_POINTS = sorted({-25.0 + 5.0 * step for step in range(22)} | {REFERENCE_TEMPERATURE})
 SUPPLIES = {"171": 1.71, "180": 1.8, "189": 1.89}
 NOMINAL_SUPPLY = "180"
+RING_NODES = [f"ring{index}" for index in range(1, 6)]
 
-# The drift bench's transient window, which the start-up bench repeats as its reference
-SETTLE = 40e-6
-WINDOW = 60e-6
+# Each transient figure is taken over this many whole periods. A run that starts from
+# its operating point counts them from SETTLE, and the start-up bench's fast run, which
+# starts from 0 V, counts its reference from FAST_REFERENCE.
+PERIODS = 5
+SETTLE = 20e-6
+FAST_REFERENCE = 40e-6
 FAST_RAMP = 1e-6
 SLOW_RAMP = 1e-3
-FINAL_PERIODS = 20
+FINAL_PERIODS = PERIODS
 VREF_BAND = 0.01
 FREQUENCY_BAND = 0.02
 
@@ -43,27 +49,39 @@ def supply_voltage(environment=os.environ):
     return value
 
 
-def ring_edges(times, ring, clock, supply, start=None, stop=None):
+def read_transient(path, names, supply):
+    """Return the scale and vectors of a transient file, failing a run whose ring or VREF left the rails."""
+    times, vectors = read_wrdata(path, names)
+    check_rails(path, {name: vectors[name] for name in names if name == "vref" or name in RING_NODES}, supply)
+    return times, vectors
+
+
+def ring_edges(times, ring, clock, supply, start=None, periods=None):
     """Return the falling edges of a ring node at half the supply, checking that the clock follows them.
 
     The slow starved edge of the ring node is timed in place of the clock's fast
     edge, which falls between two time steps of the transient and would add up
-    to one step of error to each edge. The clock must give as many rising edges,
-    within one, over the same span.
+    to one step of error to each edge. With a count of periods, the first that
+    many whole periods from start are taken, and a run that holds fewer fails.
+    The clock must give as many rising edges, within one, over the same span.
     """
-    def inside(edge):
-        return (start is None or edge >= start) and (stop is None or edge <= stop)
-
-    edges = [edge for edge in crossings(times, ring, supply / 2, rising=False) if inside(edge)]
-    clock_edges = [edge for edge in crossings(times, clock, supply / 2) if inside(edge)]
-    if abs(len(clock_edges) - len(edges)) > 1:
-        raise WaveformError(f"the clock gives {len(clock_edges)} edges where the ring gives {len(edges)}")
+    edges = [edge for edge in crossings(times, ring, supply / 2, rising=False) if start is None or edge >= start]
+    if periods is not None:
+        if len(edges) < periods + 1:
+            raise WaveformError(f"the ring gives {max(len(edges) - 1, 0)} whole periods from "
+                                f"{1e6 * (start or 0.0):g} us, fewer than {periods}")
+        edges = edges[:periods + 1]
+    if not edges:
+        raise WaveformError("the ring gives no falling edge")
+    clock_edges = [edge for edge in crossings(times, clock, supply / 2) if edges[0] <= edge <= edges[-1]]
+    if abs(len(clock_edges) - (len(edges) - 1)) > 1:
+        raise WaveformError(f"the clock gives {len(clock_edges)} edges where the ring gives {len(edges) - 1} periods")
     return edges
 
 
-def clock_frequency(times, ring, clock, supply, start=None, stop=None):
-    """Return the VCO frequency over whole periods."""
-    return whole_period_frequency(ring_edges(times, ring, clock, supply, start, stop))
+def clock_frequency(times, ring, clock, supply, start=SETTLE, periods=PERIODS):
+    """Return the VCO frequency over a fixed count of whole periods."""
+    return whole_period_frequency(ring_edges(times, ring, clock, supply, start, periods))
 
 
 def value_at(scale, values, point, tolerance=1e-6):
@@ -79,31 +97,45 @@ def drift_figures(directory, supply):
     directory = Path(directory)
     figures, notes = {}, []
 
-    # VREF and the start-up leakage from the DC sweep
+    # VREF and the start-up leakage from the operating points
     temperatures, vectors = read_wrdata(directory / "drift_dc", ["vref", "leak"])
-    if temperatures[0] > -25 + 1e-6 or temperatures[-1] < 80 - 1e-6:
-        raise WaveformError(f"the DC sweep spans {temperatures[0]:g} to {temperatures[-1]:g} C, not -25 to 80 C")
+    if len(temperatures) != len(DRIFT_POINTS) or any(abs(a - b) > 1e-6 for a, b in zip(temperatures, DRIFT_POINTS)):
+        raise WaveformError(f"the operating points span {temperatures[0]:g} to {temperatures[-1]:g} C in "
+                            f"{len(temperatures)} points, not -25 to 80 C in 5 C steps and 27 C")
     reference = value_at(temperatures, vectors["vref"], REFERENCE_TEMPERATURE)
     figures["vref_27_v"] = reference
     figures["vref_drift_pct"] = worst_deviation_pct(vectors["vref"], reference)
     figures["startup_leak_na"] = 1e9 * max(abs(value) for value in vectors["leak"])
 
-    # frequency at each transient temperature
-    frequency_drift(directory, "drift_tran", supply, figures, notes)
+    # frequency at each transient temperature, from a VREF that matches its operating point
+    levels = {name: value_at(temperatures, vectors["vref"], celsius) for name, celsius in DRIFT_TEMPERATURES.items()}
+    frequency_drift(directory, "drift_tran", supply, figures, notes, levels)
     return figures, notes
 
 
-def frequency_drift(directory, prefix, supply, figures, notes):
-    """Add the frequency at each drift temperature and freq_drift_pct, or a note where the ring does not run."""
+def frequency_drift(directory, prefix, supply, figures, notes, levels=None):
+    """Add the frequency at each drift temperature and freq_drift_pct, or a note where the ring does not run.
+
+    Where operating point levels are given, a transient whose VREF over the measured
+    periods lies more than VREF_BAND from its operating point gives no frequency,
+    since it has settled in another state.
+    """
     frequencies = {}
     for name in DRIFT_TEMPERATURES:
-        times, waves = read_wrdata(Path(directory) / f"{prefix}_{name}", ["clk", "vref", "ring"])
+        times, waves = read_transient(Path(directory) / f"{prefix}_{name}", ["clk", "vref"] + RING_NODES, supply)
         try:
-            frequencies[name] = clock_frequency(times, waves["ring"], waves["clk"], supply)
+            edges = ring_edges(times, waves["ring1"], waves["clk"], supply, SETTLE, PERIODS)
+            frequency = whole_period_frequency(edges)
+            if levels is not None:
+                level = period_average(times, waves["vref"], edges[0], edges[-1])
+                if abs(level / levels[name] - 1) > VREF_BAND:
+                    raise WaveformError(f"VREF runs at {level:.5f} V against {levels[name]:.5f} V at its "
+                                        "operating point")
         except WaveformError as error:
             notes.append(f"no clock at {DRIFT_TEMPERATURES[name]:g} C: {error}")
             continue
-        figures[f"freq_{name}_khz"] = frequencies[name] / 1e3
+        frequencies[name] = frequency
+        figures[f"freq_{name}_khz"] = frequency / 1e3
     if len(frequencies) == len(DRIFT_TEMPERATURES):
         figures["freq_drift_pct"] = worst_deviation_pct(list(frequencies.values()), frequencies["27"])
     else:
@@ -122,8 +154,8 @@ def supply_figures(directory):
     directory = Path(directory)
     frequencies = {}
     for name, supply in SUPPLIES.items():
-        times, waves = read_wrdata(directory / f"supply_{name}", ["clk", "ring"])
-        frequencies[name] = clock_frequency(times, waves["ring"], waves["clk"], supply)
+        times, waves = read_transient(directory / f"supply_{name}", ["clk", "vref"] + RING_NODES, supply)
+        frequencies[name] = clock_frequency(times, waves["ring1"], waves["clk"], supply)
     others = [frequency for name, frequency in frequencies.items() if name != NOMINAL_SUPPLY]
     figures = {f"freq_{name}_khz": frequency / 1e3 for name, frequency in frequencies.items()}
     figures["freq_shift_pct"] = worst_deviation_pct(others, frequencies[NOMINAL_SUPPLY])
@@ -131,10 +163,9 @@ def supply_figures(directory):
 
 
 def current_figures(directory, supply):
-    """Return the average supply current over whole VCO periods."""
-    times, waves = read_wrdata(Path(directory) / "current", ["clk", "ring", "isupply"])
-    edges = ring_edges(times, waves["ring"], waves["clk"], supply)
-    whole_period_frequency(edges)
+    """Return the average supply current over a fixed count of whole VCO periods."""
+    times, waves = read_transient(Path(directory) / "current", ["clk", "vref"] + RING_NODES + ["isupply"], supply)
+    edges = ring_edges(times, waves["ring1"], waves["clk"], supply, SETTLE, PERIODS)
     average = period_average(times, waves["isupply"], edges[0], edges[-1])
     return {"idd_ua": -1e6 * average}, []
 
@@ -184,23 +215,23 @@ def startup_figures(directory, supply):
     directory = Path(directory)
     figures, notes = {}, []
 
-    # references measured as the drift bench measures them
+    # references: the DC operating point, and whole periods of the fast run once it has settled
     _, operating = read_wrdata(directory / "startup_op", ["vref"], minimum=1)
     if len(operating["vref"]) != 1:
         raise WaveformError(f"the operating point file holds {len(operating['vref'])} points, expected 1")
     reference_vref = operating["vref"][-1]
-    times, waves = read_wrdata(directory / "startup_fast", ["clk", "vref", "ring"])
-    reference_frequency = clock_frequency(times, waves["ring"], waves["clk"], supply, start=SETTLE,
-                                          stop=SETTLE + WINDOW)
+    times, waves = read_transient(directory / "startup_fast", ["clk", "vref"] + RING_NODES, supply)
+    reference_frequency = clock_frequency(times, waves["ring1"], waves["clk"], supply, FAST_REFERENCE, PERIODS)
     figures["vref_reference_v"] = reference_vref
     figures["freq_reference_khz"] = reference_frequency / 1e3
 
     # settle time of each ramp against its own final values
     for label, ramp in (("fast", FAST_RAMP), ("slow", SLOW_RAMP)):
-        times, waves = read_wrdata(directory / f"startup_{label}", ["clk", "vref", "ring"])
-        series = period_series(times, waves["ring"], waves["vref"], supply)
-        frequency, vref = final_values(series)
-        ring_edges(times, waves["ring"], waves["clk"], supply, start=series[-FINAL_PERIODS][0])
+        times, waves = read_transient(directory / f"startup_{label}", ["clk", "vref"] + RING_NODES, supply)
+        series = period_series(times, waves["ring1"], waves["vref"], supply)
+        final_series = [period for period in series if period[0] >= ramp]
+        frequency, vref = final_values(final_series)
+        ring_edges(times, waves["ring1"], waves["clk"], supply, start=final_series[-FINAL_PERIODS][0])
         figures[f"final_freq_{label}_khz"] = frequency / 1e3
         figures[f"final_vref_{label}_v"] = vref
         frequency_error = abs(frequency / reference_frequency - 1)

@@ -9,8 +9,8 @@ from latwick.characterisation.block import DRIFT_TEMPERATURES, REFERENCE_TEMPERA
 from latwick.characterisation.waveforms import WaveformError, read_wrdata
 from latwick.simulation import SimulationError, model_header, read_printed, run_deck, single
 
-# The drift bench's meas spans six whole periods of the first ring node
-MEASURED_PERIODS = 6
+# The drift bench's meas spans five whole periods of the first ring node, as the post script does
+MEASURED_PERIODS = 5
 FREQUENCY_TOLERANCE = 0.005
 DRIFT_TOLERANCE = 0.3
 CURRENT_TOLERANCE = 0.03

@@ -56,7 +56,7 @@ def load_capacitance(sizes_path=SIZES):
 
 
 def frequency(log):
-    """Return the one 27 C frequency in kHz that a ring drift run printed."""
+    """Return the one 27 C frequency in kHz that a drift run printed."""
     values = read_printed(log).get(FIGURE, [])
     if len(values) != 1:
         raise SimulationError(f"expected one {FIGURE} in {log}, found {len(values)}")
@@ -84,8 +84,8 @@ def compare(load_ff, wire_ff, schematic_khz, extracted_khz, tolerance=TOLERANCE)
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Hold the ring's frequency shift on extraction against its wire capacitance.")
     parser.add_argument("netlist", help="the ring VCO's extracted netlist")
-    parser.add_argument("extracted", help="post.log of the ring drift bench on the extracted ring at tt")
-    parser.add_argument("schematic", help="post.log of the same bench on the schematic at tt")
+    parser.add_argument("extracted", help="post.log of the drift bench on the extracted block at tt")
+    parser.add_argument("schematic", help="post.log of the same bench on the block's schematic at tt")
     parser.add_argument("--stages", type=int, default=5)
     parser.add_argument("--sizes", default=str(SIZES))
     arguments = parser.parse_args(argv)

@@ -4,6 +4,10 @@ import math
 from pathlib import Path
 
 
+# A transient whose ring node or VREF leaves the rails by more than this has diverged
+RAIL_MARGIN = 0.3
+
+
 class WaveformError(Exception):
     """A waveform could not be read or gives no figure."""
 
@@ -41,6 +45,25 @@ def read_wrdata(path, names, minimum=2):
     if any(later <= earlier for earlier, later in zip(scale, scale[1:])):
         raise WaveformError(f"{path}: the scale does not rise")
     return scale, vectors
+
+
+def check_rails(path, vectors, supply, margin=RAIL_MARGIN):
+    """Fail a run in which any of the named waveforms leaves -margin to supply + margin.
+
+    A diverged transient of the extracted block can run at tens of volts with no
+    ngspice error, so its figures are void.
+    """
+    if not vectors:
+        raise WaveformError(f"{path}: no waveform to hold within the rails")
+    low, high = -margin, supply + margin
+    for name, values in vectors.items():
+        if not values:
+            raise WaveformError(f"{path}: {name} holds no point")
+        least, greatest = min(values), max(values)
+        if least < low or greatest > high:
+            worst = least if low - least > greatest - high else greatest
+            raise WaveformError(f"{path}: {name} reaches {worst:.3f} V, outside {low:g} to {high:.2f} V, "
+                                "so the run is void")
 
 
 def crossings(times, values, level, rising=True):

@@ -17,6 +17,9 @@ def write_wrdata(path, scale, vectors):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
+STAGES = 5
+
+
 def oscillation(start, stop, frequency, steps_per_period=200, frequency_at=None, vref_at=None):
     """Return times, ring, clock and VREF of a VCO whose frequency and VREF may follow time."""
     times, ring, clock, vref = [], [], [], []
@@ -33,21 +36,30 @@ def oscillation(start, stop, frequency, steps_per_period=200, frequency_at=None,
     return times, ring, clock, vref
 
 
+def ring_nodes(ring):
+    """Return the five ring nodes, the first as given and the others as copies shifted by a fifth of a period."""
+    nodes = [ring]
+    for stage in range(1, STAGES):
+        shift = stage * len(ring) // STAGES
+        nodes.append(ring[shift:] + ring[:shift])
+    return nodes
+
+
 def write_drift(directory, vref_by_temperature=None, frequencies=None, leak=1e-12, dead=()):
     """Write the drift bench's files: a DC sweep and one transient per temperature."""
     directory = Path(directory)
     directory.mkdir(parents=True, exist_ok=True)
-    temperatures = [-25.0 + step for step in range(106)]
+    temperatures = sorted({-25.0 + 5 * step for step in range(22)} | {27.0})
     vref = [vref_by_temperature(t) if vref_by_temperature else 1.0 for t in temperatures]
     write_wrdata(directory / "drift_dc", temperatures, [vref, [leak * (1 + t / 100) for t in temperatures]])
     frequencies = frequencies or {}
     for name in ("m25", "0", "27", "55", "80"):
         frequency = frequencies.get(name, 200e3)
-        times, ring, clock, vref_wave = oscillation(40e-6, 100e-6, frequency)
+        times, ring, clock, vref_wave = oscillation(0.0, 70e-6, frequency)
         if name in dead:
             ring = [0.0] * len(ring)
             clock = [0.0] * len(clock)
-        write_wrdata(directory / f"drift_tran_{name}", times, [clock, vref_wave, ring])
+        write_wrdata(directory / f"drift_tran_{name}", times, [clock, vref_wave] + ring_nodes(ring))
 
 
 def write_supply(directory, frequencies):
@@ -55,17 +67,17 @@ def write_supply(directory, frequencies):
     directory = Path(directory)
     directory.mkdir(parents=True, exist_ok=True)
     for name, frequency in frequencies.items():
-        times, ring, clock, _ = oscillation(40e-6, 100e-6, frequency)
-        write_wrdata(directory / f"supply_{name}", times, [clock, ring])
+        times, ring, clock, vref = oscillation(0.0, 70e-6, frequency)
+        write_wrdata(directory / f"supply_{name}", times, [clock, vref] + ring_nodes(ring))
 
 
 def write_current(directory, current, frequency=200e3):
     """Write the current bench's file with a supply current that rises and falls once per period."""
     directory = Path(directory)
     directory.mkdir(parents=True, exist_ok=True)
-    times, ring, clock, _ = oscillation(40e-6, 100e-6, frequency)
+    times, ring, clock, vref = oscillation(0.0, 70e-6, frequency)
     supply = [-current * (1 + 0.5 * math.sin(2 * math.pi * frequency * t)) for t in times]
-    write_wrdata(directory / "current", times, [clock, ring, supply])
+    write_wrdata(directory / "current", times, [clock, vref] + ring_nodes(ring) + [supply])
 
 
 def write_startup(directory, fast, slow, vref_op=1.0, frequency=200e3):
@@ -73,6 +85,6 @@ def write_startup(directory, fast, slow, vref_op=1.0, frequency=200e3):
     directory = Path(directory)
     directory.mkdir(parents=True, exist_ok=True)
     write_wrdata(directory / "startup_op", [0.0], [[vref_op]])
-    for label, stop, (frequency_at, vref_at) in (("fast", 160e-6, fast), ("slow", 1.15e-3, slow)):
+    for label, stop, (frequency_at, vref_at) in (("fast", 90e-6, fast), ("slow", 1.05e-3, slow)):
         times, ring, clock, vref = oscillation(0.0, stop, frequency, 50, frequency_at, vref_at)
-        write_wrdata(directory / f"startup_{label}", times, [clock, vref, ring])
+        write_wrdata(directory / f"startup_{label}", times, [clock, vref] + ring_nodes(ring))

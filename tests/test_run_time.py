@@ -1,0 +1,110 @@
+"""Run time table tests"""
+
+import os
+
+import pytest
+
+from latwick.studies import run_time
+
+START = 1_800_000_000.0
+
+
+def write_run(folder, seconds, command="run.log.cmd", log="run.log", extra=None):
+    """Write a run folder whose command file is START and whose last file is START + seconds."""
+    folder.mkdir(parents=True)
+    (folder / command).write_text("ngspice -b run.sp\n")
+    os.utime(folder / command, (START, START))
+    (folder / log).write_text("done\n")
+    os.utime(folder / log, (START + seconds / 2, START + seconds / 2))
+    last = folder / (extra or "post.log")
+    last.parent.mkdir(parents=True, exist_ok=True)
+    last.write_text("figure = 1\n")
+    os.utime(last, (START + seconds, START + seconds))
+
+
+def test_seconds_run_from_the_command_file_to_the_last_file(tmp_path):
+    print("a run of 120 s whose post log is written last")
+    write_run(tmp_path / "spec" / "drift" / "tt", 120.0)
+    records = run_time.collect(tmp_path)
+    assert records == [{"fault": "", "bench": "drift", "corner": "tt", "temp": "", "vdd": "", "sample": "",
+                        "seconds": pytest.approx(120.0)}]
+
+
+def test_command_bench_counts_its_nested_files(tmp_path):
+    print("a command bench whose drift deck writes last in a folder of its own")
+    write_run(tmp_path / "spec" / "resistor_tc" / "ff", 400.0, "command.log.cmd", "command.log", "drift/drift.out")
+    assert run_time.collect(tmp_path)[0]["seconds"] == pytest.approx(400.0)
+
+
+@pytest.mark.parametrize("first, second", [(30.0, 50.0), (50.0, 30.0)])
+def test_summary_sums_and_takes_the_longest_in_both_orders(tmp_path, first, second):
+    print(f"two current runs of {first:g} and {second:g} s")
+    write_run(tmp_path / "spec" / "current" / "tt_temp_27_vdd_1.71", first)
+    write_run(tmp_path / "spec" / "current" / "tt_temp_27_vdd_1.8", second)
+    table = run_time.summary(run_time.collect(tmp_path))
+    assert table[("", "current")] == (2, pytest.approx(80.0), pytest.approx(50.0))
+
+
+def test_benches_are_listed_longest_first(tmp_path):
+    print("a short psrr bench and a long startup bench")
+    write_run(tmp_path / "spec" / "psrr" / "tt_temp_27", 3.0)
+    write_run(tmp_path / "spec" / "startup" / "tt_temp_27", 300.0)
+    assert list(run_time.summary(run_time.collect(tmp_path))) == [("", "startup"), ("", "psrr")]
+
+
+def test_fault_runs_are_read_apart(tmp_path):
+    print("a drift run of the design and one under a fault")
+    write_run(tmp_path / "spec" / "drift" / "tt", 200.0)
+    write_run(tmp_path / "faults" / "r2_halved" / "run" / "spec" / "drift" / "tt", 250.0)
+    (tmp_path / "faults" / "vco_control_open").mkdir(parents=True)
+    table = run_time.summary(run_time.collect(tmp_path))
+    assert table[("r2_halved", "drift")][1] == pytest.approx(250.0)
+    assert table[("", "drift")][1] == pytest.approx(200.0)
+
+
+def test_run_point_is_read_from_the_folder_name():
+    print("reading ss_temp_-25_vdd_1.71 and ff_sample_12")
+    assert run_time.parse_run("ss_temp_-25_vdd_1.71") == {"corner": "ss", "temp": "-25", "vdd": "1.71", "sample": ""}
+    assert run_time.parse_run("ff_sample_12")["sample"] == "12"
+
+
+def test_garbled_run_name_fails(tmp_path):
+    print("a run folder named tt-27")
+    write_run(tmp_path / "spec" / "drift" / "tt-27", 10.0)
+    with pytest.raises(run_time.RunTimeError, match="not corner"):
+        run_time.collect(tmp_path)
+
+
+def test_run_without_a_log_fails(tmp_path):
+    print("a run folder whose ngspice never wrote its log")
+    folder = tmp_path / "spec" / "drift" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "run.log.cmd").write_text("ngspice -b run.sp\n")
+    with pytest.raises(run_time.RunTimeError, match="no run log"):
+        run_time.collect(tmp_path)
+
+
+def test_run_without_a_command_file_fails(tmp_path):
+    print("a run folder with a log and no command file")
+    folder = tmp_path / "spec" / "drift" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "run.log").write_text("done\n")
+    with pytest.raises(run_time.RunTimeError, match="0 command files"):
+        run_time.collect(tmp_path)
+
+
+def test_missing_spec_folder_fails(tmp_path, capsys):
+    print("a sign-off folder with no spec phase")
+    assert run_time.main([str(tmp_path)]) == 2
+    assert "ERROR" in capsys.readouterr().out
+
+
+def test_command_prints_totals_and_runs(tmp_path, capsys):
+    print("printing a table of two benches")
+    write_run(tmp_path / "spec" / "drift" / "tt", 200.0)
+    write_run(tmp_path / "spec" / "mismatch" / "tt_sample_1", 2.0)
+    assert run_time.main([str(tmp_path), "--runs"]) == 0
+    out = capsys.readouterr().out
+    assert ",drift,1,200,200" in out
+    assert "total,spec,2,202," in out
+    assert ",mismatch,tt,sample 1,2" in out
