@@ -1,7 +1,7 @@
 * Supply current bench
 
-* The transient starts from the operating point, and a current pulse pulls the first
-* ring node down, so the ring runs at once. The post script averages the VDD current over
+* The transient starts from the operating point, and a switch pulls the first ring
+* node to ground for 100 ns, so the ring runs at once. The post script averages the VDD current over
 * five whole VCO periods from 20 us on, and the meas lines take ngspice's own
 * average over the same periods for the block check.
 
@@ -10,8 +10,11 @@ Xdut vdd 0 vref clk bandgap_vco
 Vsupply vdd 0 DC {vdd}
 Cclock clk 0 50f
 
-* pull the first ring node down as the transient starts, so the ring runs at once
-Ikick xdut.xring.ring1 0 PULSE(0 4u 0 1n 1n 100n 1)
+* pull the first ring node to ground through 10 kOhm for 100 ns as the transient starts,
+* so that the ring runs at once and no node is driven past the rail
+Skick xdut.xring.ring1 0 kick_control 0 kick_switch
+Vkick kick_control 0 PULSE(0 1 0 1n 1n 100n 1)
+.model kick_switch sw vt=0.5 ron=10k roff=1e12
 
 .control
 tran 50n 70u

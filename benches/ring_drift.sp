@@ -3,7 +3,7 @@
 * The bandgap only gives its VREF at 27 C for the run's corner. Its supply is then
 * switched off, and a bench source holds that VREF on the ring, so that the ring's
 * frequency drifts by the ring alone. One transient at each of -25, 0, 27, 55 and 80 C,
-* each started from its operating point, with the first ring node pulled down at once.
+* each started from its operating point, with the first ring node pulled to ground at once.
 
 * bandgap for the reference level, loaded by nothing
 Xbandgap bandgap_vdd reference 0 bandgap
@@ -15,8 +15,11 @@ Vsupply vdd 0 DC {vdd}
 Vreference vref 0 DC 1.0
 Cclock clk 0 50f
 
-* pull the first ring node down as the transient starts, so the ring runs at once
-Ikick xdut.ring1 0 PULSE(0 4u 0 1n 1n 100n 1)
+* pull the first ring node to ground through 10 kOhm for 100 ns as the transient starts,
+* so that the ring runs at once and no node is driven past the rail
+Skick xdut.ring1 0 kick_control 0 kick_switch
+Vkick kick_control 0 PULSE(0 1 0 1n 1n 100n 1)
+.model kick_switch sw vt=0.5 ron=10k roff=1e12
 
 .control
 

@@ -3,7 +3,7 @@
 * The bandgap only gives its VREF at 27 C for the run's corner, and a bench source
 * holds that VREF on the ring. One run then steps VDD through 1.71, 1.8 and 1.89 V at
 * the run's temperature, so that the shift is taken against the 1.8 V frequency. Each
-* transient starts from its operating point, with the first ring node pulled down at once.
+* transient starts from its operating point, with the first ring node pulled to ground at once.
 
 * bandgap for the reference level, loaded by nothing
 Xbandgap bandgap_vdd reference 0 bandgap
@@ -15,8 +15,11 @@ Vsupply vdd 0 DC {vdd}
 Vreference vref 0 DC 1.0
 Cclock clk 0 50f
 
-* pull the first ring node down as the transient starts, so the ring runs at once
-Ikick xdut.ring1 0 PULSE(0 4u 0 1n 1n 100n 1)
+* pull the first ring node to ground through 10 kOhm for 100 ns as the transient starts,
+* so that the ring runs at once and no node is driven past the rail
+Skick xdut.ring1 0 kick_control 0 kick_switch
+Vkick kick_control 0 PULSE(0 1 0 1n 1n 100n 1)
+.model kick_switch sw vt=0.5 ron=10k roff=1e12
 
 * read back the run's temperature after the reference is taken at 27 C
 Bthermometer thermometer 0 V = temper

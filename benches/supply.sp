@@ -2,8 +2,8 @@
 
 * One run steps VDD through 1.71, 1.8 and 1.89 V, so that the shift is taken
 * against the 1.8 V frequency of the same sample and temperature. Each transient
-* starts from its operating point, and a current pulse pulls the first ring node
-* down so that the ring runs at once. The post script times five whole periods
+* starts from its operating point, and a switch pulls the first ring node to
+* ground for 100 ns so that the ring runs at once. The post script times five whole periods
 * from 20 us on.
 
 * block under test with its clock load
@@ -11,8 +11,11 @@ Xdut vdd 0 vref clk bandgap_vco
 Vsupply vdd 0 DC {vdd}
 Cclock clk 0 50f
 
-* pull the first ring node down as the transient starts, so the ring runs at once
-Ikick xdut.xring.ring1 0 PULSE(0 4u 0 1n 1n 100n 1)
+* pull the first ring node to ground through 10 kOhm for 100 ns as the transient starts,
+* so that the ring runs at once and no node is driven past the rail
+Skick xdut.xring.ring1 0 kick_control 0 kick_switch
+Vkick kick_control 0 PULSE(0 1 0 1n 1n 100n 1)
+.model kick_switch sw vt=0.5 ron=10k roff=1e12
 
 .control
 

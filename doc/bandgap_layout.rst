@@ -104,6 +104,9 @@ signoff/bandgap_vco.toml BENCH --corner C`` on the extracted layout and the same
 command with ``--schematic``, run on the working tree of the commit that adds
 this guide.
 
+The four rows now stand in ``signoff/block_parts.toml``, and ``make parts`` runs
+them outside CI, since they gate nothing. Their benches are unchanged.
+
 .. list-table::
    :header-rows: 1
    :widths: 28 12 20 20 20

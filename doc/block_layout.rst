@@ -66,12 +66,8 @@ bench at tt, 27 C and 1.8 V, run four at a time beside other work, one 100 us
 transient took 51 s with KLU and 129 s with the default solver, and the average
 current differed by 0.06 %.
 
-The ``.ci/run`` of the commit "Check the drift bench's first point against a
-fresh one at 27 C, and share the block layouts' file writing and command line"
-took 32 min 39 s on a fresh clone, of which the block's benches took 1147 s and
-its four faults 642 s. The start-up bench was the slowest, with 2205 s of run
-time over its nine runs, and the longest single run was ``resistor_tc`` at ff,
-with 529 s. No transient was shortened.
+The guide "CI run time and budget" gives the time that each bench of the block
+takes in ``.ci/run``, on two processors and on eight.
 
 Four planted faults run on the layout. Each patch's first lines say that it is a
 deliberate test bug.
@@ -107,26 +103,27 @@ passed in a ``signoff run --only drc,lvs`` on a copy with the patch applied.
 VREF from operating points
 --------------------------
 
-The drift bench reads VREF at each degree from -25 to 80 C. A DC sweep starts
-each point from the one before, and on the extracted block Newton then stops
-short of the solution. In ngspice runs outside sign-off on the extracted tt
-netlist of this layout, the sweep gave 1.00097 V at 27 C, a fresh operating
+The drift bench reads VREF every 5 C from -25 to 80 C and at 27 C. A DC sweep
+starts each point from the one before, and on the extracted block Newton then
+stops short of the solution. In ngspice runs outside sign-off on the extracted
+tt netlist of this layout, the sweep gave 1.00097 V at 27 C, a fresh operating
 point gave 1.00107 V, and a sweep with a tolerance of 1e-5 and up to 1000
 iterations a point gave 1.00108 V. That tighter sweep landed on other DC
 solutions at ss and ff, and fresh points, with gmin stepping or without, landed
 on another solution at one to three temperatures of ss.
 
-The bench therefore solves each degree afresh after a reset. A point that lies
-more than 10 mV from the one before, or the first point from a fresh one at
-27 C, is solved again from that one, which can leave it about 0.1 mV short, and
-the run log names it. On a netlist of the extracted bandgap joined to the ring
-as drawn, the fresh point at -25 C landed on 0 V, and the bench solved it again
-from 27 C to 1.00045 V. In the ``.ci/run`` named
-below this happened at -15 C in the drift bench at ss and at 64 C in the
-``resistor_tc`` bench at ss, and neither point is the worst of its run. The
-block check solves its second operating points after a reset too, and held
-VREF at 27 C and at the worst temperature within 0.1 mV of the bench at every
-corner.
+The bench therefore solves each point afresh after a reset. The first point must
+lie within 10 mV of a fresh one at 27 C, and every later point within 2 mV of
+the line through the two points before it, which the block's smooth drift
+follows to within 0.1 mV. A point past its bound is solved again from the one
+before, which can leave it about 0.1 mV short, and the run log names it. In one
+run of the bench at ss the fresh point at -15 C converged only by ngspice's
+transient fallback and landed 5.3 mV low, a value that the earlier bound of
+10 mV from the point before let through. On a netlist of the
+extracted bandgap joined to the ring as drawn, the fresh point at -25 C landed
+on 0 V, and the bench solved it again from 27 C to 1.00045 V. The block check
+solves its second operating points after a reset too, and holds VREF at 27 C
+and at the worst temperature within 0.1 mV of the bench at every corner.
 
 Rows before and after extraction
 --------------------------------

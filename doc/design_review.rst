@@ -204,9 +204,9 @@ Findings
      - Minor
      - The start-up transients stop a fixed time after settling, and every
        run is counted in the CI budget.
-     - The fast start-up run stops at 160 us and the slow one 150 us after
-       its ramp. The block run's sign-off took about 10 minutes on 8 cores
-       and 60 minutes of CPU time.
+     - The fast start-up run stops at 90 us and the slow one 50 us after
+       its ramp. The guide "CI run time and budget" counts every run of
+       the block's sign-off on two processors, as finding L12 asks.
    * - m9
      - The primitives row for a dVEB of 51 to 57 mV passed W0p68 units by
        only 0.3 mV, since their ideality is 1.055, and it could not catch a
@@ -256,11 +256,12 @@ The primitives part, the guard rings, the sizing issue and the block layout are 
 Later findings
 --------------
 
-The review's section "Later findings" holds five more. L1 was found by a
-random draw of one-unit moves on the four built primitive cells, L2 by a
-random draw of layout mutants on the eight device cells, L3 by reading the
-printed list of open items, and L4 and L5 by running the layout check on the
-kit's own cells.
+The review's section "Later findings" holds more. L1 was found by a random
+draw of one-unit moves on the four built primitive cells, L2 by a random draw
+of layout mutants on the eight device cells, L3 by reading the printed list of
+open items, L4 and L5 by running the layout check on the kit's own cells, and
+L12 by timing ``.ci/run`` on a fresh clone pinned to two processors. The table
+below holds the findings whose repair has landed.
 
 .. list-table::
    :header-rows: 1
@@ -335,6 +336,27 @@ kit's own cells.
        only, with no centroid line. A cell whose mark is deleted is
        compared with nothing, so a moved finger in it passes. That case
        stays listed as an expected failure.
+   * - L12
+     - CI on two cores ran past the project's bound of 60 minutes and past
+       the CI runner's stop at 120. A fresh clone pinned to two processors
+       took 130 min 51 s, with 256 CPU minutes of ngspice on the extracted
+       block, before the rejection pairs, jitter, rail and model benches
+       exist. The time step is no lever, since 100 ns diverges on the
+       extracted block with no ngspice error.
+     - Each transient starts the ring at its operating point and is
+       measured over five whole periods, the drift bench solves its
+       operating points every 5 C, and the stretch rows of the bandgap
+       alone and the ring alone run outside CI by ``make parts``. Every
+       transient reader voids a run whose ring node or VREF leaves the
+       rails by more than 0.3 V. The run seconds of each bench and the
+       budget for the benches to come are kept in a guide, and
+       ``.ci/run`` prints its processor count and its time.
+     - The guide "CI run time and budget", with the timed two-processor
+       run, each bench's run seconds and the figures before and after
+       each change. The rail cases in ``tests/test_block_figures.py``,
+       one just inside and one just outside each rail, a diverged ring
+       node, a supply run held to its own supply and a file without a
+       ring node.
 
 Cases from the second review of the plan
 ----------------------------------------

@@ -94,6 +94,12 @@ command with ``--schematic``, run on the working tree of the commit that adds
 this guide. The reference level comes from the extracted bandgap in the first
 and from the bandgap's schematic in the second, 1.0011 against 1.0013 V at tt.
 
+Both rows now stand in ``signoff/block_parts.toml``, and ``make parts`` runs
+them outside CI, since they gate nothing. The benches there start the ring at
+its operating point and measure five whole periods, as the guide "CI run time
+and budget" describes, so a new run gives figures that differ from the table
+below by the scatter that guide gives.
+
 .. list-table::
    :header-rows: 1
    :widths: 34 10 18 18 20

@@ -108,3 +108,83 @@ def test_command_prints_totals_and_runs(tmp_path, capsys):
     assert ",drift,1,200,200" in out
     assert "total,spec,2,202," in out
     assert ",mismatch,tt,sample 1,2" in out
+
+
+def fake_process(proc, pid, name, folder, user_ticks, system_ticks):
+    """Write one process of a fake /proc tree."""
+    entry = proc / str(pid)
+    entry.mkdir(parents=True)
+    (entry / "comm").write_text(name + "\n")
+    (entry / "cwd").symlink_to(folder)
+    fields = ["S"] + ["0"] * 10 + [str(user_ticks), str(system_ticks)] + ["0"] * 30
+    (entry / "stat").write_text(f"{pid} ({name}) " + " ".join(fields) + "\n")
+
+
+def test_watcher_reads_the_cpu_time_of_ngspice_alone(tmp_path):
+    print("a fake /proc with an ngspice of 300 user and 100 system ticks beside a python")
+    proc = tmp_path / "proc"
+    fake_process(proc, 101, "ngspice", tmp_path, 300, 100)
+    fake_process(proc, 102, "python3", tmp_path, 900, 0)
+    ticks = os.sysconf("SC_CLK_TCK")
+    assert run_time.process_times(proc) == {"101": (str(tmp_path), pytest.approx(400 / ticks))}
+
+
+def test_watcher_writes_its_file_when_the_stop_file_appears(tmp_path):
+    print("a watcher started with its stop file already written")
+    proc = tmp_path / "proc"
+    fake_process(proc, 7, "ngspice", tmp_path, 50, 50)
+    (tmp_path / "stop").write_text("")
+    assert run_time.watch(tmp_path / "cpu.csv", tmp_path / "stop", proc=proc) == 1
+    assert (tmp_path / "cpu.csv").read_text().splitlines()[0] == "pid,folder,cpu_seconds"
+
+
+def write_cpu(path, rows):
+    path.write_text("pid,folder,cpu_seconds\n" + "".join(f"{pid},{folder},{seconds}\n" for pid, folder, seconds in rows))
+
+
+def test_cpu_of_a_command_bench_counts_in_its_run_folder(tmp_path):
+    print("two decks of a command bench, run in sub-folders of its run folder")
+    run = tmp_path / "spec" / "resistor_tc" / "tt"
+    write_run(run, 400.0, "command.log.cmd", "command.log", "drift/drift.out")
+    (run / "probe").mkdir()
+    write_cpu(tmp_path / "cpu.csv", [(1, run / "probe", 2.5), (2, run / "drift", 300.0)])
+    records = run_time.collect(tmp_path, run_time.read_cpu(tmp_path / "cpu.csv"))
+    assert records[0]["cpu"] == pytest.approx(302.5)
+
+
+def test_run_that_the_watcher_missed_fails(tmp_path):
+    print("a run folder of which the watcher's file says nothing")
+    write_run(tmp_path / "spec" / "drift" / "tt", 100.0)
+    write_cpu(tmp_path / "cpu.csv", [(1, tmp_path, 5.0)])
+    with pytest.raises(run_time.RunTimeError, match="saw no ngspice"):
+        run_time.collect(tmp_path, run_time.read_cpu(tmp_path / "cpu.csv"))
+
+
+@pytest.mark.parametrize("text, message", [
+    ("pid,folder,cpu_seconds\n1,/x,1.2.3\n", "not a number"),
+    ("pid,where,seconds\n1,/x,1.0\n", "not a watcher's file"),
+    ("", "not a watcher's file"),
+])
+def test_garbled_cpu_file_fails(tmp_path, text, message):
+    print(f"a watcher's file that reads {text!r}")
+    (tmp_path / "cpu.csv").write_text(text)
+    with pytest.raises(run_time.RunTimeError, match=message):
+        run_time.read_cpu(tmp_path / "cpu.csv")
+
+
+def test_missing_cpu_file_fails(tmp_path):
+    print("a watcher's file that was never written")
+    with pytest.raises(run_time.RunTimeError, match="not found"):
+        run_time.read_cpu(tmp_path / "cpu.csv")
+
+
+def test_cpu_table_prints_cpu_seconds(tmp_path, capsys):
+    print("a drift run of 200 s that took 150 CPU seconds")
+    run = tmp_path / "spec" / "drift" / "tt"
+    write_run(run, 200.0)
+    write_cpu(tmp_path / "cpu.csv", [(1, run, 150.0)])
+    assert run_time.main([str(tmp_path), "--cpu", str(tmp_path / "cpu.csv"), "--runs"]) == 0
+    out = capsys.readouterr().out
+    assert "fault,bench,runs,cpu,longest" in out
+    assert ",drift,1,150,150" in out
+    assert ",drift,tt,27 C,200,150" in out

@@ -39,6 +39,10 @@ tools with pip, once.
 | `make` | draws every catalogued cell into `build/gds/`, sizes the block into `build/design/sizes.json`, and runs `signoff run signoff/primitives.toml` and `signoff run signoff/bandgap_vco.toml` |
 | `make test` | builds the same, runs the tests and the layout check, both sign-offs, the PNP and mirror hand checks, the VREF spread from its parts and the block's second measures |
 
+`make parts` holds the bandgap alone and the ring alone to the project's stretch rows, which gate
+nothing and run outside CI. The guide "CI run time and budget" under `doc/` gives the run time of
+`.ci/run` on two and on eight cores and the share of it that each bench takes.
+
 `make cells` types out the schematics in `cells/` again, the primitives from the catalogue and
 the block from `cells/bandgap_vco.sizes.json`. `make sizes` first copies a fresh sizing into that
 file. Tests fail when the committed sizes differ from a fresh sizing or the committed schematics
@@ -301,7 +305,7 @@ CLK.
 
 | Bench | Figures | What it does |
 |---|---|---|
-| `benches/drift.sp` | `vref_drift_pct`, `freq_drift_pct`, `startup_leak_na` | an operating point solved afresh at each degree from -25 to 80 C, then one transient at each of -25, 0, 27, 55 and 80 C |
+| `benches/drift.sp` | `vref_drift_pct`, `freq_drift_pct`, `startup_leak_na` | an operating point solved afresh every 5 C from -25 to 80 C and at 27 C, then one transient at each of -25, 0, 27, 55 and 80 C |
 | `benches/mismatch.sp` | `vref_v` | the operating point of one mismatch sample, with gmin stepping allowed, since a few samples solve by nothing else |
 | `benches/psrr.sp` | `psrr_10k_db`, `psrr_1m_db` | a unit AC source on VDD |
 | `benches/supply.sp` | `freq_shift_pct` | transients at 1.71, 1.8 and 1.89 V in one run |
@@ -310,16 +314,28 @@ CLK.
 | `python3 -m latwick.characterisation.resistor_tc` | `probe_ratio_cold`, `probe_ratio_hot`, `vref_drift_pct`, `freq_drift_pct` | the drift bench with the res_xhigh_po coefficients restored |
 | `benches/headroom.sp` | tail, pair and mirror voltages | the operating point at 1.71 V, judged by no row |
 
-Each transient ramps VDD in 1 us, waits 40 us and measures the next 60 us. The frequency is
-timed over whole periods on the slow falling edge of the first ring node, and the clock must give
-as many edges. `latwick.characterisation.block` reads each bench's waveforms and prints its figures.
-When the ring does not run, the drift bench still prints `vref_drift_pct` and leaves
-`freq_drift_pct` out, so that its row fails.
+The drift, supply and current benches start each transient from the block's operating point, and
+a switch pulls the first ring node to ground through 10 kOhm for 100 ns, so that the ring runs at
+once. Each
+figure is taken over five whole periods from the first falling edge after 20 us, and each
+transient ends at 70 us, which holds six periods at the slowest corner. The frequency is timed on
+the slow falling edge of the first ring node, and the clock must give as many edges.
+`latwick.characterisation.block` reads each bench's waveforms and prints its figures. When the ring
+does not run, the drift bench still prints `vref_drift_pct` and leaves `freq_drift_pct` out, so
+that its row fails. The drift bench also leaves the frequency out where VREF over the measured
+periods lies more than 1 % from the operating point at the same temperature, since the block has
+then settled in another state.
+
+Every reader of a transient fails the run when a ring node or VREF leaves the range from -0.3 V to
+the supply plus 0.3 V anywhere in the waveform. A transient of the extracted block that diverges
+can run its ring nodes at tens of volts with no ngspice error, so such a run gives no figure.
 
 The start-up bench holds the final VREF within 1 % of the DC operating point and the final
-frequency within 2 % of the drift bench's own measure at the same corner and temperature. Its
-settle time is counted from the end of the ramp to the start of the last period after which every
-period stays within both bands, and it is 0 when the block has settled before the ramp ends.
+frequency within 2 % of five whole periods of its fast run from 40 us on. The final values are
+taken over the last five periods after the ramp. The fast run ends at 90 us and the slow run 50 us
+after its ramp. The settle time is counted from the end of the ramp to the start of the last period
+after which every period stays within both bands, and it is 0 when the block has settled before the
+ramp ends.
 
 ngspice drops the temperature coefficients of res_xhigh_po, whose value is an expression. The
 `resistor_tc` bench writes signoff's header again with its resistor include pointed at a copy of
@@ -359,9 +375,10 @@ the load node and VDD, and VREF's between VSS and the bias line, because wire ca
 gate line to a quiet net costs supply rejection, as the guide "Bandgap layout results" shows.
 
 The layout check passes on `bandgap.gds` with six matched sets. `signoff/bandgap_vco.toml` gives
-the bandgap its layout with `parasitics = "rc"`, and the project's stretch rows `bandgap_vref_*`
-hold the bandgap alone after extraction on the benches `benches/bandgap_drift.sp`,
-`benches/bandgap_psrr.sp` and `benches/bandgap_mismatch.sp`. VREF there carries the ring's control
+the bandgap its layout with `parasitics = "rc"`. The project's stretch rows `bandgap_vref_*` in
+`signoff/block_parts.toml`, which `make parts` runs outside CI, hold the bandgap alone after
+extraction on the benches `benches/bandgap_drift.sp`, `benches/bandgap_psrr.sp` and
+`benches/bandgap_mismatch.sp`. VREF there carries the ring's control
 filter as its load. `benches/write_bandgap_benches.py` types out the three benches from the sizes.
 The guide "Bandgap layout results" under `doc/` gives the floorplan, where the area goes, and these
 rows after extraction beside the same benches on the schematic.
@@ -380,12 +397,14 @@ surrounds the whole ring. CLK, VDD and VSS are labelled on met3 at the top left,
 the right end, and each ring node carries its name on met2 so that a bench can probe it.
 
 The layout check passes on `ring_vco.gds`. `signoff/bandgap_vco.toml` gives the ring its layout
-with `parasitics = "rc"`, and the project's stretch rows `ring_freq_drift` and `ring_freq_supply`
-hold the ring alone after extraction on `benches/ring_drift.sp` and `benches/ring_supply.sp`. Both
-benches take the bandgap's VREF at 27 C for the run's corner, switch the bandgap off and hold that
-VREF on the ring from a bench source. `python3 -m latwick.characterisation.ring_capacitance NETLIST
-EXTRACTED SCHEMATIC` holds the ring's frequency shift on extraction within 30 % of the shift that
-f = I / (N C dV) gives for the wire capacitance that the extraction adds to each ring node. The
+with `parasitics = "rc"`. The project's stretch rows `ring_freq_drift` and `ring_freq_supply` in
+`signoff/block_parts.toml`, which `make parts` runs outside CI, hold the ring alone after extraction
+on `benches/ring_drift.sp` and `benches/ring_supply.sp`. Both benches take the bandgap's VREF at
+27 C for the run's corner, switch the bandgap off and hold that VREF on the ring from a bench
+source. `python3 -m latwick.characterisation.ring_capacitance NETLIST EXTRACTED SCHEMATIC` holds
+the frequency shift on extraction within 30 % of the shift that f = I / (N C dV) gives for the wire
+capacitance that the extraction adds to each ring node. `make test` gives it the 27 C frequency of
+the drift bench at tt on the extracted block and on the block's schematic. The
 guide "Ring VCO layout results" under `doc/` gives these results beside the schematic.
 
 ## Whole block layout
