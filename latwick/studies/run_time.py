@@ -157,7 +157,7 @@ def point(record):
         parts.append(f"{record['vdd']} V")
     if record["sample"]:
         parts.append(f"sample {record['sample']}")
-    return ", ".join(parts) or "27 C"
+    return " ".join(parts) or "27 C"
 
 
 def print_tables(records, per_run):

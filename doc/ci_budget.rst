@@ -1,0 +1,486 @@
+CI run time and budget
+======================
+
+This guide tells you how long ``.ci/run`` takes on a machine with two
+processors, where that time goes, and how much of the project's bound of 60
+minutes is left for the benches that the block still needs. The CI runner stops
+any run at 120 minutes, so a CI that only fits on a large machine would block
+every change made on a small one.
+
+How a run spends its time
+-------------------------
+
+Nearly all of the time is ngspice on the extracted block. The extracted top
+cell holds 8930 wire resistors, 7536 of them in a dense mesh on VSS, and 136
+res_xhigh_po units whose body resistance the kit writes as a function of the
+voltages across it. A transient takes at most 50 ns a step, so every
+microsecond costs about 20 time points whatever the ring does, and each point
+costs about four Newton iterations. In a 20 us profile of the tt netlist, 3.9 s
+of 6.5 s went to loading the devices and 1.5 s to factoring the matrix. The
+cost therefore follows the simulated time, at about 0.28 CPU seconds a
+microsecond on this machine, and the time step is not a lever: a step of 100 ns
+diverges on the extracted block with no ngspice error.
+
+Runs behind the figures
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 40 22
+
+   * - Run
+     - Commit
+     - What was run
+     - Result
+   * - A
+     - "Record the block's run time, and bring the review and the
+       configuration's notes up to the laid-out block"
+     - ``CI=true taskset -c 0,1 bash .ci/run`` on a fresh clone with an empty
+       HOME, as the repair issue "CI within 60 minutes on a two-core machine,
+       with a budget for the benches still to come" records it
+     - exit 0 in 130 min 51 s on two processors, 35 min 53 s on eight
+   * - B
+     - the same commit
+     - ``signoff run signoff/bandgap_vco.toml`` in a clone on eight
+       processors, beside other simulations
+     - ``SIGNOFF OPEN`` in 26 min 41 s, the figures before each change
+   * - C
+     - "Measure each transient over five whole periods of a ring started at
+       once, solve the drift bench's operating points every 5 C, and run the
+       stretch rows of the bandgap and the ring alone outside CI"
+     - ``.ci/run`` on a fresh clone with an empty HOME, pinned to two
+       processors by ``taskset -c 0,1``
+     - exit 2 in 39 min 2 s. The fault ``r2_halved`` was not caught, because a
+       4 uA kick drove the first ring node to -0.392 V at ff and the rail
+       check voided that run
+   * - D
+     - "Start each ring through a switch to ground, hold each operating point
+       to the line through the two before it, and watch the CPU time of every
+       ngspice run in CI"
+     - the same as run C
+     - exit 0 in 40 min 29 s, the figures after each change
+   * - E
+     - the commit that adds this guide
+     - ``.ci/run`` on a fresh clone with an empty HOME on eight processors
+     - see the section "Whole CI"
+   * - S
+     - the extracted tt netlist of run B
+     - ngspice alone, 300 us transients at -25, 27 and 80 C, the ring started
+       by the 1 us supply ramp and by the switch, and 70 us transients of
+       netlists with fewer guard ring contacts, two at a time on two pinned
+       processors
+     - the scatter and the layout figures below
+
+Whole CI
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Part of ``.ci/run``
+     - Run A, two processors
+     - Run D, two processors
+     - Run E, eight processors
+   * - Install, build, tests, layout check, primitives and hand checks
+     - about 5 min
+     - 2 min 38 s
+     -
+   * - Block sign-off, specification rows
+     - 6042 s
+     - 1768 s
+     -
+   * - Block sign-off, the four faults
+     - 1532 s
+     - 406 s
+     -
+   * - Block check, schematic drift run and ring capacitance check
+     -
+     - 1 min 36 s
+     -
+   * - Whole run
+     - 130 min 51 s
+     - 40 min 29 s
+     -
+
+Run D spent 4203 CPU seconds in ngspice, of which the block's specification rows
+took 3345 and its two simulated faults 669. The block sign-off kept both
+processors 95 % busy in its specification phase.
+
+``.ci/run`` watches every ngspice process while ``make test`` runs, with
+``python3 -m latwick.studies.run_time build --watch``, and prints the CPU seconds
+of each run of the block's benches and faults at its end. The watcher reads each
+process's CPU time every 0.2 s, so a run loses up to 0.2 s. It names the run
+folder by the process's working folder, and a command bench's decks count in
+the run that started them. As a check by hand, the specification phase of run D
+took 1768 s on two processors, which holds 3536 processor seconds, and the
+watcher counted 3345 CPU seconds in its runs, 95 % of them.
+
+CPU seconds of each bench
+-------------------------
+
+Each cell holds the CPU seconds of one run in run D, at the corner of its column.
+The drift and resistor_tc benches sweep their temperatures inside one run, and
+each mismatch cell sums 40 samples. The faults run only the drift bench, since
+each must fail ``spec:vref_drift``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 28 14 14 14
+
+   * - Bench or fault
+     - Temperature and supply
+     - tt
+     - ss
+     - ff
+   * - startup
+     - -25 C
+     - 111
+     - 110
+     - 163
+   * -
+     - 27 C
+     - 113
+     - 128
+     - 135
+   * -
+     - 80 C
+     - 114
+     - 119
+     - 132
+   * - resistor_tc
+     - -25 to 80 C
+     - 163
+     - 170
+     - 202
+   * - drift
+     - -25 to 80 C
+     - 117
+     - 107
+     - 130
+   * - supply, three supplies in one run
+     - -25 C
+     - 62
+     - 58
+     - 116
+   * -
+     - 27 C
+     - 57
+     - 54
+     - 66
+   * -
+     - 80 C
+     - 54
+     - 51
+     - 64
+   * - current
+     - -25 C, 1.71, 1.8 and 1.89 V
+     - 22, 22, 26
+     - 18, 19, 19
+     - 29, 36, 44
+   * -
+     - 27 C, 1.71, 1.8 and 1.89 V
+     - 21, 21, 18
+     - 17, 18, 18
+     - 22, 21, 24
+   * -
+     - 80 C, 1.71, 1.8 and 1.89 V
+     - 16, 18, 20
+     - 17, 16, 15
+     - 19, 21, 24
+   * - mismatch
+     - 27 C, 40 samples
+     - 41
+     - 62
+     - 40
+   * - psrr
+     - -25, 27 and 80 C
+     - 1, 2, 1
+     - 2, 2, 2
+     - 1, 1, 2
+   * - fault r2_halved, drift bench
+     - -25 to 80 C
+     - 124
+     - 107
+     - 158
+   * - fault pnp_ratio_one_to_one, drift bench
+     - -25 to 80 C
+     - 88
+     - 85
+     - 106
+
+By bench the specification rows took 1125 CPU seconds in startup, 582 in
+supply, 578 in current, 535 in resistor_tc, 354 in drift, 157 in mismatch and
+14 in psrr, and the faults 390 in r2_halved and 280 in pnp_ratio_one_to_one.
+Run A took 3121, 1039, 1447, 1993, 853, 193, 16, 2023 and 1486 run seconds in
+the same benches, and 3210 more in the stretch rows of the bandgap alone and the
+ring alone. Its run seconds were read from file times, with two simulations on
+each of two processors in the fault phase, so its fault figures count about
+twice their CPU time.
+
+What changed
+------------
+
+Each change leaves every corner, temperature, supply point, sample, fault, time
+step, start-up ramp and the extraction with ``parasitics = "rc"`` as it was, and
+every row of the locked table is judged as before.
+
+The stretch rows of the bandgap alone and of the ring alone gate nothing and
+came before the whole block was laid out. They moved to
+``signoff/block_parts.toml``, which ``make parts`` runs outside CI with
+``signoff sim``. The ring capacitance check, which CI still runs, now takes the
+frequency shift of the whole block's drift bench at tt and 27 C between the
+extracted block and its schematic. In run D it found 42.4 fF of wire on each
+ring node against a load of 495 fF, a shift of -7.89 % by hand against -8.10 %
+measured, from 200.343 kHz on the schematic to 184.120 kHz extracted.
+
+The drift bench solved an operating point at every degree from -25 to 80 C,
+which is 106 points and a reset before each. It now solves one every 5 C, as
+the architecture asks, and one at 27 C, the reference, which is 23 points. The
+two drift faults took three times as long as the design because ngspice could
+not solve most of their points directly. In run B, under r2_halved at ss, 29 of
+107 points failed source stepping and fell back to ngspice's transient
+operating point, and 14 landed more than 10 mV from the point before and were
+solved again from it. In run D the same fault at ss fell back 5 times and was
+solved again 4 times. The bound for solving a point again is now 2 mV from the
+line through the two points before it, and 10 mV from a fresh point at 27 C for
+the first point.
+
+Each transient of the drift, supply and current benches ramped VDD in 1 us,
+waited 40 us and measured the next 60 us. Each now starts from the block's
+operating point, a switch pulls the first ring node to ground through 10 kOhm
+for 100 ns, and the figure is taken over five whole periods from the first
+falling edge after 20 us. The run ends at 70 us, which holds five periods after
+20 us down to about 120 kHz, against 138 kHz at ss and 80 C. The drift bench
+keeps the switch open while it solves its operating points, since ngspice's
+last resort for an operating point is a transient of its own in which the pulse
+would start the ring. A current pulse of 4 uA for 100 ns, used in run C, drove
+the ring node to -0.392 V under r2_halved at ff, so the switch took its place.
+
+The start-up bench keeps its 1 us and 1 ms ramps and its time step. Its fast run
+now ends at 90 us in place of 160 us, and its reference frequency is five whole
+periods from 40 us on. Its slow run ends 50 us after the ramp in place of 150 us,
+and its final values are the five periods after the ramp.
+
+Every reader of a transient now fails the run when a ring node or VREF leaves
+the range from -0.3 V to the supply plus 0.3 V, and every transient file holds
+the five ring nodes and VREF from 0 s on. The start-up bench's fast ramp lifts
+VREF to 1.24 V at ff and 80 C before it settles, inside that range.
+
+Scatter of a settled transient
+------------------------------
+
+The runs S show how far a settled figure moves with no change to the block.
+Over 300 us of one run, the frequency over five whole periods moves from one
+window to the next by up to 0.07 %, and the average current by up to 3.6 %. The
+settled state also depends on how the ring started. Started by the supply ramp,
+the block runs at 27 C with VREF at 1.001069 V and 184.18 to 184.23 kHz, and
+started by the switch at its operating point with VREF at 1.000974 V and 184.09
+to 184.14 kHz. Neither moves over 300 us. At 80 C both starts end at the same
+VREF of 0.998518 V. The band that both starts span is 187.44 to 187.61 kHz at
+-25 C, 184.09 to 184.23 kHz at 27 C and 182.06 to 182.14 kHz at 80 C. A start by
+a current pulse, tried before the switch, ran at 181.98 to 182.06 kHz at 80 C.
+
+Figures before and after, at tt
+-------------------------------
+
+Run B gives the figures before and run D the figures after. Each row names the
+scatter that the runs S give for it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 15 15 15 25
+
+   * - Figure
+     - Before
+     - After
+     - Move
+     - Scatter
+   * - Frequency at -25 C, drift bench
+     - 187.546 kHz
+     - 187.547 kHz
+     - +0.001 %
+     - 187.44 to 187.61 kHz
+   * - Frequency at 27 C, drift bench
+     - 184.197 kHz
+     - 184.120 kHz
+     - -0.042 %
+     - 184.09 to 184.23 kHz
+   * - Frequency at 80 C, drift bench
+     - 182.064 kHz
+     - 181.986 kHz
+     - -0.043 %
+     - 182.06 to 182.14 kHz, and from 181.98 kHz with a current pulse
+   * - freq_drift_pct
+     - 1.818 %
+     - 1.862 %
+     - +0.044 points
+     - 1.74 to 1.91 % from the bands at -25 and 27 C
+   * - vref_drift_pct
+     - 0.2563 %
+     - 0.2543 %
+     - -0.0020 points
+     - 0.01 points, from the 0.1 mV to which a fresh operating point solves
+   * - freq_shift_pct at -25, 27 and 80 C
+     - 0.236, 0.612, 0.894 %
+     - 0.275, 0.587, 0.901 %
+     - +0.039, -0.025, +0.007 points
+     - about 0.1 points, twice the window scatter of one frequency
+   * - idd_ua at 1.8 V and -25, 27 and 80 C
+     - 3.545, 4.084, 4.663 uA
+     - 3.554, 4.070, 4.729 uA
+     - +0.25, -0.34, +1.42 %
+     - 2.2 to 3.6 % from window to window
+   * - idd_ua, largest move over the nine points
+     - 3.630 uA at -25 C and 1.89 V
+     - 3.684 uA
+     - +1.50 %
+     - 2.2 to 3.6 %
+   * - settle_fast_us at -25, 27 and 80 C
+     - 20.997, 20.219, 19.488 us
+     - the same
+     - none
+     - none, the fast run is unchanged up to 90 us
+   * - settle_slow_us
+     - 0 us
+     - 0 us
+     - none
+     - none
+   * - resistor_tc vref_drift_pct
+     - 0.2479 %
+     - 0.2479 %
+     - none
+     -
+   * - resistor_tc freq_drift_pct
+     - 1.033 %
+     - 0.979 %
+     - -0.054 points
+     - about 0.1 points, as freq_drift_pct
+   * - vref_sigma and the AC rejection rows
+     - 0.0060, 41.74 dB at 10 kHz
+     - the same
+     - none
+     - unchanged benches
+
+Every figure after lies inside its scatter. At ss and ff the largest moves in
+the same two runs are 4.1 % in idd_ua at ff, -25 C and 1.89 V, 0.079 points in
+freq_drift_resistor_tc at ff and 0.056 points in freq_shift_pct at ss and 80 C.
+A run S at ff, -25 C and 1.89 V moves its current from 4.30 to 4.62 uA and its
+frequency by 0.26 % from window to window, which holds the current's 4.39 uA
+before and 4.57 uA after. No run S was made at ss. The two faults are caught as before. Under
+pnp_ratio_one_to_one the ring does not run and vref_drift_pct reads 8.72 to 9.19 %
+against 8.72 to 9.20 % in run B. Under r2_halved it reads 5.35 % at ff, and
+73.2 and 87.7 % at ss and tt, where a cold operating point of the faulty block
+still lands on another DC solution after it is solved again.
+
+Stretch rows outside CI
+-----------------------
+
+``make parts`` ran in the clone of run D on eight processors in 7 min 24 s.
+The bandgap's benches are unchanged, and the ring's benches start the ring at its
+operating point as the block's do.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 18 32 20
+
+   * - Row
+     - Bound
+     - Worst, where
+     - Run B
+   * - bandgap_vref_drift
+     - at most 1 %
+     - 0.2607 % at ss
+     - 0.2607 %
+   * - bandgap_vref_psrr_10k
+     - at least 40 dB
+     - 44.78 dB at ss and 80 C
+     - 44.78 dB
+   * - bandgap_vref_psrr_1m
+     - at least 20 dB
+     - 24.68 dB at ff and 80 C
+     - 24.68 dB
+   * - bandgap_vref_sigma
+     - at most 0.01
+     - 0.00726 at ss
+     - 0.00726
+   * - ring_freq_drift
+     - at most 8 %
+     - 2.830 % at ff
+     - 2.822 %
+   * - ring_freq_supply
+     - at most 2 %
+     - 1.015 % at ff and 80 C
+     - 1.050 %
+
+Budget on two processors
+------------------------
+
+The bound is 60 minutes, or 3600 s, of which run D used 2429 s. The remaining
+1171 s hold about 2225 CPU seconds at the 95 % load that the block sign-off
+keeps on two processors. Each share below is estimated from run D at 0.28 CPU
+seconds a simulated microsecond with the ring running, which the current bench
+gives (578 CPU seconds over 27 runs of 70 us, less about 2 s a run for loading
+the netlist and its operating point), and 1.3 times that where trnoise sources
+or the timer's logic add time points and devices.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 48 15 15
+
+   * - Item
+     - How it is reckoned
+     - CPU seconds
+     - Wall time
+   * - Run D as it stands
+     - measured
+     - 4203 in ngspice
+     - 2429 s
+   * - Rejection pairs of the psrr bench
+     - 3 corners, 3 temperatures and 2 phases, 18 runs of 20 us settling and
+       one whole period of the 10 kHz tone, with both tones in one run:
+       18 x (2 + 120 x 0.28)
+     - 641
+     - 337 s
+   * - Jitter bench
+     - one run at tt of 100 whole periods after 20 us, 520 us at 1.3 times
+       the cost, and a static check of the trnoise sizing
+     - 211
+     - 111 s
+   * - Rail bench
+     - 3 corners of idle and counting at -25, 27 and 80 C, 18 cases of at most
+       200 us at 1.3 times the cost: 18 x (2 + 200 x 0.28 x 1.3)
+     - 1346
+     - 708 s
+   * - Model bench
+     - 3 corners of 23 operating points, as the drift bench takes 27 s for them,
+       and 7 transients of 70 us for the frequency at five temperatures and two
+       more supplies
+     - 535
+     - 282 s
+   * - Whole CI with the benches to come
+     -
+     - 6936
+     - 3867 s, 64 min 27 s
+
+The benches to come do not fit as they are reckoned here. They miss by about
+4.5 minutes, or 510 CPU seconds. Each of these would close it, and none is
+taken here.
+
+* Guard rings contacted every 10 um in place of at the minimum pitch, with every
+  ring still closed and contacted on each side. The extracted block then holds
+  3594 wire resistors in place of 8930, and a 70 us transient ran 12 % faster in
+  the runs S (14.6 s against 16.6 s, two at a time). Over the 6900 CPU seconds
+  above that saves about 800. One contact a side saves 23 % and a netlist with
+  VSS merged whole 30 %, but those weaken the rings or change what is signed off.
+  The layout check, DRC and LVS of every cell must be run again after such a
+  change, and the primitives are signed off on their own rings.
+* Rail cases of 100 us in place of 200 us, which still hold about 11 whole
+  periods at ss after 20 us of settling, save about 650 CPU seconds.
+* A rejection pair over one tone period is already counted. Four whole periods
+  of the 10 kHz tone, as the rejection issue first measured, would add about
+  1500 CPU seconds, so that bench must stay at one period or share its runs.
+
+A slower machine stretches every figure here. A run of one bench took 1.1 to
+1.7 times as long in run A as in run B, so run D would take 45 to 69 minutes on
+run A's machine.

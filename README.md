@@ -132,6 +132,14 @@ ss and ff, with the pair offsets beside them.
 Each prints one line per group or figure and ends in PASS or FAIL. A missing or unreadable input
 ends in ERROR with exit status 2.
 
+Two studies print figures with no verdict. They too end in ERROR with exit status 2 on a missing
+or unreadable input.
+
+| Command | What it prints |
+|---|---|
+| `python3 -m latwick.studies.run_time FOLDER --cpu FILE --runs` | the run and CPU seconds of every bench and fault run of a sign-off folder, from the file that `--watch FILE` writes while the runs go on; `.ci/run` prints it for the block |
+| `python3 -m latwick.studies.window_scatter FILE --columns NAMES --start T --periods N` | how the frequency and the average current of a transient move from one window of N whole periods to the next, which the guide "CI run time and budget" uses as the scatter of a figure |
+
 A matched set is what one matched primitive drew, its units, fingers and dummies. Each matched
 primitive marks its own top cell with the text `latwick_matched_set` on the text layer 83/44, which
 no DRC or LVS deck reads, and the check finds every set through that mark in the GDS, wherever the
