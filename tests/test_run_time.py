@@ -75,21 +75,13 @@ def test_garbled_run_name_fails(tmp_path):
         run_time.collect(tmp_path)
 
 
-def test_run_without_a_log_fails(tmp_path):
-    print("a run folder whose ngspice never wrote its log")
+@pytest.mark.parametrize("name, message", [("run.log.cmd", "no run log"), ("run.log", "0 command files")])
+def test_run_with_only_one_of_its_files_fails(tmp_path, name, message):
+    print(f"a run folder that holds only {name}")
     folder = tmp_path / "spec" / "drift" / "tt"
     folder.mkdir(parents=True)
-    (folder / "run.log.cmd").write_text("ngspice -b run.sp\n")
-    with pytest.raises(run_time.RunTimeError, match="no run log"):
-        run_time.collect(tmp_path)
-
-
-def test_run_without_a_command_file_fails(tmp_path):
-    print("a run folder with a log and no command file")
-    folder = tmp_path / "spec" / "drift" / "tt"
-    folder.mkdir(parents=True)
-    (folder / "run.log").write_text("done\n")
-    with pytest.raises(run_time.RunTimeError, match="0 command files"):
+    (folder / name).write_text("ngspice -b run.sp\n")
+    with pytest.raises(run_time.RunTimeError, match=message):
         run_time.collect(tmp_path)
 
 
