@@ -18,8 +18,8 @@ microsecond costs about 20 time points whatever the ring does, and each point
 costs about four Newton iterations. In a 20 us profile of the tt netlist, 3.9 s
 of 6.5 s went to loading the devices and 1.5 s to factoring the matrix. The
 cost therefore follows the simulated time, at about 0.28 CPU seconds a
-microsecond on this machine, and the time step is not a lever: a step of 100 ns
-diverges on the extracted block with no ngspice error.
+microsecond on this machine. The time step is not a lever, since a step of
+100 ns diverges on the extracted block with no ngspice error.
 
 Runs behind the figures
 -----------------------
@@ -60,15 +60,15 @@ Runs behind the figures
      - the same as run C
      - exit 0 in 40 min 29 s, the figures after each change
    * - E
-     - the commit that adds this guide
+     - "Fold the two one-file run folder tests into one"
      - ``.ci/run`` on a fresh clone with an empty HOME on eight processors
-     - see the section "Whole CI"
+     - exit 0 in 16 min 47 s
    * - S
-     - the extracted tt netlist of run B
-     - ngspice alone, 300 us transients at -25, 27 and 80 C, the ring started
-       by the 1 us supply ramp and by the switch, and 70 us transients of
-       netlists with fewer guard ring contacts, two at a time on two pinned
-       processors
+     - the extracted block of run B
+     - ngspice alone. 300 us transients at tt and -25, 27 and 80 C and at ff,
+       -25 C and 1.89 V, the ring started by the 1 us supply ramp, by the switch
+       and by a current pulse, and 70 us transients at tt of netlists with
+       fewer guard ring contacts, two at a time on two pinned processors
      - the scatter and the layout figures below
 
 Whole CI
@@ -82,30 +82,28 @@ Whole CI
      - Run A, two processors
      - Run D, two processors
      - Run E, eight processors
-   * - Install, build, tests, layout check, primitives and hand checks
-     - about 5 min
-     - 2 min 38 s
-     -
    * - Block sign-off, specification rows
      - 6042 s
      - 1768 s
-     -
+     - 553 s
    * - Block sign-off, the four faults
      - 1532 s
      - 406 s
-     -
-   * - Block check, schematic drift run and ring capacitance check
-     -
-     - 1 min 36 s
-     -
+     - 257 s
+   * - Everything else, from the install to the last hand check
+     - 277 s
+     - 255 s
+     - 197 s
    * - Whole run
      - 130 min 51 s
      - 40 min 29 s
-     -
+     - 16 min 47 s
 
 Run D spent 4203 CPU seconds in ngspice, of which the block's specification rows
 took 3345 and its two simulated faults 669. The block sign-off kept both
-processors 95 % busy in its specification phase.
+processors 95 % busy in its specification phase. Run E spent 4237 CPU seconds in ngspice,
+3400 and 652 of them in the same parts, within 2 % of run D, so the CPU seconds
+below hold on either size of machine.
 
 ``.ci/run`` watches every ngspice process while ``make test`` runs, with
 ``python3 -m latwick.studies.run_time build --watch``, and prints the CPU seconds
