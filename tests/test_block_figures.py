@@ -134,11 +134,17 @@ def test_ring_node_or_vref_past_the_rails_voids_the_run(tmp_path, column, level,
             block.drift_figures(tmp_path, 1.8)
 
 
-def test_current_run_past_the_rails_is_void(tmp_path):
-    print("current run with ring5 at 40 V, as a diverged transient gives")
+@pytest.mark.parametrize("about, column, change, message", [
+    ("ring5 at 40 V after 60 us, as a diverged transient gives", 13,
+     lambda time, value: 40.0 if time > 60e-6 else value, "ring5 reaches 40.000 V"),
+    ("a ring that stops after 40 us, four whole periods after 20 us", 5,
+     lambda time, value: 1.8 if time > 40.5e-6 else value, "whole periods from 20 us, fewer than 5"),
+])
+def test_damaged_current_run_fails(tmp_path, about, column, change, message):
+    print(f"current run with {about}")
     waveforms.write_current(tmp_path, 5e-6)
-    edit_column(tmp_path / "current", 13, lambda time, value: 40.0 if time > 60e-6 else value)
-    with pytest.raises(WaveformError, match="ring5 reaches 40.000 V"):
+    edit_column(tmp_path / "current", column, change)
+    with pytest.raises(WaveformError, match=message):
         block.current_figures(tmp_path, 1.8)
 
 
@@ -158,14 +164,6 @@ def test_transient_without_a_ring_node_fails(tmp_path):
     path = tmp_path / "current"
     path.write_text("\n".join(" ".join(line.split()[:12] + line.split()[14:]) for line in path.read_text().splitlines()))
     with pytest.raises(WaveformError, match="expected 16 columns, found 14"):
-        block.current_figures(tmp_path, 1.8)
-
-
-def test_fewer_whole_periods_than_counted_fail(tmp_path):
-    print("current run whose ring stops after 40 us, four whole periods after 20 us")
-    waveforms.write_current(tmp_path, 5e-6)
-    edit_column(tmp_path / "current", 5, lambda time, value: 1.8 if time > 40.5e-6 else value)
-    with pytest.raises(WaveformError, match="whole periods from 20 us, fewer than 5"):
         block.current_figures(tmp_path, 1.8)
 
 
