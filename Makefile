@@ -47,9 +47,11 @@ cells:
 
 # check the primitives before drawing the block cells, which place them
 layout-check: $(GDS)
-	for cell in $(CELLS); do echo "layout check of $$cell"; $(PYTHON) -m latwick.checks.layout build/gds/$$cell.gds $$cell || exit 1; done
+	for cell in $(CELLS); do echo "layout check of $$cell"; \
+		$(PYTHON) -m latwick.checks.layout build/gds/$$cell.gds $$cell --rings cells/$$cell.rings.toml || exit 1; done
 	$(MAKE) $(BLOCK_GDS)
-	for cell in bandgap ring_vco bandgap_vco; do echo "layout check of $$cell"; $(PYTHON) -m latwick.checks.layout build/gds/$$cell.gds $$cell || exit 1; done
+	for cell in bandgap ring_vco bandgap_vco; do echo "layout check of $$cell"; \
+		$(PYTHON) -m latwick.checks.layout build/gds/$$cell.gds $$cell --rings cells/$$cell.rings.toml || exit 1; done
 
 signoff: build
 	signoff run signoff/primitives.toml

@@ -17,7 +17,8 @@ from the bandgap's trunk onto met2 and runs to the ring's right end, and VSS and
 VDD each jog on a 2 um met3 strap from the bandgap's trunks to the ring's supply
 pins on its bottom edge. VDD, VSS, VREF and CLK are labelled on met3 in the top
 cell. The layout check passes on the top cell with every matched set of both
-cells.
+cells, and against ``cells/bandgap_vco.rings.toml``, which lists the 55 rings of
+both cells under 25 names.
 
 Area
 ----

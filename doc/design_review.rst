@@ -259,9 +259,11 @@ Later findings
 The review's section "Later findings" holds more. L1 was found by a random
 draw of one-unit moves on the four built primitive cells, L2 by a random draw
 of layout mutants on the eight device cells, L3 by reading the printed list of
-open items, L4 and L5 by running the layout check on the kit's own cells, and
-L12 by timing ``.ci/run`` on a fresh clone pinned to two processors. The table
-below holds the findings whose repair has landed.
+open items, L4 and L5 by running the layout check on the kit's own cells, L6
+and L14 by a random draw of 60 layout mutants that could land in subcells, L11
+by reading the repair that L6 asks for, and L12 by timing ``.ci/run`` on a
+fresh clone pinned to two processors. The table below holds the findings whose
+repair has landed.
 
 .. list-table::
    :header-rows: 1
@@ -336,6 +338,53 @@ below holds the findings whose repair has landed.
        only, with no centroid line. A cell whose mark is deleted is
        compared with nothing, so a moved finger in it passes. That case
        stays listed as an expected failure.
+   * - L6
+     - A guard ring that no device needs could be removed or opened
+       unseen. In the review's draw of 60 mutants, the ring VCO's outer
+       p-tap ring cut by a 1 um slot on its right side, the own ring of the
+       Schmitt trigger's feedback nfet deleted, and the ring of its own
+       around B3 deleted all passed, because each device inside still had a
+       closer ring or its collector ring.
+     - Every ring that the project draws is listed beside its cell's
+       schematic and marked in the GDS by the function that draws it. The
+       layout check finds each listed ring as a mark, closed within its
+       band, contacted on all four sides, joined to its listed net and
+       holding its listed devices, and fails a listed ring that is not
+       found and a marked ring that is not listed. A tap shape that a gap of
+       up to 2 um would close is an open ring, marked or not.
+     - ``tests/test_ring_marks.py``: the three survivors, each failing with
+       the ring's name, and every primitive guard ring deleted and slotted
+       at both sizes beside a lone nfet in its own ring, each failing, with
+       the whole layouts passing. Hand-drawn unmarked rings with a gap of
+       1.0 and 2.0 um are reported open and one of 2.1 um is not. Every
+       built cell and block cell passes against its committed list, and the
+       kit's two PNP cells pass with no list.
+   * - L11
+     - The mark is written by the function that draws the ring, so a patch
+       that leaves the ring VCO's outer ring out of its generator also
+       leaves out its mark, and a check that reads only the marks finds
+       nothing missing.
+     - The list of rings that a cell must hold comes from the code that
+       types out the schematics, from the catalogue for the primitives and
+       from the block's sizes for the block cells, never from the layout
+       code, and the committed lists must equal a fresh write.
+     - The planted fault ``vco_outer_ring_removed`` in
+       ``signoff/bandgap_vco.toml``, on which ``make layout-check`` must
+       print that the listed ring ``ring_vco`` is not found, and the same
+       patch drawn and checked in ``tests/test_ring_marks.py``.
+   * - L14
+     - A PNP unit's own rings were seen neither by the layout check nor by
+       LVS. In the same draw, the base ring of a unit deleted, or its
+       collector ring slotted, passed, because the array's outer ring still
+       enclosed every unit, and a slot leaves both nets whole.
+     - The unit marks its base and collector rings, and each array's list
+       names them once for every unit, with the mesh and the ring around
+       the lone units as rings of their own.
+     - ``tests/test_ring_marks.py``: one unit of ``pnp_array_w3p40`` with
+       its base ring deleted, its base ring slotted and its collector ring
+       slotted, one unit of ``pnp_array_w0p68`` with its base ring deleted,
+       and ``pnp_array_bandgap`` with the ring around B3 deleted, each
+       failing.
    * - L12
      - CI on two cores ran past the project's bound of 60 minutes and past
        the CI runner's stop at 120. A fresh clone pinned to two processors

@@ -80,7 +80,12 @@ layout and ``parasitics = "rc"``. The planted fault ``vco_control_open`` leaves 
 0.5 um gap in the met2 control line between the stages and the filter. In the
 ``.ci/run`` of the commit that adds this guide, DRC, LVS and extraction with wire
 resistance passed, and LVS failed on the planted fault. The layout check passes
-with the filter array as a matched set of one group.
+with the filter array as a matched set of one group. It also finds the 25
+rings that ``cells/ring_vco.rings.toml`` lists under 13 names, the outer ring,
+the filter array's and one for each device, each marked, closed, contacted on
+all four sides and joined to its net. The planted fault ``vco_outer_ring_removed``
+draws the cell without its outer ring, and ``make layout-check`` must report
+that listed ring missing.
 
 Results
 -------

@@ -11,31 +11,37 @@ BLOCK_SIZES = Path(__file__).resolve().parents[1] / "cells" / "bandgap_vco.sizes
 # Each 4/16 mirror unit is drawn as two 2/16 fingers, as in mirror_pfet_l16
 MIRROR_FINGERS = 2
 
-# Each primitive names the functions that draw its layout and write its schematic
+# Each primitive names the functions that draw its layout, write its schematic and list its rings
 PRIMITIVES = {
     "pnp_array": {
         "draw": "latwick.primitives.pnp_array:pnp_array",
         "netlist": "latwick.primitives.pnp_array:pnp_array_netlist",
+        "rings": "latwick.primitives.pnp_array:pnp_array_rings",
     },
     "resistor_array": {
         "draw": "latwick.primitives.resistor_array:resistor_array",
         "netlist": "latwick.primitives.resistor_array:resistor_array_netlist",
+        "rings": "latwick.primitives.resistor_array:resistor_array_rings",
     },
     "mirror": {
         "draw": "latwick.primitives.mirror:mirror",
         "netlist": "latwick.primitives.mirror:mirror_netlist",
+        "rings": "latwick.primitives.mirror:mirror_rings",
     },
     "pair": {
         "draw": "latwick.primitives.pair:pair",
         "netlist": "latwick.primitives.pair:pair_netlist",
+        "rings": "latwick.primitives.pair:pair_rings",
     },
     "ptap_guard_ring": {
         "draw": "latwick.primitives.guard_rings:ptap_guard_ring",
         "netlist": "latwick.primitives.guard_rings:ptap_guard_ring_netlist",
+        "rings": "latwick.primitives.guard_rings:ptap_guard_ring_rings",
     },
     "nwell_guard_ring": {
         "draw": "latwick.primitives.guard_rings:nwell_guard_ring",
         "netlist": "latwick.primitives.guard_rings:nwell_guard_ring_netlist",
+        "rings": "latwick.primitives.guard_rings:nwell_guard_ring_rings",
     },
 }
 

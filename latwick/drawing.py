@@ -84,6 +84,13 @@ class Canvas:
         """Mark this cell as one matched set, whose units the layout check compares with each other."""
         self.label("text", tech.MATCHED_SET_TEXT, 0.0, 0.0)
 
+    def mark_ring(self, name, x1, y1, x2, y2, band):
+        """Mark a tap ring by its name, its opening's corners and its tap's width, for the layout check."""
+        if ":" in name or not name:
+            raise ValueError(f"ring name {name!r} is empty or holds a colon")
+        width, height = tech.snap(x2 - x1), tech.snap(y2 - y1)
+        self.label("text", f"{tech.RING_MARK}:{name}:{width:.3f}x{height:.3f}:{band:.3f}", x1, y1)
+
     def place(self, child, x=0.0, y=0.0, rotation=0, mirror=False):
         """Place a child cell at a point in um."""
         transform = db.DCplxTrans(1.0, rotation, mirror, x, y)

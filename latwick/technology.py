@@ -48,6 +48,11 @@ LAYERS = {
 # no DRC or LVS deck reads, so that the layout check finds each matched set in a GDS
 MATCHED_SET_TEXT = "latwick_matched_set"
 
+# Every drawn guard ring carries a text on the same layer, at the lower left corner
+# of its opening, that reads latwick_ring:NAME:WIDTHxHEIGHT:BAND. WIDTH and HEIGHT
+# are the opening's in the cell's own axes and BAND is the tap's width, all in um.
+RING_MARK = "latwick_ring"
+
 # Rule values come from the kit's KLayout deck and Magic's full rule set, the
 # stricter of the two where they differ. Lengths are in um.
 RULES = {

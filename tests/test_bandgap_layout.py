@@ -32,7 +32,7 @@ def drawn(tmp_path_factory):
 
 def test_layout_check_passes(drawn, capsys):
     print("running the layout check on the bandgap")
-    assert layout_check.main([str(drawn), "bandgap"]) == 0
+    assert layout_check.main([str(drawn), "bandgap", "--rings", str(ROOT / "cells" / "bandgap.rings.toml")]) == 0
     lines = capsys.readouterr().out.strip().splitlines()
     assert lines[-1] == "LAYOUT CHECK PASS"
     sets = sorted(line.split()[3] for line in lines if line.startswith("centroid  matched set"))

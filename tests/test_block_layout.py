@@ -1,11 +1,15 @@
 """Whole block layout tests"""
 
+from pathlib import Path
+
 import klayout.db as db
 import pytest
 
 from latwick import technology as tech
 from latwick.checks import layout as layout_check
 from latwick.layout import bandgap_vco
+
+ROOT = Path(__file__).resolve().parents[1]
 
 
 @pytest.fixture(scope="module")
@@ -23,7 +27,7 @@ def read(path):
 
 def test_layout_check_passes(drawn, capsys):
     print("running the layout check on the whole block")
-    assert layout_check.main([str(drawn), "bandgap_vco"]) == 0
+    assert layout_check.main([str(drawn), "bandgap_vco", "--rings", str(ROOT / "cells" / "bandgap_vco.rings.toml")]) == 0
     assert capsys.readouterr().out.strip().splitlines()[-1] == "LAYOUT CHECK PASS"
 
 

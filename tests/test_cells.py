@@ -13,13 +13,15 @@ ROOT = Path(__file__).resolve().parent.parent
 
 
 def test_committed_schematics_match_a_fresh_write(tmp_path):
-    print("writing every schematic afresh")
+    print("writing every schematic and ring list afresh")
     subprocess.run([sys.executable, str(ROOT / "cells" / "write_cells.py"), str(tmp_path)], check=True)
     for name in build.cell_names():
-        print(f"comparing {name}")
-        committed = ROOT / "cells" / f"{name}.spice"
-        assert committed.is_file(), f"{committed} is not committed"
-        assert (tmp_path / f"{name}.spice").read_text() == committed.read_text(), f"{name} differs from a fresh write"
+        for suffix in (".spice", ".rings.toml"):
+            print(f"comparing {name}{suffix}")
+            committed = ROOT / "cells" / f"{name}{suffix}"
+            assert committed.is_file(), f"{committed} is not committed"
+            assert (tmp_path / f"{name}{suffix}").read_text() == committed.read_text(), \
+                f"{name}{suffix} differs from a fresh write"
 
 
 def test_schematics_carry_no_multiplier():
@@ -46,6 +48,7 @@ def test_every_catalogued_primitive_names_its_functions():
         print(f"resolving {kind}")
         draw, netlist = build._primitive(kind)
         assert callable(draw) and callable(netlist)
+        assert callable(build._function(PRIMITIVES[kind]["rings"]))
 
 
 def test_every_cell_names_a_catalogued_primitive():

@@ -28,13 +28,15 @@ def test_fresh_sizing_matches_the_committed_sizes(tmp_path):
 
 
 def test_committed_block_cells_match_a_fresh_write(tmp_path):
-    print("typing out the block cells afresh")
+    print("typing out the block cells and their ring lists afresh")
     netlists.write_cells(SIZES, tmp_path)
     for cell in netlists.BLOCK_CELLS:
-        print(f"comparing {cell}")
-        committed = ROOT / "cells" / f"{cell}.spice"
-        assert committed.is_file(), f"{committed} is not committed"
-        assert (tmp_path / f"{cell}.spice").read_text() == committed.read_text(), f"{cell} differs from a fresh write"
+        for suffix in (".spice", ".rings.toml"):
+            print(f"comparing {cell}{suffix}")
+            committed = ROOT / "cells" / f"{cell}{suffix}"
+            assert committed.is_file(), f"{committed} is not committed"
+            assert (tmp_path / f"{cell}{suffix}").read_text() == committed.read_text(), \
+                f"{cell}{suffix} differs from a fresh write"
 
 
 def test_block_cells_carry_no_multiplier():

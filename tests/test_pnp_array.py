@@ -92,8 +92,9 @@ def test_bandgap_array_draws_the_lone_unit_outside_the_matched_set():
     assert len(marked) == 1
     assert flat_region(marked[0], "pnp_marker").count() == 9
     texts = [shape.text.string for shape in marked[0].shapes(layout.layer(*tech.LAYERS["text"])).each()]
-    assert texts == [tech.MATCHED_SET_TEXT]
-    assert cell.shapes(layout.layer(*tech.LAYERS["text"])).is_empty()
+    assert sorted(texts) == [tech.MATCHED_SET_TEXT, f"{tech.RING_MARK}:pnp_array_test_matched:20.350x20.350:0.410"]
+    top_texts = [shape.text.string for shape in cell.shapes(layout.layer(*tech.LAYERS["text"])).each()]
+    assert [text.split(":")[:2] for text in top_texts] == [[tech.RING_MARK, "pnp_array_test"]]
     print("  nine units in the marked set, the tenth beside it")
 
 

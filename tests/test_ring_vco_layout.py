@@ -1,6 +1,7 @@
 """Ring VCO layout tests"""
 
 import json
+from pathlib import Path
 
 import klayout.db as db
 import pytest
@@ -12,6 +13,8 @@ from latwick.drawing import new_layout
 from latwick.layout import ring_vco
 from latwick.layout.bandgap import pin_boxes
 from latwick.primitives import transistor
+
+ROOT = Path(__file__).resolve().parents[1]
 
 # Cuts and the layers that they join, with via3 on capm stitching a MIM's top plate to met4
 STACK = [("mcon", "li", "met1"), ("via", "met1", "met2"), ("via2", "met2", "met3"), ("via3", "met3", "met4"),
@@ -38,7 +41,7 @@ def read(path):
 
 def test_layout_check_passes(drawn, capsys):
     print("running the layout check on the ring VCO")
-    assert layout_check.main([str(drawn[0]), "ring_vco"]) == 0
+    assert layout_check.main([str(drawn[0]), "ring_vco", "--rings", str(ROOT / "cells" / "ring_vco.rings.toml")]) == 0
     lines = capsys.readouterr().out.strip().splitlines()
     assert lines[-1] == "LAYOUT CHECK PASS"
     sets = sorted({line.split()[3].rstrip(":") for line in lines if line.startswith("centroid  matched set")})

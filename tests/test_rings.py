@@ -70,9 +70,11 @@ def built(tmp_path_factory):
 
 @pytest.mark.parametrize("name", build.cell_names())
 def test_built_cell_passes_the_layout_check(name, built, capsys):
-    print(f"checking {name}")
-    assert layout_check.main([str(built / f"{name}.gds"), name]) == 0
-    assert capsys.readouterr().out.strip().splitlines()[-1] == "LAYOUT CHECK PASS"
+    print(f"checking {name} against its ring list")
+    assert layout_check.main([str(built / f"{name}.gds"), name, "--rings", str(ROOT / "cells" / f"{name}.rings.toml")]) == 0
+    lines = capsys.readouterr().out.strip().splitlines()
+    assert lines[-1] == "LAYOUT CHECK PASS"
+    assert any(line.startswith("listed    ") for line in lines)
 
 
 def test_resistor_array_without_its_ring_fails(tmp_path):

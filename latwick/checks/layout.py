@@ -5,16 +5,18 @@ import sys
 
 from latwick.checks import guarded
 from latwick.checks.centroid import check_centroids
-from latwick.checks.rings import check_rings
+from latwick.checks.rings import RING_NAMES, check_rings
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python3 -m latwick.checks.layout",
-        description="Check the guard rings and the common centroids of a layout.",
+        description="Check the guard rings, against the cell's ring list where given, and the common centroids "
+                    "of a layout.",
     )
     parser.add_argument("layout", help="GDS file")
     parser.add_argument("top", nargs="?", help="top cell (default: the single top cell)")
+    parser.add_argument("--rings", help="the top cell's ring list, written beside its schematic")
     arguments = parser.parse_args(argv)
 
     # run both parts, printing each failure as it is found
@@ -25,9 +27,14 @@ def main(argv=None):
         print(f"LAYOUT CHECK FAIL: {reason}", flush=True)
 
     def check():
-        rings = check_rings(arguments.layout, arguments.top)
+        rings = check_rings(arguments.layout, arguments.top, arguments.rings)
         for ring in rings.rings:
             print(ring.line(0.001))
+        for ring in rings.listed:
+            found = sum(1 for mark in rings.marks if mark.name == ring.name)
+            print(f"listed    {RING_NAMES[ring.kind]:<6s} {ring.net:<18s} {ring.name}, marked {found} of {ring.count}")
+        if arguments.rings is None:
+            print(f"listed    no ring list given, so the {len(rings.marks)} marked ring(s) are not judged")
         counted = ", ".join(f"{count} {kind}" for kind, count in rings.devices.items() if count)
         print(f"devices   {counted or 'none'}")
         for reason in rings.reasons:

@@ -1,10 +1,11 @@
 """Guard ring check"""
 
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import klayout.db as db
 
+from latwick import ring_list
 from latwick import technology as tech
 
 from latwick.checks import LayoutCheckError
@@ -16,6 +17,10 @@ RING_NAMES = {"ptap": "p-tap", "ntap": "n-tap"}
 
 # A ring's band along an opening is looked at this far out from the opening's edge, in um
 SIDE_REACH = 1.0
+
+# A tap shape that a gap of up to this many um would close into a loop is an open ring
+BRIDGED_GAP = 2.0
+IMPLANTS = {"ptap": "psdm", "ntap": "nsdm"}
 
 
 @dataclass
@@ -34,6 +39,18 @@ class Ring:
 
 
 @dataclass
+class Mark:
+    """One marked ring at one place, its opening and band in the top cell's database units."""
+
+    name: str
+    opening: db.Box
+    band: int
+
+    def where(self, dbu):
+        return microns(self.opening.p1, dbu)
+
+
+@dataclass
 class RingResult:
     """Outcome of the ring part on one top cell."""
 
@@ -42,6 +59,8 @@ class RingResult:
     rings: list
     devices: dict
     reasons: list
+    marks: list = field(default_factory=list)
+    listed: list = field(default_factory=list)
 
     @property
     def passed(self):
@@ -180,15 +199,138 @@ def check_sets(layout, cell):
     return reasons
 
 
-def check_rings(path, top=None):
-    """Check that every device sits inside a closed, contacted, labelled ring of the kind it needs,
-    and that every matched set lies whole inside the openings of one such ring.
+def read_mark(text, trans, dbu):
+    """Return the mark that a ring text names, placed in the top cell, or None with the reason it is garbled."""
+    words = text.string.split(":")
+    try:
+        _, name, size, band = words
+        width, height = (float(value) for value in size.split("x"))
+        band = float(band)
+    except ValueError:
+        return None, f"ring mark {text.string!r} is garbled, expected {tech.RING_MARK}:NAME:WIDTHxHEIGHT:BAND"
+    if not name or min(width, height, band) <= 0:
+        return None, f"ring mark {text.string!r} gives no name or an empty opening or band"
+    local = db.Box(text.x, text.y, text.x + round(width / dbu), text.y + round(height / dbu))
+    return Mark(name, trans * local, round(band / dbu)), None
 
-    Raises LayoutCheckError when the check cannot run on the layout.
+
+def find_marks(layout, cell):
+    """Return every ring mark below and in a cell at each of its places, and the reasons against garbled ones."""
+    index = layout.find_layer(*tech.LAYERS["text"])
+    if index is None:
+        return [], []
+    marks, reasons = [], []
+    shapes = cell.begin_shapes_rec(index)
+    while not shapes.at_end():
+        shape = shapes.shape()
+        if shape.is_text() and shape.text_string.startswith(f"{tech.RING_MARK}:"):
+            mark, reason = read_mark(shape.text, shapes.trans(), layout.dbu)
+            if mark is not None:
+                marks.append(mark)
+            else:
+                reasons.append(reason)
+        shapes.next()
+    return marks, reasons
+
+
+def tap_regions(layout, cell):
+    """Return the merged tap of each kind in a flat cell."""
+    tap = region(layout, cell, "tap")
+    return {kind: (tap & region(layout, cell, implant)).merged() for kind, implant in IMPLANTS.items()}
+
+
+def open_shapes(taps, dbu):
+    """Return the reasons against every tap shape that would close into a new loop if a short gap were bridged."""
+    reach = round(BRIDGED_GAP / 2 / dbu) + 1
+    reasons = []
+    for kind, tap in taps.items():
+        for polygon in tap.each():
+            closed = db.Region(polygon).sized(reach).sized(-reach)
+            if sum(piece.holes() for piece in closed.each()) > polygon.holes():
+                reasons.append(f"{RING_NAMES[kind]} tap at {microns(polygon.bbox().center(), dbu)} is an open ring: "
+                               f"a gap of up to {BRIDGED_GAP:g} um would close it")
+    return reasons
+
+
+def judge_mark(mark, ring, taps, licon, extraction, conductors, labels, devices, dbu):
+    """Return the reasons against one marked ring: closed, contacted, on its net and around its devices."""
+    label = f"ring {mark.name} at {mark.where(dbu)}"
+    opening = db.Region(mark.opening)
+    clipped = (taps[ring.kind] & (db.Region(mark.opening.enlarged(mark.band, mark.band)) - opening)).merged()
+
+    # close the band around the opening
+    if clipped.is_empty() or not (opening - clipped.holes()).is_empty():
+        return [f"{label} is no closed {RING_NAMES[ring.kind]} loop around its opening"]
+    reasons = []
+
+    # contact each side of the opening
+    for side, box in side_boxes(mark.opening, mark.band).items():
+        if (licon & db.Region(box) & clipped).is_empty():
+            reasons.append(f"{label} has no contact on the {side} side of its opening")
+
+    # join the listed net
+    net = extraction.probe_net(conductors[ring.kind], inner_point(next(clipped.each())))
+    names = net_labels(extraction, net, labels) if net is not None else set()
+    if ring.net not in names:
+        reasons.append(f"{label} is joined to {','.join(sorted(names)) or 'no labelled net'}, not to {ring.net}")
+
+    # hold the listed devices
+    for kind, needed in ring.devices.items():
+        inside = sum(1 for box in devices[kind] if not opening.covering(db.Region(box)).is_empty())
+        if inside < needed:
+            reasons.append(f"{label} holds {inside} {kind} device(s), fewer than the {needed} listed")
+    return reasons
+
+
+def check_listed(layout, flat, marks, rings, extraction, conductors, labels, devices):
+    """Return the reasons against the listed and the marked rings of a top cell."""
+    taps = tap_regions(layout, flat)
+    licon = region(layout, flat, "licon")
+    dbu = layout.dbu
+    listed = {ring.name: ring for ring in rings}
+    reasons = []
+
+    # find each listed ring as often as it is placed
+    for ring in rings:
+        found = sum(1 for mark in marks if mark.name == ring.name)
+        if found < ring.count:
+            reasons.append(f"ring {ring.name} is listed {ring.count} time(s) and found {found} time(s)")
+        elif found > ring.count:
+            reasons.append(f"ring {ring.name} is found {found} time(s) and listed {ring.count} time(s)")
+
+    # judge every marked ring
+    for mark in marks:
+        if mark.name not in listed:
+            reasons.append(f"ring {mark.name} at {mark.where(dbu)} is marked but not listed")
+            continue
+        reasons.extend(judge_mark(mark, listed[mark.name], taps, licon, extraction, conductors, labels, devices,
+                                  dbu))
+    return reasons
+
+
+def check_rings(path, top=None, rings_path=None):
+    """Check that every device sits inside a closed, contacted, labelled ring of the kind it needs,
+    that every matched set lies whole inside the openings of one such ring, and that no
+    tap shape is a ring left open by a short gap.
+
+    Given a ring list, every listed ring must also be found as a marked ring as often
+    as it is placed, closed, contacted on each side, joined to its listed net and
+    around its listed devices, and every marked ring must be listed.
+
+    Raises LayoutCheckError when the check cannot run on the layout or the list.
     """
     path = Path(path)
     layout = read_gds(path)
     cell = top_cell(layout, path, top)
+    listed = None
+    if rings_path is not None:
+        try:
+            listed_cell, listed = ring_list.read(rings_path)
+        except ring_list.RingListError as error:
+            raise LayoutCheckError(str(error)) from error
+        if listed_cell != cell.name:
+            raise LayoutCheckError(f"ring list {rings_path} is for {listed_cell}, not for {cell.name}")
+    marks, mark_reasons = find_marks(layout, cell)
     set_reasons = check_sets(layout, cell)
     work = layout.dup()
     flat = work.cell(cell.name)
@@ -215,4 +357,17 @@ def check_rings(path, top=None):
             else:
                 reasons.append(f"{kind} at {where} sits inside no closed {RING_NAMES[needed]} ring")
     reasons.extend(set_reasons)
-    return RingResult(path, cell.name, rings, {kind: len(boxes) for kind, boxes in devices.items()}, reasons)
+
+    # find rings left open by a short gap, marked or not
+    reasons.extend(open_shapes(tap_regions(work, flat), work.dbu))
+
+    # hold the marks against the list
+    reasons.extend(mark_reasons)
+    if listed is not None:
+        # A PNP's base ring lies inside its n-well, so a ring holds a PNP when it holds the emitter
+        cores = dict(devices)
+        emitters = (region(work, flat, "diff") & region(work, flat, "pnp_marker")).merged()
+        cores["pnp"] = [polygon.bbox() for polygon in emitters.each()]
+        reasons.extend(check_listed(work, flat, marks, listed, extraction, conductors, labels, cores))
+    return RingResult(path, cell.name, rings, {kind: len(boxes) for kind, boxes in devices.items()}, reasons, marks,
+                      listed or [])

@@ -2,12 +2,16 @@
 
 import argparse
 import json
+import re
 import sys
 from pathlib import Path
 
-from latwick.catalog import bandgap_cells
+from latwick import ring_list
+from latwick.build import cell_rings
+from latwick.catalog import PRIMITIVE_CELLS, bandgap_cells
 from latwick.primitives.pnp_array import pnp_array_netlist, ports
 from latwick.primitives.resistor_array import resistor_array_netlist
+from latwick.ring_list import Ring, ring_around
 
 NFET = "sky130_fd_pr__nfet_01v8"
 PFET = "sky130_fd_pr__pfet_01v8"
@@ -158,6 +162,101 @@ def bandgap_vco_netlist(sizes):
     return "\n".join(lines) + "\n"
 
 
+# The bandgap's matched primitive cells, each with the devices of the bandgap that it draws
+BANDGAP_SETS = [
+    ("resistor_array_bandgap", ["XR"]),
+    ("pnp_array_bandgap", ["XB"]),
+    ("mirror_pfet_bandgap", "XM1 XM2 XM3 XM4".split()),
+    ("mirror_pfet_load", ["XM12", "XM13"]),
+    ("pair_w10_l3", "XM8 XM9".split()),
+    ("mirror_nfet_l2", ["XM10", "XM11"]),
+]
+
+# Every device outside a matched set sits in a ring of its own, drawn as a cell of this name.
+# Each entry gives the ring's kind and net and the instances of one cell's places.
+OWN_RINGS = {
+    "bandgap": [
+        ("bandgap_m5", "ntap", "VDD", [["XM5"]]),
+        ("bandgap_m6", "ptap", "VSS", [["XM6"]]),
+        ("bandgap_m7", "ptap", "VSS", [["XM7"]]),
+    ],
+    "ring_vco": [
+        ("ring_vco_starving", "ptap", "VSS", "stage MS"),
+        ("ring_vco_pull_down", "ptap", "VSS", "stage MN"),
+        ("ring_vco_pull_up", "ntap", "VDD", "stage MP"),
+        ("ring_vco_schmitt_p", "ntap", "VDD", [["XMSP1", "XMSP2"]]),
+        ("ring_vco_schmitt_n", "ptap", "VSS", [["XMSN1", "XMSN2"]]),
+        ("ring_vco_feedback_p", "ntap", "VDD", [["XMSP3"]]),
+        ("ring_vco_feedback_n", "ptap", "VSS", [["XMSN3"]]),
+        ("ring_vco_buffer_p1", "ntap", "VDD", [["XMBP1"]]),
+        ("ring_vco_buffer_n1", "ptap", "VSS", [["XMBN1"]]),
+        ("ring_vco_buffer_p2", "ntap", "VDD", [["XMBP2"]]),
+        ("ring_vco_buffer_n2", "ptap", "VSS", [["XMBN2"]]),
+    ],
+}
+
+
+def instances_of(netlist, subcircuit, stems):
+    """Return the instance names of a subcircuit that are a stem, or a stem with a unit letter or finger number."""
+    pattern = re.compile(rf"^({'|'.join(stems)})([A-Z]|_[0-9]+)?$")
+    names = [words[0] for words in ring_list.subcircuits(netlist)[subcircuit] if pattern.match(words[0])]
+    if not names:
+        raise ValueError(f"subcircuit {subcircuit} holds no instance of {', '.join(stems)}")
+    return names
+
+
+def own_rings(cell, sizes, netlist):
+    """Return the rings of a block cell's lone devices, one a place."""
+    rings = []
+    for name, kind, net, places in OWN_RINGS[cell]:
+        if isinstance(places, str):
+            _, stem = places.split()
+            places = [[f"X{stem}{stage}"] for stage in range(1, sizes["ring_vco"]["stages"] + 1)]
+        instances = [instance for place in places for instance in place]
+        rings.append(ring_around(name, kind, net, netlist, cell, instances, count=len(places)))
+    return rings
+
+
+def bandgap_rings(sizes):
+    """Return every ring that the bandgap holds, from its matched cells down to each PNP unit."""
+    netlist = bandgap_netlist(sizes)
+    entries = {**PRIMITIVE_CELLS, **bandgap_cells(sizes)}
+    rings = []
+    for name, stems in BANDGAP_SETS:
+        instances = instances_of(netlist, "bandgap", stems)
+        inner = cell_rings(name, entries)
+        if len(instances) == 1:
+            rings.extend(ring.prefixed(instances[0]) for ring in inner)
+            continue
+
+        # a matched MOS cell is drawn with the bandgap's devices as its fingers
+        for ring in inner:
+            rings.append(ring_around(ring.name, ring.kind, ring.net, netlist, "bandgap", instances))
+    return ring_list.merged(rings + own_rings("bandgap", sizes, netlist))
+
+
+def ring_vco_rings(sizes):
+    """Return every ring that the ring VCO holds: the outer ring, the filter array's and each device's own."""
+    netlist = ring_vco_netlist(sizes)
+    array = ring_around(FILTER_RESISTOR, "ptap", "VSS", netlist, "ring_vco", ["XRF"])
+    outer = ring_around("ring_vco", "ptap", "VSS", netlist, "ring_vco")
+    return ring_list.merged([outer, array] + own_rings("ring_vco", sizes, netlist))
+
+
+def bandgap_vco_rings(sizes):
+    """Return every ring of the whole block, the bandgap's and the ring VCO's."""
+    rings = [ring.prefixed("Xbandgap") for ring in bandgap_rings(sizes)]
+    rings += [ring.prefixed("Xring") for ring in ring_vco_rings(sizes)]
+    return ring_list.merged(rings)
+
+
+RING_WRITERS = {
+    "bandgap": bandgap_rings,
+    "ring_vco": ring_vco_rings,
+    "bandgap_vco": bandgap_vco_rings,
+}
+
+
 WRITERS = {
     "bandgap": bandgap_netlist,
     "ring_vco": ring_vco_netlist,
@@ -199,19 +298,23 @@ def write_cells(sizes_path, directory):
         path = directory / f"{cell}.spice"
         path.write_text(cell_text(cell, sizes, sizes_path.name))
         written.append(path)
+        rings = ring_list.path_for(directory, cell)
+        rings.write_text(ring_list.text(cell, RING_WRITERS[cell](sizes),
+                                        f"python3 -m latwick.design.netlists from {sizes_path.name}"))
+        written.append(rings)
     return written
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Type out the block schematics from a sizes file.")
+    parser = argparse.ArgumentParser(description="Type out the block schematics and ring lists from a sizes file.")
     parser.add_argument("sizes", help="sizes written by python3 -m latwick.design")
     parser.add_argument("directory", help="folder of the cell schematics")
     arguments = parser.parse_args(argv)
 
-    # write the three cells
+    # write the three cells and their ring lists
     try:
         paths = write_cells(arguments.sizes, arguments.directory)
-    except (OSError, KeyError, ValueError) as error:
+    except (OSError, KeyError, ValueError, ring_list.RingListError) as error:
         print(f"netlists: ERROR {error}", file=sys.stderr)
         return 2
     for path in paths:

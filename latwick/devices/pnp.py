@@ -30,12 +30,25 @@ def check_unit(unit):
     return UNITS[unit]
 
 
+def ring_name(cell, ring):
+    """Return the mark of a unit's collector or base ring."""
+    return f"{cell}.{ring}"
+
+
+def mark(canvas, ring, outer, width):
+    """Mark one of the unit's rings from its tap's outer corners and width."""
+    x1, y1, x2, y2 = outer
+    canvas.mark_ring(ring_name(canvas.cell.name, ring), tech.snap(x1 + width), tech.snap(y1 + width),
+                     tech.snap(x2 - width), tech.snap(y2 - width), width)
+
+
 def pnp_unit(layout, unit, name=None):
     """Return a cell of one vertical PNP unit with its base and collector rings.
 
     The emitter is p+ diffusion in an n-well island, the base an n-tap ring
     inside that well on li and met1, and the collector a p-tap ring on li
     round the unit. The emitter is brought up to a met2 pad at its centre.
+    Both rings are marked, as NAME.collector and NAME.base.
     """
     dimensions = check_unit(unit)
     side = dimensions["size"]
@@ -57,6 +70,7 @@ def pnp_unit(layout, unit, name=None):
     canvas.ring("li", cx1, cy1, cx2, cy2, COLLECTOR_TAP_WIDTH)
     end = tech.snap(COLLECTOR_TAP_WIDTH + tech.rule("licon.tap_enclosure_one_direction"))
     canvas.ring_cuts("licon", cx1, cy1, cx2, cy2, COLLECTOR_TAP_WIDTH, licon, tech.rule("licon.space"), end)
+    mark(canvas, "collector", (cx1, cy1, cx2, cy2), COLLECTOR_TAP_WIDTH)
 
     # draw the well and the marker
     canvas.box("nwell", *inner(NWELL_INSET))
@@ -70,6 +84,7 @@ def pnp_unit(layout, unit, name=None):
     end = tech.snap(BASE_TAP_WIDTH + tech.rule("licon.tap_enclosure_one_direction"))
     canvas.ring_cuts("licon", bx1, by1, bx2, by2, BASE_TAP_WIDTH, licon, tech.rule("licon.space"), end)
     canvas.ring_cuts("mcon", bx1, by1, bx2, by2, BASE_TAP_WIDTH, mcon, tech.rule("mcon.space"), end)
+    mark(canvas, "base", (bx1, by1, bx2, by2), BASE_TAP_WIDTH)
 
     # draw the emitter
     ex1, ey1, ex2, ey2 = inner(EMITTER_INSET)

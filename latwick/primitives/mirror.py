@@ -5,6 +5,7 @@ from latwick.devices.mosfet import DEVICES, check_size
 from latwick.drawing import open_canvas
 from latwick.primitives.mos_row import Slot, draw_rows
 from latwick.primitives.resistor_array import arrangement
+from latwick.ring_list import ring_around
 
 RAILS = {"nfet": "VSS", "pfet": "VDD"}
 
@@ -105,3 +106,9 @@ def mirror_netlist(name, w, l, fingers, ratio, dummies, kind="pfet", rows=1):
                 lines.append(f"XF{finger_count} {output} G {rail} {rail} {device} w={width:g} l={l:g}")
     lines.append(".ends")
     return "\n".join(lines) + "\n"
+
+
+def mirror_rings(name, w, l, fingers, ratio, dummies, kind="pfet", rows=1):
+    """Return the ring list of the mirror: one ring of its kind on the rail around every finger and dummy."""
+    netlist = mirror_netlist(name, w, l, fingers, ratio, dummies, kind, rows)
+    return [ring_around(name, "ptap" if kind == "nfet" else "ntap", RAILS[kind], netlist, name)]

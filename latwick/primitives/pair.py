@@ -3,6 +3,7 @@
 from latwick.devices.mosfet import DEVICES, check_size
 from latwick.drawing import open_canvas
 from latwick.primitives.mos_row import Slot, draw_rows
+from latwick.ring_list import ring_around
 
 PATTERNS = ("row", "cross")
 PORTS = ("DA", "DB", "GA", "GB", "S", "VSS")
@@ -76,3 +77,8 @@ def pair_netlist(name, w, l, fingers, pattern, dummies):
             lines.append(f"XDUMMY{count} VSS VSS VSS VSS {DEVICE} w={w:g} l={l:g}")
     lines.append(".ends")
     return "\n".join(lines) + "\n"
+
+
+def pair_rings(name, w, l, fingers, pattern, dummies):
+    """Return the ring list of the pair: one p-tap ring on VSS around every finger and dummy."""
+    return [ring_around(name, "ptap", "VSS", pair_netlist(name, w, l, fingers, pattern, dummies), name)]

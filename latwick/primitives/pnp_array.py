@@ -9,9 +9,11 @@ from latwick.devices.pnp import (
     DEVICE,
     check_unit,
     pnp_unit,
+    ring_name,
 )
 from latwick.drawing import open_canvas
 from latwick.primitives.guard_rings import draw_ptap_ring, ring_width
+from latwick.ring_list import ring_around
 
 BASES = ("B", "VSS")
 COLUMNS = 3
@@ -222,3 +224,29 @@ def pnp_array_netlist(name, unit, lone=0, base="B"):
         lines.append(f"XQ{len(positions()) + index} VSS {base} E3 {device}")
     lines.append(".ends")
     return "\n".join(lines) + "\n"
+
+
+def unit_cell_name(unit):
+    """Return the cell name of the array's unit, such as pnp_unit_w3p40l3p40."""
+    return f"pnp_unit_{unit.lower()}"
+
+
+def pnp_array_rings(name, unit, lone=0, base="B"):
+    """Return the ring list of the array.
+
+    Every unit holds its collector ring and its base ring, the 3x3 array lies in
+    its guard ring and mesh, drawn in the matched cell, and the lone units lie in
+    a ring of their own in the top cell.
+    """
+    netlist = pnp_array_netlist(name, unit, lone, base)
+    count = len(positions())
+    array = [f"XQ{index}" for index in range(count)]
+    units = count + lone
+    rings = [
+        ring_around(ring_name(unit_cell_name(unit), "collector"), "ptap", "VSS", netlist, name, count=units),
+        ring_around(ring_name(unit_cell_name(unit), "base"), "ntap", base, netlist, name, count=units),
+        ring_around(f"{name}_matched" if lone else name, "ptap", "VSS", netlist, name, array),
+    ]
+    if lone:
+        rings.append(ring_around(name, "ptap", "VSS", netlist, name, [f"XQ{count + index}" for index in range(lone)]))
+    return rings

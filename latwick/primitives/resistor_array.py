@@ -7,6 +7,7 @@ from latwick import technology as tech
 from latwick.devices import resistor
 from latwick.drawing import open_canvas
 from latwick.primitives.guard_rings import draw_ptap_ring, ring_width
+from latwick.ring_list import ring_around
 
 # Gap between the poly of neighbouring units, the kit's minimum (poly.2) under one shared URPM
 UNIT_SPACE = 0.21
@@ -337,3 +338,9 @@ def resistor_array_netlist(name, width, unit_length, units, groups, dummies, row
             lines.append(f"XR{row * count + index + 1} {nodes['bottom']} {nodes['top']} VSS {device} l={length}")
     lines.append(".ends")
     return "\n".join(lines) + "\n"
+
+
+def resistor_array_rings(name, width, unit_length, units, groups, dummies, rows=1):
+    """Return the ring list of the array: one p-tap ring on VSS around every unit and dummy."""
+    netlist = resistor_array_netlist(name, width, unit_length, units, groups, dummies, rows)
+    return [ring_around(name, "ptap", "VSS", netlist, name)]

@@ -3,6 +3,7 @@
 from latwick.devices.mosfet import DEVICES, check_size
 from latwick.drawing import open_canvas
 from latwick.primitives.mos_row import Slot, draw_rows
+from latwick.ring_list import ring_around
 
 RAILS = {"nfet": "VSS", "pfet": "VDD"}
 
@@ -48,3 +49,9 @@ def transistor_netlist(name, w, l, kind, source, drain, gate, body=None):
             f".subckt {name} {' '.join(ports)}\n"
             f"X1 {drain} {gate} {source} {ring} {DEVICES[kind]} w={w:g} l={l:g}\n"
             ".ends\n")
+
+
+def transistor_rings(name, w, l, kind, source, drain, gate, body=None):
+    """Return the ring list of the lone transistor: its own ring on the body or the source."""
+    netlist = transistor_netlist(name, w, l, kind, source, drain, gate, body)
+    return [ring_around(name, "ptap" if kind == "nfet" else "ntap", body or source, netlist, name)]

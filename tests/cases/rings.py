@@ -19,8 +19,9 @@ def save(layout, path):
     return layouts.save(layout, path, GENERATOR)
 
 
-def tap_ring(canvas, x1, y1, x2, y2, kind="ptap", gap=False, bare_side=None, label="VSS"):
-    """Draw a tap ring with li and met1, contacted on each side but bare_side, cut open on the right when gap."""
+def tap_ring(canvas, x1, y1, x2, y2, kind="ptap", gap=False, bare_side=None, label="VSS", gap_width=1.0):
+    """Draw a tap ring with li and met1, contacted on each side but bare_side, cut open on the right by
+    gap_width um when gap."""
     implant = "psdm" if kind == "ptap" else "nsdm"
     if kind == "ntap":
         canvas.ring("nwell", tech.snap(x1 - 0.3), tech.snap(y1 - 0.3), tech.snap(x2 + 0.3), tech.snap(y2 + 0.3),
@@ -35,7 +36,8 @@ def tap_ring(canvas, x1, y1, x2, y2, kind="ptap", gap=False, bare_side=None, lab
         pieces = [(sy1, sy2)]
         if gap and side == "right":
             middle = tech.snap((sy1 + sy2) / 2)
-            pieces = [(sy1, tech.snap(middle - 0.5)), (tech.snap(middle + 0.5), sy2)]
+            half = gap_width / 2
+            pieces = [(sy1, tech.snap(middle - half)), (tech.snap(middle + half), sy2)]
         for py1, py2 in pieces:
             box = tuple(tech.snap(value) for value in (sx1, py1, sx2, py2))
             for layer in ("tap", "li", "met1"):

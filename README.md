@@ -122,7 +122,7 @@ ss and ff, with the pair offsets beside them.
 
 | Command | What it checks |
 |---|---|
-| `python3 -m latwick.checks.layout FILE.gds [TOP]` | the ring part and the centroid part together; `make layout-check` runs it on every catalogued cell |
+| `python3 -m latwick.checks.layout FILE.gds [TOP] [--rings LIST]` | the ring part and the centroid part together, holding the marked rings against the cell's ring list where one is given; `make layout-check` runs it on every catalogued cell and block cell with the list beside its schematic |
 | `python3 -m latwick.checks.centroid FILE.gds [TOP]` | that within each matched set every group of PNP units, resistor units, nfet or pfet fingers has exactly the centroid of every other group of its kind |
 | `python3 -m latwick.characterisation.mirror_check LOG` | that each `ratio_error_pct` of the mirror bench lies within 0.1 points, a tenth of the row's limit, and each output current within 0.1 % of the same bench on the flat schematics, kit devices with no wiring |
 | `python3 -m latwick.characterisation.matching` | prints the hand estimate of each matching stretch row, with no verdict |
@@ -172,11 +172,37 @@ it. Tap in the cells below the set's cell, such as the collector ring of one PNP
 a single device and never stands in for the array's ring. A layout that holds rings and no device,
 such as a guard ring cell, is checked for its rings alone.
 
+A ring that no device needs, because each device inside also has a closer ring, would pass the
+rules above when it is removed or opened. So every ring that the project draws is also listed and
+marked, and the two are held against each other.
+
+- The code that types out the schematics writes a ring list beside each cell's schematic,
+  `cells/CELL.rings.toml`. `cells/write_cells.py` writes it for each catalogued primitive from the
+  catalogue, and `python3 -m latwick.design.netlists` for each block cell from the block's sizes.
+  The layout code never writes it. A block cell's list holds every ring below it, down to each PNP
+  unit's base and collector rings.
+- Each entry gives the ring's name, its kind (`ptap` or `ntap`), its net, how many times the cell
+  places it, the instances of the schematic that it encloses, and how many devices of each kind
+  each place of it holds.
+- Every function that draws a ring marks it on the text layer 83/44 with the text
+  `latwick_ring:NAME:WIDTHxHEIGHT:BAND` at the lower left corner of its opening. The opening's size
+  and the tap's width are in um. A ring drawn by `draw_ptap_ring` or `draw_ntap_ring` is named after
+  the cell that it is drawn in, and a PNP unit's rings are `UNIT.collector` and `UNIT.base`.
+
+With `--rings`, each listed ring must be found as a mark as many times as it is listed. At each
+place the tap of its kind must form a closed loop within the marked band around the marked opening,
+with a contact on each of the four sides, joined to the listed net and holding at least the listed
+devices of each kind. A PNP counts as held when its emitter lies inside. A listed ring that is not
+found and a marked ring that is not listed each fail with the ring's name. Without `--rings` the
+marks are counted and not judged, and a line says so. Whether or not a list is given, a tap shape
+that would close into a new loop if a gap of up to 2 um were bridged fails as an open ring, so a
+ring drawn by hand and then slotted fails even without a mark.
+
 | Exit status | Last line | Meaning |
 |---|---|---|
 | 0 | `LAYOUT CHECK PASS` | every device is ringed and every matched group shares its centroid |
 | 1 | `LAYOUT CHECK FAIL with N reasons` | each reason is printed on a line of its own before it |
-| 2 | `LAYOUT CHECK ERROR: ...` | the GDS can not be read, the top cell is missing, the layout holds no device and no ring, a matched set holds no device or only dummies, or the centroid part can not run |
+| 2 | `LAYOUT CHECK ERROR: ...` | the GDS can not be read, the top cell is missing, the layout holds no device and no ring, the ring list is missing, unreadable or for another cell, a matched set holds no device or only dummies, or the centroid part can not run |
 
 ### Known misses
 
@@ -438,6 +464,7 @@ gives the block's area and its rows before and after extraction.
 | `r2_halved` | R2 at 10 units in the sizes, which the layout and the schematic both follow | vref_drift on the extracted block |
 | `vco_control_open` | the control wire between the filter and the starving gates cut in the ring's layout generator | LVS of `ring_vco` |
 | `vco_control_open_block` | the same cut | LVS of `bandgap_vco` |
+| `vco_outer_ring_removed` | the ring VCO's outer p-tap ring, and with it its mark, left out of its layout generator | `make layout-check`, which finds the listed ring `ring_vco` missing |
 
 Each patch's first lines say that it is a deliberate test bug. Each fault's build draws the
 layouts again, and the two drift faults type out the schematics again, so that LVS still passes
