@@ -205,6 +205,25 @@ def test_unmarked_ring_with_a_gap(gap, opened, tmp_path):
     assert any("is an open ring" in reason for reason in result.reasons) is opened
 
 
+def empty_ring_reasons(sides, directory):
+    print(f"case an unmarked hand-drawn p-tap ring around nothing, cut by 1 um on its {' and '.join(sides)} side(s)")
+    result = check_rings(rings.empty_ring_beside_nfet(directory / "gaps.gds", gap=True, gap_sides=sides))
+    for reason in result.reasons:
+        print(f"  {reason}")
+    return result.reasons
+
+
+def test_unmarked_empty_ring_with_a_gap_is_open(tmp_path):
+    assert any("is an open ring" in reason for reason in empty_ring_reasons(("right",), tmp_path))
+
+
+@pytest.mark.xfail(strict=True, reason="a ring cut twice is two tap shapes, each bridged on its own, because "
+                   "bridging gaps between different shapes would also close the space between neighbouring rings, "
+                   "such as B3's collector ring and the ring around it")
+def test_unmarked_empty_ring_with_two_gaps_is_open(tmp_path):
+    assert any("is an open ring" in reason for reason in empty_ring_reasons(("left", "right"), tmp_path))
+
+
 # Cells that must still pass
 @pytest.mark.parametrize("name", ["sky130_fd_pr__rf_pnp_05v5_W3p40L3p40", "sky130_fd_pr__rf_pnp_05v5_W0p68L0p68"])
 def test_kit_pnp_cell_without_marks_or_list_passes(name, tmp_path, capsys):

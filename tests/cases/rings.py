@@ -19,9 +19,10 @@ def save(layout, path):
     return layouts.save(layout, path, GENERATOR)
 
 
-def tap_ring(canvas, x1, y1, x2, y2, kind="ptap", gap=False, bare_side=None, label="VSS", gap_width=1.0):
-    """Draw a tap ring with li and met1, contacted on each side but bare_side, cut open on the right by
-    gap_width um when gap."""
+def tap_ring(canvas, x1, y1, x2, y2, kind="ptap", gap=False, bare_side=None, label="VSS", gap_width=1.0,
+             gap_sides=("right",)):
+    """Draw a tap ring with li and met1, contacted on each side but bare_side, and when gap cut open by
+    gap_width um in the middle of each of gap_sides."""
     implant = "psdm" if kind == "ptap" else "nsdm"
     if kind == "ntap":
         canvas.ring("nwell", tech.snap(x1 - 0.3), tech.snap(y1 - 0.3), tech.snap(x2 + 0.3), tech.snap(y2 + 0.3),
@@ -34,7 +35,7 @@ def tap_ring(canvas, x1, y1, x2, y2, kind="ptap", gap=False, bare_side=None, lab
     }
     for side, (sx1, sy1, sx2, sy2) in sides.items():
         pieces = [(sy1, sy2)]
-        if gap and side == "right":
+        if gap and side in gap_sides:
             middle = tech.snap((sy1 + sy2) / 2)
             half = gap_width / 2
             pieces = [(sy1, tech.snap(middle - half)), (tech.snap(middle + half), sy2)]
@@ -70,6 +71,18 @@ def resistor_in_ring(path, **ring):
     canvas = Canvas(layout, "ring_case")
     draw_segment(canvas, 0.0, 0.0, 0.69, 4.0)
     tap_ring(canvas, -2.0, -4.5, 3.0, 8.5, **ring)
+    return save(layout, path)
+
+
+def empty_ring_beside_nfet(path, **ring):
+    """Write a tap ring around nothing beside one labelled nfet finger in a whole ring of its own."""
+    layout = new_layout()
+    canvas = Canvas(layout, "ring_case")
+    finger = draw_finger(canvas, 0.0, 0.0, 1.0, 1.0)
+    canvas.box("nsdm", -0.125, -0.125, tech.snap(finger.right + 0.125), 1.125)
+    canvas.label("met1_label", "D", tech.snap(finger.drain_x + 0.085), 0.5)
+    tap_ring(canvas, -2.0, -2.0, 4.0, 4.0)
+    tap_ring(canvas, 8.0, -2.0, 14.0, 4.0, **ring)
     return save(layout, path)
 
 

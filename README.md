@@ -212,6 +212,7 @@ ring drawn by hand and then slotted fails even without a mark.
 |---|---|
 | Two resistor groups meet at a node that joins only their two heads and carries no label | it reads them as one series chain, since connectivity alone can not tell that node from a series link inside a group |
 | A matched primitive's cell with its mark deleted and one finger moved | it passes, since a set is found only by its mark and an unmarked cell is compared with nothing |
+| An unmarked ring drawn by hand around nothing and cut by two gaps | it passes, since each of the two tap shapes is bridged on its own, and bridging between shapes would also close the space between neighbouring rings such as B3's collector ring and the ring around it |
 
 ## Results
 
