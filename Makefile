@@ -69,6 +69,9 @@ test: build
 	signoff sim signoff/bandgap_vco.toml drift --corner tt --schematic --out build/signoff/block_schematic
 	$(PYTHON) -m latwick.characterisation.ring_capacitance build/signoff/bandgap_vco/netlists/ring_vco.spice \
 		build/signoff/bandgap_vco/spec/drift/tt/post.log build/signoff/block_schematic/spec/drift/tt/post.log
+	signoff sim signoff/block_parts.toml bandgap_rejection --corner tt --out build/signoff/rejection_transient
+	signoff sim signoff/block_parts.toml bandgap_psrr --corner tt --at temp=27 --out build/signoff/rejection_ac
+	$(PYTHON) -m latwick.characterisation.rejection_check build/signoff/rejection_transient build/signoff/rejection_ac
 
 # hold the bandgap alone and the ring alone to their stretch rows, outside CI
 PARTS := bandgap_drift bandgap_psrr bandgap_mismatch ring_drift ring_supply

@@ -1,0 +1,158 @@
+"""Supply rejection from a pair of transients"""
+
+import argparse
+import cmath
+import math
+import os
+import sys
+from pathlib import Path
+
+from latwick.characterisation.block import supply_voltage
+from latwick.characterisation.waveforms import WaveformError, check_rails, read_wrdata
+
+# The benches add both tones to VDD from the start of each transient, once in
+# phase and once in opposite phase, and the figures are read over one whole
+# period of the slower tone from WINDOW_START, which holds a whole number of
+# periods of each. The tones start with the ring, so that the loop's answer to
+# their onset has died away by WINDOW_START. A floor is read at a frequency
+# that nothing drives, in the same window.
+TONES = {"10k": 10e3, "1m": 1e6}
+FLOORS = {"10k": 30e3, "1m": 1.03e6}
+TONE_AMPLITUDE = 0.01
+WINDOW_START = 20e-6
+WINDOW = 100e-6
+RUNS = ("rejection_plus", "rejection_minus")
+
+# The residue and the floor must each stay within this share of the signal
+SHARE = 0.1
+
+# The tone read back from the VDD node must lie within this share of TONE_AMPLITUDE.
+# A sine sampled every 50 ns and read as straight segments loses 0.8 % at 1 MHz, and
+# VREF loses the same, so the rejection is taken against the tone as read back.
+AMPLITUDE_TOLERANCE = 0.02
+
+
+def segment_integrals(times, values, omega):
+    """Return the integral of a piecewise-linear waveform times exp(-j omega t), exactly, segment by segment."""
+    total = 0j
+    for (start, first), (end, second) in zip(zip(times, values), zip(times[1:], values[1:])):
+        step = end - start
+        slope = (second - first) / step
+        turn = cmath.exp(-1j * omega * step)
+        constant = (1 - turn) / (1j * omega)
+        linear = turn * (1j * step / omega + 1 / omega ** 2) - 1 / omega ** 2
+        total += cmath.exp(-1j * omega * start) * (first * constant + slope * linear)
+    return total
+
+
+def window(times, values, start, stop):
+    """Return the samples of a waveform between start and stop, with both ends interpolated."""
+    # allow a rounding error in the last time point
+    if times[0] > start or times[-1] < stop - 1e-12:
+        raise WaveformError(f"the run covers {times[0]:.6g} to {times[-1]:.6g} s, not the window "
+                            f"{start:.6g} to {stop:.6g} s")
+
+    def at(moment):
+        for index in range(1, len(times)):
+            if times[index] >= moment:
+                earlier, later = times[index - 1], times[index]
+                share = (moment - earlier) / (later - earlier)
+                return values[index - 1] + share * (values[index] - values[index - 1])
+        return values[-1]
+
+    inside = [(time, value) for time, value in zip(times, values) if start < time < stop - 1e-12]
+    points = [(start, at(start))] + inside + [(stop, at(stop))]
+    return [time for time, _ in points], [value for _, value in points]
+
+
+def projection(times, values, frequency, start=WINDOW_START, length=WINDOW):
+    """Return the complex amplitude of one frequency in a waveform over a window of whole periods.
+
+    A sine of amplitude A projects to magnitude A, whatever its phase, and a
+    constant projects to zero.
+    """
+    cycles = frequency * length
+    if abs(cycles - round(cycles)) > 1e-6 or round(cycles) < 1:
+        raise WaveformError(f"{length:g} s holds {cycles:g} periods of {frequency:g} Hz, not a whole number")
+    omega = 2 * math.pi * frequency
+    span_times, span_values = window(times, values, start, start + length)
+    shifted = [time - start for time in span_times]
+    return 2 / length * segment_integrals(shifted, span_values, omega)
+
+
+def pair_parts(plus, minus, frequency):
+    """Return (signal, residue) of a pair of waveforms with the tone in opposite phase: half their
+    projections' difference and half their sum."""
+    first = projection(*plus, frequency)
+    second = projection(*minus, frequency)
+    return abs(first - second) / 2, abs(first + second) / 2
+
+
+def read_run(directory, name, supply):
+    """Return (times, vref) and (times, vdd) of one run of the pair."""
+    times, vectors = read_wrdata(Path(directory) / name, ["vref", "vdd"])
+    check_rails(Path(directory) / name, {"vref": vectors["vref"]}, supply)
+    return (times, vectors["vref"]), (times, vectors["vdd"])
+
+
+def rejection_figures(directory, supply):
+    """Return the rejection figures of a pair of runs, and the notes of rows that can not be measured."""
+    (vref_plus, vdd_plus), (vref_minus, vdd_minus) = (read_run(directory, name, supply) for name in RUNS)
+    figures, notes = {}, []
+    for label, frequency in TONES.items():
+
+        # read the tone back from the supply node
+        driven, stray = pair_parts(vdd_plus, vdd_minus, frequency)
+        if abs(driven / TONE_AMPLITUDE - 1) > AMPLITUDE_TOLERANCE or stray > AMPLITUDE_TOLERANCE * TONE_AMPLITUDE:
+            raise WaveformError(f"the {label} tone on VDD reads {1e3 * driven:.4g} mV with {1e3 * stray:.3g} mV "
+                                f"common to both runs, not {1e3 * TONE_AMPLITUDE:g} mV in opposite phase")
+
+        # take VREF's part, its residue and the floor beside it
+        signal, residue = pair_parts(vref_plus, vref_minus, frequency)
+        floor, _ = pair_parts(vref_plus, vref_minus, FLOORS[label])
+        figures[f"psrr_{label}_signal_uv"] = 1e6 * signal
+        figures[f"psrr_{label}_residue_uv"] = 1e6 * residue
+        figures[f"psrr_{label}_floor_uv"] = 1e6 * floor
+        reasons = []
+        if residue > SHARE * signal:
+            reasons.append(f"the residue of {1e6 * residue:.3g} uV")
+        if floor > SHARE * signal:
+            reasons.append(f"the floor of {1e6 * floor:.3g} uV at {FLOORS[label]:g} Hz")
+        if reasons:
+            verb = "exceed" if len(reasons) > 1 else "exceeds"
+            notes.append(f"psrr_{label}_db not measured: {' and '.join(reasons)} {verb} a tenth of the signal "
+                         f"of {1e6 * signal:.3g} uV")
+            continue
+        if signal <= 0:
+            notes.append(f"psrr_{label}_db not measured: VREF holds no part at {frequency:g} Hz")
+            continue
+        figures[f"psrr_{label}_db"] = 20 * math.log10(driven / signal)
+    return figures, notes
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Print the supply rejection of a pair of transients with the "
+                                                 "tones in opposite phase.")
+    parser.add_argument("--directory", help="run folder (default: $SIGNOFF_DIR)")
+    arguments = parser.parse_args(argv)
+
+    # read the pair and take the figures
+    directory = arguments.directory or os.environ.get("SIGNOFF_DIR")
+    try:
+        if not directory:
+            raise WaveformError("no run folder: SIGNOFF_DIR is not set")
+        figures, notes = rejection_figures(directory, supply_voltage())
+    except WaveformError as error:
+        print(f"rejection: ERROR {error}")
+        return 2
+
+    # print the figures and the rows left unmeasured
+    for note in notes:
+        print(f"rejection: {note}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

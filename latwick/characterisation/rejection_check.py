@@ -1,0 +1,102 @@
+"""Rejection method check"""
+
+import argparse
+import re
+import sys
+from pathlib import Path
+
+# The transient pair on the bandgap alone must read its AC rejection at 10 kHz within this
+LIMIT_DB = 1.0
+FIGURE = "psrr_10k_db"
+SECOND = "psrr_1m_db"
+LINE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)")
+
+
+class CheckError(Exception):
+    """The check can not read its inputs."""
+
+
+def run_folder(path, bench):
+    """Return the one run folder of a bench below a signoff sim output folder, or the folder itself."""
+    path = Path(path)
+    if not path.is_dir():
+        raise CheckError(f"folder {path} not found")
+    if (path / "run.log").is_file():
+        return path
+    runs = sorted(folder for folder in (path / "spec" / bench).glob("*") if (folder / "run.log").is_file())
+    if len(runs) != 1:
+        raise CheckError(f"{path} holds {len(runs)} runs of {bench}, expected one")
+    return runs[0]
+
+
+def read_figures(path):
+    """Return the figures printed as name = value in a log, failing on a value that is not a number."""
+    path = Path(path)
+    if not path.is_file():
+        raise CheckError(f"log {path} not found")
+    figures = {}
+    for line in path.read_text(errors="replace").splitlines():
+        match = LINE.match(line)
+        if not match:
+            continue
+        try:
+            figures[match.group(1)] = float(match.group(2))
+        except ValueError:
+            raise CheckError(f"{path}: {match.group(1)} is not a number: {match.group(2)!r}") from None
+    return figures
+
+
+def figure(figures, name, source):
+    if name not in figures:
+        raise CheckError(f"{source} prints no {name}")
+    return figures[name]
+
+
+def compare(transient, ac):
+    """Return the printed lines and the reasons against the pair of readings, 10 kHz judged and 1 MHz printed."""
+    lines, reasons = [], []
+    for name in (FIGURE, SECOND):
+        difference = transient[name] - ac[name]
+        lines.append(f"{name:<12s} transient {transient[name]:8.3f} dB  AC {ac[name]:8.3f} dB  "
+                     f"difference {difference:+7.3f} dB")
+    difference = abs(transient[FIGURE] - ac[FIGURE])
+    if difference > LIMIT_DB:
+        reasons.append(f"the transient pair reads {FIGURE} {difference:.3f} dB from AC, more than {LIMIT_DB:g} dB")
+    return lines, reasons
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Hold the transient pair's rejection of the bandgap alone against "
+                                                 "its AC rejection.")
+    parser.add_argument("transient", help="signoff sim output or run folder of bandgap_rejection")
+    parser.add_argument("ac", help="signoff sim output or run folder of bandgap_psrr at the same corner")
+    arguments = parser.parse_args(argv)
+
+    # read both readings
+    try:
+        transient_folder = run_folder(arguments.transient, "bandgap_rejection")
+        ac_folder = run_folder(arguments.ac, "bandgap_psrr")
+        transient_figures = read_figures(transient_folder / "post.log")
+        ac_figures = read_figures(ac_folder / "run.log")
+        transient = {name: figure(transient_figures, name, transient_folder / "post.log") for name in (FIGURE, SECOND)}
+        ac = {name: figure(ac_figures, name, ac_folder / "run.log") for name in (FIGURE, SECOND)}
+    except CheckError as error:
+        print(f"REJECTION CHECK ERROR: {error}")
+        return 2
+
+    # compare them
+    lines, reasons = compare(transient, ac)
+    print(f"transient pair from {transient_folder}")
+    print(f"AC from {ac_folder}")
+    for line in lines:
+        print(line)
+    for reason in reasons:
+        print(f"REJECTION CHECK FAIL: {reason}")
+    if reasons:
+        return 1
+    print("REJECTION CHECK PASS")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
