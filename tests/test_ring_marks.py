@@ -1,6 +1,5 @@
 """Ring list and ring mark tests of the layout check"""
 
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -8,6 +7,7 @@ from pathlib import Path
 import pytest
 
 from cases import ring_marks, rings, sets
+from cases.copies import patched_copy
 from latwick import ring_list
 from latwick.checks import layout as layout_check
 from latwick.checks.rings import check_rings
@@ -244,11 +244,7 @@ def test_committed_lists_name_their_cells():
 # Case 6: the generator patch that leaves the ring VCO's outer ring and its mark out
 def test_ring_vco_drawn_without_its_outer_ring_fails(tmp_path):
     print("drawing the ring VCO from a copy with the vco_outer_ring_removed fault applied")
-    copy = tmp_path / "copy"
-    shutil.copytree(ROOT / "latwick", copy / "latwick")
-    shutil.copytree(ROOT / "cells", copy / "cells")
-    patch = ROOT / "tests" / "faults" / "vco_outer_ring_removed.patch"
-    subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=copy, check=True)
+    copy = patched_copy(ROOT, ROOT / "tests" / "faults" / "vco_outer_ring_removed.patch", tmp_path)
     subprocess.run([sys.executable, "-m", "latwick.layout.ring_vco", str(tmp_path / "gds")], cwd=copy, check=True)
     result = subprocess.run([sys.executable, "-m", "latwick.checks.layout", str(tmp_path / "gds" / "ring_vco.gds"),
                              "ring_vco", "--rings", "cells/ring_vco.rings.toml"],

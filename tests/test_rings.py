@@ -1,6 +1,5 @@
 """Guard ring check tests"""
 
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -8,6 +7,7 @@ from pathlib import Path
 import pytest
 
 from cases import rings
+from cases.copies import patched_copy
 from latwick import build
 from latwick.checks import LayoutCheckError
 from latwick.checks import layout as layout_check
@@ -79,11 +79,7 @@ def test_built_cell_passes_the_layout_check(name, built, capsys):
 
 def test_resistor_array_without_its_ring_fails(tmp_path):
     print("drawing the resistor arrays from a copy with the guard_ring_removed fault applied")
-    copy = tmp_path / "copy"
-    shutil.copytree(ROOT / "latwick", copy / "latwick")
-    shutil.copytree(ROOT / "cells", copy / "cells")
-    patch = ROOT / "tests" / "faults" / "guard_ring_removed.patch"
-    subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=copy, check=True)
+    copy = patched_copy(ROOT, ROOT / "tests" / "faults" / "guard_ring_removed.patch", tmp_path)
     subprocess.run([sys.executable, "-m", "latwick.build", str(tmp_path / "gds"), "--cell", "resistor_array_w0p69"],
                    cwd=copy, check=True)
     result = subprocess.run([sys.executable, "-m", "latwick.checks.layout", str(tmp_path / "gds" / "resistor_array_w0p69.gds")],

@@ -54,13 +54,18 @@ def tap_ring(canvas, x1, y1, x2, y2, kind="ptap", gap=False, bare_side=None, lab
         canvas.label("met1_label", label, tech.snap(x1 + TAP / 2), tech.snap(y1 + TAP / 2))
 
 
+def labelled_finger(canvas):
+    """Draw one nfet finger at the origin with its implant and a drain label."""
+    finger = draw_finger(canvas, 0.0, 0.0, 1.0, 1.0)
+    canvas.box("nsdm", -0.125, -0.125, tech.snap(finger.right + 0.125), 1.125)
+    canvas.label("met1_label", "D", tech.snap(finger.drain_x + 0.085), 0.5)
+
+
 def nfet_in_ring(path, **ring):
     """Write one labelled nfet finger inside a tap ring."""
     layout = new_layout()
     canvas = Canvas(layout, "ring_case")
-    finger = draw_finger(canvas, 0.0, 0.0, 1.0, 1.0)
-    canvas.box("nsdm", -0.125, -0.125, tech.snap(finger.right + 0.125), 1.125)
-    canvas.label("met1_label", "D", tech.snap(finger.drain_x + 0.085), 0.5)
+    labelled_finger(canvas)
     tap_ring(canvas, -2.0, -2.0, 4.0, 4.0, **ring)
     return save(layout, path)
 
@@ -78,9 +83,7 @@ def empty_ring_beside_nfet(path, **ring):
     """Write a tap ring around nothing beside one labelled nfet finger in a whole ring of its own."""
     layout = new_layout()
     canvas = Canvas(layout, "ring_case")
-    finger = draw_finger(canvas, 0.0, 0.0, 1.0, 1.0)
-    canvas.box("nsdm", -0.125, -0.125, tech.snap(finger.right + 0.125), 1.125)
-    canvas.label("met1_label", "D", tech.snap(finger.drain_x + 0.085), 0.5)
+    labelled_finger(canvas)
     tap_ring(canvas, -2.0, -2.0, 4.0, 4.0)
     tap_ring(canvas, 8.0, -2.0, 14.0, 4.0, **ring)
     return save(layout, path)
