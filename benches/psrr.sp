@@ -3,8 +3,9 @@
 * Two transients start the ring at once from the operating point, as the current bench
 * does, and add a 10 mV tone at 10 kHz and one at 1 MHz to VDD from the same instant, in
 * phase in the first run and in opposite phase in the second. The post script projects
-* VREF on each tone over the one whole 10 kHz period from 20 to 120 us, by which time the
-* loop's answer to the tones' onset has died away. Half the difference of the two
+* VREF on each tone over the one whole 10 kHz period from 30 to 130 us, by which time the
+* loop's answer to the tones' onset and VREF's own settling after the ring starts have died
+* away. Half the difference of the two
 * projections is VREF's part, and half their sum the residue, which holds the ring's own
 * kick on VREF, five times a ring period and near 1 MHz. AC on this block reads the
 * rejection about the ring's metastable midpoint instead, which the psrr_ac bench keeps.
@@ -26,11 +27,11 @@ Vkick kick_control 0 PULSE(0 1 0 1n 1n 100n 1)
 .model kick_switch sw vt=0.5 ron=10k roff=1e12
 
 .control
-tran 50n 120u
+tran 50n 130u
 wrdata rejection_plus v(vref) v(vdd)
 alterparam phase_sign = -1
 reset
-tran 50n 120u
+tran 50n 130u
 wrdata rejection_minus v(vref) v(vdd)
 .endc
 .end

@@ -63,11 +63,11 @@ BENCHES = {
                    "Vsupply vdd tone_low DC {vdd}",
                    "Vtone_10k tone_low tone_high SIN(0 {phase_sign * tone_amplitude} 10k)",
                    "Vtone_1m tone_high 0 SIN(0 {phase_sign * tone_amplitude} 1meg)"],
-        "control": ["tran 50n 120u",
+        "control": ["tran 50n 130u",
                     "wrdata rejection_plus v(vref) v(vdd)",
                     "alterparam phase_sign = -1",
                     "reset",
-                    "tran 50n 120u",
+                    "tran 50n 130u",
                     "wrdata rejection_minus v(vref) v(vdd)"],
     },
     "bandgap_mismatch": {

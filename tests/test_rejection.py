@@ -28,7 +28,7 @@ def figures(directory):
 
 
 def test_projection_reads_a_sine_and_ignores_a_constant():
-    times = [index * 50e-9 for index in range(2401)]
+    times = [index * 50e-9 for index in range(2601)]
     for phase in (0.0, 1.0, 2.5):
         values = [0.7 + 3e-3 * math.sin(2 * math.pi * 1e6 * time + phase) for time in times]
         amplitude = abs(rejection.projection(times, values, 1e6))
@@ -149,7 +149,7 @@ def test_rejection_check_limit_in_either_order(transient_10k, ac_10k, status, tm
 
 @pytest.mark.parametrize("case, message", [
     ("missing", "not found"),
-    ("no_figure", "prints no psrr_1m_db"),
+    ("no_figure", "expected one psrr_1m_db value, found 0"),
     ("garbled", "is not a number"),
     ("two_runs", "holds 2 runs of bandgap_psrr"),
 ])

@@ -14,12 +14,14 @@ from latwick.characterisation.waveforms import WaveformError, check_rails, read_
 # phase and once in opposite phase, and the figures are read over one whole
 # period of the slower tone from WINDOW_START, which holds a whole number of
 # periods of each. The tones start with the ring, so that the loop's answer to
-# their onset has died away by WINDOW_START. A floor is read at a frequency
+# their onset has died away by WINDOW_START. VREF's own settling after the ring
+# starts lasts about 25 us at ss and 80 C, and a window from 20 us read it as a
+# residue of 9 % of the signal at 10 kHz there. A floor is read at a frequency
 # that nothing drives, in the same window.
 TONES = {"10k": 10e3, "1m": 1e6}
 FLOORS = {"10k": 30e3, "1m": 1.03e6}
 TONE_AMPLITUDE = 0.01
-WINDOW_START = 20e-6
+WINDOW_START = 30e-6
 WINDOW = 100e-6
 RUNS = ("rejection_plus", "rejection_minus")
 

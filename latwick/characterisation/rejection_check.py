@@ -1,15 +1,15 @@
 """Rejection method check"""
 
 import argparse
-import re
 import sys
 from pathlib import Path
+
+from latwick.simulation import SimulationError, read_printed, single
 
 # The transient pair on the bandgap alone must read its AC rejection at 10 kHz within this
 LIMIT_DB = 1.0
 FIGURE = "psrr_10k_db"
 SECOND = "psrr_1m_db"
-LINE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)")
 
 
 class CheckError(Exception):
@@ -29,27 +29,13 @@ def run_folder(path, bench):
     return runs[0]
 
 
-def read_figures(path):
-    """Return the figures printed as name = value in a log, failing on a value that is not a number."""
-    path = Path(path)
-    if not path.is_file():
-        raise CheckError(f"log {path} not found")
-    figures = {}
-    for line in path.read_text(errors="replace").splitlines():
-        match = LINE.match(line)
-        if not match:
-            continue
-        try:
-            figures[match.group(1)] = float(match.group(2))
-        except ValueError:
-            raise CheckError(f"{path}: {match.group(1)} is not a number: {match.group(2)!r}") from None
-    return figures
-
-
-def figure(figures, name, source):
-    if name not in figures:
-        raise CheckError(f"{source} prints no {name}")
-    return figures[name]
+def read_figures(path, names):
+    """Return one value of each named figure printed as name = value in a log."""
+    try:
+        printed = read_printed(path)
+        return {name: single(printed, name) for name in names}
+    except SimulationError as error:
+        raise CheckError(f"{path}: {error}") from None
 
 
 def compare(transient, ac):
@@ -76,10 +62,8 @@ def main(argv=None):
     try:
         transient_folder = run_folder(arguments.transient, "bandgap_rejection")
         ac_folder = run_folder(arguments.ac, "bandgap_psrr")
-        transient_figures = read_figures(transient_folder / "post.log")
-        ac_figures = read_figures(ac_folder / "run.log")
-        transient = {name: figure(transient_figures, name, transient_folder / "post.log") for name in (FIGURE, SECOND)}
-        ac = {name: figure(ac_figures, name, ac_folder / "run.log") for name in (FIGURE, SECOND)}
+        transient = read_figures(transient_folder / "post.log", (FIGURE, SECOND))
+        ac = read_figures(ac_folder / "run.log", (FIGURE, SECOND))
     except CheckError as error:
         print(f"REJECTION CHECK ERROR: {error}")
         return 2

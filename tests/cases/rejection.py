@@ -1,7 +1,7 @@
 """Synthetic rejection pairs"""
 
 # Each case writes the two wrdata files of a psrr run: VREF and VDD sampled every
-# 25 ns over 120 us. VREF holds a part at each tone that flips with the tone's
+# 25 ns over 130 us. VREF holds a part at each tone that flips with the tone's
 # phase, a common part that does not, and an optional part at a floor frequency.
 
 import math
@@ -9,7 +9,7 @@ import math
 from cases.waveforms import write_wrdata
 
 STEP = 25e-9
-STOP = 120e-6
+STOP = 130e-6
 SUPPLY = 1.8
 VREF = 1.0
 TONE = 0.01

@@ -127,6 +127,7 @@ ss and ff, with the pair offsets beside them.
 | `python3 -m latwick.characterisation.mirror_check LOG` | that each `ratio_error_pct` of the mirror bench lies within 0.1 points, a tenth of the row's limit, and each output current within 0.1 % of the same bench on the flat schematics, kit devices with no wiring |
 | `python3 -m latwick.characterisation.matching` | prints the hand estimate of each matching stretch row, with no verdict |
 | `python3 -m latwick.characterisation.vref_spread REPORT` | sums the VREF spread from the measured spreads of the bandgap's parts and holds the hand gain from the amplifier input to VREF within 10 % of a second simulation, as the guide "VREF spread from its parts" under `doc/` describes |
+| `python3 -m latwick.characterisation.rejection_check TRANSIENT AC` | that the transient pair of `bandgap_rejection` reads the bandgap's rejection at 10 kHz within 1 dB of `bandgap_psrr`'s AC figure, from two `signoff sim` outputs at one corner, and prints the 1 MHz figures beside it |
 | `python3 -m latwick.characterisation.pnp_check LOG` | that the bench's `area_ratio` lies within 5 % of 8 and its dVEB within 2 % of n kT/q ln 8, with n from a second simulation of one kit unit |
 
 Each prints one line per group or figure and ends in PASS or FAIL. A missing or unreadable input
@@ -138,6 +139,8 @@ or unreadable input.
 | Command | What it prints |
 |---|---|
 | `python3 -m latwick.studies.run_time FOLDER --cpu FILE --runs` | the run and CPU seconds of every bench and fault run of a sign-off folder, from the file that `--watch FILE` writes while the runs go on; `.ci/run` prints it for the block |
+| `python3 -m latwick.studies.tone_separation RUN --output DIR` | VREF's part at each tone and floor of a psrr run folder's deck run with both tones, with 10 kHz alone and with 1 MHz alone |
+| `python3 -m latwick.studies.mismatch_spread OUT... [--first N]` | the sample count, mean, sigma over mean and its standard error of each `signoff sim` mismatch output, and the same over its first N samples; it exits 1 when a sample printed an error or no VREF |
 | `python3 -m latwick.studies.window_scatter FILE --columns NAMES --start T --periods N` | how the frequency and the average current of a transient move from one window of N whole periods to the next, which the guide "CI run time and budget" uses as the scatter of a figure |
 
 A matched set is what one matched primitive drew, its units, fingers and dummies. Each matched
@@ -341,8 +344,9 @@ CLK.
 | Bench | Figures | What it does |
 |---|---|---|
 | `benches/drift.sp` | `vref_drift_pct`, `freq_drift_pct`, `startup_leak_na` | an operating point solved afresh every 5 C from -25 to 80 C and at 27 C, then one transient at each of -25, 0, 27, 55 and 80 C |
-| `benches/mismatch.sp` | `vref_v` | the operating point of one mismatch sample, with gmin stepping allowed, since a few samples solve by nothing else |
-| `benches/psrr.sp` | `psrr_10k_db`, `psrr_1m_db` | a unit AC source on VDD |
+| `benches/mismatch.sp` | `vref_v` | the operating point of one mismatch sample, started from nodesets at the bandgap's nominal solution, with gmin stepping as the fallback |
+| `benches/psrr.sp` | `psrr_10k_db`, `psrr_1m_db`, and for each the signal, residue and floor in uV | two transients with the ring running and 10 mV tones at 10 kHz and 1 MHz on VDD in opposite phase |
+| `benches/psrr_ac.sp` | `psrr_10k_db`, `psrr_1m_db` | a unit AC source on VDD, about the operating point where the ring stands still, for the project's own rows `vref_psrr_ac_10k` and `vref_psrr_ac_1m` |
 | `benches/supply.sp` | `freq_shift_pct` | transients at 1.71, 1.8 and 1.89 V in one run |
 | `benches/current.sp` | `idd_ua` | the VDD current over whole VCO periods |
 | `benches/startup.sp` | `settle_fast_us`, `settle_slow_us` | start from 0 V with a 1 us and a 1 ms supply ramp |
@@ -360,6 +364,18 @@ does not run, the drift bench still prints `vref_drift_pct` and leaves `freq_dri
 that its row fails. The drift bench also leaves the frequency out where VREF over the measured
 periods lies more than 1 % from the operating point at the same temperature, since the block has
 then settled in another state.
+
+The supply rejection rows are taken with the ring running. Both tones start with the ring, and
+`latwick.characterisation.rejection` projects VREF on each tone over the one whole 10 kHz period
+from 30 to 130 us. Half the difference of the two runs' projections is VREF's part and half their
+sum the residue, which holds the ring's own kick on VREF. The floor is the same half difference at
+a frequency that nothing drives, 30 kHz beside 10 kHz and 1.03 MHz beside 1 MHz. Where the residue
+or the floor exceeds a tenth of the signal, the figure is not printed and the run says why, so
+that its row fails as not measured. `make test` holds the method against AC on the bandgap alone,
+which holds no oscillator: `python3 -m latwick.characterisation.rejection_check` must find the
+bench `bandgap_rejection` within 1 dB of `bandgap_psrr` at 10 kHz at tt and 27 C. The guide
+"Supply rejection with the ring running and the spread over 300 samples" under `doc/` gives the
+figures and why the AC figures of the whole block differ.
 
 Every reader of a transient fails the run when a ring node or VREF leaves the range from -0.3 V to
 the supply plus 0.3 V anywhere in the waveform. A transient of the extracted block that diverges
@@ -414,7 +430,9 @@ the bandgap its layout with `parasitics = "rc"`. The project's stretch rows `ban
 `signoff/block_parts.toml`, which `make parts` runs outside CI, hold the bandgap alone after
 extraction on the benches `benches/bandgap_drift.sp`, `benches/bandgap_psrr.sp` and
 `benches/bandgap_mismatch.sp`. VREF there carries the ring's control
-filter as its load. `benches/write_bandgap_benches.py` types out the three benches from the sizes.
+filter as its load. `benches/write_bandgap_benches.py` types out these benches and
+`benches/bandgap_rejection.sp` from the sizes, and writes the nominal operating point that starts
+each mismatch sample into both mismatch benches.
 The guide "Bandgap layout results" under `doc/` gives the floorplan, where the area goes, and these
 rows after extraction beside the same benches on the schematic.
 
