@@ -15,12 +15,14 @@ from latwick.simulation import SimulationError, model_header, run_deck  # noqa: 
 SIZES = ROOT / "cells" / "bandgap_vco.sizes.json"
 GENERATOR = "benches/write_bandgap_benches.py"
 
-# The bandgap's nets whose nominal operating point, at tt and 27 C with no mismatch,
-# starts the operating point of every mismatch sample
-NODESET_NETS = ("vref", "gate", "load", "tail", "bias", "startup", "emitter1", "emitter3", "r1_top", "r1_bottom")
+# The nets whose nominal operating point, at tt and 27 C with no mismatch, starts the
+# operating point of every mismatch sample: the bandgap's, and in the whole block the
+# ring's nodes and CLK, which set the state of the Schmitt trigger's two stable ones
+BANDGAP_NETS = ("gate", "load", "tail", "bias", "startup", "emitter1", "emitter3", "r1_top", "r1_bottom")
+RING_NETS = ("ring1", "ring2", "ring3", "ring4", "ring5")
 
 MISMATCH_NOTE = [
-    "* Each sample's operating point starts from nodesets at the bandgap's nominal solution at tt",
+    "* Each sample's operating point starts from nodesets at the block's nominal solution at tt",
     "* and 27 C, which this script solves and writes. Without them a sample's first Newton attempt",
     "* can drive a resistor body out of its model's range, and ngspice prints an error that voids",
     "* the run although source stepping then solves it. Gmin stepping stays as the fallback, and a",
@@ -122,26 +124,35 @@ def filter_load(sizes):
 
 
 def nominal_nets(sizes, directory):
-    """Return the bandgap's nets at its nominal operating point, tt and 27 C with no mismatch, loaded as in use."""
-    body = [netlists.block_netlist("bandgap", sizes), "Xdut vdd vref 0 bandgap", "Vsupply vdd 0 1.8",
-            *filter_load(sizes)]
-    probes = {net: "v(vref)" if net == "vref" else f"v(xdut.{net})" for net in NODESET_NETS}
-    control = ["op", *(f'echo "{net} = $&{probe}"' for net, probe in probes.items())]
-    text = "\n".join(["* Nominal operating point of the bandgap", model_header("tt"), ".temp 27",
+    """Return the whole block's nets at its nominal operating point, tt and 27 C with no mismatch, by name."""
+    body = [netlists.simulation_netlist(sizes), "Xdut vdd 0 vref clk bandgap_vco", "Vsupply vdd 0 1.8",
+            "Cclock clk 0 50f"]
+    probes = {"vref": "v(vref)", "clk": "v(clk)"}
+    probes.update({f"xbandgap.{net}": f"v(xdut.xbandgap.{net})" for net in BANDGAP_NETS})
+    probes.update({f"xring.{net}": f"v(xdut.xring.{net})" for net in RING_NETS})
+    control = ["op", *(f'echo "{name.replace(".", "_")} = $&{probe}"' for name, probe in probes.items())]
+    text = "\n".join(["* Nominal operating point of the block", model_header("tt"), ".temp 27",
                       *body, ".control", *control, ".endc", ".end"]) + "\n"
     figures = run_deck(text, directory, "nominal")
     values = {}
-    for net in NODESET_NETS:
-        if len(figures.get(net, [])) != 1:
-            raise SimulationError(f"the nominal operating point printed no single value of {net}")
-        values[net] = figures[net][0]
+    for name in probes:
+        printed = figures.get(name.replace(".", "_"), [])
+        if len(printed) != 1:
+            raise SimulationError(f"the nominal operating point printed no single value of {name}")
+        values[name] = printed[0]
     return values
 
 
-def nodeset_line(values, prefix):
-    """Return a .nodeset line of the nominal nets, each inner net under the bandgap's instance path."""
-    parts = [f"v({'vref' if net == 'vref' else prefix + net})={value:.4f}" for net, value in values.items()]
-    return ".nodeset " + " ".join(parts)
+def nodeset_line(values, prefix, ring=False):
+    """Return a .nodeset line of the nominal bandgap nets, with the ring's nets and CLK when ring is set.
+
+    The bandgap's inner nets take the prefix of the bandgap's instance path.
+    """
+    names = {"vref": "vref", **{f"xbandgap.{net}": f"{prefix}{net}" for net in BANDGAP_NETS}}
+    if ring:
+        names.update({f"xring.{net}": f"xdut.xring.{net}" for net in RING_NETS})
+        names["clk"] = "clk"
+    return ".nodeset " + " ".join(f"v({node})={values[name]:.4f}" for name, node in names.items())
 
 
 def bench_text(name, sizes, nominal):
@@ -181,7 +192,7 @@ def main(argv=None):
         path.write_text(bench_text(name, sizes, nominal))
         print(f"wrote {path}")
     path = Path(arguments.directory) / "mismatch.sp"
-    lines = [nodeset_line(nominal, "xdut.xbandgap.") if line == "NODESETS" else line for line in MISMATCH]
+    lines = [nodeset_line(nominal, "xdut.xbandgap.", ring=True) if line == "NODESETS" else line for line in MISMATCH]
     path.write_text("\n".join(lines) + "\n")
     print(f"wrote {path}")
     return 0

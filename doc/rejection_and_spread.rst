@@ -1,0 +1,359 @@
+Supply rejection with the ring running and the spread over 300 samples
+=======================================================================
+
+This guide shows you how the block's supply rejection is measured with the ring
+running, how that figure compares with AC analysis, and how the mismatch bench
+solves every sample. It ends with VREF's spread over 300 samples at tt, ss and
+ff, on the schematic and after extraction, beside the 40 samples that the
+specification's row takes.
+
+The runs
+--------
+
+Every figure below names one of these runs. Each ``signoff sim`` run took the
+extracted netlists with wire resistance unless it says ``--schematic``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 22 70
+
+   * - Run
+     - Commit
+     - What was run
+   * - P1
+     - e680763
+     - ``signoff sim signoff/bandgap_vco.toml psrr``, all three corners at
+       -25, 27 and 80 C
+   * - P2
+     - e680763
+     - ``signoff sim signoff/bandgap_vco.toml psrr_ac``, the same points
+   * - P3
+     - e680763
+     - ``signoff sim signoff/block_parts.toml bandgap_rejection --corner tt``
+       and ``bandgap_psrr --corner tt --at temp=27``, then
+       ``python3 -m latwick.characterisation.rejection_check`` on the two
+   * - P4
+     - e680763
+     - ``python3 -m latwick.studies.tone_separation`` on P1's run folder at
+       tt and 27 C
+   * - W
+     - 98f237e, with the window still from 20 us
+     - the psrr deck of P1's ss and 80 C point run for 220 us, and read with
+       windows from 20 to 120 us starting later, by ngspice outside signoff;
+       and at tt and 27 C three variants of the tones' start, the tones from
+       20 us read from 20 us, the tones from 0 read from 20 us, and the tones
+       from 20 us over 320 us read from 120 and 220 us
+   * - M1
+     - 98f237e
+     - ``signoff sim signoff/bandgap_vco.toml mismatch --corner C --samples 300``
+       for C of tt, ss and ff, after extraction and with ``--schematic``, six
+       runs, read by ``python3 -m latwick.studies.mismatch_spread``
+   * - C1
+     - 484788b
+     - ``.ci/run`` on a fresh clone, whose block sign-off gives the 40-sample
+       rows
+
+Rejection with the ring running
+-------------------------------
+
+The bench ``psrr`` runs two transients of the whole block. Each starts the ring
+at once from the operating point, through the switch that pulls the first ring
+node low for 100 ns, and adds a 10 mV tone at 10 kHz and one at 1 MHz to VDD
+from the same instant. The first run adds them in phase and the second in
+opposite phase. ``latwick.characterisation.rejection`` projects VREF and VDD on
+each tone over the one whole 10 kHz period from 30 to 130 us, which holds 100
+whole periods of the 1 MHz tone. It integrates each straight segment of the
+waveform exactly.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Figure
+     - How it is taken
+   * - Signal
+     - half the difference of the two runs' projections of VREF
+   * - Residue
+     - half their sum, the part of VREF at the tone that does not follow it,
+       such as the ring's own kick
+   * - Floor
+     - the signal's half difference at a frequency that nothing drives, 30 kHz
+       for the 10 kHz row and 1.03 MHz for the 1 MHz row
+   * - ``psrr_10k_db``, ``psrr_1m_db``
+     - 20 log10 of the tone read back from VDD over the signal
+
+A figure whose residue or floor exceeds a tenth of its signal is not printed,
+and the post script says which and by how much, so that the row fails as not
+measured. A sine sampled every 50 ns and read as straight segments loses 0.8 %
+at 1 MHz, and VREF loses the same, so the ratio is taken against the tone as
+read back. The tone must read back within 2 % of 10 mV.
+
+The window starts at 30 us for two reasons, both from run W. A tone that
+starts inside the window brings the loop's answer to its onset with it, and at
+tt and 27 C that read the 10 kHz rejection as 45.74 dB, against 45.31 dB from a
+window that starts 100 us after the tone. The tones therefore start with the
+ring. VREF also settles for about 25 us after the ring starts. At ss and 80 C a
+window from 20 us read a residue of 5.71 uV at 10 kHz, 9.1 % of the signal,
+which falls to 1.71 uV from 25 us and 1.12 uV from 30 us, while the signal
+stays within 0.1 %.
+
+.. list-table:: Rejection of the extracted block, runs P1 and P2
+   :header-rows: 1
+   :widths: 10 10 16 16 16 16 16
+
+   * - Corner
+     - Temp.
+     - 10 kHz, ring running
+     - 10 kHz, AC
+     - 1 MHz, ring running
+     - 1 MHz, AC
+     - Largest residue or floor
+   * - tt
+     - -25 C
+     - 45.32 dB
+     - 42.75 dB
+     - 27.98 dB
+     - 27.96 dB
+     - 1.6 %
+   * - tt
+     - 27 C
+     - 45.31 dB
+     - 41.74 dB
+     - 26.84 dB
+     - 26.84 dB
+     - 2.4 %
+   * - tt
+     - 80 C
+     - 44.75 dB
+     - 41.74 dB
+     - 25.80 dB
+     - 25.85 dB
+     - 1.0 %
+   * - ss
+     - -25 C
+     - 45.08 dB
+     - 42.32 dB
+     - 29.15 dB
+     - 29.20 dB
+     - 1.0 %
+   * - ss
+     - 27 C
+     - 44.82 dB
+     - 41.47 dB
+     - 27.97 dB
+     - 28.04 dB
+     - 1.5 %
+   * - ss
+     - 80 C
+     - 44.09 dB
+     - 40.88 dB
+     - 26.87 dB
+     - 26.95 dB
+     - 1.9 %
+   * - ff
+     - -25 C
+     - 45.30 dB
+     - 43.13 dB
+     - 26.70 dB
+     - 26.61 dB
+     - 1.8 %
+   * - ff
+     - 27 C
+     - 45.68 dB
+     - 43.05 dB
+     - 25.64 dB
+     - 25.59 dB
+     - 0.2 %
+   * - ff
+     - 80 C
+     - 44.75 dB
+     - 42.65 dB
+     - 24.68 dB
+     - 24.68 dB
+     - 2.6 %
+
+The last column is the largest of the residue and the floor of both tones, as a
+share of its own signal. The specification's row ``vref_psrr_10k`` takes the
+first column and holds at least 40 dB with 4.09 dB to spare at ss and 80 C.
+The stretch row ``vref_psrr_1m`` takes the third.
+
+Why AC reads lower
+------------------
+
+AC linearises the block about its operating point. There the ring stands at
+its metastable midpoint, every ring node near mid-supply and every stage at its
+trip point, drawing crowbar current. That state never occurs in use. AC reads
+2.1 to 3.6 dB less at 10 kHz than the ring running does, and the same within
+0.1 dB at 1 MHz, where the capacitance between VDD and VREF sets the figure.
+A stage at its trip point passes VDD's ripple to its node with a gain of
+several, while a running stage holds its node at a rail for most of each
+period. The likely path is therefore from the ring nodes into VREF through the
+wiring and the starving gates, but no run here has separated it. The bandgap
+alone, which holds no oscillator, reads 45.93 dB by AC at tt and 27 C, within
+0.6 dB of the whole block with the ring running.
+
+The AC figures stay as the project's own rows ``vref_psrr_ac_10k`` and
+``vref_psrr_ac_1m`` in ``signoff/bandgap_vco.toml``, at the specification's
+bounds of 40 and 20 dB, so that nothing that gated CI before stops gating.
+``vref_psrr_ac_10k`` keeps 0.88 dB at ss and 80 C.
+
+The method against AC
+---------------------
+
+The same pair of transients on the bandgap alone, the bench
+``bandgap_rejection`` of ``signoff/block_parts.toml``, must agree with its AC
+figure. ``make test`` runs both at tt and 27 C and holds them within 1 dB at
+10 kHz.
+
+.. list-table:: The bandgap alone at tt and 27 C, run P3
+   :header-rows: 1
+   :widths: 30 23 23 24
+
+   * - Tone
+     - Transient pair
+     - AC
+     - Difference
+   * - 10 kHz
+     - 45.926 dB
+     - 45.933 dB
+     - -0.008 dB
+   * - 1 MHz
+     - 26.838 dB
+     - 26.816 dB
+     - +0.022 dB
+
+Both tones in one run
+---------------------
+
+Run P4 ran the deck of P1's point at tt and 27 C three times, with both tones,
+with 10 kHz alone and with 1 MHz alone.
+
+.. list-table:: VREF's part at each tone, uV, run P4
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Variant
+     - 10 kHz
+     - 1 MHz
+     - Floor at 30 kHz
+   * - Both tones
+     - 54.258
+     - 451.444
+     - 0.015
+   * - 10 kHz alone
+     - 54.083
+     - 0.048
+     - 0.164
+   * - 1 MHz alone
+     - 0.136
+     - 451.343
+     - 0.232
+
+Each tone reads within 0.33 % of itself alone, or 0.03 dB, and a tone that is
+not driven reads at most 0.25 % of the one that is. The two tones therefore
+share one run. The variant with both tones reads 0.04 % below P1's own run of
+the same deck, which ran under signoff.
+
+Mismatch samples that always solve
+----------------------------------
+
+``benches/write_bandgap_benches.py`` solves the bandgap's nominal operating
+point at tt and 27 C with no mismatch, loaded by the ring's filter, and writes
+its ten nets as a ``.nodeset`` line into ``benches/mismatch.sp`` and
+``benches/bandgap_mismatch.sp``. Each sample's operating point starts from
+there, and gmin stepping stays as the fallback. In run M1 all 1800 samples
+solved with no error and none needed source stepping. Sample 99 at tt on the
+schematic, which before printed "out of range for ^" in a resistor body and
+voided its run, solved as the others did.
+
+Spread over 300 samples
+-----------------------
+
+A sigma over n samples has a standard error of sigma / sqrt(2 (n - 1)), 4.1 %
+of itself at 300 samples and 11.3 % at 40. The 40-sample figures are the
+specification's rows of run C1. Samples 1 to 40 of each run M1 give the same
+figures, since signoff seeds each sample by its number.
+
+.. list-table:: VREF's sigma over its mean, run M1 and run C1
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - Corner
+     - Schematic, 40
+     - Schematic, 300
+     - Extracted, 40
+     - Extracted, 300
+   * - tt
+     - 0.0079
+     - 0.00774 ± 0.00032
+     - 0.0060
+     - 0.00730 ± 0.00030
+   * - ss
+     - 0.0082
+     - 0.00799 ± 0.00033
+     - 0.0062
+     - 0.00754 ± 0.00031
+   * - ff
+     - 0.0076
+     - 0.00747 ± 0.00031
+     - 0.0058
+     - 0.00705 ± 0.00029
+
+Over 300 samples the extracted spread lies 5.6 to 5.7 % below the schematic's
+at each corner, about one standard error of the difference of two such
+figures. The fall of about 24 % that the 40 samples show is therefore mostly
+the draw of those 40 samples, not a move of the layout.
+
+Against the hand sum
+~~~~~~~~~~~~~~~~~~~~
+
+The guide "VREF spread from its parts" sums the spread from the measured
+spreads of the matched parts, as a root sum of squares and then with the error
+of M2 shared by two terms and the load at its bias in the block.
+
+.. list-table:: Hand sums against 300 samples, % of VREF
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - 
+     - tt
+     - ss
+     - ff
+   * - Root sum of squares
+     - 0.681
+     - 0.677
+     - 0.684
+   * - Against the schematic, 300
+     - -12.0 %
+     - -15.3 %
+     - -8.4 %
+   * - Against the extracted block, 300
+     - -6.7 %
+     - -10.2 %
+     - -3.0 %
+   * - With M2 shared and the load at its bias
+     - 0.801
+     - 0.795
+     - 0.806
+   * - Against the schematic, 300
+     - +3.5 %
+     - -0.5 %
+     - +7.9 %
+   * - Against the extracted block, 300
+     - +9.7 %
+     - +5.4 %
+     - +14.3 %
+
+The plain root sum differs by more than 10 % from the schematic at tt and ss
+and from the extracted block at ss. The fuller sum stays within 10 % of the
+schematic at every corner and differs by 14.3 % from the extracted block at ff.
+The hand sums are built for the schematic, whose figures they were checked
+against, so the schematic columns are the ones that judge them.
+
+What was not run
+----------------
+
+The 300-sample runs and the study runs are outside CI. The bandgap alone was
+not run over 300 samples, so the fall of its 40-sample spread in the guide
+"Bandgap layout results" stands as that guide gives it. The path by which the
+metastable ring lowers the AC figure was reasoned and not run.
