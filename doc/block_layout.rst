@@ -375,12 +375,15 @@ temperature and supply, on netlists that join the bandgap and the ring as
 extracted or as drawn in the schematic, with the top cell's own wiring in the
 flat netlist only.
 
-* vref_sigma falls by about 24 % at every corner, the largest move of any row.
-  The guide "Bandgap layout results" names the three possible causes, in its
-  section "Spread", and this work has not separated them. The bandgap alone fell
-  by about a sixth there. A sigma from 40 samples has a standard error of about
-  11 % of itself, so the two spreads lie about 1.7 standard errors apart.
-* vref_psrr_10k loses 1.7 to 3.2 dB. At 80 C the schematic gives 44.59, 44.09
+* vref_sigma falls by about 24 % at every corner over its 40 samples. Over 300
+  samples the extracted spread lies only 5.5 to 5.7 % below the schematic's,
+  about one standard error of the difference, so the fall over 40 samples is
+  mostly the draw of those samples. The guide "Supply rejection with the ring
+  running and the spread over 300 samples" gives the six 300-sample figures.
+* vref_psrr_10k was taken by AC in this run, and loses 1.7 to 3.2 dB. The row
+  is now taken with the ring running, and the AC figure is the project's own row
+  ``vref_psrr_ac_10k``, as the guide "Supply rejection with the ring running and
+  the spread over 300 samples" describes. At 80 C the schematic gives 44.59, 44.09
   and 44.96 dB at tt, ss and ff. The extracted bandgap with the ring as drawn
   gives 41.83, 40.99 and 42.74 dB, the bandgap as drawn with the extracted ring
   44.48, 43.98 and 44.86 dB, the two extracted cells joined without the top

@@ -260,10 +260,11 @@ The review's section "Later findings" holds more. L1 was found by a random
 draw of one-unit moves on the four built primitive cells, L2 by a random draw
 of layout mutants on the eight device cells, L3 by reading the printed list of
 open items, L4 and L5 by running the layout check on the kit's own cells, L6
-and L14 by a random draw of 60 layout mutants that could land in subcells, L11
-by reading the repair that L6 asks for, and L12 by timing ``.ci/run`` on a
-fresh clone pinned to two processors. The table below holds the findings whose
-repair has landed.
+and L14 by a random draw of 60 layout mutants that could land in subcells, L7
+and L13 by a transient of the extracted block with a tone on VDD, L8 and L9 by
+300 mismatch samples as a new user would run them, L11 by reading the repair
+that L6 asks for, and L12 by timing ``.ci/run`` on a fresh clone pinned to two
+processors. The table below holds the findings whose repair has landed.
 
 .. list-table::
    :header-rows: 1
@@ -359,6 +360,40 @@ repair has landed.
        1.0 and 2.0 um are reported open and one of 2.1 um is not. Every
        built cell and block cell passes against its committed list, and the
        kit's two PNP cells pass with no list.
+   * - L7
+     - The whole block's rejection was taken by AC about its operating
+       point, where the ring stands at its metastable midpoint and draws
+       crowbar current, a state that never occurs in use. At ss and 80 C
+       AC read 40.88 dB against 43.55 dB from a transient with the ring
+       running, in the review's runs.
+     - The rows ``vref_psrr_10k`` and ``vref_psrr_1m`` are taken from a
+       pair of transients with the ring running and both tones on VDD.
+       The AC figures stay as the project's own rows
+       ``vref_psrr_ac_10k`` and ``vref_psrr_ac_1m`` at the
+       specification's bounds, and the same pair on the bandgap alone is
+       held against its AC figure.
+     - The guide "Supply rejection with the ring running and the spread
+       over 300 samples": 44.09 to 45.68 dB at 10 kHz with the ring
+       running, against 40.88 to 43.13 dB by AC, and the bandgap alone
+       within 0.008 dB of its AC figure at 10 kHz, which ``make test``
+       holds within 1 dB.
+   * - L8
+     - The 40-sample spread after extraction, 0.0060 at tt against 0.0079
+       on the schematic, was read as a move caused by the layout.
+     - 300-sample runs outside CI stand beside the 40-sample rows, with
+       the standard error of each.
+     - The same guide: 300 samples give 0.00730 after extraction and
+       0.00774 on the schematic at tt, 5.5 to 5.7 % apart at each corner,
+       about one standard error of the difference.
+   * - L9
+     - A mismatch sample could be voided by an error that ngspice printed
+       in a failed first Newton attempt, although source stepping then
+       solved it.
+     - Each sample's operating point starts from nodesets of the block's
+       nominal solution, which the bench writer solves and writes into
+       both mismatch benches.
+     - The same guide: 1800 samples, 300 at each corner on the schematic
+       and after extraction, solved with no error.
    * - L11
      - The mark is written by the function that draws the ring, so a patch
        that leaves the ring VCO's outer ring out of its generator also
@@ -372,19 +407,6 @@ repair has landed.
        ``signoff/bandgap_vco.toml``, on which ``make layout-check`` must
        print that the listed ring ``ring_vco`` is not found, and the same
        patch drawn and checked in ``tests/test_ring_marks.py``.
-   * - L14
-     - A PNP unit's own rings were seen neither by the layout check nor by
-       LVS. In the same draw, the base ring of a unit deleted, or its
-       collector ring slotted, passed, because the array's outer ring still
-       enclosed every unit, and a slot leaves both nets whole.
-     - The unit marks its base and collector rings, and each array's list
-       names them once for every unit, with the mesh and the ring around
-       the lone units as rings of their own.
-     - ``tests/test_ring_marks.py``: one unit of ``pnp_array_w3p40`` with
-       its base ring deleted, its base ring slotted and its collector ring
-       slotted, one unit of ``pnp_array_w0p68`` with its base ring deleted,
-       and ``pnp_array_bandgap`` with the ring around B3 deleted, each
-       failing.
    * - L12
      - CI on two cores ran past the project's bound of 60 minutes and past
        the CI runner's stop at 120. A fresh clone pinned to two processors
@@ -406,6 +428,31 @@ repair has landed.
        one just inside and one just outside each rail, a diverged ring
        node, a supply run held to its own supply and a file without a
        ring node.
+   * - L13
+     - At 200 kHz the ring's kick on VREF repeats at five times its
+       frequency, exactly 1 MHz, so one transient with a 1 MHz tone reads
+       the kick as the supply's part.
+     - Each point runs twice with the tones in opposite phase. Half the
+       difference of the two projections is the signal, half the sum the
+       residue, and the part at an undriven frequency the floor. A figure
+       whose residue or floor exceeds a tenth of its signal is printed as
+       not measured.
+     - ``tests/test_rejection.py`` with a common part and a floor just
+       inside and just past a tenth, and the residues and floors of every
+       point in the guide, at most 2.6 % of the signal.
+   * - L14
+     - A PNP unit's own rings were seen neither by the layout check nor by
+       LVS. In the same draw, the base ring of a unit deleted, or its
+       collector ring slotted, passed, because the array's outer ring still
+       enclosed every unit, and a slot leaves both nets whole.
+     - The unit marks its base and collector rings, and each array's list
+       names them once for every unit, with the mesh and the ring around
+       the lone units as rings of their own.
+     - ``tests/test_ring_marks.py``: one unit of ``pnp_array_w3p40`` with
+       its base ring deleted, its base ring slotted and its collector ring
+       slotted, one unit of ``pnp_array_w0p68`` with its base ring deleted,
+       and ``pnp_array_bandgap`` with the ring around B3 deleted, each
+       failing.
 
 Cases from the second review of the plan
 ----------------------------------------

@@ -37,14 +37,23 @@ extracted netlists with wire resistance unless it says ``--schematic``.
      - ``python3 -m latwick.studies.tone_separation`` on P1's run folder at
        tt and 27 C
    * - W
-     - 98f237e, with the window still from 20 us
-     - the psrr deck of P1's ss and 80 C point run for 220 us, and read with
-       windows from 20 to 120 us starting later, by ngspice outside signoff;
-       and at tt and 27 C three variants of the tones' start, the tones from
-       20 us read from 20 us, the tones from 0 read from 20 us, and the tones
-       from 20 us over 320 us read from 120 and 220 us
-   * - M1
+     - 98f237e and the work tree before it
+     - at ss and 80 C, the psrr deck of 98f237e, the tones from 0, run for
+       220 us by ngspice outside signoff and read with windows of 100 us
+       from 20 us on. At tt and 27 C, the deck as first written, the tones
+       from 20 us, read from 20 us under ``signoff sim``, and the same deck
+       run for 320 us outside signoff and read from 120 and 220 us, beside
+       the tones from 0 read from 20 us
+   * - A2
+     - e680763
+     - P2's deck at tt and 27 C with its control lines replaced by an
+       operating point and by one AC point at 10 kHz, by ngspice outside
+       signoff
+   * - M0
      - 98f237e
+     - the six runs of M1 with only the bandgap's nets as nodesets
+   * - M1
+     - c8a63b6
      - ``signoff sim signoff/bandgap_vco.toml mismatch --corner C --samples 300``
        for C of tt, ss and ff, after extraction and with ``--schematic``, six
        runs, read by ``python3 -m latwick.studies.mismatch_spread``
@@ -166,7 +175,7 @@ stays within 0.1 %.
      - 0.2 %
    * - ff
      - 80 C
-     - 44.75 dB
+     - 45.28 dB
      - 42.65 dB
      - 24.68 dB
      - 24.68 dB
@@ -181,16 +190,20 @@ Why AC reads lower
 ------------------
 
 AC linearises the block about its operating point. There the ring stands at
-its metastable midpoint, every ring node near mid-supply and every stage at its
-trip point, drawing crowbar current. That state never occurs in use. AC reads
-2.1 to 3.6 dB less at 10 kHz than the ring running does, and the same within
-0.1 dB at 1 MHz, where the capacitance between VDD and VREF sets the figure.
-A stage at its trip point passes VDD's ripple to its node with a gain of
-several, while a running stage holds its node at a rail for most of each
-period. The likely path is therefore from the ring nodes into VREF through the
-wiring and the starving gates, but no run here has separated it. The bandgap
-alone, which holds no oscillator, reads 45.93 dB by AC at tt and 27 C, within
-0.6 dB of the whole block with the ring running.
+its metastable midpoint, with every ring node near 0.76 V and every stage at its
+trip point, a state that never occurs in use. AC reads 2.2 to 3.6 dB less at
+10 kHz than the ring running does, and the same within 0.1 dB at 1 MHz, where
+the capacitance between VDD and VREF sets the figure. The bandgap alone after
+extraction, which holds no oscillator, reads 45.93 dB by AC at tt and 27 C,
+0.62 dB above the whole block with the ring running. The loss under AC thus
+comes with the standing ring.
+
+Run A2, an AC point at 10 kHz of P2's deck at tt and 27 C by ngspice outside
+signoff, shows each ring node following VDD by 0.73 V/V at that operating
+point, while the block draws 4.8 uA, no more than it does with the ring
+running. The guide "Whole block layout results" found the AC loss only where
+the bandgap is extracted, and the bandgap alone after extraction does not show
+it. No run here has separated the path by which the standing ring reaches VREF.
 
 The AC figures stay as the project's own rows ``vref_psrr_ac_10k`` and
 ``vref_psrr_ac_1m`` in ``signoff/bandgap_vco.toml``, at the specification's
@@ -257,21 +270,31 @@ the same deck, which ran under signoff.
 Mismatch samples that always solve
 ----------------------------------
 
-``benches/write_bandgap_benches.py`` solves the bandgap's nominal operating
-point at tt and 27 C with no mismatch, loaded by the ring's filter, and writes
-its ten nets as a ``.nodeset`` line into ``benches/mismatch.sp`` and
-``benches/bandgap_mismatch.sp``. Each sample's operating point starts from
-there, and gmin stepping stays as the fallback. In run M1 all 1800 samples
-solved with no error and none needed source stepping. Sample 99 at tt on the
+``benches/write_bandgap_benches.py`` solves the whole block's nominal operating
+point at tt and 27 C with no mismatch and writes the bandgap's ten nets as a
+``.nodeset`` line into ``benches/mismatch.sp`` and
+``benches/bandgap_mismatch.sp``. The whole block's bench also takes the five
+ring nodes and CLK. Each sample's operating point starts from there, and gmin
+stepping stays as the fallback. In run M1 all 1800 samples solved at the first
+Newton attempt, with no error and no stepping. Sample 99 at tt on the
 schematic, which before printed "out of range for ^" in a resistor body and
 voided its run, solved as the others did.
+
+The nodesets of the ring nodes and CLK were added after run M0, which set the
+bandgap's nets alone. On the schematic nearly every sample of M0 needed gmin
+stepping, though none printed an error. With the ring nodes set, every
+sample solves at once, and the Schmitt trigger settles in the one of its two
+stable states that CLK's nodeset picks. The operating point of a sample moves
+with that state by up to 0.23 mV of VREF between M0 and M1, which at ss after
+extraction moved the 300-sample spread from 0.00754 to 0.00752.
 
 Spread over 300 samples
 -----------------------
 
 A sigma over n samples has a standard error of sigma / sqrt(2 (n - 1)), 4.1 %
-of itself at 300 samples and 11.3 % at 40. The 40-sample figures are the
-specification's rows of run C1. Samples 1 to 40 of each run M1 give the same
+of itself at 300 samples and 11.3 % at 40. The 40-sample figures are the rows
+of run C1 after extraction, and on the schematic the figures of the guide
+"Block results on the schematic". Samples 1 to 40 of each run M1 give the same
 figures, since signoff seeds each sample by its number.
 
 .. list-table:: VREF's sigma over its mean, run M1 and run C1
@@ -290,16 +313,16 @@ figures, since signoff seeds each sample by its number.
      - 0.00730 ± 0.00030
    * - ss
      - 0.0082
-     - 0.00799 ± 0.00033
+     - 0.00801 ± 0.00033
      - 0.0062
-     - 0.00754 ± 0.00031
+     - 0.00752 ± 0.00031
    * - ff
      - 0.0076
-     - 0.00747 ± 0.00031
+     - 0.00745 ± 0.00030
      - 0.0058
-     - 0.00705 ± 0.00029
+     - 0.00704 ± 0.00029
 
-Over 300 samples the extracted spread lies 5.6 to 5.7 % below the schematic's
+Over 300 samples the extracted spread lies 5.5 to 6.1 % below the schematic's
 at each corner, about one standard error of the difference of two such
 figures. The fall of about 24 % that the 40 samples show is therefore mostly
 the draw of those 40 samples, not a move of the layout.
@@ -315,7 +338,7 @@ of M2 shared by two terms and the load at its bias in the block.
    :header-rows: 1
    :widths: 40 20 20 20
 
-   * - 
+   * -
      - tt
      - ss
      - ff
@@ -324,31 +347,31 @@ of M2 shared by two terms and the load at its bias in the block.
      - 0.677
      - 0.684
    * - Against the schematic, 300
-     - -12.0 %
-     - -15.3 %
-     - -8.4 %
+     - -12.1 %
+     - -15.5 %
+     - -8.2 %
    * - Against the extracted block, 300
-     - -6.7 %
-     - -10.2 %
-     - -3.0 %
+     - -6.8 %
+     - -10.0 %
+     - -2.9 %
    * - With M2 shared and the load at its bias
      - 0.801
      - 0.795
      - 0.806
    * - Against the schematic, 300
-     - +3.5 %
-     - -0.5 %
-     - +7.9 %
+     - +3.4 %
+     - -0.8 %
+     - +8.2 %
    * - Against the extracted block, 300
      - +9.7 %
-     - +5.4 %
-     - +14.3 %
+     - +5.7 %
+     - +14.5 %
 
-The plain root sum differs by more than 10 % from the schematic at tt and ss
-and from the extracted block at ss. The fuller sum stays within 10 % of the
-schematic at every corner and differs by 14.3 % from the extracted block at ff.
-The hand sums are built for the schematic, whose figures they were checked
-against, so the schematic columns are the ones that judge them.
+The plain root sum differs by more than 10 % from the schematic at tt and ss,
+and falls 9.99 % short of the extracted block at ss. The fuller sum stays within
+10 % of the schematic at every corner and exceeds the extracted block by 14.5 %
+at ff. The hand sums are built for the schematic, whose figures they were
+checked against, so the schematic columns are the ones that judge them.
 
 What was not run
 ----------------
