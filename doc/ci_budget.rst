@@ -63,6 +63,14 @@ Runs behind the figures
      - "Fold the two one-file run folder tests into one"
      - ``.ci/run`` on a fresh clone with an empty HOME on eight processors
      - exit 0 in 16 min 47 s
+   * - F
+     - "Name the design review's findings L7 to L9 and L13 with their
+       covers, and give the rejection and spread figures with the runs behind
+       them"
+     - ``.ci/run`` on a fresh clone with an empty HOME, pinned to two
+       processors by ``taskset -c 0,1``, while other simulations kept the
+       machine's six other processors busy
+     - exit 0 in 55 min 48 s, with the rejection pairs of the psrr bench
    * - S
      - the extracted block of run B
      - ngspice alone. 300 us transients at tt and -25, 27 and 80 C and at ff,
@@ -410,6 +418,44 @@ operating point as the block's do.
      - at most 2 %
      - 1.015 % at ff and 80 C
      - 1.050 %
+
+Rejection pairs as run
+----------------------
+
+The psrr bench now runs a pair of transients of 130 us at each of its nine
+points, as the guide "Supply rejection with the ring running and the spread
+over 300 samples" describes, in place of one AC analysis. Run F measured it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 26 26
+
+   * - Corner
+     - -25 C
+     - 27 C
+     - 80 C
+   * - tt
+     - 75 CPU s
+     - 73 CPU s
+     - 62 CPU s
+   * - ss
+     - 72 CPU s
+     - 62 CPU s
+     - 61 CPU s
+   * - ff
+     - 136 CPU s
+     - 88 CPU s
+     - 91 CPU s
+
+The nine points took 720 CPU seconds, against the share of 641 that the budget
+below gave them, and the AC bench psrr_ac 16. Run F ran beside other
+simulations on the machine's other six processors, and its benches that did
+not change took 6 to 39 % more CPU seconds than in run D, current 741 against
+578 and startup 1494 against 1125. By the 28 % of the current bench, whose runs
+are most like these, the pairs take about 560 CPU seconds on a quiet machine,
+within their share. Run F's specification phase took 2528 s and its faults
+504 s, and the whole run ended in 55 min 48 s, under the bound of 60 minutes
+even beside that load.
 
 Budget on two processors
 ------------------------

@@ -182,7 +182,9 @@ stays within 0.1 %.
      - 2.6 %
 
 The last column is the largest of the residue and the floor of both tones, as a
-share of its own signal. The specification's row ``vref_psrr_10k`` takes the
+share of its own signal. The guide "CI run time and budget" gives the CPU
+seconds of the bench at each corner and temperature in its section "Rejection
+pairs as run". The specification's row ``vref_psrr_10k`` takes the
 first column and holds at least 40 dB with 4.09 dB to spare at ss and 80 C.
 The stretch row ``vref_psrr_1m`` takes the third.
 
