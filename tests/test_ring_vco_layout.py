@@ -10,7 +10,9 @@ from latwick import technology as tech
 from latwick.catalog import BLOCK_SIZES
 from latwick.checks import layout as layout_check
 from latwick.drawing import new_layout
-from latwick.layout import ring_vco
+from latwick.layout import ring_vco, save
+from latwick.layout.ring_vco import dimensions, wires
+from latwick.layout.ring_vco.stage import draw_stage
 from latwick.layout.bandgap import pin_boxes
 from latwick.primitives import transistor
 
@@ -30,7 +32,7 @@ def drawn(tmp_path_factory):
     directory = tmp_path_factory.mktemp("ring_vco")
     print("drawing the ring VCO from the committed sizes")
     drawing = ring_vco.draw(sizes())
-    return ring_vco.save(drawing.layout, drawing.cell.name, directory), drawing
+    return save(drawing.layout, drawing.cell.name, directory), drawing
 
 
 def read(path):
@@ -90,8 +92,8 @@ def test_stage_wires_have_equal_drawn_lengths(drawn):
 
 def test_stage_wires_join_each_output_to_the_next_input(drawn):
     print("following each stage wire from its stage to the next")
-    stage = ring_vco.draw_stage(new_layout(), sizes()["ring_vco"])
-    order = ring_vco.fold(5)
+    stage = draw_stage(new_layout(), sizes()["ring_vco"])
+    order = wires.fold(5)
     for route in drawn[1].routes:
         number = int(route.net.removeprefix("ring"))
         start, end = route.points[0][0], route.points[-1][0]
@@ -166,9 +168,9 @@ def test_main_prints_where_the_area_goes(tmp_path, capsys):
 def test_longest_picks_the_greatest_in_either_order():
     for lengths in ([44.7, 45.1], [45.1, 44.7]):
         print(f"longest of {lengths}")
-        assert ring_vco.longest(lengths) == 45.1
+        assert wires.longest(lengths) == 45.1
     with pytest.raises(ValueError, match="no wire lengths"):
-        ring_vco.longest([])
+        wires.longest([])
 
 
 def plan(tracks, wire, order):
@@ -181,39 +183,39 @@ def test_best_plan_picks_the_fewest_tracks_then_the_least_wire():
     for plans, best in (([fewer, more], fewer), ([more, fewer], fewer), ([shorter, longer], shorter),
                         ([longer, shorter], shorter)):
         print(f"best of {[(item['tracks'], item['wire']) for item in plans]}")
-        assert ring_vco.best_plan(plans) is best
+        assert wires.best_plan(plans) is best
     with pytest.raises(ValueError, match="no choice of hairpins"):
-        ring_vco.best_plan([])
+        wires.best_plan([])
 
 
 @pytest.mark.parametrize("first", [True, False])
 def test_tracks_are_shared_at_the_spacing_and_split_just_inside_it(first):
-    gap = ring_vco.TRACK_SPACE + 2 * ring_vco.TRACK_END
+    gap = dimensions.TRACK_SPACE + 2 * dimensions.TRACK_END
     for step, tracks in ((0.0, 1), (tech.GRID, 2)):
         intervals = [("left", 0.0, 10.0), ("right", 10.0 + gap - step, 20.0)]
         if not first:
             intervals.reverse()
         print(f"two wires {gap - step:.3f} um apart, listed {'left' if first else 'right'} first")
-        assert max(ring_vco.assign_tracks(intervals).values()) + 1 == tracks
+        assert max(wires.assign_tracks(intervals).values()) + 1 == tracks
 
 
 def test_legs_keep_their_clearance_from_terminals():
-    limit = ring_vco.LEG_CLEARANCE
+    limit = dimensions.LEG_CLEARANCE
     for places in ([10.0 - limit, 10.0 + limit + 1.0], [10.0 + limit + 1.0, 10.0 - limit]):
         print(f"a leg at 10 um beside {places}")
-        assert ring_vco.clear_of(10.0, places)
+        assert wires.clear_of(10.0, places)
     for places in ([10.0 + limit - tech.GRID, 20.0], [20.0, 10.0 + limit - tech.GRID]):
         print(f"a leg at 10 um beside {places}, one just inside the clearance")
-        assert not ring_vco.clear_of(10.0, places)
+        assert not wires.clear_of(10.0, places)
 
 
 def test_fold_keeps_every_stage_wire_within_two_pitches():
     print("folding rings of 3 to 9 stages")
-    assert ring_vco.fold(5) == [5, 1, 4, 2, 3]
+    assert wires.fold(5) == [5, 1, 4, 2, 3]
     for stages in (3, 5, 7, 9):
-        spans = [abs(target - source) for _, source, target in ring_vco.links(ring_vco.fold(stages))]
+        spans = [abs(target - source) for _, source, target in wires.links(wires.fold(stages))]
         print(f"  {stages} stages span {spans} pitches")
-        assert sorted(ring_vco.fold(stages)) == list(range(1, stages + 1))
+        assert sorted(wires.fold(stages)) == list(range(1, stages + 1))
         assert max(spans) <= 2
 
 
@@ -221,32 +223,32 @@ def test_fold_keeps_every_stage_wire_within_two_pitches():
 def test_fold_refuses_a_ring_that_can_not_oscillate(stages):
     print(f"a ring of {stages!r} stages")
     with pytest.raises(ValueError, match="odd number of stages"):
-        ring_vco.fold(stages)
+        wires.fold(stages)
 
 
 def test_wire_length_adds_up_manhattan_segments_and_refuses_others():
     print("a wire down 2, across 3 and up 1")
-    assert ring_vco.wire_length([(0.0, 0.0), (0.0, -2.0), (3.0, -2.0), (3.0, -1.0)]) == 6.0
+    assert wires.wire_length([(0.0, 0.0), (0.0, -2.0), (3.0, -2.0), (3.0, -1.0)]) == 6.0
     with pytest.raises(ValueError, match="neither horizontal nor vertical"):
-        ring_vco.wire_length([(0.0, 0.0), (1.0, 1.0)])
+        wires.wire_length([(0.0, 0.0), (1.0, 1.0)])
     with pytest.raises(ValueError, match="two points"):
-        ring_vco.wire_length([(0.0, 0.0)])
+        wires.wire_length([(0.0, 0.0)])
 
 
 def test_hairpin_lies_past_the_end_or_before_the_start_either_way():
     for start, end, beyond, before in ((0.0, 10.0, 12.0, -2.0), (10.0, 0.0, -2.0, 12.0)):
         print(f"a wire from {start} to {end} um with a reach of 2 um")
-        assert ring_vco.hairpin(start, end, 2.0, "beyond") == beyond
-        assert ring_vco.hairpin(start, end, 2.0, "before") == before
+        assert wires.hairpin(start, end, 2.0, "beyond") == beyond
+        assert wires.hairpin(start, end, 2.0, "before") == before
     with pytest.raises(ValueError, match="beyond or before"):
-        ring_vco.hairpin(0.0, 10.0, 2.0, "above")
+        wires.hairpin(0.0, 10.0, 2.0, "above")
 
 
 def test_a_row_too_short_for_any_hairpin_is_refused():
     print("planning the stage wires in a row cut off after the second stage")
-    stage = ring_vco.draw_stage(new_layout(), sizes()["ring_vco"])
+    stage = draw_stage(new_layout(), sizes()["ring_vco"])
     with pytest.raises(ValueError, match="no choice of hairpins"):
-        ring_vco.plan_ring(stage, ring_vco.fold(5), None, 0.0, 2 * stage.pitch)
+        wires.plan_ring(stage, wires.fold(5), None, 0.0, 2 * stage.pitch)
 
 
 @pytest.mark.parametrize("change, message", [

@@ -145,8 +145,12 @@ def bandgap_sweep(corner, directory, sizes, temperatures, restored=False, name="
     return vectors["vref"]
 
 
-def ring_frequency(corner, directory, sizes, control_voltage, settle=40e-6, window=60e-6):
-    """Return the frequency of the ring VCO schematic driven from an ideal control voltage."""
+def ring_frequency(corner, directory, sizes, control_voltage, settle=40e-6, window=60e-6, wire=0.0):
+    """Return the frequency of the ring VCO schematic driven from an ideal control voltage.
+
+    With wire, each ring node carries that much more capacitance to ground, standing in for the
+    wiring that extraction adds.
+    """
     directory = Path(directory)
     body = [
         netlists.block_netlist("ring_vco", sizes),
@@ -155,6 +159,8 @@ def ring_frequency(corner, directory, sizes, control_voltage, settle=40e-6, wind
         "XDUT supply control clk 0 ring_vco",
         "CLOAD clk 0 50f",
     ]
+    if wire:
+        body += [f"CWIRE{stage} xdut.ring{stage} 0 {wire:g}" for stage in range(1, sizes["ring_vco"]["stages"] + 1)]
     stop = settle + window
     control = [f"tran 20n {stop:g} {settle:g}", "wrdata clock v(clk)"]
     run_deck(deck("ring frequency", model_header(*corner), "\n".join(body), "\n".join(control)), directory, "ring")

@@ -103,3 +103,10 @@ def ring_frequency(current, stages, capacitance, swing, starved_edges=1):
 def ring_current(frequency, stages, capacitance, swing, starved_edges=1):
     """Return the starving current that gives a ring frequency, equation (3) solved for I."""
     return frequency * starved_edges * stages * capacitance * swing
+
+
+def load_capacitance(node, wire):
+    """Return the MIM load that, beside a ring node's wire capacitance, makes the node's whole capacitance."""
+    if not 0.0 <= wire < node:
+        raise ValueError(f"a wire capacitance of {wire:g} F leaves no load within a node of {node:g} F")
+    return node - wire

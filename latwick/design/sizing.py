@@ -33,12 +33,24 @@ COMPENSATION = {"w": 20.0, "l": 20.0, "units": 1}
 DECOUPLING = {"w": 20.0, "l": 20.0, "units": 2}
 RESISTOR_UNIT = {"width": 1.41, "length": 18.4, "dummies": 1}
 
+# Each ring node carries RING_NODE_CAPACITANCE in all: its MIM load and the wire capacitance
+# that extraction adds. RING_WIRE_CAPACITANCE is a design input read from the ring VCO as laid
+# out and extracted with "rc" in the block sign-off of .ci/run on the commit "Keep the doubly cut
+# hand-drawn ring as a listed miss of the open ring rule": 40.7 to 46.8 fF on ring1 to ring5,
+# 42.3 fF on average. The load is C_load = RING_NODE_CAPACITANCE - RING_WIRE_CAPACITANCE.
+RING_NODE_CAPACITANCE = 0.5e-12
+RING_WIRE_CAPACITANCE = 42e-15
+LOAD_LENGTH_STEP = 0.1
+
 STARVING_LENGTH = 20.0
 PULL_UP = {"w": 0.42, "l": 1.0}
 PULL_DOWN = {"w": 1.0, "l": 0.5}
-LOAD_SIDE_LIMIT = (8.0, 30.0)
+# The stage cell hangs its load over the starving device and both switches, which take this
+# width, so the load's length sets its capacitance
+LOAD_WIDTH = 15.5
+LOAD_LENGTH_LIMIT = (8.0, 30.0)
 FILTER_RESISTOR = {"width": 0.35, "length": 18.4, "dummies": 1, "units": 8}
-FILTER_CAPACITOR = {"w": 20.0, "l": 20.0, "units": 2}
+FILTER_CAPACITOR = {"w": 28.0, "l": 14.3, "units": 2}
 SCHMITT = {
     "pmos": {"w": 0.42, "l": 2.0},
     "pmos_feedback": {"w": 0.42, "l": 1.0},
@@ -201,13 +213,13 @@ def size_bandgap(corner, directory, log):
     return bandgap_sizes({"R1": n1, "R2": n2, "R3": n3}), figures
 
 
-def ring_sizes(starving_width, load_side):
+def ring_sizes(starving_width, load_length):
     return {
         "stages": RING_STAGES,
         "pull_up": dict(PULL_UP),
         "pull_down": dict(PULL_DOWN),
         "starving": {"w": starving_width, "l": STARVING_LENGTH},
-        "load": {"w": load_side, "l": load_side},
+        "load": {"w": LOAD_WIDTH, "l": load_length},
         "filter_resistor": dict(FILTER_RESISTOR),
         "filter_capacitor": dict(FILTER_CAPACITOR),
         "schmitt": {key: dict(value) for key, value in SCHMITT.items()},
@@ -237,24 +249,28 @@ def size_ring(corners, directory, log):
     figures["vtp_v"] = vsg
     log(f"|Vtp| {swing:.3f} V at 27 C")
 
-    # size the load for 0.5 pF and the starving current from equation (3)
+    # size the load so that it and the extracted wiring make the node's capacitance, and the starving
+    # current from equation (3) for that whole node
     area = devices.capacitance(tt, directory / "mim", {"w": 10.0, "l": 10.0}) / 100.0
-    side = snap(math.sqrt(0.5e-12 / area), 0.5)
-    side = min(max(side, LOAD_SIDE_LIMIT[0]), LOAD_SIDE_LIMIT[1])
-    load = area * side * side
-    current = equations.ring_current(RING_FREQUENCY, RING_STAGES, load, swing)
+    length = snap(equations.load_capacitance(RING_NODE_CAPACITANCE, RING_WIRE_CAPACITANCE) / (area * LOAD_WIDTH),
+                  LOAD_LENGTH_STEP)
+    length = min(max(length, LOAD_LENGTH_LIMIT[0]), LOAD_LENGTH_LIMIT[1])
+    load = area * LOAD_WIDTH * length
+    current = equations.ring_current(RING_FREQUENCY, RING_STAGES, load + RING_WIRE_CAPACITANCE, swing)
     per_width = devices.mos_current(tt, directory / "starving", netlists.NFET, probe, VREF_TARGET, 0.9)[1]
     width = snap(max(current / per_width, NARROW_LONG_WIDTH))
-    figures.update({"mim_f_per_um2": area, "load_f": load, "starving_current_a": current})
-    log(f"load {side:g} x {side:g} um ({load * 1e15:.0f} fF), starving current {current * 1e9:.0f} nA, "
-        f"W {width:g} um at L {STARVING_LENGTH:g} um")
+    figures.update({"mim_f_per_um2": area, "load_f": load, "wire_f": RING_WIRE_CAPACITANCE,
+                    "starving_current_a": current})
+    log(f"load {LOAD_WIDTH:g} x {length:g} um ({load * 1e15:.0f} fF) beside {RING_WIRE_CAPACITANCE * 1e15:.0f} fF of wiring, "
+        f"starving current {current * 1e9:.0f} nA, W {width:g} um at L {STARVING_LENGTH:g} um")
 
-    # trim the starving width once by simulating the ring
-    frequency = devices.ring_frequency(tt, directory / "ring", {"ring_vco": ring_sizes(width, side)}, VREF_TARGET)
+    # trim the starving width once by simulating the ring with the wiring's capacitance on each node
+    frequency = devices.ring_frequency(tt, directory / "ring", {"ring_vco": ring_sizes(width, length)}, VREF_TARGET,
+                                       wire=RING_WIRE_CAPACITANCE)
     width = snap(max(width * RING_FREQUENCY / frequency, NARROW_LONG_WIDTH))
     figures["first_frequency_hz"] = frequency
     log(f"ring at {frequency / 1000:.1f} kHz, starving width trimmed to {width:g} um")
-    return ring_sizes(width, side), figures
+    return ring_sizes(width, length), figures
 
 
 def size_block(corners, directory, log=print):
