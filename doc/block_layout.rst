@@ -10,22 +10,38 @@ the layout extracted with wire resistance. The generator is
 Floorplan
 ---------
 
-The top cell places one ``bandgap`` and one ``ring_vco``. The ring stands above
-the bandgap, flush with its right edge, so that CLK leaves at the ring's top
-edge, away from the bandgap. In the 8 um strip between the two cells VREF turns
-from the bandgap's trunk onto met2 and runs to the ring's right end, and VSS and
-VDD each jog on a 2 um met3 strap from the bandgap's trunks to the ring's supply
-pins on its bottom edge. VDD, VSS, VREF and CLK are labelled on met3 in the top
-cell. The layout check passes on the top cell with every matched set of both
-cells, and against ``cells/bandgap_vco.rings.toml``, which lists the 55 rings of
-both cells under 25 names.
+The top cell places one ``bandgap`` and one ``ring_vco``. The bandgap's right
+column holds its small cells, the tail, the input pair and the start-up
+switches, in a column 30 um wide under the two long PMOS mirrors, and left a
+corner of about 95 x 67 um empty beside them. The ring stands in that corner on
+the bandgap's floor, 1 um right of the input pair and 16 um under the load
+mirror, and reaches 20.5 um past the bandgap's right edge. Its filter stands
+over the right end of its stages, so that it is 113.01 x 50.73 um, as the guide
+"Ring VCO layout results" shows.
+
+Both supplies reach the ring under the bandgap's floor. VSS runs on met3 from its
+trunk to the ring's VSS pin on the ring's bottom edge, and VDD turns down to met4
+under the VSS strap and rises into the ring's VDD pin, so that the two never
+cross. CLK drops on met2 across both straps to the block's lower edge. VREF
+leaves its trunk on met4 in the 2 um gap between the input pair and the start-up
+switch M6, runs over the ring and drops to the ring's VREF pin past the ring's
+right edge. It crosses the channel's trunks from the bias line to VDD, the gate
+line among them, on met4 over 0.4 um each. VREF is labelled on met3 at the
+block's top edge and CLK on met2 at its lower edge, so that they leave at
+opposite edges, and VSS on met3 and VDD on met4 on their straps under the floor.
+The layout check passes on the top cell with every matched set of both cells,
+and against ``cells/bandgap_vco.rings.toml``, which lists the 55 rings of both
+cells under 25 names.
 
 Area
 ----
 
-The block measures 246.41 x 141.40 um, or 34841 um2. The specification's stretch
-row ``area`` bounds it at 30000 um2, so it misses by 16.1 %. The figures come
-from the layout of the commit that adds this guide.
+The block measures 264.67 x 107.37 um, or 28416 um2, within the specification's
+stretch row ``area`` of at most 30000 um2. The figures come from the layout of
+the commit "Stand the ring VCO in the bandgap's free corner with its filter over
+the stages, split the ring's generator into its parts, and size the ring's loads
+for the extracted wiring". The layout before it measured 246.41 x 141.40 um, or
+34841 um2, with the ring above the bandgap.
 
 .. list-table::
    :header-rows: 1
@@ -34,27 +50,23 @@ from the layout of the commit that adds this guide.
    * - Part
      - Area
      - Share
-   * - Bandgap
+   * - Bandgap, with the ring's 4766.1 um2 inside it
      - 25242.8 um2
-     - 72.5 %
-   * - Ring VCO
-     - 4667.0 um2
-     - 13.4 %
-   * - Empty space left of the ring, and the straps' margin on the right
-     - 2960.0 um2
-     - 8.5 %
-   * - Strip between the bandgap and the ring
-     - 1971.3 um2
-     - 5.7 %
+     - 88.8 %
+   * - Ring VCO past the bandgap's right edge
+     - 966.9 um2
+     - 3.4 %
+   * - Strip under the bandgap's floor, for the supply straps and CLK
+     - 1058.7 um2
+     - 3.7 %
+   * - Space right of the bandgap above the ring, and VREF's drop
+     - 1147.9 um2
+     - 4.0 %
 
-The bandgap sets the block's width, and the ring is 88.8 um narrower, so the
-space left of the ring stays empty. Inside the bandgap, as the guide "Bandgap
-layout results" shows, 45.5 % is tracks and empty space, about half of it to
-the right of the tail, the pair and M6, which stand in a column only 30 um wide
-under the two long PMOS mirrors. By their heights, laying those small cells side
-by side would lower the bandgap by about 12 um, or about 3000 um2, which alone
-does not reach the bound.
-No such floorplan has been drawn.
+The block misses the aim of 25000 um2 by 13.7 %. The bandgap alone takes 25243
+um2, of which 45.5 % is tracks and empty space, as the guide "Bandgap layout
+results" shows, so a smaller block needs a new floorplan of the bandgap itself.
+This work has not drawn one.
 
 Sign-off
 --------
@@ -70,7 +82,7 @@ current differed by 0.06 %.
 The guide "CI run time and budget" gives the time that each bench of the block
 takes in ``.ci/run``, on two processors and on eight.
 
-Four planted faults run on the layout. Each patch's first lines say that it is a
+Five planted faults run on the layout. Each patch's first lines say that it is a
 deliberate test bug.
 
 .. list-table::
@@ -89,11 +101,14 @@ deliberate test bug.
        schematic both follow
      - ``spec:vref_drift``
    * - ``vco_control_open``
-     - a 0.5 um gap in the ring's control line
+     - a 0.5 um gap between the riser and the filter's control line
      - LVS of ``ring_vco``
    * - ``vco_control_open_block``
      - the same gap
      - LVS of ``bandgap_vco``
+   * - ``vco_outer_ring_removed``
+     - the ring VCO's outer ring and its mark left out of its generator
+     - ``make layout-check``
 
 With R2 at 10 units the resistor array can not split into two mirrored rows and
 falls back to one row, whose far end holds three pins. The bandgap generator

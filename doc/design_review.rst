@@ -262,8 +262,9 @@ of layout mutants on the eight device cells, L3 by reading the printed list of
 open items, L4 and L5 by running the layout check on the kit's own cells, L6
 and L14 by a random draw of 60 layout mutants that could land in subcells, L7
 and L13 by a transient of the extracted block with a tone on VDD, L8 and L9 by
-300 mismatch samples as a new user would run them, L11 by reading the repair
-that L6 asks for, and L12 by timing ``.ci/run`` on a fresh clone pinned to two
+300 mismatch samples as a new user would run them, L10 by a run of the
+extracted block at the design frequency, L11 by reading the repair that L6 asks
+for, and L12 by timing ``.ci/run`` on a fresh clone pinned to two
 processors. The table below holds the findings whose repair has landed.
 
 .. list-table::
@@ -394,6 +395,18 @@ processors. The table below holds the findings whose repair has landed.
        both mismatch benches.
      - The same guide: 1800 samples, 300 at each corner on the schematic
        and after extraction, solved with no error.
+   * - L10
+     - After extraction the block ran at 184.2 kHz at tt, 27 C and 1.8 V,
+       against 200.3 kHz on the schematic, because the wiring adds about
+       42 fF to each 495 fF ring node.
+     - The sizing holds each ring node at 0.5 pF in all: the MIM load is
+       0.5 pF less the extracted wire capacitance, written down as a
+       design input, and the trim of the starving width simulates the ring
+       with that capacitance on each node.
+     - The project's stretch row ``ring_frequency``, 196 to 204 kHz at tt
+       after extraction: 201.63 kHz, with 152.71 kHz at ss and 264.91 kHz
+       at ff printed by the drift bench, in the block sign-off of the
+       commit that stands the ring in the bandgap's corner.
    * - L11
      - The mark is written by the function that draws the ring, so a patch
        that leaves the ring VCO's outer ring out of its generator also

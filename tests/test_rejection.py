@@ -7,14 +7,13 @@ import pytest
 from cases import rejection as cases
 from latwick.characterisation import rejection, rejection_check
 from latwick.characterisation.waveforms import WaveformError
-from latwick.studies import tone_separation
 
 SIGNAL_10K = 50e-6
 SIGNAL_1M = 450e-6
 
 
-def expected_db(signal):
-    return 20 * math.log10(cases.TONE / signal)
+def expected_db(signal, tone="10k"):
+    return 20 * math.log10(cases.TONES[tone] / signal)
 
 
 def figures(directory):
@@ -39,11 +38,14 @@ def test_projection_reads_a_sine_and_ignores_a_constant():
     assert abs(rejection.projection(times, [0.7] * len(times), 10e3)) < 1e-12
 
 
-def test_pair_reads_the_tones_as_a_hand_sum_gives(tmp_path):
-    values, notes = figures(cases.write_pair(tmp_path, [(10e3, SIGNAL_10K), (1e6, SIGNAL_1M)]))
+TONES = [(10e3, SIGNAL_10K, "10k"), (1e6, SIGNAL_1M, "1m")]
+
+
+def test_runs_read_the_tones_as_a_hand_sum_gives(tmp_path):
+    values, notes = figures(cases.write_runs(tmp_path, TONES))
     assert notes == []
     assert values["psrr_10k_db"] == pytest.approx(expected_db(SIGNAL_10K), abs=0.01)
-    assert values["psrr_1m_db"] == pytest.approx(expected_db(SIGNAL_1M), abs=0.01)
+    assert values["psrr_1m_db"] == pytest.approx(expected_db(SIGNAL_1M, "1m"), abs=0.01)
     assert values["psrr_10k_signal_uv"] == pytest.approx(50.0, rel=1e-3)
     assert values["psrr_1m_residue_uv"] < 0.01
 
@@ -51,8 +53,7 @@ def test_pair_reads_the_tones_as_a_hand_sum_gives(tmp_path):
 @pytest.mark.parametrize("share, measured", [(0.099, True), (0.101, False)])
 def test_residue_just_either_side_of_a_tenth(share, measured, tmp_path):
     print(f"case a common part at 1 MHz of {share} of the signal")
-    values, notes = figures(cases.write_pair(tmp_path, [(10e3, SIGNAL_10K), (1e6, SIGNAL_1M)],
-                                             common=[(1e6, share * SIGNAL_1M)]))
+    values, notes = figures(cases.write_runs(tmp_path, TONES + [(1e6, share * SIGNAL_1M, None)]))
     assert ("psrr_1m_db" in values) is measured
     assert "psrr_10k_db" in values
     if not measured:
@@ -63,8 +64,7 @@ def test_residue_just_either_side_of_a_tenth(share, measured, tmp_path):
 @pytest.mark.parametrize("share, measured", [(0.099, True), (0.101, False)])
 def test_floor_just_either_side_of_a_tenth(share, measured, tmp_path):
     print(f"case a part at 30 kHz, flipping with the tone, of {share} of the 10 kHz signal")
-    values, notes = figures(cases.write_pair(tmp_path, [(10e3, SIGNAL_10K), (1e6, SIGNAL_1M),
-                                                        (30e3, share * SIGNAL_10K)]))
+    values, notes = figures(cases.write_runs(tmp_path, TONES + [(30e3, share * SIGNAL_10K, "10k")]))
     assert ("psrr_10k_db" in values) is measured
     if not measured:
         assert "psrr_10k_db not measured: the floor of" in notes[0] and "at 30000 Hz" in notes[0]
@@ -74,38 +74,38 @@ def test_floor_just_either_side_of_a_tenth(share, measured, tmp_path):
 def test_signal_and_residue_stay_apart_in_either_order(larger, tmp_path):
     signal, common = (SIGNAL_10K, 2e-6) if larger == "signal" else (2e-6, SIGNAL_10K)
     print(f"case a 10 kHz signal of {signal:g} V beside a common part of {common:g} V")
-    values, _ = figures(cases.write_pair(tmp_path, [(10e3, signal), (1e6, SIGNAL_1M)], common=[(10e3, common)]))
+    values, _ = figures(cases.write_runs(tmp_path, [(10e3, signal, "10k"), (1e6, SIGNAL_1M, "1m"), (10e3, common, None)]))
     assert values["psrr_10k_signal_uv"] == pytest.approx(1e6 * signal, rel=1e-3)
     assert values["psrr_10k_residue_uv"] == pytest.approx(1e6 * common, rel=1e-3)
     assert ("psrr_10k_db" in values) is (larger == "signal")
 
 
 def test_wrong_tone_on_the_supply_fails(tmp_path):
-    print("case a 20 mV tone where the post script expects 10 mV")
-    cases.write_pair(tmp_path, [(10e3, SIGNAL_10K), (1e6, SIGNAL_1M)], tone=0.02)
+    print("case tones twice as large as the post script expects")
+    cases.write_runs(tmp_path, TONES, scale=2.0)
     with pytest.raises(WaveformError, match="tone on VDD reads"):
         rejection.rejection_figures(tmp_path, cases.SUPPLY)
 
 
 def test_missing_run_fails(tmp_path):
-    print("case the second run missing")
-    cases.write_pair(tmp_path, [(10e3, SIGNAL_10K)], files=("rejection_plus", "other"))
-    with pytest.raises(WaveformError, match="rejection_minus not found"):
+    print("case the third run missing")
+    cases.write_runs(tmp_path, TONES, files=("rejection_a", "rejection_b", "other"))
+    with pytest.raises(WaveformError, match="rejection_c not found"):
         rejection.rejection_figures(tmp_path, cases.SUPPLY)
 
 
 def test_short_run_fails(tmp_path):
     print("case a run that ends before its window")
-    (tmp_path / "rejection_plus").write_text(" 0 1.0 0 1.8 \n 1e-6 1.0 1e-6 1.8 \n")
-    (tmp_path / "rejection_minus").write_text(" 0 1.0 0 1.8 \n 1e-6 1.0 1e-6 1.8 \n")
+    for name in rejection.RUNS:
+        (tmp_path / name).write_text(" 0 1.0 0 1.8 \n 1e-6 1.0 1e-6 1.8 \n")
     with pytest.raises(WaveformError, match="not the window"):
         rejection.rejection_figures(tmp_path, cases.SUPPLY)
 
 
 def test_garbled_run_fails_the_command(tmp_path, capsys, monkeypatch):
     print("case a garbled run file, through the command")
-    (tmp_path / "rejection_plus").write_text("not a number\n")
-    (tmp_path / "rejection_minus").write_text("not a number\n")
+    for name in rejection.RUNS:
+        (tmp_path / name).write_text("not a number\n")
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     assert rejection.main(["--directory", str(tmp_path)]) == 2
     assert "rejection: ERROR" in capsys.readouterr().out
@@ -173,19 +173,8 @@ def test_rejection_check_refuses_bad_inputs(case, message, tmp_path, capsys):
     assert "REJECTION CHECK ERROR" in output and message in output
 
 
-# The tone separation study's deck variants
-DECK = """* Supply rejection bench
-Vtone_10k tone_low tone_high SIN(0 {phase_sign * tone_amplitude} 10k)
-Vtone_1m tone_high 0 SIN(0 {phase_sign * tone_amplitude} 1meg)
-"""
-
-
-def test_variant_deck_silences_the_other_tone():
-    deck = tone_separation.variant_deck(DECK, ("10k",))
-    print(deck)
-    assert "SIN(0 {phase_sign * tone_amplitude} 10k)" in deck and "SIN(0 0 1meg)" in deck
-
-
-def test_variant_deck_refuses_a_deck_without_both_tones():
-    with pytest.raises(tone_separation.StudyError, match="tone sources"):
-        tone_separation.variant_deck(DECK.splitlines()[0] + "\n" + DECK.splitlines()[1], ("10k",))
+def test_a_part_that_follows_the_1m_tone_stays_out_of_the_10k_figure(tmp_path):
+    print("case a 4 uV part at 10 kHz that follows the 1 MHz tone, as the ring's mixing can give")
+    values, notes = figures(cases.write_runs(tmp_path, TONES + [(10e3, 4e-6, "1m")]))
+    assert values["psrr_10k_signal_uv"] == pytest.approx(1e6 * SIGNAL_10K, rel=1e-3)
+    assert values["psrr_10k_db"] == pytest.approx(expected_db(SIGNAL_10K), abs=0.01)

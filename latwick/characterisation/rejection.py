@@ -1,4 +1,4 @@
-"""Supply rejection from a pair of transients"""
+"""Supply rejection from transients in and out of phase"""
 
 import argparse
 import cmath
@@ -10,25 +10,33 @@ from pathlib import Path
 from latwick.characterisation.block import supply_voltage
 from latwick.characterisation.waveforms import WaveformError, check_rails, read_wrdata
 
-# The benches add both tones to VDD from the start of each transient, once in
-# phase and once in opposite phase, and the figures are read over one whole
-# period of the slower tone from WINDOW_START, which holds a whole number of
-# periods of each. The tones start with the ring, so that the loop's answer to
-# their onset has died away by WINDOW_START. VREF's own settling after the ring
-# starts lasts about 25 us at ss and 80 C, and a window from 20 us read it as a
-# residue of 9 % of the signal at 10 kHz there. A floor is read at a frequency
-# that nothing drives, in the same window.
+# The benches run three transients. The first adds the 10 kHz tone to VDD, and the
+# second and third add it in opposite phase together with the 1 MHz tone, in phase in
+# the second and in opposite phase in the third. The 10 kHz tone is read from the
+# first run against the mean of the other two, in which every part that follows the
+# 1 MHz tone cancels, and the 1 MHz tone from the second run against the third, which
+# hold the same 10 kHz tone. With the ring at 200 kHz its fifth harmonic mixes with
+# the 1 MHz tone to a few kHz, which a shared pair read as a part of the 10 kHz tone.
+# Each tone starts with the ring, so that the loop's answer to its onset has died
+# away by WINDOW_START. VREF's own settling after the ring starts lasts about 25 us at
+# ss and 80 C, and a window from 20 us read it as a residue of 9 % of the signal at
+# 10 kHz there. The window holds one whole period of the slower tone and a whole number
+# of periods of each, and a floor is read at a frequency that nothing drives.
 TONES = {"10k": 10e3, "1m": 1e6}
 FLOORS = {"10k": 30e3, "1m": 1.03e6}
-TONE_AMPLITUDE = 0.01
+RUNS = ("rejection_a", "rejection_b", "rejection_c")
+PAIRS = {"10k": (("rejection_a",), ("rejection_b", "rejection_c")),
+         "1m": (("rejection_b",), ("rejection_c",))}
+# At 200 kHz the ring's own kick on VREF lies at 1 MHz too, and it does not follow the
+# tone, so the 1 MHz tone is three times the 10 kHz one to keep that residue under a tenth
+TONE_AMPLITUDES = {"10k": 0.01, "1m": 0.03}
 WINDOW_START = 30e-6
 WINDOW = 100e-6
-RUNS = ("rejection_plus", "rejection_minus")
 
 # The residue and the floor must each stay within this share of the signal
 SHARE = 0.1
 
-# The tone read back from the VDD node must lie within this share of TONE_AMPLITUDE.
+# The tone read back from the VDD node must lie within this share of its amplitude.
 # A sine sampled every 50 ns and read as straight segments loses 0.8 % at 1 MHz, and
 # VREF loses the same, so the rejection is taken against the tone as read back.
 AMPLITUDE_TOLERANCE = 0.02
@@ -83,31 +91,39 @@ def projection(times, values, frequency, start=WINDOW_START, length=WINDOW):
 
 
 def pair_parts(plus, minus, frequency):
-    """Return (signal, residue) of a pair of waveforms with the tone in opposite phase: half their
-    projections' difference and half their sum."""
-    first = projection(*plus, frequency)
-    second = projection(*minus, frequency)
+    """Return (signal, residue) at one frequency of runs with a tone in phase and in opposite phase.
+
+    plus and minus are lists of waveforms, each side read as the mean of its
+    projections. The signal is half the difference of the two sides and the
+    residue half their sum.
+    """
+    first = sum(projection(*wave, frequency) for wave in plus) / len(plus)
+    second = sum(projection(*wave, frequency) for wave in minus) / len(minus)
     return abs(first - second) / 2, abs(first + second) / 2
 
 
 def read_run(directory, name, supply):
-    """Return (times, vref) and (times, vdd) of one run of the pair."""
+    """Return (times, vref) and (times, vdd) of one run."""
     times, vectors = read_wrdata(Path(directory) / name, ["vref", "vdd"])
     check_rails(Path(directory) / name, {"vref": vectors["vref"]}, supply)
     return (times, vectors["vref"]), (times, vectors["vdd"])
 
 
 def rejection_figures(directory, supply):
-    """Return the rejection figures of a pair of runs, and the notes of rows that can not be measured."""
-    (vref_plus, vdd_plus), (vref_minus, vdd_minus) = (read_run(directory, name, supply) for name in RUNS)
+    """Return the rejection figures of a bench's three runs, and the notes of rows that can not be measured."""
+    runs = {name: read_run(directory, name, supply) for name in RUNS}
     figures, notes = {}, []
     for label, frequency in TONES.items():
+        plus, minus = PAIRS[label]
+        vref_plus, vref_minus = [runs[name][0] for name in plus], [runs[name][0] for name in minus]
+        vdd_plus, vdd_minus = [runs[name][1] for name in plus], [runs[name][1] for name in minus]
 
         # read the tone back from the supply node
         driven, stray = pair_parts(vdd_plus, vdd_minus, frequency)
-        if abs(driven / TONE_AMPLITUDE - 1) > AMPLITUDE_TOLERANCE or stray > AMPLITUDE_TOLERANCE * TONE_AMPLITUDE:
+        amplitude = TONE_AMPLITUDES[label]
+        if abs(driven / amplitude - 1) > AMPLITUDE_TOLERANCE or stray > AMPLITUDE_TOLERANCE * amplitude:
             raise WaveformError(f"the {label} tone on VDD reads {1e3 * driven:.4g} mV with {1e3 * stray:.3g} mV "
-                                f"common to both runs, not {1e3 * TONE_AMPLITUDE:g} mV in opposite phase")
+                                f"common to both sides, not {1e3 * amplitude:g} mV in opposite phase")
 
         # take VREF's part, its residue and the floor beside it
         signal, residue = pair_parts(vref_plus, vref_minus, frequency)
@@ -133,8 +149,8 @@ def rejection_figures(directory, supply):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Print the supply rejection of a pair of transients with the "
-                                                 "tones in opposite phase.")
+    parser = argparse.ArgumentParser(description="Print the supply rejection from a bench's three transients with "
+                                                 "the tones in and out of phase.")
     parser.add_argument("--directory", help="run folder (default: $SIGNOFF_DIR)")
     arguments = parser.parse_args(argv)
 

@@ -32,7 +32,7 @@ PIN = 1.0
 
 # VREF leaves its trunk on met4 in the gap between the input pair and the start-up switch,
 # over the ring, and drops to the ring's VREF pin past the ring's right edge
-VREF_WIDTH = 0.8
+VREF_WIDTH = 0.3
 VREF_REACH = 1.0
 
 

@@ -139,7 +139,6 @@ or unreadable input.
 | Command | What it prints |
 |---|---|
 | `python3 -m latwick.studies.run_time FOLDER --cpu FILE --runs` | the run and CPU seconds of every bench and fault run of a sign-off folder, from the file that `--watch FILE` writes while the runs go on; `.ci/run` prints it for the block |
-| `python3 -m latwick.studies.tone_separation RUN --output DIR` | VREF's part at each tone and floor of a psrr run folder's deck run with both tones, with 10 kHz alone and with 1 MHz alone |
 | `python3 -m latwick.studies.mismatch_spread OUT... [--first N]` | the sample count, mean, sigma over mean and its standard error of each `signoff sim` mismatch output, and the same over its first N samples; it exits 1 when a sample printed an error or no VREF |
 | `python3 -m latwick.studies.window_scatter FILE --columns NAMES --start T --periods N` | how the frequency and the average current of a transient move from one window of N whole periods to the next, which the guide "CI run time and budget" uses as the scatter of a figure |
 
@@ -337,15 +336,16 @@ A start-up pull-up on VREF drives the gate of its 0.42/2 switch to VSS once the 
 between the mirror gate line and VDD, and 800 um2 of MIM holds VREF.
 
 The ring VCO takes VREF through a res_xhigh_po and MIM low-pass to VCTRL. Five stages with 0.42/1
-PMOS and 1/0.5 NMOS switches are each starved by a 0.65/20 NMOS and loaded by a 15.5 x 15.5 um MIM
-capacitor. A Schmitt trigger with long channels restores the last stage, and two inverters drive
-CLK.
+PMOS and 1/0.5 NMOS switches are each starved by a 0.66/20 NMOS and loaded by a 15.5 x 14.3 um MIM
+capacitor. The sizing makes each ring node 0.5 pF in all, the MIM load and the 42 fF of wiring
+that extraction adds, so that the laid-out block runs at 200 kHz. A Schmitt trigger with long
+channels restores the last stage, and two inverters drive CLK.
 
 | Bench | Figures | What it does |
 |---|---|---|
 | `benches/drift.sp` | `vref_drift_pct`, `freq_drift_pct`, `startup_leak_na` | an operating point solved afresh every 5 C from -25 to 80 C and at 27 C, then one transient at each of -25, 0, 27, 55 and 80 C |
 | `benches/mismatch.sp` | `vref_v` | the operating point of one mismatch sample, started from nodesets at the bandgap's nominal solution, with gmin stepping as the fallback |
-| `benches/psrr.sp` | `psrr_10k_db`, `psrr_1m_db`, and for each the signal, residue and floor in uV | two transients with the ring running and 10 mV tones at 10 kHz and 1 MHz on VDD in opposite phase |
+| `benches/psrr.sp` | `psrr_10k_db`, `psrr_1m_db`, and for each the signal, residue and floor in uV | three transients with the ring running and 10 mV tones at 10 kHz and 1 MHz on VDD, each tone in and out of phase |
 | `benches/psrr_ac.sp` | `psrr_10k_db`, `psrr_1m_db` | a unit AC source on VDD, about the operating point where the ring stands still, for the project's own rows `vref_psrr_ac_10k` and `vref_psrr_ac_1m` |
 | `benches/supply.sp` | `freq_shift_pct` | transients at 1.71, 1.8 and 1.89 V in one run |
 | `benches/current.sp` | `idd_ua` | the VDD current over whole VCO periods |
@@ -365,11 +365,14 @@ that its row fails. The drift bench also leaves the frequency out where VREF ove
 periods lies more than 1 % from the operating point at the same temperature, since the block has
 then settled in another state.
 
-The supply rejection rows are taken with the ring running. Both tones start with the ring, and
+The supply rejection rows are taken with the ring running. Each tone starts with the ring, and
 `latwick.characterisation.rejection` projects VREF on each tone over the one whole 10 kHz period
-from 30 to 130 us. Half the difference of the two runs' projections is VREF's part and half their
-sum the residue, which holds the ring's own kick on VREF. The floor is the same half difference at
-a frequency that nothing drives, 30 kHz beside 10 kHz and 1.03 MHz beside 1 MHz. Where the residue
+from 30 to 130 us. The first run holds the 10 kHz tone alone, and the second and third hold it in
+opposite phase with the 1 MHz tone in phase and in opposite phase. 10 kHz is read from the first
+run against the mean of the other two, in which every part that follows the 1 MHz tone cancels,
+and 1 MHz from the second against the third. Half the difference is VREF's part and half the sum
+the residue, which holds the ring's own kick on VREF. The floor is the same half difference at a
+frequency that nothing drives, 30 kHz beside 10 kHz and 1.03 MHz beside 1 MHz. Where the residue
 or the floor exceeds a tenth of the signal, the figure is not printed and the run says why, so
 that its row fails as not measured. `make test` holds the method against AC on the bandgap alone,
 which holds no oscillator: `python3 -m latwick.characterisation.rejection_check` must find the
@@ -439,15 +442,20 @@ rows after extraction beside the same benches on the schematic.
 ## Ring VCO layout
 
 `python3 -m latwick.layout.ring_vco [DIR]` draws `ring_vco.gds` from the sizes, and `make build`
-writes it to `build/gds/`. One stage cell, holding the starving NMOS under the stage's MIM load
-and the two switches in rings of their own, is placed five times in a row. The row holds the
-stages in the order 5, 1, 4, 2, 3, so that no stage wire spans more than two stages, and each
-stage wire runs in a channel under the row and ends in a hairpin that brings all five to the same
-drawn length of 44.7 um. The Schmitt trigger and the buffer stand left of the stages around a
-channel of met3 trunks, and the filter's two MIM units stand right of them over the filter
-resistor array, `resistor_array_filter`, which lies on its side under them. One p-tap ring on VSS
-surrounds the whole ring. CLK, VDD and VSS are labelled on met3 at the top left, VREF on met3 at
-the right end, and each ring node carries its name on met2 so that a bench can probe it.
+writes it to `build/gds/`. The package `latwick/layout/ring_vco/` draws each part in a module of
+its own: `stage` the stage cell, `wires` the stage wires, `schmitt` the Schmitt trigger and the
+buffer, `control_filter` the filter, and `floorplan` the cell that places them. One stage cell,
+holding the starving NMOS under the stage's MIM load and the two switches in rings of their own,
+is placed five times in a row. The row holds the stages in the order 5, 1, 4, 2, 3, so that no
+stage wire spans more than two stages, and each stage wire runs in a channel under the row and
+ends in a hairpin that brings all five to the same drawn length of 44.7 um. The Schmitt trigger
+and the buffer stand left of the stages around a channel of met3 trunks. The filter's two
+28 x 14.3 um MIM units stand over the right end of the row, turned so that they stand on their top
+plate pads, over the filter resistor array, `resistor_array_filter`, which lies on its side under
+them, and a met2 riser past the last stage carries the control net up to them. One p-tap ring on
+VSS surrounds the whole ring. CLK, VDD and VSS are labelled on met3 at the top left and the bottom
+left, VREF on met3 at the right edge beside the filter, and each ring node carries its name on
+met2 so that a bench can probe it.
 
 The layout check passes on `ring_vco.gds`. `signoff/bandgap_vco.toml` gives the ring its layout
 with `parasitics = "rc"`. The project's stretch rows `ring_freq_drift` and `ring_freq_supply` in
@@ -463,11 +471,15 @@ guide "Ring VCO layout results" under `doc/` gives these results beside the sche
 ## Whole block layout
 
 `python3 -m latwick.layout.bandgap_vco [DIR]` draws `bandgap_vco.gds`, and `make build` writes it
-to `build/gds/`. The ring VCO stands above the bandgap, flush with its right edge, so that CLK leaves
-at the top, away from the bandgap. In the 8 um strip between them VREF turns onto met2 and runs to
-the ring's right end, and VSS and VDD each jog on a 2 um met3 strap from the bandgap's trunks to the
-ring's supply pins on its bottom edge. VDD, VSS, VREF and CLK are labelled on met3 in the top cell.
-The layout check passes on it.
+to `build/gds/`. The ring VCO stands in the bandgap's free lower right corner, on the bandgap's
+floor, 1 um right of the input pair and under the PMOS mirrors, and reaches 20.5 um past the
+bandgap's right edge. VSS runs on met3 and VDD on met4 under the floor from the bandgap's trunks to
+the ring's supply pins on its bottom edge, and CLK drops on met2 across both to the block's lower
+edge. VREF leaves its trunk on met4 in the gap between the input pair and the start-up switch M6,
+runs over the ring and drops to the ring's VREF pin past its right edge. VREF is labelled on met3
+at the block's top edge, VSS on met3 and VDD on met4 on their straps under the floor, and CLK on
+met2 at the lower edge, so that CLK and VREF leave at opposite edges. The layout check passes on
+it.
 
 `signoff/bandgap_vco.toml` gives all three cells their layouts with `parasitics = "rc"`, so every
 row of the block is judged on the extracted top cell. The extracted block holds about 9000 wire
