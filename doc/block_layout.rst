@@ -146,18 +146,13 @@ Rows before and after extraction
 
 Each cell holds the worst value over the temperatures and supplies that the row
 names, at one corner. The figures after extraction come from ``signoff run
-signoff/bandgap_vco.toml`` in the ``.ci/run`` of the commit "Judge every block
-row on the extracted whole block, solve the drift bench's VREF afresh at each
-degree, and plant the drift faults in the layout", on a fresh clone, whose
-verdict was ``SIGNOFF OPEN``. The figures before extraction come from
+signoff/bandgap_vco.toml`` on the commit "Read the 1 MHz rejection from its own
+pair of runs at 30 mV, narrow VREF's met4 run, and name the ring's sizing in the
+review", run in a work tree on eight processors, whose specification phase
+ended ``OPEN`` on the pending rows alone. The figures before extraction come from
 ``signoff sim signoff/bandgap_vco.toml BENCH --schematic`` for each bench on the
-same commit. The commit that adds this guide changes neither the cells nor the
-benches. The ``.ci/run`` of the later commit "Check the drift bench's first point
-against a fresh one at 27 C, and share the block layouts' file writing and
-command line" gave the same values, line for line. Every row below is met at
-every corner.
-
-The six rows of the block's use case:
+commit before it, whose cells are the same, and for psrr and psrr_ac on the same
+commit.
 
 .. list-table::
    :header-rows: 1
@@ -173,8 +168,8 @@ The six rows of the block's use case:
      - at most 1 %
      - tt
      - 0.247 %
-     - 0.256 %
-     - +0.010 points
+     - 0.255 %
+     - +0.008 points
    * -
      -
      - ss
@@ -191,158 +186,145 @@ The six rows of the block's use case:
      - at most 0.01
      - tt
      - 0.0079
-     - 0.0060
-     - -23.9 %
+     - 0.0077
+     - -0.0002
    * -
      -
      - ss
      - 0.0082
-     - 0.0062
-     - -24.1 %
+     - 0.0080
+     - -0.0002
    * -
      -
      - ff
      - 0.0076
-     - 0.0058
-     - -23.6 %
+     - 0.0074
+     - -0.0003
    * - vref_psrr_10k
      - at least 40 dB
      - tt
-     - 44.59 dB
-     - 41.74 dB
-     - -2.85 dB
+     - 46.97 dB
+     - 44.65 dB
+     - -2.32 dB
    * -
      -
      - ss
+     - 47.97 dB
      - 44.06 dB
-     - 40.88 dB
-     - -3.18 dB
+     - -3.90 dB
    * -
      -
      - ff
-     - 44.34 dB
-     - 42.65 dB
-     - -1.69 dB
+     - 45.46 dB
+     - 45.19 dB
+     - -0.27 dB
    * - freq_drift
      - at most 8 %
      - tt
-     - 1.80 %
-     - 1.82 %
-     - +0.02 points
+     - 1.90 %
+     - 1.85 %
+     - -0.05 points
    * -
      -
      - ss
-     - 1.29 %
-     - 1.22 %
-     - -0.07 points
+     - 1.31 %
+     - 1.28 %
+     - -0.03 points
    * -
      -
      - ff
-     - 2.59 %
-     - 2.57 %
-     - -0.02 points
+     - 2.80 %
+     - 2.52 %
+     - -0.28 points
    * - freq_supply
      - at most 2 %
      - tt
-     - 1.01 %
-     - 0.89 %
-     - -0.12 points
+     - 0.97 %
+     - 0.92 %
+     - -0.05 points
    * -
      -
      - ss
-     - 0.91 %
+     - 0.93 %
      - 0.88 %
-     - -0.03 points
+     - -0.05 points
    * -
      -
      - ff
-     - 1.04 %
-     - 1.00 %
-     - -0.03 points
+     - 1.12 %
+     - 1.02 %
+     - -0.10 points
    * - supply_current
      - at most 20 uA
      - tt
-     - 4.71 uA
-     - 4.78 uA
-     - +1.4 %
+     - 4.67 uA
+     - 4.82 uA
+     - +3.2 %
    * -
      -
      - ss
-     - 4.00 uA
-     - 4.07 uA
-     - +1.8 %
+     - 4.01 uA
+     - 4.09 uA
+     - +2.1 %
    * -
      -
      - ff
-     - 5.59 uA
+     - 5.79 uA
      - 5.69 uA
-     - +1.8 %
-
-The other rows of the block, with the stretch row of the rejection at 1 MHz:
-
-.. list-table::
-   :header-rows: 1
-   :widths: 28 14 10 16 16 16
-
-   * - Row
-     - Specification
-     - Corner
-     - Schematic
-     - Extracted
-     - Move
+     - -1.6 %
    * - vref_psrr_1m
      - at least 20 dB
      - tt
-     - 27.77 dB
-     - 25.85 dB
-     - -1.91 dB
+     - 27.57 dB
+     - 26.71 dB
+     - -0.86 dB
    * -
      -
      - ss
-     - 28.85 dB
-     - 26.95 dB
-     - -1.90 dB
+     - 28.64 dB
+     - 26.86 dB
+     - -1.77 dB
    * -
      -
      - ff
-     - 26.62 dB
+     - 26.47 dB
      - 24.68 dB
-     - -1.95 dB
+     - -1.79 dB
    * - startup_slow
      - at most 1000 us
      - tt
      - 0.0 us
      - 0.0 us
-     - 0.0 us
+     - +0.0 us
    * -
      -
      - ss
      - 0.0 us
      - 0.0 us
-     - 0.0 us
+     - +0.0 us
    * -
      -
      - ff
      - 0.0 us
      - 0.0 us
-     - 0.0 us
+     - +0.0 us
    * - startup_fast
      - at most 1000 us
      - tt
-     - 18.5 us
-     - 21.0 us
-     - +2.5 us
+     - 17.6 us
+     - 19.9 us
+     - +2.4 us
    * -
      -
      - ss
-     - 24.5 us
-     - 27.5 us
-     - +3.0 us
+     - 23.2 us
+     - 26.1 us
+     - +2.8 us
    * -
      -
      - ff
-     - 13.8 us
-     - 15.9 us
+     - 13.0 us
+     - 15.1 us
      - +2.1 us
    * - vref_drift_resistor_tc
      - at most 1 %
@@ -353,9 +335,9 @@ The other rows of the block, with the stretch row of the rejection at 1 MHz:
    * -
      -
      - ss
+     - 0.257 %
      - 0.250 %
-     - 0.250 %
-     - 0.000 points
+     - -0.007 points
    * -
      -
      - ff
@@ -365,77 +347,444 @@ The other rows of the block, with the stretch row of the rejection at 1 MHz:
    * - freq_drift_resistor_tc
      - at most 8 %
      - tt
-     - 1.00 %
-     - 1.03 %
-     - +0.03 points
+     - 1.08 %
+     - 1.07 %
+     - -0.01 points
    * -
      -
      - ss
-     - 0.34 %
-     - 0.35 %
-     - +0.01 points
+     - 0.39 %
+     - 0.39 %
+     - +0.00 points
    * -
      -
      - ff
-     - 2.10 %
+     - 2.02 %
+     - 1.84 %
+     - -0.18 points
+   * - vref_psrr_ac_10k
+     - at least 40 dB
+     - tt
+     - 44.53 dB
+     - 41.69 dB
+     - -2.85 dB
+   * -
+     -
+     - ss
+     - 44.00 dB
+     - 40.83 dB
+     - -3.17 dB
+   * -
+     -
+     - ff
+     - 44.32 dB
+     - 42.60 dB
+     - -1.72 dB
+   * - vref_psrr_ac_1m
+     - at least 20 dB
+     - tt
+     - 27.75 dB
+     - 25.84 dB
+     - -1.91 dB
+   * -
+     -
+     - ss
+     - 28.84 dB
+     - 26.94 dB
+     - -1.90 dB
+   * -
+     -
+     - ff
+     - 26.60 dB
+     - 24.66 dB
+     - -1.94 dB
+
+Every row is met at every corner before and after extraction. The rejection at
+10 kHz with the ring running falls by 0.3 to 3.9 dB on extraction, the most at
+ss, and by AC by 1.7 to 3.2 dB, through the wire capacitance of the bandgap's
+gate line that the guide "Bandgap layout results" traces. The figures at 1 MHz
+fall by 0.9 to 1.9 dB. vref_drift rises by 0.008 points, supply_current moves by
+-1.6 to +3.2 %, and startup_fast rises by 2.1 to 2.8 us, as the ring runs 7.5 to
+9.3 % slower after extraction. The frequency moves are those of the guide "Ring
+VCO layout results".
+
+Rows before and after the new floorplan
+---------------------------------------
+
+The figures before come from the block sign-off of run F of the guide "CI run
+time and budget", the fresh-clone ``.ci/run`` of the commit "Name the design
+review's findings L7 to L9 and L13 with their covers, and give the rejection and
+spread figures with the runs behind them", with the ring above the bandgap at
+184 kHz. The figures after are those of the section above. Every binding row
+is met at every corner in both.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 14 10 16 16 16
+
+   * - Row
+     - Specification
+     - Corner
+     - Before
+     - After
+     - Move
+   * - vref_drift
+     - at most 1 %
+     - tt
+     - 0.254 %
+     - 0.255 %
+     - +0.001 points
+   * -
+     -
+     - ss
+     - 0.261 %
+     - 0.260 %
+     - 0.000 points
+   * -
+     -
+     - ff
+     - 0.250 %
+     - 0.251 %
+     - +0.001 points
+   * - vref_sigma
+     - at most 0.01
+     - tt
+     - 0.0060
+     - 0.0077
+     - +0.0017
+   * -
+     -
+     - ss
+     - 0.0062
+     - 0.0080
+     - +0.0018
+   * -
+     -
+     - ff
+     - 0.0058
+     - 0.0074
+     - +0.0015
+   * - vref_psrr_10k
+     - at least 40 dB
+     - tt
+     - 44.75 dB
+     - 44.65 dB
+     - -0.10 dB
+   * -
+     -
+     - ss
+     - 44.09 dB
+     - 44.06 dB
+     - -0.02 dB
+   * -
+     -
+     - ff
+     - 45.28 dB
+     - 45.19 dB
+     - -0.09 dB
+   * - freq_drift
+     - at most 8 %
+     - tt
      - 1.86 %
-     - -0.24 points
+     - 1.85 %
+     - -0.01 points
+   * -
+     -
+     - ss
+     - 1.25 %
+     - 1.28 %
+     - +0.03 points
+   * -
+     -
+     - ff
+     - 2.60 %
+     - 2.52 %
+     - -0.08 points
+   * - freq_supply
+     - at most 2 %
+     - tt
+     - 0.90 %
+     - 0.92 %
+     - +0.02 points
+   * -
+     -
+     - ss
+     - 0.82 %
+     - 0.88 %
+     - +0.06 points
+   * -
+     -
+     - ff
+     - 0.95 %
+     - 1.02 %
+     - +0.06 points
+   * - supply_current
+     - at most 20 uA
+     - tt
+     - 4.76 uA
+     - 4.82 uA
+     - +1.2 %
+   * -
+     -
+     - ss
+     - 4.08 uA
+     - 4.09 uA
+     - +0.4 %
+   * -
+     -
+     - ff
+     - 5.66 uA
+     - 5.69 uA
+     - +0.6 %
+   * - vref_psrr_1m
+     - at least 20 dB
+     - tt
+     - 25.80 dB
+     - 26.71 dB
+     - +0.90 dB
+   * -
+     -
+     - ss
+     - 26.87 dB
+     - 26.86 dB
+     - 0.00 dB
+   * -
+     -
+     - ff
+     - 24.68 dB
+     - 24.68 dB
+     - 0.00 dB
+   * - startup_slow
+     - at most 1000 us
+     - tt
+     - 0.0 us
+     - 0.0 us
+     - +0.0 us
+   * -
+     -
+     - ss
+     - 0.0 us
+     - 0.0 us
+     - +0.0 us
+   * -
+     -
+     - ff
+     - 0.0 us
+     - 0.0 us
+     - +0.0 us
+   * - startup_fast
+     - at most 1000 us
+     - tt
+     - 21.0 us
+     - 19.9 us
+     - -1.1 us
+   * -
+     -
+     - ss
+     - 27.5 us
+     - 26.1 us
+     - -1.4 us
+   * -
+     -
+     - ff
+     - 15.9 us
+     - 15.1 us
+     - -0.8 us
+   * - vref_drift_resistor_tc
+     - at most 1 %
+     - tt
+     - 0.248 %
+     - 0.248 %
+     - +0.000 points
+   * -
+     -
+     - ss
+     - 0.250 %
+     - 0.250 %
+     - 0.000 points
+   * -
+     -
+     - ff
+     - 0.244 %
+     - 0.244 %
+     - +0.000 points
+   * - freq_drift_resistor_tc
+     - at most 8 %
+     - tt
+     - 0.98 %
+     - 1.07 %
+     - +0.09 points
+   * -
+     -
+     - ss
+     - 0.36 %
+     - 0.39 %
+     - +0.02 points
+   * -
+     -
+     - ff
+     - 1.94 %
+     - 1.84 %
+     - -0.10 points
+   * - vref_psrr_ac_10k
+     - at least 40 dB
+     - tt
+     - 41.74 dB
+     - 41.69 dB
+     - -0.05 dB
+   * -
+     -
+     - ss
+     - 40.88 dB
+     - 40.83 dB
+     - -0.05 dB
+   * -
+     -
+     - ff
+     - 42.65 dB
+     - 42.60 dB
+     - -0.05 dB
+   * - vref_psrr_ac_1m
+     - at least 20 dB
+     - tt
+     - 25.85 dB
+     - 25.84 dB
+     - -0.01 dB
+   * -
+     -
+     - ss
+     - 26.95 dB
+     - 26.94 dB
+     - -0.01 dB
+   * -
+     -
+     - ff
+     - 24.68 dB
+     - 24.66 dB
+     - -0.02 dB
 
-Largest moves
--------------
+The project's own rows ``ring_frequency`` and ``area`` are met: 201.63 kHz at
+tt, and 28406 um2.
 
-Each move below is judged against a tenth of the row's limit. Where a split is
-given, it comes from ngspice runs of the bench's deck at the row's worst
-temperature and supply, on netlists that join the bandgap and the ring as
-extracted or as drawn in the schematic, with the top cell's own wiring in the
-flat netlist only.
+Moves beyond the scatter
+~~~~~~~~~~~~~~~~~~~~~~~~
 
-* vref_sigma falls by about 24 % at every corner over its 40 samples. Over 300
-  samples the extracted spread lies only 5.5 to 5.7 % below the schematic's,
-  about one standard error of the difference, so the fall over 40 samples is
-  mostly the draw of those samples. The guide "Supply rejection with the ring
-  running and the spread over 300 samples" gives the six 300-sample figures.
-* vref_psrr_10k was taken by AC in this run, and loses 1.7 to 3.2 dB. The row
-  is now taken with the ring running, and the AC figure is the project's own row
-  ``vref_psrr_ac_10k``, as the guide "Supply rejection with the ring running and
-  the spread over 300 samples" describes. At 80 C the schematic gives 44.59, 44.09
-  and 44.96 dB at tt, ss and ff. The extracted bandgap with the ring as drawn
-  gives 41.83, 40.99 and 42.74 dB, the bandgap as drawn with the extracted ring
-  44.48, 43.98 and 44.86 dB, the two extracted cells joined without the top
-  cell's wiring 41.75, 40.91 and 42.65 dB, and the flat top cell 41.74, 40.90
-  and 42.64 dB. The bandgap's own wiring thus makes the move, through the gate
-  line's wire capacitance that the guide "Bandgap layout results" traces. The
-  ring and the top cell's straps cost about 0.1 dB. The row keeps 0.88 dB of
-  margin at ss.
-* vref_psrr_1m loses 1.9 dB at every corner, which the same guide traces to
-  drain diffusion and to the 14 fF between VDD and VREF in the bandgap.
-* vref_drift rises by 0.008 to 0.010 points. With the extracted ring and the
-  bandgap as drawn the tt figure stays at its schematic value of 0.247 %, so
-  the bandgap's extraction makes the move. The bandgap alone moved by as much.
-* supply_current rises by 1.4 to 1.8 %. At ff, 80 C and 1.89 V, ngspice's
-  average over 40 to 100 us gives 5.578 uA on the schematic, 5.572 uA with the
-  extracted bandgap, 5.736 uA with the extracted ring and 5.677 uA on the flat
-  top cell, so the ring's extraction makes the move. Which part of the ring
-  draws the extra current was not found.
-* startup_fast rises by 2.1 to 3.0 us of its 1000 us, and the extracted ring
-  runs about 8 % slower, as the guide "Ring VCO layout results" shows. The
-  settle time was not split further.
-* freq_supply falls by up to 0.12 points and freq_drift moves by up to 0.07
-  points, both far inside a tenth of their limits. The ring alone moved by
-  similar amounts after extraction, as the guide "Ring VCO layout results"
-  shows.
-* freq_drift_resistor_tc falls by 0.24 points at ff and vref_drift_resistor_tc
-  moves by 0.007 points or less. startup_slow stays at 0 us, since the block
-  settles before the 1 ms ramp ends.
+The guide "CI run time and budget" gives, in its section "Scatter of a settled
+transient", how far a figure moves from one window of five periods to the next
+with no change to the block: up to 0.07 % in frequency and 3.6 % in the average
+current. The drift bench's VREF and the AC figures are operating points and
+repeat exactly. Against that, these rows moved.
+
+* vref_sigma rises from 0.0060 to 0.0077 at tt, and by as much at ss and ff.
+  signoff seeds each sample by its number, and the new layout lists its devices
+  in another order, so the same 40 seeds draw other mismatch. Over 300 samples
+  the extracted spread was 0.00730 at tt, as the guide "Supply rejection with the
+  ring running and the spread over 300 samples" gives, and the new figure lies
+  within one standard error of a 40-sample draw from it, 11 % of itself.
+* startup_fast falls by 0.8 to 1.4 us, where the fast run repeats exactly, as
+  the ring, now 9.5 % faster, settles sooner.
+* vref_psrr_1m rises by 0.90 dB at tt and 80 C and 0.40 dB at tt and 27 C, where
+  the ring's fifth harmonic lies near 1 MHz. The bench now drives that tone at
+  30 mV and reads it from its own pair of runs, so the ring's kick weighs a third
+  as much in the reading.
+* vref_psrr_10k and the AC rows, which repeat exactly, move by a few hundredths
+  of a dB, which the next section traces.
+
+freq_drift, freq_supply and their resistor_tc rows move by up to 0.10 points and
+supply_current by up to 1.3 %, within the scatter of about 0.1 points and 3.6 %.
+The ring now runs at 200 kHz from a 1.5 % wider starving device and loads 8 %
+smaller, as the guide "Ring VCO layout results" shows.
+
+Rejection against the runs before
+---------------------------------
+
+The new floorplan was to lose no rejection. The table below gives every figure
+and its move against the AC figures of run P2 of the guide "Supply rejection with
+the ring running and the spread over 300 samples", whose layout differs from the
+one the review named only by the ring marks, and against the figures with the
+ring running of run F.
+
+.. list-table:: Rejection after the new floorplan, and its move
+   :header-rows: 1
+   :widths: 10 10 20 20 20 20
+
+   * - Corner
+     - Temp.
+     - 10 kHz, ring running
+     - 1 MHz, ring running
+     - 10 kHz, AC
+     - 1 MHz, AC
+   * - tt
+     - -25 C
+     - 45.35 dB, +0.022
+     - 27.96 dB, -0.019
+     - 42.73 dB, -0.027
+     - 27.95 dB, -0.017
+   * - tt
+     - 27 C
+     - 45.29 dB, -0.021
+     - 27.24 dB, +0.401
+     - 42.14 dB, +0.402
+     - 26.84 dB, -0.002
+   * - tt
+     - 80 C
+     - 44.65 dB, -0.096
+     - 26.71 dB, +0.904
+     - 41.69 dB, -0.055
+     - 25.84 dB, -0.013
+   * - ss
+     - -25 C
+     - 45.02 dB, -0.067
+     - 29.14 dB, -0.010
+     - 42.29 dB, -0.031
+     - 29.19 dB, -0.011
+   * - ss
+     - 27 C
+     - 44.75 dB, -0.068
+     - 27.97 dB, -0.007
+     - 41.43 dB, -0.035
+     - 28.03 dB, -0.009
+   * - ss
+     - 80 C
+     - 44.06 dB, -0.024
+     - 26.86 dB, -0.005
+     - 40.83 dB, -0.047
+     - 26.94 dB, -0.006
+   * - ff
+     - -25 C
+     - 45.19 dB, -0.107
+     - 26.71 dB, +0.008
+     - 43.09 dB, -0.039
+     - 26.59 dB, -0.022
+   * - ff
+     - 27 C
+     - 45.64 dB, -0.035
+     - 25.64 dB, 0.000
+     - 42.89 dB, -0.157
+     - 25.56 dB, -0.021
+   * - ff
+     - 80 C
+     - 45.25 dB, -0.036
+     - 24.68 dB, -0.001
+     - 42.60 dB, -0.050
+     - 24.66 dB, -0.018
+
+At ss and 80 C, where vref_psrr_ac_10k keeps the least margin, AC runs outside
+sign-off split the fall. The new floorplan with the old sizes read 40.876 dB
+against 40.879 dB before. With the new sizes and the starving width held at
+0.65 um it read 40.867 dB, and with the new width of 0.66 um 40.825 dB, before
+VREF's met4 run was narrowed to 0.3 um, which gained 0.007 dB. The falls thus
+come from tuning the ring to 200 kHz, its wider starving devices first and its
+smaller loads second, and not from the floorplan. Every row still holds, the
+binding AC row at ss and 80 C by 0.83 dB.
 
 What was not run
 ----------------
 
-* The area row is missed, and no floorplan that meets it has been drawn.
-* The splits above were run at one temperature and supply for each row, and
-  the split of vref_drift at tt only. The spread of vref_sigma was not split.
+* The splits of the moves between the schematic and the extracted block by
+  part, which earlier versions of this guide gave for the one-row layout, were
+  not run again for this layout.
+* No floorplan that reaches the aim of 25000 um2 was drawn, since that needs a
+  new floorplan of the bandgap itself.
 * The row ``period_jitter`` has no bench, and the rows of the shared rail and of
   the behavioural model stand in ``signoff/pending``.
-* The split of vref_drift with the extracted bandgap and the ring as drawn ran
-  before the drift bench checked its first point, landed on 0 V at -25 C and
-  gave 100 %, so it is left out above.

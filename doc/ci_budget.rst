@@ -422,8 +422,8 @@ operating point as the block's do.
 Rejection pairs as run
 ----------------------
 
-The psrr bench now runs a pair of transients of 130 us at each of its nine
-points, as the guide "Supply rejection with the ring running and the spread
+The psrr bench ran a pair of transients of 130 us at each of its nine points in
+run F, as the guide "Supply rejection with the ring running and the spread
 over 300 samples" describes, in place of one AC analysis. Run F measured it.
 
 .. list-table::

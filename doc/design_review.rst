@@ -368,7 +368,8 @@ processors. The table below holds the findings whose repair has landed.
        AC read 40.88 dB against 43.55 dB from a transient with the ring
        running, in the review's runs.
      - The rows ``vref_psrr_10k`` and ``vref_psrr_1m`` are taken from a
-       pair of transients with the ring running and both tones on VDD.
+       the ring running, from transients with the tones on VDD in and out
+       of phase.
        The AC figures stay as the project's own rows
        ``vref_psrr_ac_10k`` and ``vref_psrr_ac_1m`` at the
        specification's bounds, and the same pair on the bandgap alone is

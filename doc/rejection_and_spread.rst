@@ -49,6 +49,27 @@ extracted netlists with wire resistance unless it says ``--schematic``.
      - P2's deck at tt and 27 C with its control lines replaced by an
        operating point and by one AC point at 10 kHz, by ngspice outside
        signoff
+   * - S2
+     - "Stand the ring VCO in the bandgap's free corner with its filter over the
+       stages, split the ring's generator into its parts, and size the ring's
+       loads for the extracted wiring"
+     - ``signoff run signoff/bandgap_vco.toml`` in a work tree, the ring at
+       200 kHz and one pair of runs holding both tones, which found the mixing
+   * - W2
+     - the same
+     - S2's decks at tt and -25 C and at tt and 80 C, with the 10 kHz tone
+       alone at 10 mV and with the 1 MHz tone alone at 30 mV, by ngspice
+       outside signoff
+   * - S3
+     - "Read the 1 MHz rejection from its own pair of runs at 30 mV, narrow
+       VREF's met4 run, and name the ring's sizing in the review"
+     - ``signoff run signoff/bandgap_vco.toml`` in a work tree, three runs a
+       point, the bench as it stands
+   * - P6
+     - the same
+     - ``bandgap_rejection`` and ``bandgap_psrr`` at tt and 27 C, then
+       ``python3 -m latwick.characterisation.rejection_check``, the method as it
+       stands
    * - M0
      - 98f237e
      - the six runs of M1 with only the bandgap's nets as nodesets
@@ -65,14 +86,18 @@ extracted netlists with wire resistance unless it says ``--schematic``.
 Rejection with the ring running
 -------------------------------
 
-The bench ``psrr`` runs two transients of the whole block. Each starts the ring
+The bench ``psrr`` runs three transients of the whole block. Each starts the ring
 at once from the operating point, through the switch that pulls the first ring
-node low for 100 ns, and adds a 10 mV tone at 10 kHz and one at 1 MHz to VDD
-from the same instant. The first run adds them in phase and the second in
+node low for 100 ns, and adds its tones to VDD from the same instant, 10 mV at
+10 kHz and 30 mV at 1 MHz. The first run holds the 10 kHz tone alone, and the
+second and third hold it in opposite phase with the 1 MHz tone in phase and in
 opposite phase. ``latwick.characterisation.rejection`` projects VREF and VDD on
 each tone over the one whole 10 kHz period from 30 to 130 us, which holds 100
 whole periods of the 1 MHz tone. It integrates each straight segment of the
-waveform exactly.
+waveform exactly. The 10 kHz tone is read from the first run against the mean of
+the other two, in which every part that follows the 1 MHz tone cancels, and the
+1 MHz tone from the second run against the third, which hold the same 10 kHz
+tone.
 
 .. list-table::
    :header-rows: 1
@@ -81,7 +106,8 @@ waveform exactly.
    * - Figure
      - How it is taken
    * - Signal
-     - half the difference of the two runs' projections of VREF
+     - half the difference of the projections of VREF with the tone in phase
+       and in opposite phase
    * - Residue
      - half their sum, the part of VREF at the tone that does not follow it,
        such as the ring's own kick
@@ -95,7 +121,7 @@ A figure whose residue or floor exceeds a tenth of its signal is not printed,
 and the post script says which and by how much, so that the row fails as not
 measured. A sine sampled every 50 ns and read as straight segments loses 0.8 %
 at 1 MHz, and VREF loses the same, so the ratio is taken against the tone as
-read back. The tone must read back within 2 % of 10 mV.
+read back. Each tone must read back within 2 % of its amplitude.
 
 The window starts at 30 us for two reasons, both from run W. A tone that
 starts inside the window brings the loop's answer to its onset with it, and at
@@ -106,7 +132,7 @@ window from 20 us read a residue of 5.71 uV at 10 kHz, 9.1 % of the signal,
 which falls to 1.71 uV from 25 us and 1.12 uV from 30 us, while the signal
 stays within 0.1 %.
 
-.. list-table:: Rejection of the extracted block, runs P1 and P2
+.. list-table:: Rejection of the extracted block at 200 kHz, run S3
    :header-rows: 1
    :widths: 10 10 16 16 16 16 16
 
@@ -119,86 +145,92 @@ stays within 0.1 %.
      - Largest residue or floor
    * - tt
      - -25 C
-     - 45.32 dB
-     - 42.75 dB
-     - 27.98 dB
+     - 45.35 dB
+     - 42.73 dB
      - 27.96 dB
-     - 1.6 %
+     - 27.95 dB
+     - 2.0 %
    * - tt
      - 27 C
-     - 45.31 dB
-     - 41.74 dB
+     - 45.29 dB
+     - 42.14 dB
+     - 27.24 dB
      - 26.84 dB
-     - 26.84 dB
-     - 2.4 %
-   * - tt
-     - 80 C
-     - 44.75 dB
-     - 41.74 dB
-     - 25.80 dB
-     - 25.85 dB
-     - 1.0 %
-   * - ss
-     - -25 C
-     - 45.08 dB
-     - 42.32 dB
-     - 29.15 dB
-     - 29.20 dB
-     - 1.0 %
-   * - ss
-     - 27 C
-     - 44.82 dB
-     - 41.47 dB
-     - 27.97 dB
-     - 28.04 dB
-     - 1.5 %
-   * - ss
-     - 80 C
-     - 44.09 dB
-     - 40.88 dB
-     - 26.87 dB
-     - 26.95 dB
      - 1.9 %
+   * - tt
+     - 80 C
+     - 44.65 dB
+     - 41.69 dB
+     - 26.71 dB
+     - 25.84 dB
+     - 1.3 %
+   * - ss
+     - -25 C
+     - 45.02 dB
+     - 42.29 dB
+     - 29.14 dB
+     - 29.19 dB
+     - 2.1 %
+   * - ss
+     - 27 C
+     - 44.75 dB
+     - 41.43 dB
+     - 27.97 dB
+     - 28.03 dB
+     - 3.2 %
+   * - ss
+     - 80 C
+     - 44.06 dB
+     - 40.83 dB
+     - 26.86 dB
+     - 26.94 dB
+     - 2.0 %
    * - ff
      - -25 C
-     - 45.30 dB
-     - 43.13 dB
-     - 26.70 dB
-     - 26.61 dB
-     - 1.8 %
+     - 45.19 dB
+     - 43.09 dB
+     - 26.71 dB
+     - 26.59 dB
+     - 0.9 %
    * - ff
      - 27 C
-     - 45.68 dB
-     - 43.05 dB
+     - 45.64 dB
+     - 42.89 dB
      - 25.64 dB
-     - 25.59 dB
-     - 0.2 %
+     - 25.56 dB
+     - 1.0 %
    * - ff
      - 80 C
-     - 45.28 dB
-     - 42.65 dB
+     - 45.25 dB
+     - 42.60 dB
      - 24.68 dB
-     - 24.68 dB
-     - 2.6 %
+     - 24.66 dB
+     - 1.3 %
 
 The last column is the largest of the residue and the floor of both tones, as a
 share of its own signal. The guide "CI run time and budget" gives the CPU
 seconds of the bench at each corner and temperature in its section "Rejection
 pairs as run". The specification's row ``vref_psrr_10k`` takes the
-first column and holds at least 40 dB with 4.09 dB to spare at ss and 80 C.
-The stretch row ``vref_psrr_1m`` takes the third.
+first column and holds at least 40 dB with 4.06 dB to spare at ss and 80 C.
+The stretch row ``vref_psrr_1m`` takes the third. Runs P1 and P2 gave the same
+figures for the ring at 184 kHz, before it was tuned, from one pair of runs with
+both tones at 10 mV: 44.09 to 45.68 dB at 10 kHz and 24.68 to 29.15 dB at 1 MHz
+with the ring running, with a residue or floor of at most 2.6 % of the signal,
+and the guide "Whole block layout results" gives each figure's move.
 
 Why AC reads lower
 ------------------
 
 AC linearises the block about its operating point. There the ring stands at
 its metastable midpoint, with every ring node near 0.76 V and every stage at its
-trip point, a state that never occurs in use. AC reads 2.2 to 3.6 dB less at
-10 kHz than the ring running does, and the same within 0.1 dB at 1 MHz, where
-the capacitance between VDD and VREF sets the figure. The bandgap alone after
-extraction, which holds no oscillator, reads 45.93 dB by AC at tt and 27 C,
-0.62 dB above the whole block with the ring running. The loss under AC thus
-comes with the standing ring.
+trip point, a state that never occurs in use. AC reads 2.1 to 3.3 dB less at
+10 kHz than the ring running does in run S3. At 1 MHz the two agree within 0.1
+dB except at tt, where the ring's own kick lies near 1 MHz, and there the ring
+running reads 0.40 and 0.87 dB more at 27 and 80 C. The capacitance between VDD
+and VREF sets the 1 MHz figure. The bandgap alone after extraction, which holds
+no oscillator, reads 45.93 dB by AC at tt and 27 C, 0.64 dB above the whole
+block with the ring running. The loss under AC thus comes with the standing
+ring.
 
 Run A2, an AC point at 10 kHz of P2's deck at tt and 27 C by ngspice outside
 signoff, shows each ring node following VDD by 0.73 V/V at that operating
@@ -210,38 +242,41 @@ it. No run here has separated the path by which the standing ring reaches VREF.
 The AC figures stay as the project's own rows ``vref_psrr_ac_10k`` and
 ``vref_psrr_ac_1m`` in ``signoff/bandgap_vco.toml``, at the specification's
 bounds of 40 and 20 dB, so that nothing that gated CI before stops gating.
-``vref_psrr_ac_10k`` keeps 0.88 dB at ss and 80 C.
+``vref_psrr_ac_10k`` keeps 0.83 dB at ss and 80 C in run S3.
 
 The method against AC
 ---------------------
 
-The same pair of transients on the bandgap alone, the bench
+The same three transients on the bandgap alone, the bench
 ``bandgap_rejection`` of ``signoff/block_parts.toml``, must agree with its AC
 figure. ``make test`` runs both at tt and 27 C and holds them within 1 dB at
 10 kHz.
 
-.. list-table:: The bandgap alone at tt and 27 C, run P3
+.. list-table:: The bandgap alone at tt and 27 C, run P6
    :header-rows: 1
    :widths: 30 23 23 24
 
    * - Tone
-     - Transient pair
+     - Transient runs
      - AC
      - Difference
    * - 10 kHz
-     - 45.926 dB
-     - 45.933 dB
-     - -0.008 dB
+     - 45.894 dB
+     - 45.934 dB
+     - -0.040 dB
    * - 1 MHz
-     - 26.838 dB
+     - 26.834 dB
      - 26.816 dB
-     - +0.022 dB
+     - +0.018 dB
 
-Both tones in one run
----------------------
+Run P3 gave -0.008 and +0.022 dB for the pair of runs that held both tones.
 
-Run P4 ran the deck of P1's point at tt and 27 C three times, with both tones,
-with 10 kHz alone and with 1 MHz alone.
+Why three runs
+--------------
+
+With the ring at 184 kHz, before the ring was tuned to 200 kHz, one pair of runs
+held both tones. Run P4 ran the deck of P1's point at tt and 27 C three times,
+with both tones, with 10 kHz alone and with 1 MHz alone.
 
 .. list-table:: VREF's part at each tone, uV, run P4
    :header-rows: 1
@@ -264,10 +299,22 @@ with 10 kHz alone and with 1 MHz alone.
      - 451.343
      - 0.232
 
-Each tone reads within 0.33 % of itself alone, or 0.03 dB, and a tone that is
-not driven reads at most 0.25 % of the one that is. The two tones therefore
-share one run. The variant with both tones reads 0.04 % below P1's own run of
-the same deck, which ran under signoff.
+Each tone read within 0.33 % of itself alone there. At 200 kHz the ring's fifth
+harmonic lies within a few kHz of 1 MHz, and it mixes with the 1 MHz tone to a
+part at their difference, a few kHz, which follows the tone's phase. In run S2,
+the block sign-off of the commit that tuned the ring, with one pair of runs, the
+10 kHz row at tt and -25 C read a floor of 5.54 uV at 30 kHz, 10.3 % of its
+signal, and was not measured. In run W2 the 1 MHz tone alone at 30 mV in that
+point's deck gave 2.0 uV at 10 kHz and 14.8 uV at 30 kHz, while the 10 kHz tone
+alone gave a floor of 0.10 uV. A part of that kind at 10 kHz would pass for the
+supply's part, so the bench now reads 10 kHz from runs in which the 1 MHz tone
+cancels.
+
+The ring's own kick at 1 MHz does not follow the tone, so it shows as residue.
+At tt and 80 C in run S2 it reached 78.7 uV against a signal of 406 uV with a
+10 mV tone, 19 %, and the 1 MHz row was not measured. At 30 mV the same point
+in run W2 gave a residue of 1.3 % of its signal, so the bench drives 1 MHz at
+30 mV.
 
 Mismatch samples that always solve
 ----------------------------------

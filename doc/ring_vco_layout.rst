@@ -3,14 +3,17 @@ Ring VCO layout results
 
 This guide shows you how the ring VCO is laid out, where its area goes, and how
 its frequency moves from the schematic to the layout extracted with wire
-resistance. The generator is ``latwick/layout/ring_vco.py``, and ``make build``
-writes ``build/gds/ring_vco.gds`` from ``cells/bandgap_vco.sizes.json``.
+resistance. The generator is the package ``latwick/layout/ring_vco/``, whose
+modules draw one part each: ``stage`` the stage cell, ``wires`` the stage wires,
+``schmitt`` the Schmitt trigger and the buffer with their trunks, ``control_filter``
+the filter, and ``floorplan`` the cell that places them. ``make build`` writes
+``build/gds/ring_vco.gds`` from ``cells/bandgap_vco.sizes.json``.
 
 Floorplan
 ---------
 
 One stage cell holds the starving NMOS MS, standing under the stage's 15.5 x
-15.5 um MIM load, and the switches MN and MP at the load's lower edge, each in
+14.3 um MIM load, and the switches MN and MP at the load's lower edge, each in
 a ring of its own. The cell is placed five times in a row, so the five stages
 are drawn alike. The row holds them in the order 5, 1, 4, 2, 3, which keeps
 every stage wire within two stage pitches, and each wire runs in a channel
@@ -18,19 +21,28 @@ under the row and ends in a hairpin that brings all five to 44.7 um. The branch
 of ring5 to the Schmitt trigger lies outside that length.
 
 The Schmitt trigger and the buffer stand left of the row in two columns around
-a channel of met3 trunks, and CLK, VDD and VSS leave on met3 at the top left.
-The filter's two 20 x 20 um MIM units stand right of the row over the filter
-resistor array, which lies on its side under them, and VREF enters on met3 at
-the right end, as far from CLK as the cell allows. One p-tap ring on VSS
-surrounds everything. Under each MIM lie only its own nets, VDD, VSS, the
-control net and, under the filter, VREF, as a test of the generator checks.
+a channel of met3 trunks, and CLK, VDD and VSS leave on met3 at the top left and
+at the bottom left. The filter's two 28 x 14.3 um MIM units stand over the right
+end of the row, 2 um above the loads, turned so that they stand on their top
+plate pads, over the filter resistor array, which lies on its side under them.
+A met2 riser just past the last stage carries the control net from the stages'
+control line up to the filter's. VREF leaves on met3 at the right edge beside
+the filter, as far from CLK as the cell allows. The stages left of the filter
+tie their ground straps up to the guard ring, and the ground strap that runs
+through every stage ties the others. One p-tap ring on VSS surrounds
+everything. Under each MIM lie only its own nets, VDD, VSS, the control net and,
+under the filter, VREF, as a test of the generator checks.
 
 Area
 ----
 
-The ring VCO measures 155.41 x 30.03 um, or 4667 um2, against the
+The ring VCO measures 113.01 x 50.73 um, or 5733 um2, against the
 architecture's budget of about 6000 um2. ``python3 -m latwick.layout.ring_vco``
-prints this table for the layout of the commit that adds this guide.
+prints this table for the layout of the commit "Stand the ring VCO in the
+bandgap's free corner with its filter over the stages, split the ring's
+generator into its parts, and size the ring's loads for the extracted wiring".
+The ring before it stood in one row, 155.41 x 30.03 um or 4667 um2, with the
+filter right of the stages.
 
 .. list-table::
    :header-rows: 1
@@ -40,46 +52,48 @@ prints this table for the layout of the commit that adds this guide.
      - Area
      - Share
    * - Load MIMs
-     - 1641.8 um2
-     - 35.2 %
+     - 1542.8 um2
+     - 26.9 %
+   * - Spacing, straps and ports, with the space over the stages left of the
+       filter
+     - 1511.2 um2
+     - 26.4 %
    * - Filter MIMs
-     - 1024.8 um2
-     - 22.0 %
-   * - Spacing, straps and ports
-     - 627.9 um2
-     - 13.5 %
+     - 1084.6 um2
+     - 18.9 %
+   * - Left trunk channel
+     - 395.3 um2
+     - 6.9 %
    * - Schmitt trigger and buffer
      - 285.3 um2
-     - 6.1 %
+     - 5.0 %
    * - Stage wire channel
      - 284.4 um2
-     - 6.1 %
-   * - Guard ring
-     - 243.0 um2
-     - 5.2 %
-   * - Left trunk channel
-     - 229.7 um2
-     - 4.9 %
+     - 5.0 %
    * - Switches MN and MP
-     - 189.0 um2
-     - 4.1 %
+     - 238.8 um2
+     - 4.2 %
+   * - Guard ring
+     - 214.4 um2
+     - 3.7 %
    * - Starving devices outside the MIMs
-     - 132.5 um2
-     - 2.8 %
+     - 167.6 um2
+     - 2.9 %
    * - Resistor array outside the MIMs
      - 8.7 um2
      - 0.2 %
 
-The MIMs also cover another 767.2 um2 of starving devices and resistor array.
+The MIMs also cover another 733.2 um2 of starving devices and resistor array.
+The ring is larger than before, but it stands inside the bandgap's free corner,
+so the whole block is smaller, as the guide "Whole block layout results" shows.
 
 Sign-off
 --------
 
 ``signoff run signoff/bandgap_vco.toml`` judges the cell ``ring_vco`` with its
-layout and ``parasitics = "rc"``. The planted fault ``vco_control_open`` leaves a
-0.5 um gap in the met2 control line between the stages and the filter. In the
-``.ci/run`` of the commit that adds this guide, DRC, LVS and extraction with wire
-resistance passed, and LVS failed on the planted fault. The layout check passes
+layout and ``parasitics = "rc"``. The planted fault ``vco_control_open`` stops the
+met2 riser 0.5 um short of the filter's control line. DRC, LVS and extraction
+with wire resistance pass, and LVS fails on the planted fault. The layout check passes
 with the filter array as a matched set of one group. It also finds the 25
 rings that ``cells/ring_vco.rings.toml`` lists under 13 names, the outer ring,
 the filter array's and one for each device, each marked, closed, contacted on
@@ -92,18 +106,15 @@ Results
 
 The rows ``ring_freq_drift`` and ``ring_freq_supply`` hold the ring alone, with
 VREF from a bench source set to the bandgap's VREF at 27 C for the run's corner.
-They are the project's own stretch rows and take the specification's bounds of
-freq_drift and freq_supply. The figures come from ``signoff sim
-signoff/bandgap_vco.toml BENCH --corner C`` on the extracted layout and the same
-command with ``--schematic``, run on the working tree of the commit that adds
-this guide. The reference level comes from the extracted bandgap in the first
-and from the bandgap's schematic in the second, 1.0011 against 1.0013 V at tt.
-
-Both rows now stand in ``signoff/block_parts.toml``, and ``make parts`` runs
-them outside CI, since they gate nothing. The benches there start the ring at
-its operating point and measure five whole periods, as the guide "CI run time
-and budget" describes, so a new run gives figures that differ from the table
-below by the scatter that guide gives.
+They are the project's own stretch rows in ``signoff/block_parts.toml``, take the
+specification's bounds of freq_drift and freq_supply, and gate nothing, so
+``make parts`` runs them outside CI. The figures come from ``signoff sim
+signoff/block_parts.toml BENCH`` on the extracted layout and the same command
+with ``--schematic``, run in a work tree of the commit "Read the 1 MHz rejection
+from its own pair of runs at 30 mV, narrow VREF's met4 run, and name the ring's
+sizing in the review". The reference level comes from the extracted bandgap in
+the first and from the bandgap's schematic in the second, 1.0011 against 1.0013 V
+at tt.
 
 .. list-table::
    :header-rows: 1
@@ -116,76 +127,102 @@ below by the scatter that guide gives.
      - Move
    * - Frequency at 27 C and 1.8 V, printed only
      - tt
-     - 184.18 kHz
-     - 200.30 kHz
-     - -8.05 %
+     - 201.74 kHz
+     - 220.10 kHz
+     - -8.34 %
    * -
      - ss
-     - 139.32 kHz
-     - 150.15 kHz
-     - -7.21 %
+     - 152.78 kHz
+     - 165.13 kHz
+     - -7.48 %
    * -
      - ff
-     - 242.30 kHz
-     - 266.37 kHz
-     - -9.04 %
+     - 265.15 kHz
+     - 292.50 kHz
+     - -9.35 %
    * - ring_freq_drift, at most 8 %
      - tt
-     - 2.040 %
-     - 2.087 %
-     - -0.047 points
+     - 2.096 %
+     - 2.156 %
+     - -0.060 points
    * -
      - ss
-     - 1.445 %
-     - 1.509 %
-     - -0.064 points
+     - 1.478 %
+     - 1.521 %
+     - -0.043 points
    * -
      - ff
-     - 2.840 %
-     - 2.856 %
-     - -0.016 points
+     - 2.793 %
+     - 2.970 %
+     - -0.177 points
    * - ring_freq_supply, at most 2 %, worst of -25, 27 and 80 C
      - tt
-     - 1.024 % at 80 C
-     - 1.063 % at 80 C
-     - -0.038 points
-   * -
-     - ss
-     - 0.940 % at 80 C
-     - 0.993 % at 80 C
+     - 1.051 % at 80 C
+     - 1.104 % at 80 C
      - -0.053 points
    * -
+     - ss
+     - 0.950 % at 80 C
+     - 1.012 % at 80 C
+     - -0.062 points
+   * -
      - ff
-     - 1.048 % at 80 C
-     - 1.153 % at 80 C
-     - -0.104 points
+     - 1.170 % at 80 C
+     - 1.202 % at 80 C
+     - -0.032 points
 
-Every row holds after extraction, and no row moves by a tenth of its bound.
-The frequency falls by 7 to 9 % and has no bound of its own.
+Every row holds after extraction, and no row moves by a tenth of its bound. The
+ring alone runs within 0.1 % of the whole block at 27 C at each corner.
 
-Frequency against wire capacitance
-----------------------------------
+Frequency at 200 kHz
+--------------------
 
-With f = I / (N C dV), and the same starving current and swing in both
-netlists, the wiring scales the frequency by C / (C + dC), where C is a stage's
-load and dC the wire capacitance that the extraction adds to a ring node. The
-sizing gives a load of 495 fF per stage, and the extraction of this layout adds
-42.6, 40.7, 41.0, 40.8 and 46.8 fF to ring1 to ring5, 42.4 fF on average.
+With f = I / (N C dV), the frequency follows the whole capacitance C of a ring
+node, its MIM load and the wire capacitance dC that extraction adds. The sizing
+in ``latwick/design/sizing.py`` holds each node at 0.5 pF in all. It takes dC
+as a design input, 42 fF, read from the ring as laid out and extracted in the
+block sign-off of the fresh-clone ``.ci/run`` on the commit "Keep the doubly cut
+hand-drawn ring as a listed miss of the open ring rule", which added 42.6, 40.7,
+41.0, 40.8 and 46.8 fF to ring1 to ring5. The load is then C_load = 0.5 pF - dC,
+457 fF, drawn 15.5 um wide, since the stage cell hangs the load over the starving
+device and both switches, and 14.3 um long. The starving width is trimmed by a
+run of the ring's schematic with dC added to each ring node, to 0.66 um.
+
+The extraction of this layout adds 42.5, 40.7, 40.7, 40.8 and 46.8 fF to ring1
+to ring5. The drift bench gives the frequency at 27 C and 1.8 V in the block
+sign-off of the commit "Read the 1 MHz rejection from its own pair of runs at
+30 mV, narrow VREF's met4 run, and name the ring's sizing in the review", run
+in a work tree, and on the schematic by ``signoff sim ... drift --schematic`` on
+the commit before it, whose cells are the same.
 
 .. list-table::
    :header-rows: 1
-   :widths: 50 50
+   :widths: 25 25 25 25
 
-   * - Quantity at tt, 27 C, 1.8 V
-     - Value
-   * - Shift by hand, 495 / (495 + 42.4) - 1
-     - -7.9 %
-   * - Shift measured, 184.18 / 200.30 - 1
-     - -8.05 %
+   * - Corner
+     - Extracted
+     - Schematic, no wiring
+     - Move
+   * - tt
+     - 201.63 kHz
+     - 219.99 kHz
+     - -8.35 %
+   * - ss
+     - 152.71 kHz
+     - 165.12 kHz
+     - -7.52 %
+   * - ff
+     - 264.91 kHz
+     - 292.13 kHz
+     - -9.32 %
 
-The measured shift lies within 2 % of the hand shift. ``python3 -m latwick.characterisation.ring_capacitance``
-makes the same comparison in ``make test`` and fails when the measured shift
-lies more than 30 % from the hand shift. The hand figure leaves out the gate
-and junction capacitance of the devices on each node, which both netlists
-share, and the drain diffusion that only the extraction gives, which pulls the
-measured shift a little beyond the hand one.
+The project's stretch row ``ring_frequency`` holds the extracted block at tt
+within 2 % of 200 kHz, 196 to 204 kHz, and is met by 0.8 %. The layout before
+this sizing ran at 184.2 kHz at tt.
+
+By hand the wiring scales the frequency by 457.4 / (457.4 + 42.3) - 1, or
+-8.5 %, against the -8.35 % measured at tt. ``python3 -m
+latwick.characterisation.ring_capacitance`` makes the same comparison in ``make
+test`` and fails when the measured shift lies more than 30 % from the hand
+shift. The hand figure leaves out the gate and junction capacitance of the
+devices on each node, which both netlists share.

@@ -6,7 +6,7 @@ from pathlib import Path
 
 from latwick.simulation import SimulationError, read_printed, single
 
-# The transient pair on the bandgap alone must read its AC rejection at 10 kHz within this
+# The transient runs on the bandgap alone must read its AC rejection at 10 kHz within this
 LIMIT_DB = 1.0
 FIGURE = "psrr_10k_db"
 SECOND = "psrr_1m_db"
@@ -47,12 +47,12 @@ def compare(transient, ac):
                      f"difference {difference:+7.3f} dB")
     difference = abs(transient[FIGURE] - ac[FIGURE])
     if difference > LIMIT_DB:
-        reasons.append(f"the transient pair reads {FIGURE} {difference:.3f} dB from AC, more than {LIMIT_DB:g} dB")
+        reasons.append(f"the transient runs read {FIGURE} {difference:.3f} dB from AC, more than {LIMIT_DB:g} dB")
     return lines, reasons
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Hold the transient pair's rejection of the bandgap alone against "
+    parser = argparse.ArgumentParser(description="Hold the rejection of the bandgap alone from transient runs against "
                                                  "its AC rejection.")
     parser.add_argument("transient", help="signoff sim output or run folder of bandgap_rejection")
     parser.add_argument("ac", help="signoff sim output or run folder of bandgap_psrr at the same corner")
@@ -70,7 +70,7 @@ def main(argv=None):
 
     # compare them
     lines, reasons = compare(transient, ac)
-    print(f"transient pair from {transient_folder}")
+    print(f"transient runs from {transient_folder}")
     print(f"AC from {ac_folder}")
     for line in lines:
         print(line)

@@ -127,7 +127,7 @@ ss and ff, with the pair offsets beside them.
 | `python3 -m latwick.characterisation.mirror_check LOG` | that each `ratio_error_pct` of the mirror bench lies within 0.1 points, a tenth of the row's limit, and each output current within 0.1 % of the same bench on the flat schematics, kit devices with no wiring |
 | `python3 -m latwick.characterisation.matching` | prints the hand estimate of each matching stretch row, with no verdict |
 | `python3 -m latwick.characterisation.vref_spread REPORT` | sums the VREF spread from the measured spreads of the bandgap's parts and holds the hand gain from the amplifier input to VREF within 10 % of a second simulation, as the guide "VREF spread from its parts" under `doc/` describes |
-| `python3 -m latwick.characterisation.rejection_check TRANSIENT AC` | that the transient pair of `bandgap_rejection` reads the bandgap's rejection at 10 kHz within 1 dB of `bandgap_psrr`'s AC figure, from two `signoff sim` outputs at one corner, and prints the 1 MHz figures beside it |
+| `python3 -m latwick.characterisation.rejection_check TRANSIENT AC` | that the transient runs of `bandgap_rejection` read the bandgap's rejection at 10 kHz within 1 dB of `bandgap_psrr`'s AC figure, from two `signoff sim` outputs at one corner, and prints the 1 MHz figures beside it |
 | `python3 -m latwick.characterisation.pnp_check LOG` | that the bench's `area_ratio` lies within 5 % of 8 and its dVEB within 2 % of n kT/q ln 8, with n from a second simulation of one kit unit |
 
 Each prints one line per group or figure and ends in PASS or FAIL. A missing or unreadable input
