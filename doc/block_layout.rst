@@ -15,7 +15,7 @@ column holds its small cells, the tail, the input pair and the start-up
 switches, in a column 30 um wide under the two long PMOS mirrors, and left a
 corner of about 95 x 67 um empty beside them. The ring stands in that corner on
 the bandgap's floor, 1 um right of the input pair and 16 um under the load
-mirror, and reaches 20.5 um past the bandgap's right edge. Its filter stands
+mirror, and reaches 19.1 um past the bandgap's right edge. Its filter stands
 over the right end of its stages, so that it is 113.01 x 50.73 um, as the guide
 "Ring VCO layout results" shows.
 
@@ -26,7 +26,7 @@ cross. CLK drops on met2 across both straps to the block's lower edge. VREF
 leaves its trunk on met4 in the 2 um gap between the input pair and the start-up
 switch M6, runs over the ring and drops to the ring's VREF pin past the ring's
 right edge. It crosses the channel's trunks from the bias line to VDD, the gate
-line among them, on met4 over 0.4 um each. VREF is labelled on met3 at the
+line among them, on a met4 wire 0.3 um wide. VREF is labelled on met3 at the
 block's top edge and CLK on met2 at its lower edge, so that they leave at
 opposite edges, and VSS on met3 and VDD on met4 on their straps under the floor.
 The layout check passes on the top cell with every matched set of both cells,
@@ -36,12 +36,12 @@ cells under 25 names.
 Area
 ----
 
-The block measures 264.67 x 107.37 um, or 28416 um2, within the specification's
+The block measures 264.57 x 107.37 um, or 28406 um2, within the specification's
 stretch row ``area`` of at most 30000 um2. The figures come from the layout of
-the commit "Stand the ring VCO in the bandgap's free corner with its filter over
-the stages, split the ring's generator into its parts, and size the ring's loads
-for the extracted wiring". The layout before it measured 246.41 x 141.40 um, or
-34841 um2, with the ring above the bandgap.
+the commit "Read the 1 MHz rejection from its own pair of runs at 30 mV, narrow
+VREF's met4 run, and name the ring's sizing in the review". The layout before
+the ring moved into the bandgap's corner measured 246.41 x 141.40 um, or 34841
+um2, with the ring above the bandgap.
 
 .. list-table::
    :header-rows: 1
@@ -52,18 +52,18 @@ for the extracted wiring". The layout before it measured 246.41 x 141.40 um, or
      - Share
    * - Bandgap, with the ring's 4766.1 um2 inside it
      - 25242.8 um2
-     - 88.8 %
+     - 88.9 %
    * - Ring VCO past the bandgap's right edge
      - 966.9 um2
      - 3.4 %
    * - Strip under the bandgap's floor, for the supply straps and CLK
-     - 1058.7 um2
+     - 1058.3 um2
      - 3.7 %
    * - Space right of the bandgap above the ring, and VREF's drop
-     - 1147.9 um2
+     - 1137.6 um2
      - 4.0 %
 
-The block misses the aim of 25000 um2 by 13.7 %. The bandgap alone takes 25243
+The block misses the aim of 25000 um2 by 13.6 %. The bandgap alone takes 25243
 um2, of which 45.5 % is tracks and empty space, as the guide "Bandgap layout
 results" shows, so a smaller block needs a new floorplan of the bandgap itself.
 This work has not drawn one.

@@ -472,7 +472,7 @@ guide "Ring VCO layout results" under `doc/` gives these results beside the sche
 
 `python3 -m latwick.layout.bandgap_vco [DIR]` draws `bandgap_vco.gds`, and `make build` writes it
 to `build/gds/`. The ring VCO stands in the bandgap's free lower right corner, on the bandgap's
-floor, 1 um right of the input pair and under the PMOS mirrors, and reaches 20.5 um past the
+floor, 1 um right of the input pair and under the PMOS mirrors, and reaches 19.1 um past the
 bandgap's right edge. VSS runs on met3 and VDD on met4 under the floor from the bandgap's trunks to
 the ring's supply pins on its bottom edge, and CLK drops on met2 across both to the block's lower
 edge. VREF leaves its trunk on met4 in the gap between the input pair and the start-up switch M6,
