@@ -4,16 +4,12 @@ import argparse
 import sys
 from pathlib import Path
 
-from latwick.simulation import SimulationError, read_printed, single
+from latwick.characterisation.block_check import CheckError, read_figures
 
 # The transient runs on the bandgap alone must read its AC rejection at 10 kHz within this
 LIMIT_DB = 1.0
 FIGURE = "psrr_10k_db"
 SECOND = "psrr_1m_db"
-
-
-class CheckError(Exception):
-    """The check can not read its inputs."""
 
 
 def run_folder(path, bench):
@@ -27,15 +23,6 @@ def run_folder(path, bench):
     if len(runs) != 1:
         raise CheckError(f"{path} holds {len(runs)} runs of {bench}, expected one")
     return runs[0]
-
-
-def read_figures(path, names):
-    """Return one value of each named figure printed as name = value in a log."""
-    try:
-        printed = read_printed(path)
-        return {name: single(printed, name) for name in names}
-    except SimulationError as error:
-        raise CheckError(f"{path}: {error}") from None
 
 
 def compare(transient, ac):
