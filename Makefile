@@ -4,7 +4,7 @@ PYTHON ?= python3
 CELLS := $(shell $(PYTHON) -c "from latwick.catalog import PRIMITIVE_CELLS; print(' '.join(PRIMITIVE_CELLS))")
 GDS := $(CELLS:%=build/gds/%.gds)
 BLOCK_GDS := build/gds/bandgap.gds build/gds/ring_vco.gds build/gds/bandgap_vco.gds
-SOURCES := $(wildcard latwick/*.py latwick/*/*.py)
+SOURCES := $(wildcard latwick/*.py latwick/*/*.py latwick/*/*/*.py)
 SIZES := cells/bandgap_vco.sizes.json
 
 .PHONY: all build cells sizes layout-check signoff test parts clean

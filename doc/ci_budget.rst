@@ -71,6 +71,15 @@ Runs behind the figures
        processors by ``taskset -c 0,1``, while other simulations kept the
        machine's six other processors busy
      - exit 0 in 55 min 48 s, with the rejection pairs of the psrr bench
+   * - G
+     - "Write the floorplan, the area split, the rows before and after, and
+       the rejection moves into the layout guides, and give the three-run
+       rejection in its guide"
+     - ``.ci/run`` on a fresh clone with an empty HOME, pinned to two
+       processors by ``taskset -c 0,1``, the machine otherwise quiet
+     - exit 2 in 54 min 41 s, only because the fault vco_outer_ring_removed
+       was not caught: the Makefile did not yet count the ring's package
+       among its sources, so the patched copy kept the drawn ring
    * - S
      - the extracted block of run B
      - ngspice alone. 300 us transients at tt and -25, 27 and 80 C and at ff,
@@ -456,6 +465,22 @@ are most like these, the pairs take about 560 CPU seconds on a quiet machine,
 within their share. Run F's specification phase took 2528 s and its faults
 504 s, and the whole run ended in 55 min 48 s, under the bound of 60 minutes
 even beside that load.
+
+Three runs at 200 kHz
+~~~~~~~~~~~~~~~~~~~~~
+
+Since the ring was tuned to 200 kHz the psrr bench runs three transients a
+point, and run G measured the block as it stands on a quiet machine. Its
+specification phase took 2730 s and its faults 363 s. By bench the rows took
+1361 CPU seconds in startup, 1175 in psrr, 725 in resistor_tc, 715 in current,
+633 in supply, 408 in drift, 109 in mismatch and 20 in psrr_ac. Against run D
+every transient bench takes 9 to 36 % more, since the ring now switches 9.5 %
+more often and each edge adds time points, and psrr takes 131 CPU seconds a
+point, 237 at ff and -25 C. The whole run ended in 54 min 41 s, within the bound
+of 60 minutes by 5 min 19 s. The fault that run G missed adds one rebuild of the
+ring and one layout check, well under a minute. The benches still to come do
+not fit in what is left, as the budget below already found before these runs
+grew.
 
 Budget on two processors
 ------------------------
