@@ -188,8 +188,11 @@ hand-drawn ring as a listed miss of the open ring rule", which added 42.6, 40.7,
 device and both switches, and 14.3 um long. The starving width is trimmed by a
 run of the ring's schematic with dC added to each ring node, to 0.66 um.
 
-The extraction of this layout adds 42.5, 40.7, 40.7, 40.8 and 46.8 fF to ring1
-to ring5. The drift bench gives the frequency at 27 C and 1.8 V in the block
+The extraction of this layout adds 40.7, 38.9, 39.0, 39.0 and 45.1 fF to ring1
+to ring5, 40.5 fF on average, 1.5 fF less than the design input, as ``make test``
+prints in the ``.ci/run`` of the commit "Count the ring's package among the
+Makefile's sources, so that a patched ring generator draws again, and give the
+quiet two-processor run in the CI budget". The drift bench gives the frequency at 27 C and 1.8 V in the block
 sign-off of the commit "Read the 1 MHz rejection from its own pair of runs at
 30 mV, narrow VREF's met4 run, and name the ring's sizing in the review", run
 in a work tree, and on the schematic by ``signoff sim ... drift --schematic`` on
@@ -206,7 +209,7 @@ the commit before it, whose cells are the same.
    * - tt
      - 201.63 kHz
      - 219.99 kHz
-     - -8.35 %
+     - -8.34 %
    * - ss
      - 152.71 kHz
      - 165.12 kHz
@@ -220,8 +223,8 @@ The project's stretch row ``ring_frequency`` holds the extracted block at tt
 within 2 % of 200 kHz, 196 to 204 kHz, and is met by 0.8 %. The layout before
 this sizing ran at 184.2 kHz at tt.
 
-By hand the wiring scales the frequency by 457.4 / (457.4 + 42.3) - 1, or
--8.5 %, against the -8.35 % measured at tt. ``python3 -m
+By hand the wiring scales the frequency by 456.7 / (456.7 + 40.5) - 1, or
+-8.15 %, against the -8.34 % measured at tt. ``python3 -m
 latwick.characterisation.ring_capacitance`` makes the same comparison in ``make
 test`` and fails when the measured shift lies more than 30 % from the hand
 shift. The hand figure leaves out the gate and junction capacitance of the
