@@ -252,6 +252,14 @@ def print_figures(label, figures, notes):
         print(f"{name} = {value:.6g}")
 
 
+def run_directory(directory, environment=os.environ):
+    """Return the run folder given, or else $SIGNOFF_DIR, failing when neither is set."""
+    directory = directory or environment.get("SIGNOFF_DIR")
+    if not directory:
+        raise WaveformError("no run folder: SIGNOFF_DIR is not set")
+    return directory
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Print the figures of one block bench from its waveforms.")
     parser.add_argument("bench", choices=["drift", "supply", "current", "startup", "ring_drift"])
@@ -259,10 +267,8 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
 
     # read the waveforms of the run
-    directory = arguments.directory or os.environ.get("SIGNOFF_DIR")
     try:
-        if not directory:
-            raise WaveformError("no run folder: SIGNOFF_DIR is not set")
+        directory = run_directory(arguments.directory)
         if arguments.bench == "drift":
             figures, notes = drift_figures(directory, supply_voltage())
         elif arguments.bench == "ring_drift":

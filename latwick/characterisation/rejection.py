@@ -3,11 +3,10 @@
 import argparse
 import cmath
 import math
-import os
 import sys
 from pathlib import Path
 
-from latwick.characterisation.block import supply_voltage
+from latwick.characterisation.block import print_figures, run_directory, supply_voltage
 from latwick.characterisation.waveforms import WaveformError, check_rails, read_wrdata
 
 # The benches run three transients. The first adds the 10 kHz tone to VDD, and the
@@ -154,21 +153,14 @@ def main(argv=None):
     parser.add_argument("--directory", help="run folder (default: $SIGNOFF_DIR)")
     arguments = parser.parse_args(argv)
 
-    # read the pair and take the figures
-    directory = arguments.directory or os.environ.get("SIGNOFF_DIR")
+    # read the runs and take the figures
     try:
-        if not directory:
-            raise WaveformError("no run folder: SIGNOFF_DIR is not set")
-        figures, notes = rejection_figures(directory, supply_voltage())
+        figures, notes = rejection_figures(run_directory(arguments.directory), supply_voltage())
     except WaveformError as error:
         print(f"rejection: ERROR {error}")
         return 2
 
-    # print the figures and the rows left unmeasured
-    for note in notes:
-        print(f"rejection: {note}")
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    print_figures("rejection", figures, notes)
     return 0
 
 
