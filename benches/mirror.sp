@@ -13,7 +13,7 @@ Epmos3 hold_p3 0 dp 0 1
 Vpmos2 dp2 hold_p2 0
 Vpmos3 dp3 hold_p3 0
 
-* bias the bandgap's PMOS mirror, drawn 1:1:2:1 in two rows
+* bias the bandgap's PMOS mirror, drawn 1:1:2:2 in two rows
 Xbandgap db db db2 db3 db4 vdd mirror_pfet_bandgap
 Ibandgap db 0 0.5u
 Ebandgap2 hold_b2 0 db 0 1
@@ -46,7 +46,7 @@ let deviation_p3 = 100 * (i(vpmos3) / reference_p / 2 - 1)
 let deviation_n2 = 100 * (i(vnmos2) / reference_n / 1 - 1)
 let deviation_b2 = 100 * (i(vbandgap2) / 0.5u / 1 - 1)
 let deviation_b3 = 100 * (i(vbandgap3) / 0.5u / 2 - 1)
-let deviation_b4 = 100 * (i(vbandgap4) / 0.5u / 1 - 1)
+let deviation_b4 = 100 * (i(vbandgap4) / 0.5u / 2 - 1)
 let deviation_l2 = 100 * (i(vload2) / 0.5u / 1 - 1)
 let error_p2 = abs(deviation_p2)
 let error_p3 = abs(deviation_p3)

@@ -18,7 +18,7 @@ Iequal_ra 0 ra_a 1u
 Iequal_rb 0 rb_a 1u
 
 * bias the bandgap's R1, R2 and R3 array at 0.4 uA a group, near its R3 current, so
-* that R3's 98 units drop no more than about 1.1 V
+* that R3's 96 units drop no more than about 1.1 V
 Xblock r1_a_block r1_b_block r2_a_block r2_b_block r3_a_block r3_b_block 0 resistor_array_bandgap
 Vblock_r1 r1_b_block 0 0.2
 Vblock_r2 r2_b_block 0 0.2
@@ -41,7 +41,7 @@ let r1_block = (v(r1_a_block) - v(r1_b_block)) / 0.4u
 let r2_block = (v(r2_a_block) - v(r2_b_block)) / 0.4u
 let r3_block = (v(r3_a_block) - v(r3_b_block)) / 0.4u
 let deviation_block_r2 = 100 * ((r2_block / r1_block) / (20 / 4) - 1)
-let deviation_block_r3 = 100 * ((r3_block / r1_block) / (98 / 4) - 1)
+let deviation_block_r3 = 100 * ((r3_block / r1_block) / (96 / 4) - 1)
 let error_bandgap = abs(deviation_bandgap)
 let error_equal = abs(deviation_equal)
 let error_block_r2 = abs(deviation_block_r2)

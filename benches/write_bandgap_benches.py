@@ -37,8 +37,11 @@ BENCHES = {
         "options": ["* The netlist extracted with wire resistance holds thousands of small wire resistors,",
                     "* and without help a few points of the sweep converge to a wrong solution from which",
                     "* the sweep goes on, differently at each corner. KLU and a 1e14 Ohm shunt on every node,",
-                    "* which leaks no more than 20 fA a node, solve every point at tt, ss and ff.",
-                    ".option klu rshunt=1e14"],
+                    "* which leaks no more than 20 fA a node, solve every point at tt, ss and ff. With M4 of two",
+                    "* units the sweep's first point left the bandgap's solution at tt and ss all the same, so",
+                    "* it starts from the block's nominal solution as the mismatch benches do.",
+                    ".option klu rshunt=1e14",
+                    "NODESETS"],
         "control": ["dc temp -25 80 1",
                     "let reference = v(vref)[52]",
                     "let deviation = 100 * abs(v(vref) / reference - 1)",
@@ -121,13 +124,15 @@ def filter_load(sizes):
     units = resistor["units"]
     lines = [f"* load VREF as the ring's control filter does, {units} res_xhigh_po_{width} units of "
              f"{resistor['length']:g} um in series",
-             f"* into {capacitor['units']} MIM units of {capacitor['w']:g} x {capacitor['l']:g} um"]
+             f"* with {capacitor['input_units']} of its {capacitor['units']} MIM units of {capacitor['w']:g} x {capacitor['l']:g} um "
+             "on VREF and the rest on the far end"]
     nodes = ["vref"] + [f"filter{index}" for index in range(1, units)] + ["control"]
     for index in range(units):
         lines.append(f"XRF{index + 1} {nodes[index]} {nodes[index + 1]} 0 sky130_fd_pr__res_xhigh_po_{width} "
                      f"l={resistor['length']:g}")
     for index in range(capacitor["units"]):
-        lines.append(f"XCF{index + 1} control 0 sky130_fd_pr__cap_mim_m3_1 w={capacitor['w']:g} l={capacitor['l']:g}")
+        node = "vref" if index < capacitor["input_units"] else "control"
+        lines.append(f"XCF{index + 1} {node} 0 sky130_fd_pr__cap_mim_m3_1 w={capacitor['w']:g} l={capacitor['l']:g}")
     return lines
 
 

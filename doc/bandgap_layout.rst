@@ -259,6 +259,98 @@ draws. And a sigma from 40 samples has a standard error of about 11 % of
 itself, or about 0.0009 here, so the two spreads lie about 1.6 standard errors
 apart.
 
+The balanced amplifier
+----------------------
+
+Since the commit "Balance the bandgap's amplifier, trim the starving length and
+hang a filter capacitor on VREF", M4 is two mirror units, so that M11 and the
+tail carry twice the branch current and each side of the load carries what one
+mirror unit carries. The design review's finding L15 gives the reason. The
+mirror ``mirror_pfet_bandgap`` is drawn 1:1:2:2 in two rows, 141.3 um wide, and
+the sizing chose R3 of 96 units, so that the bandgap measures 259.43 x 103.37
+um, or 26816 um2. The figures above and the area table were not run again for
+this layout, except the rows below.
+
+``make parts`` gives the bandgap alone as the section `Results`_ names it, on
+the work tree of that commit, extracted and on the schematic. The drift bench
+now starts from the block's nominal solution, since its plain sweep left the
+bandgap's solution at tt and ss with M4 of two units.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 20 20 20
+
+   * - Row
+     - Corner
+     - Extracted
+     - Schematic
+     - Move
+   * - bandgap_vref_drift, at most 1 %
+     - tt
+     - 0.2014 %
+     - 0.2006 %
+     - +0.0008 points
+   * -
+     - ss
+     - 0.2109 %
+     - 0.2093 %
+     - +0.0016 points
+   * -
+     - ff
+     - 0.1937 %
+     - 0.1936 %
+     - +0.0001 points
+   * - bandgap_vref_psrr_10k, at least 40 dB
+     - tt
+     - 48.76 dB at 80 C
+     - 54.24 dB at 80 C
+     - -5.48 dB
+   * -
+     - ss
+     - 47.68 dB at 80 C
+     - 53.55 dB at 80 C
+     - -5.87 dB
+   * -
+     - ff
+     - 49.92 dB at 80 C
+     - 54.76 dB at 80 C
+     - -4.84 dB
+   * - bandgap_vref_psrr_1m, at least 20 dB
+     - tt
+     - 28.30 dB at 80 C
+     - 30.19 dB at 80 C
+     - -1.89 dB
+   * -
+     - ss
+     - 29.52 dB at 80 C
+     - 31.40 dB at 80 C
+     - -1.88 dB
+   * -
+     - ff
+     - 26.98 dB at 80 C
+     - 28.91 dB at 80 C
+     - -1.93 dB
+   * - bandgap_vref_sigma, at most 0.01
+     - tt
+     - 0.00715
+     - 0.00767
+     - -0.00052
+   * -
+     - ss
+     - 0.00740
+     - 0.00791
+     - -0.00051
+   * -
+     - ff
+     - 0.00688
+     - 0.00732
+     - -0.00044
+
+Every row holds with a wider margin at 10 kHz than before, 47.68 dB at worst
+against 44.78 dB. The wire capacitance now costs 4.8 to 5.9 dB at 10 kHz in
+place of up to 3.6 dB, since the balanced amplifier gains more on the schematic
+than it keeps against the wiring.
+
 What was not run
 ----------------
 

@@ -13,10 +13,10 @@ Floorplan
 The top cell places one ``bandgap`` and one ``ring_vco``. The bandgap's right
 column holds its small cells, the tail, the input pair and the start-up
 switches, in a column 30 um wide under the two long PMOS mirrors, and left a
-corner of about 95 x 67 um empty beside them. The ring stands in that corner on
+corner of about 111 x 67 um empty beside them. The ring stands in that corner on
 the bandgap's floor, 1 um right of the input pair and 16 um under the load
-mirror, and reaches 19.1 um past the bandgap's right edge. Its filter stands
-over the right end of its stages, so that it is 113.01 x 50.73 um, as the guide
+mirror, and reaches 2.2 um past the bandgap's right edge. Its filter stands
+over the right end of its stages, so that it is 113.01 x 50.64 um, as the guide
 "Ring VCO layout results" shows.
 
 Both supplies reach the ring under the bandgap's floor. VSS runs on met3 from its
@@ -36,12 +36,16 @@ cells under 25 names.
 Area
 ----
 
-The block measures 264.57 x 107.37 um, or 28406 um2, within the specification's
+The block measures 262.95 x 107.37 um, or 28232 um2, within the specification's
 stretch row ``area`` of at most 30000 um2. The figures come from the layout of
-the commit "Read the 1 MHz rejection from its own pair of runs at 30 mV, narrow
-VREF's met4 run, and name the ring's sizing in the review". The layout before
-the ring moved into the bandgap's corner measured 246.41 x 141.40 um, or 34841
-um2, with the ring above the bandgap.
+the commit "Balance the bandgap's amplifier, trim the starving length and hang
+a filter capacitor on VREF". The layout before the ring moved into the
+bandgap's corner measured 246.41 x 141.40 um, or 34841 um2, with the ring above
+the bandgap. Between the two, the layout of the commit "Read the 1 MHz
+rejection from its own pair of runs at 30 mV, narrow VREF's met4 run, and name
+the ring's sizing in the review" measured 264.57 x 107.37 um, or 28406 um2,
+with M4 as one mirror unit, so that the bandgap was 15.2 um narrower and the
+ring reached 19.1 um past it.
 
 .. list-table::
    :header-rows: 1
@@ -50,23 +54,23 @@ um2, with the ring above the bandgap.
    * - Part
      - Area
      - Share
-   * - Bandgap, with the ring's 4766.1 um2 inside it
-     - 25242.8 um2
-     - 88.9 %
+   * - Bandgap, with the ring's 5609.9 um2 inside it
+     - 26816.0 um2
+     - 95.0 %
    * - Ring VCO past the bandgap's right edge
-     - 966.9 um2
-     - 3.4 %
+     - 112.4 um2
+     - 0.4 %
    * - Strip under the bandgap's floor, for the supply straps and CLK
-     - 1058.3 um2
+     - 1051.8 um2
      - 3.7 %
    * - Space right of the bandgap above the ring, and VREF's drop
-     - 1137.6 um2
-     - 4.0 %
+     - 251.4 um2
+     - 0.9 %
 
-The block misses the aim of 25000 um2 by 13.6 %. The bandgap alone takes 25243
-um2, of which 45.5 % is tracks and empty space, as the guide "Bandgap layout
-results" shows, so a smaller block needs a new floorplan of the bandgap itself.
-This work has not drawn one.
+The block misses the aim of 25000 um2 by 12.9 %. The bandgap alone takes 26816
+um2, and the guide "Bandgap layout results" shows that about half of its
+outline is tracks and empty space, so a smaller block needs a new floorplan of
+the bandgap itself. This work has not drawn one.
 
 Sign-off
 --------
@@ -110,11 +114,24 @@ deliberate test bug.
      - the ring VCO's outer ring and its mark left out of its generator
      - ``make layout-check``
 
-With R2 at 10 units the resistor array can not split into two mirrored rows and
-falls back to one row, whose far end holds three pins. The bandgap generator
+With R3 at 96 units, R2 at 10 units still splits into two mirrored rows. On the
+layout that ``r2_halved`` draws, DRC, LVS and the extraction of ``bandgap`` and
+``ring_vco`` pass in a ``signoff run --only drc,lvs,pex`` on a copy with the
+patch applied, but Magic's resistance extraction of the whole block leaves the
+substrate terminal of the bottom middle PNP unit on a node that no resistor
+reaches, and signoff stops the fault's run with "Magic changed the circuit".
+The fault therefore stands in ``signoff/pending`` on a row whose reason starts
+with "tool:", and ``tests/test_fault_stand_in.py`` stands in for it in ``make
+test``. The test applies the patch to a copy, draws its bandgap and runs
+``bandgap_drift`` of ``signoff/block_parts.toml`` on the extracted bandgap
+alone at tt, which must miss ``bandgap_vref_drift``. It read 5.30 % against at
+most 1 %, in 59 s.
+
+When a group is odd, the resistor array can not split into two mirrored rows
+and falls back to one row, whose far end holds three pins. The bandgap generator
 steps each of them out past the array's end to a met3 riser of its own, which
-drops to its net's level in the gap under the array. On that layout DRC and LVS
-passed in a ``signoff run --only drc,lvs`` on a copy with the patch applied.
+drops to its net's level in the gap under the array. A test of the generator
+draws the bandgap with R2 at 11 units and runs the layout check on it.
 
 VREF from operating points
 --------------------------
@@ -146,13 +163,12 @@ Rows before and after extraction
 
 Each cell holds the worst value over the temperatures and supplies that the row
 names, at one corner. The figures after extraction come from ``signoff run
-signoff/bandgap_vco.toml`` on the commit "Read the 1 MHz rejection from its own
-pair of runs at 30 mV, narrow VREF's met4 run, and name the ring's sizing in the
-review", run in a work tree on eight processors, whose specification phase
-ended ``OPEN`` on the pending rows alone. The figures before extraction come from
-``signoff sim signoff/bandgap_vco.toml BENCH --schematic`` for each bench on the
-commit before it, whose cells are the same, and for psrr and psrr_ac on the same
-commit.
+signoff/bandgap_vco.toml`` on the work tree of the commit "Balance the bandgap's
+amplifier, trim the starving length and hang a filter capacitor on VREF", run
+on eight processors, whose specification phase ended ``OPEN`` on the pending
+rows alone. Call it run K. The figures before extraction come from ``signoff
+sim signoff/bandgap_vco.toml BENCH --schematic`` for each bench, run in a second
+work tree with the same cells.
 
 .. list-table::
    :header-rows: 1
@@ -167,129 +183,129 @@ commit.
    * - vref_drift
      - at most 1 %
      - tt
-     - 0.247 %
-     - 0.255 %
-     - +0.008 points
+     - 0.196 %
+     - 0.199 %
+     - +0.003 points
    * -
      -
      - ss
-     - 0.252 %
-     - 0.260 %
-     - +0.008 points
+     - 0.205 %
+     - 0.208 %
+     - +0.004 points
    * -
      -
      - ff
-     - 0.243 %
-     - 0.251 %
-     - +0.008 points
+     - 0.189 %
+     - 0.192 %
+     - +0.003 points
    * - vref_sigma
      - at most 0.01
      - tt
-     - 0.0079
-     - 0.0077
-     - -0.0002
+     - 0.0074
+     - 0.0076
+     - +0.0001
    * -
      -
      - ss
-     - 0.0082
-     - 0.0080
-     - -0.0002
+     - 0.0077
+     - 0.0077
+     - +0.0000
    * -
      -
      - ff
-     - 0.0076
+     - 0.0071
      - 0.0074
-     - -0.0003
+     - +0.0003
    * - vref_psrr_10k
      - at least 40 dB
      - tt
-     - 46.97 dB
-     - 44.65 dB
-     - -2.32 dB
+     - 53.13 dB
+     - 47.93 dB
+     - -5.20 dB
    * -
      -
      - ss
-     - 47.97 dB
-     - 44.06 dB
-     - -3.90 dB
+     - 52.41 dB
+     - 46.87 dB
+     - -5.54 dB
    * -
      -
      - ff
-     - 45.46 dB
-     - 45.19 dB
-     - -0.27 dB
+     - 53.78 dB
+     - 49.06 dB
+     - -4.72 dB
    * - freq_drift
      - at most 8 %
      - tt
-     - 1.90 %
-     - 1.85 %
-     - -0.05 points
+     - 1.49 %
+     - 1.43 %
+     - -0.06 points
    * -
      -
      - ss
-     - 1.31 %
-     - 1.28 %
-     - -0.03 points
+     - 0.78 %
+     - 0.74 %
+     - -0.04 points
    * -
      -
      - ff
-     - 2.80 %
-     - 2.52 %
-     - -0.28 points
+     - 2.35 %
+     - 2.26 %
+     - -0.09 points
    * - freq_supply
      - at most 2 %
      - tt
-     - 0.97 %
-     - 0.92 %
-     - -0.05 points
+     - 1.02 %
+     - 0.88 %
+     - -0.14 points
    * -
      -
      - ss
-     - 0.93 %
-     - 0.88 %
-     - -0.05 points
+     - 0.96 %
+     - 0.92 %
+     - -0.04 points
    * -
      -
      - ff
-     - 1.12 %
-     - 1.02 %
-     - -0.10 points
+     - 0.98 %
+     - 1.04 %
+     - +0.06 points
    * - supply_current
      - at most 20 uA
      - tt
-     - 4.67 uA
-     - 4.82 uA
-     - +3.2 %
+     - 5.83 uA
+     - 5.92 uA
+     - +1.6 %
    * -
      -
      - ss
-     - 4.01 uA
-     - 4.09 uA
-     - +2.1 %
+     - 4.99 uA
+     - 5.09 uA
+     - +1.9 %
    * -
      -
      - ff
-     - 5.79 uA
-     - 5.69 uA
-     - -1.6 %
+     - 6.94 uA
+     - 7.12 uA
+     - +2.5 %
    * - vref_psrr_1m
      - at least 20 dB
      - tt
-     - 27.57 dB
-     - 26.71 dB
-     - -0.86 dB
+     - 30.19 dB
+     - 29.01 dB
+     - -1.18 dB
    * -
      -
      - ss
-     - 28.64 dB
-     - 26.86 dB
-     - -1.77 dB
+     - 31.41 dB
+     - 29.67 dB
+     - -1.75 dB
    * -
      -
      - ff
-     - 26.47 dB
-     - 24.68 dB
-     - -1.79 dB
+     - 28.87 dB
+     - 27.09 dB
+     - -1.77 dB
    * - startup_slow
      - at most 1000 us
      - tt
@@ -305,118 +321,122 @@ commit.
    * -
      -
      - ff
+     - 22.1 us
      - 0.0 us
-     - 0.0 us
-     - +0.0 us
+     - -22.1 us
    * - startup_fast
      - at most 1000 us
      - tt
-     - 17.6 us
-     - 19.9 us
-     - +2.4 us
+     - 15.5 us
+     - 17.8 us
+     - +2.2 us
    * -
      -
      - ss
-     - 23.2 us
-     - 26.1 us
-     - +2.8 us
+     - 14.9 us
+     - 17.3 us
+     - +2.3 us
    * -
      -
      - ff
-     - 13.0 us
-     - 15.1 us
-     - +2.1 us
+     - 11.3 us
+     - 13.2 us
+     - +1.8 us
    * - vref_drift_resistor_tc
      - at most 1 %
      - tt
-     - 0.255 %
-     - 0.248 %
-     - -0.007 points
+     - 0.332 %
+     - 0.328 %
+     - -0.004 points
    * -
      -
      - ss
-     - 0.257 %
-     - 0.250 %
-     - -0.007 points
+     - 0.331 %
+     - 0.327 %
+     - -0.004 points
    * -
      -
      - ff
-     - 0.251 %
-     - 0.244 %
-     - -0.007 points
+     - 0.332 %
+     - 0.328 %
+     - -0.004 points
    * - freq_drift_resistor_tc
      - at most 8 %
      - tt
-     - 1.08 %
-     - 1.07 %
-     - -0.01 points
+     - 0.56 %
+     - 0.51 %
+     - -0.05 points
    * -
      -
      - ss
-     - 0.39 %
-     - 0.39 %
-     - +0.00 points
+     - 0.59 %
+     - 0.64 %
+     - +0.04 points
    * -
      -
      - ff
-     - 2.02 %
-     - 1.84 %
-     - -0.18 points
+     - 1.47 %
+     - 1.43 %
+     - -0.04 points
    * - vref_psrr_ac_10k
      - at least 40 dB
      - tt
-     - 44.53 dB
-     - 41.69 dB
-     - -2.85 dB
+     - 48.22 dB
+     - 44.74 dB
+     - -3.48 dB
    * -
      -
      - ss
-     - 44.00 dB
-     - 40.83 dB
-     - -3.17 dB
+     - 47.21 dB
+     - 43.65 dB
+     - -3.56 dB
    * -
      -
      - ff
-     - 44.32 dB
-     - 42.60 dB
-     - -1.72 dB
+     - 49.35 dB
+     - 46.01 dB
+     - -3.35 dB
    * - vref_psrr_ac_1m
      - at least 20 dB
      - tt
-     - 27.75 dB
-     - 25.84 dB
-     - -1.91 dB
+     - 30.35 dB
+     - 28.45 dB
+     - -1.90 dB
    * -
      -
      - ss
-     - 28.84 dB
-     - 26.94 dB
+     - 31.63 dB
+     - 29.73 dB
      - -1.90 dB
    * -
      -
      - ff
-     - 26.60 dB
-     - 24.66 dB
-     - -1.94 dB
+     - 28.95 dB
+     - 27.02 dB
+     - -1.93 dB
 
-Every row is met at every corner before and after extraction. The rejection at
-10 kHz with the ring running falls by 0.3 to 3.9 dB on extraction, the most at
-ss, and by AC by 1.7 to 3.2 dB, through the wire capacitance of the bandgap's
-gate line that the guide "Bandgap layout results" traces. The figures at 1 MHz
-fall by 0.9 to 1.9 dB. vref_drift rises by 0.008 points, supply_current moves by
--1.6 to +3.2 %, and startup_fast rises by 2.1 to 2.8 us, as the ring runs 7.5 to
-9.3 % slower after extraction. The frequency moves are those of the guide "Ring
-VCO layout results".
+Every row is met at every corner before and after extraction. The rejection
+at 10 kHz falls on extraction by 4.72 to 5.54 dB with the ring running and by
+3.35 to 3.56 dB by AC, and at 1 MHz by 1.18 to 1.77 dB and 1.90 to 1.93 dB,
+through the wire capacitance of the bandgap's gate line and load node, which
+the section `Rejection against the runs before`_ weighs. supply_current rises
+by 1.6 to 2.5 %, startup_fast by 1.8 to 2.3 us, and the ring runs 8.4 % slower
+after extraction, as the guide "Ring VCO layout results" shows. startup_slow
+reads 22.1 us on the schematic at ff and 27 C, where the schematic block settles
+after the supply ramp ends, and 0 after extraction.
 
-Rows before and after the new floorplan
----------------------------------------
+The project's own rows ``ring_frequency`` and ``area`` are met: 199.43 kHz at
+tt, with 147.94 kHz at ss and 266.81 kHz at ff printed, and 28232 um2.
+
+Rows before and after this layout
+---------------------------------
 
 The figures before come from the block sign-off of run F of the guide "CI run
 time and budget", the fresh-clone ``.ci/run`` of the commit "Name the design
 review's findings L7 to L9 and L13 with their covers, and give the rejection and
 spread figures with the runs behind them", with the ring above the bandgap at
-184 kHz. The figures after are those of the section above. Every binding row
-is met at every corner in both.
+184 kHz and M4 as one mirror unit. The figures after are those of run K. Every
+binding row is met at every corner in both.
 
 .. list-table::
    :header-rows: 1
@@ -432,128 +452,128 @@ is met at every corner in both.
      - at most 1 %
      - tt
      - 0.254 %
-     - 0.255 %
-     - +0.001 points
+     - 0.199 %
+     - -0.055 points
    * -
      -
      - ss
      - 0.261 %
-     - 0.260 %
-     - 0.000 points
+     - 0.208 %
+     - -0.052 points
    * -
      -
      - ff
      - 0.250 %
-     - 0.251 %
-     - +0.001 points
+     - 0.192 %
+     - -0.058 points
    * - vref_sigma
      - at most 0.01
      - tt
      - 0.0060
-     - 0.0077
-     - +0.0017
+     - 0.0076
+     - +0.0015
    * -
      -
      - ss
      - 0.0062
-     - 0.0080
-     - +0.0018
+     - 0.0077
+     - +0.0015
    * -
      -
      - ff
      - 0.0058
      - 0.0074
-     - +0.0015
+     - +0.0016
    * - vref_psrr_10k
      - at least 40 dB
      - tt
      - 44.75 dB
-     - 44.65 dB
-     - -0.10 dB
+     - 47.93 dB
+     - +3.18 dB
    * -
      -
      - ss
      - 44.09 dB
-     - 44.06 dB
-     - -0.02 dB
+     - 46.87 dB
+     - +2.78 dB
    * -
      -
      - ff
      - 45.28 dB
-     - 45.19 dB
-     - -0.09 dB
+     - 49.06 dB
+     - +3.77 dB
    * - freq_drift
      - at most 8 %
      - tt
      - 1.86 %
-     - 1.85 %
-     - -0.01 points
+     - 1.43 %
+     - -0.44 points
    * -
      -
      - ss
      - 1.25 %
-     - 1.28 %
-     - +0.03 points
+     - 0.74 %
+     - -0.52 points
    * -
      -
      - ff
      - 2.60 %
-     - 2.52 %
-     - -0.08 points
+     - 2.26 %
+     - -0.34 points
    * - freq_supply
      - at most 2 %
      - tt
      - 0.90 %
-     - 0.92 %
-     - +0.02 points
+     - 0.88 %
+     - -0.02 points
    * -
      -
      - ss
      - 0.82 %
-     - 0.88 %
-     - +0.06 points
+     - 0.92 %
+     - +0.10 points
    * -
      -
      - ff
      - 0.95 %
-     - 1.02 %
-     - +0.06 points
+     - 1.04 %
+     - +0.08 points
    * - supply_current
      - at most 20 uA
      - tt
      - 4.76 uA
-     - 4.82 uA
-     - +1.2 %
+     - 5.92 uA
+     - +24.4 %
    * -
      -
      - ss
      - 4.08 uA
-     - 4.09 uA
-     - +0.4 %
+     - 5.09 uA
+     - +24.8 %
    * -
      -
      - ff
      - 5.66 uA
-     - 5.69 uA
-     - +0.6 %
+     - 7.12 uA
+     - +25.7 %
    * - vref_psrr_1m
      - at least 20 dB
      - tt
      - 25.80 dB
-     - 26.71 dB
-     - +0.90 dB
+     - 29.01 dB
+     - +3.20 dB
    * -
      -
      - ss
      - 26.87 dB
-     - 26.86 dB
-     - 0.00 dB
+     - 29.67 dB
+     - +2.80 dB
    * -
      -
      - ff
      - 24.68 dB
-     - 24.68 dB
-     - 0.00 dB
+     - 27.09 dB
+     - +2.41 dB
    * - startup_slow
      - at most 1000 us
      - tt
@@ -576,95 +596,92 @@ is met at every corner in both.
      - at most 1000 us
      - tt
      - 21.0 us
-     - 19.9 us
-     - -1.1 us
+     - 17.8 us
+     - -3.2 us
    * -
      -
      - ss
      - 27.5 us
-     - 26.1 us
-     - -1.4 us
+     - 17.3 us
+     - -10.2 us
    * -
      -
      - ff
      - 15.9 us
-     - 15.1 us
-     - -0.8 us
+     - 13.2 us
+     - -2.7 us
    * - vref_drift_resistor_tc
      - at most 1 %
      - tt
      - 0.248 %
-     - 0.248 %
-     - +0.000 points
+     - 0.328 %
+     - +0.080 points
    * -
      -
      - ss
      - 0.250 %
-     - 0.250 %
-     - 0.000 points
+     - 0.327 %
+     - +0.077 points
    * -
      -
      - ff
      - 0.244 %
-     - 0.244 %
-     - +0.000 points
+     - 0.328 %
+     - +0.084 points
    * - freq_drift_resistor_tc
      - at most 8 %
      - tt
      - 0.98 %
-     - 1.07 %
-     - +0.09 points
+     - 0.51 %
+     - -0.47 points
    * -
      -
      - ss
      - 0.36 %
-     - 0.39 %
-     - +0.02 points
+     - 0.64 %
+     - +0.27 points
    * -
      -
      - ff
      - 1.94 %
-     - 1.84 %
-     - -0.10 points
+     - 1.43 %
+     - -0.51 points
    * - vref_psrr_ac_10k
      - at least 40 dB
      - tt
      - 41.74 dB
-     - 41.69 dB
-     - -0.05 dB
+     - 44.74 dB
+     - +3.00 dB
    * -
      -
      - ss
      - 40.88 dB
-     - 40.83 dB
-     - -0.05 dB
+     - 43.65 dB
+     - +2.77 dB
    * -
      -
      - ff
      - 42.65 dB
-     - 42.60 dB
-     - -0.05 dB
+     - 46.01 dB
+     - +3.36 dB
    * - vref_psrr_ac_1m
      - at least 20 dB
      - tt
      - 25.85 dB
-     - 25.84 dB
-     - -0.01 dB
+     - 28.45 dB
+     - +2.60 dB
    * -
      -
      - ss
      - 26.95 dB
-     - 26.94 dB
-     - -0.01 dB
+     - 29.73 dB
+     - +2.78 dB
    * -
      -
      - ff
      - 24.68 dB
-     - 24.66 dB
-     - -0.02 dB
-
-The project's own rows ``ring_frequency`` and ``area`` are met: 201.63 kHz at
-tt, and 28406 um2.
+     - 27.02 dB
+     - +2.35 dB
 
 Moves beyond the scatter
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -675,36 +692,37 @@ with no change to the block: up to 0.07 % in frequency and 3.6 % in the average
 current. The drift bench's VREF and the AC figures are operating points and
 repeat exactly. Against that, these rows moved.
 
-* vref_sigma rises from 0.0060 to 0.0077 at tt, and by as much at ss and ff.
-  signoff seeds each sample by its number, and the new layout lists its devices
-  in another order, so the same 40 seeds draw other mismatch. Over 300 samples
-  the extracted spread was 0.00730 at tt, as the guide "Supply rejection with the
-  ring running and the spread over 300 samples" gives, and the new figure lies
-  within one standard error of a 40-sample draw from it, 11 % of itself.
-* startup_fast falls by 0.8 to 1.4 us, where the fast run repeats exactly, as
-  the ring, now 9.5 % faster, settles sooner.
-* vref_psrr_1m rises by 0.90 dB at tt and 80 C and 0.40 dB at tt and 27 C, where
-  the ring's fifth harmonic lies near 1 MHz. The bench now drives that tone at
-  30 mV and reads it from its own pair of runs, so the ring's kick weighs a third
-  as much in the reading.
-* vref_psrr_10k and the AC rows, which repeat exactly, move by a few hundredths
-  of a dB, which the next section traces.
-
-freq_drift, freq_supply and their resistor_tc rows move by up to 0.10 points and
-supply_current by up to 1.3 %, within the scatter of about 0.1 points and 3.6 %.
-The ring now runs at 200 kHz from a 1.5 % wider starving device and loads 8 %
-smaller, as the guide "Ring VCO layout results" shows.
+* Every rejection figure rose, by 2.8 to 6.3 dB at 10 kHz and by 2.2 to 3.4 dB
+  at 1 MHz. The next section gives each figure and its cause.
+* vref_drift falls from 0.25 to 0.20 %, and vref_drift_resistor_tc rises from
+  0.25 to 0.33 %. With the amplifier balanced, its systematic offset no longer
+  enters VREF, and the sizing chose R3 of 96 units for VREF of 1.0 V.
+* vref_sigma rises from 0.0060 to 0.0076 at tt, and by as much at ss and ff.
+  signoff seeds each sample by its number, and the layout lists its devices in
+  another order, so the same 40 seeds draw other mismatch. Over 300 samples the
+  extracted spread was 0.00730 at tt before this layout, as the guide "Supply
+  rejection with the ring running and the spread over 300 samples" gives. The
+  new figure lies within 4 % of it, inside the standard error of a 40-sample
+  draw, 11 % of itself. The 300 samples were not run again for this design.
+* supply_current rises by 1.01 to 1.46 uA, 24 to 26 %, as M4's second unit and
+  the tail each carry one more branch current.
+* freq_drift falls from 1.86 to 1.43 % at tt and from 1.25 to 0.74 % at ss,
+  and freq_drift_resistor_tc moves by -0.51 to +0.27 points. The ring now
+  starves through a narrower and shorter device, whose current follows
+  temperature differently from that of the 0.65/20 device.
+* startup_fast falls by 2.7 to 10.2 us, the most at ss, as the ring runs 8 %
+  faster and the amplifier, at twice its current, slews the gate line sooner.
+* freq_supply moves by up to 0.10 points, within the scatter.
 
 Rejection against the runs before
 ---------------------------------
 
 The new floorplan was to lose no rejection. The table below gives every figure
-and its move against the AC figures of run P2 of the guide "Supply rejection with
-the ring running and the spread over 300 samples", whose layout differs from the
-one the review named only by the ring marks, and against the figures with the
-ring running of run F.
+after extraction and its move against run F, whose AC figures equal those of
+run P2 of the guide "Supply rejection with the ring running and the spread over
+300 samples", since the two layouts differ only by the ring marks.
 
-.. list-table:: Rejection after the new floorplan, and its move
+.. list-table:: Rejection of run K, and its move against run F
    :header-rows: 1
    :widths: 10 10 20 20 20 20
 
@@ -716,67 +734,116 @@ ring running of run F.
      - 1 MHz, AC
    * - tt
      - -25 C
-     - 45.35 dB, +0.022
-     - 27.96 dB, -0.019
-     - 42.73 dB, -0.027
-     - 27.95 dB, -0.017
+     - 50.77 dB, +5.442
+     - 30.32 dB, +2.340
+     - 46.91 dB, +4.153
+     - 30.46 dB, +2.496
    * - tt
      - 27 C
-     - 45.29 dB, -0.021
-     - 27.24 dB, +0.401
-     - 42.14 dB, +0.402
-     - 26.84 dB, -0.002
+     - 49.07 dB, +3.758
+     - 30.23 dB, +3.387
+     - 45.61 dB, +3.872
+     - 29.40 dB, +2.552
    * - tt
      - 80 C
-     - 44.65 dB, -0.096
-     - 26.71 dB, +0.904
-     - 41.69 dB, -0.055
-     - 25.84 dB, -0.013
+     - 47.93 dB, +3.180
+     - 29.01 dB, +3.202
+     - 44.74 dB, +2.999
+     - 28.45 dB, +2.600
    * - ss
      - -25 C
-     - 45.02 dB, -0.067
-     - 29.14 dB, -0.010
-     - 42.29 dB, -0.031
-     - 29.19 dB, -0.011
+     - 49.37 dB, +4.290
+     - 31.88 dB, +2.724
+     - 46.00 dB, +3.681
+     - 31.91 dB, +2.709
    * - ss
      - 27 C
-     - 44.75 dB, -0.068
-     - 27.97 dB, -0.007
-     - 41.43 dB, -0.035
-     - 28.03 dB, -0.009
+     - 48.16 dB, +3.343
+     - 30.73 dB, +2.754
+     - 44.58 dB, +3.116
+     - 30.77 dB, +2.728
    * - ss
      - 80 C
-     - 44.06 dB, -0.024
-     - 26.86 dB, -0.005
-     - 40.83 dB, -0.047
-     - 26.94 dB, -0.006
+     - 46.87 dB, +2.781
+     - 29.67 dB, +2.798
+     - 43.65 dB, +2.769
+     - 29.73 dB, +2.782
    * - ff
      - -25 C
-     - 45.19 dB, -0.107
-     - 26.71 dB, +0.008
-     - 43.09 dB, -0.039
-     - 26.59 dB, -0.022
+     - 51.61 dB, +6.314
+     - 29.01 dB, +2.314
+     - 48.02 dB, +4.893
+     - 28.82 dB, +2.205
    * - ff
      - 27 C
-     - 45.64 dB, -0.035
-     - 25.64 dB, 0.000
-     - 42.89 dB, -0.157
-     - 25.56 dB, -0.021
+     - 50.40 dB, +4.723
+     - 27.99 dB, +2.354
+     - 46.93 dB, +3.883
+     - 27.92 dB, +2.337
    * - ff
      - 80 C
-     - 45.25 dB, -0.036
-     - 24.68 dB, -0.001
-     - 42.60 dB, -0.050
-     - 24.66 dB, -0.018
+     - 49.06 dB, +3.772
+     - 27.09 dB, +2.415
+     - 46.01 dB, +3.357
+     - 27.02 dB, +2.346
 
-At ss and 80 C, where vref_psrr_ac_10k keeps the least margin, AC runs outside
-sign-off split the fall. The new floorplan with the old sizes read 40.876 dB
-against 40.879 dB before. With the new sizes and the starving width held at
-0.65 um it read 40.867 dB, and with the new width of 0.66 um 40.825 dB, before
-VREF's met4 run was narrowed to 0.3 um, which gained 0.007 dB. The falls thus
-come from tuning the ring to 200 kHz, its wider starving devices first and its
-smaller loads second, and not from the floorplan. Every row still holds, the
-binding AC row at ss and 80 C by 0.83 dB.
+Every figure rose, by at least 2.78 dB with the ring running at 10 kHz, 2.31 dB
+at 1 MHz, 2.77 dB by AC at 10 kHz and 2.20 dB by AC at 1 MHz. vref_psrr_10k
+keeps 6.87 dB of margin at ss and 80 C, and vref_psrr_ac_10k 3.65 dB.
+
+The ring's retune to 200 kHz first cost up to 0.16 dB. The commit "Read the 1
+MHz rejection from its own pair of runs at 30 mV, narrow VREF's met4 run, and
+name the ring's sizing in the review" widened the starving device to 0.66 um,
+and AC runs at ss and 80 C outside sign-off traced the fall to that width and to
+the smaller loads, not to the floorplan. Three changes win it back, found by AC
+runs that moved one thing at a time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 45 25
+
+   * - Change
+     - Why
+     - Gain
+   * - M4 of two units, so that the tail carries twice the branch current
+     - With the tail at one branch current, each load device carried half a
+       mirror unit's current, and the load's gate sat 79 mV above the gate
+       line at tt, 27 C and 1.8 V on the schematic. Capacitance from the
+       amplifier's output and load nodes to VSS then let supply current act
+       as an input error. 0.1 pF more from the load's gate to VSS cost the
+       extracted bandgap 1.2 dB at 10 kHz, and 10 fF more on the gate line
+       1.3 dB. Balanced, the load's gate sits 9 mV from the gate line and the
+       pair runs at twice its gm.
+     - On the schematic bandgap with its filter load at 1.8 V, 10 kHz rose
+       from 48.4 to 59.5 dB at tt and -25 C and from 49.1 to 53.7 dB at tt
+       and 80 C. With this and the filter's change, the extracted bandgap
+       alone at tt and 27 C rose from 45.93 to 50.10 dB by AC.
+   * - The starving device at 0.55 um with its length trimmed, 16.49 um, in
+       place of 0.66/20
+     - At the AC operating point the starving devices stand in triode, and
+       their gate capacitance couples the ring nodes, which follow VDD, into
+       VCTRL, whose filter resistor carries the current into VREF. With the
+       ring fed from a copy of VREF, the schematic's AC figure at 10 kHz at ss
+       and 80 C rose from 44.03 to 49.16 dB. The shorter device has 30 % less
+       gate area.
+     - On the schematic at ss and 80 C, 10 kHz by AC rose from 44.03 to 45.39
+       dB at 0.55/16.7.
+   * - One of the two filter capacitors on the filter's VREF end
+     - It adds 0.8 pF from VREF to VSS, which holds VREF against the supply
+       at 1 MHz, while the other still takes the ring's kickback at VCTRL.
+     - On the schematic at ss and 80 C, 1 MHz by AC rose from 28.93 to 32.17
+       dB, and 10 kHz by 0.02 dB.
+
+The two ring changes alone, with M4 as one unit and the starving length at
+16.78 um from a single trim run, were run as a work tree's ``signoff run``
+before the amplifier was balanced. They raised every AC figure by 0.72 to 1.35
+dB at 10 kHz and 2.76 to 3.03 dB at 1 MHz and every 1 MHz figure with the ring
+running by 2.84 to 3.48 dB, but two 10 kHz figures with the ring running fell,
+by 0.020 dB at tt and 27 C and 0.039 dB at ff and -25 C, where the readings
+carried a residue of about 2 % of their signal. With the ring running its starving
+devices stay mostly in deep triode with their drains at VSS, so their coupling
+weighs less than at the AC operating point, and the 10 kHz figure follows the
+bandgap itself, which the balanced amplifier raised.
 
 What was not run
 ----------------
@@ -786,5 +853,8 @@ What was not run
   not run again for this layout.
 * No floorplan that reaches the aim of 25000 um2 was drawn, since that needs a
   new floorplan of the bandgap itself.
+* The 300 mismatch samples of the guide "Supply rejection with the ring running
+  and the spread over 300 samples" were not run again with the balanced
+  amplifier.
 * The row ``period_jitter`` has no bench, and the rows of the shared rail and of
   the behavioural model stand in ``signoff/pending``.

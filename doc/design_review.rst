@@ -264,8 +264,10 @@ and L14 by a random draw of 60 layout mutants that could land in subcells, L7
 and L13 by a transient of the extracted block with a tone on VDD, L8 and L9 by
 300 mismatch samples as a new user would run them, L10 by a run of the
 extracted block at the design frequency, L11 by reading the repair that L6 asks
-for, and L12 by timing ``.ci/run`` on a fresh clone pinned to two
-processors. The table below holds the findings whose repair has landed.
+for, L12 by timing ``.ci/run`` on a fresh clone pinned to two
+processors, and L15 and L16 by AC runs that added capacitance at one node of
+the extracted bandgap at a time, or fed the ring from a copy of VREF. The table
+below holds the findings whose repair has landed.
 
 .. list-table::
    :header-rows: 1
@@ -402,12 +404,13 @@ processors. The table below holds the findings whose repair has landed.
        42 fF to each 495 fF ring node.
      - The sizing holds each ring node at 0.5 pF in all: the MIM load is
        0.5 pF less the extracted wire capacitance, written down as a
-       design input, and the trim of the starving width simulates the ring
-       with that capacitance on each node.
+       design input, and the trim of the starving length simulates the ring
+       with that capacitance on each node and VCTRL at the bandgap's own
+       VREF.
      - The project's stretch row ``ring_frequency``, 196 to 204 kHz at tt
-       after extraction: 201.63 kHz, with 152.71 kHz at ss and 264.91 kHz
-       at ff printed by the drift bench, in the block sign-off of the
-       commit that stands the ring in the bandgap's corner.
+       after extraction: 199.43 kHz, with 147.94 kHz at ss and 266.81 kHz
+       at ff printed by the drift bench, in run K of the guide "Whole block
+       layout results".
    * - L11
      - The mark is written by the function that draws the ring, so a patch
        that leaves the ring VCO's outer ring out of its generator also
@@ -467,6 +470,31 @@ processors. The table below holds the findings whose repair has landed.
        slotted, one unit of ``pnp_array_w0p68`` with its base ring deleted,
        and ``pnp_array_bandgap`` with the ring around B3 deleted, each
        failing.
+   * - L15
+     - The amplifier's tail carried the current of one mirror unit, so each
+       load device carried half of what a mirror unit carries, and the
+       load's gate sat 79 mV above the gate line at tt, 27 C and 1.8 V on
+       the schematic. The unbalanced amplifier, with its pair at half the
+       gm, let supply current through the wire capacitance of its output
+       and load nodes act as an input error: 0.1 pF from the load's gate to
+       VSS cost the extracted bandgap 1.2 dB at 10 kHz.
+     - M4 is two mirror units, so that M11 and the tail carry twice the
+       branch current and each load device what a mirror unit carries. The
+       load's gate now sits 9 mV from the gate line.
+     - The rows vref_psrr_10k, vref_psrr_1m and the project's AC rows, with
+       the gain over the runs before in the guide "Whole block layout
+       results", section "Rejection against the runs before".
+   * - L16
+     - At the AC operating point the ring's five starving devices stand in
+       triode, and their gate capacitance couples the ring nodes, which follow
+       VDD, into VCTRL, whose filter resistor carries that current into VREF.
+       With the ring fed from a copy of VREF, the schematic's AC figure at
+       10 kHz rose from 44.03 to 49.16 dB at ss and 80 C.
+     - The starving device keeps a width of 0.55 um and its length is
+       trimmed, which leaves it 30 % less gate area than 0.66/20, and one of
+       the two filter capacitors moves to the filter's VREF end.
+     - The project's AC rows ``vref_psrr_ac_10k`` and ``vref_psrr_ac_1m``, with
+       the same table.
 
 Cases from the second review of the plan
 ----------------------------------------

@@ -14,7 +14,10 @@ Floorplan
 
 One stage cell holds the starving NMOS MS, standing under the stage's 15.5 x
 14.3 um MIM load, and the switches MN and MP at the load's lower edge, each in
-a ring of its own. The cell is placed five times in a row, so the five stages
+a ring of its own. The load hangs as low as the switches' buses, the control
+line over the starving device and the Schmitt trigger's column beside the row
+allow, so that a shorter starving device leaves the stage as tall as the
+column. The cell is placed five times in a row, so the five stages
 are drawn alike. The row holds them in the order 5, 1, 4, 2, 3, which keeps
 every stage wire within two stage pitches, and each wire runs in a channel
 under the row and ends in a hairpin that brings all five to 44.7 um. The branch
@@ -25,8 +28,10 @@ a channel of met3 trunks, and CLK, VDD and VSS leave on met3 at the top left and
 at the bottom left. The filter's two 28 x 14.3 um MIM units stand over the right
 end of the row, 2 um above the loads, turned so that they stand on their top
 plate pads, over the filter resistor array, which lies on its side under them.
-A met2 riser just past the last stage carries the control net from the stages'
-control line up to the filter's. VREF leaves on met3 at the right edge beside
+The right capacitor hangs on the control line, and the left one on VREF, whose
+met2 wire runs back under both capacitors from the array's VREF end and up past
+the left one to its top plate pad. A met2 riser just past the last stage carries
+the control net from the stages' control line up to the filter's. VREF leaves on met3 at the right edge beside
 the filter, as far from CLK as the cell allows. The stages left of the filter
 tie their ground straps up to the guard ring, and the ground strap that runs
 through every stage ties the others. One p-tap ring on VSS surrounds
@@ -36,11 +41,10 @@ under the filter, VREF, as a test of the generator checks.
 Area
 ----
 
-The ring VCO measures 113.01 x 50.73 um, or 5733 um2, against the
+The ring VCO measures 113.01 x 50.64 um, or 5722 um2, against the
 architecture's budget of about 6000 um2. ``python3 -m latwick.layout.ring_vco``
-prints this table for the layout of the commit "Stand the ring VCO in the
-bandgap's free corner with its filter over the stages, split the ring's
-generator into its parts, and size the ring's loads for the extracted wiring".
+prints this table for the layout of the commit "Balance the bandgap's
+amplifier, trim the starving length and hang a filter capacitor on VREF".
 The ring before it stood in one row, 155.41 x 30.03 um or 4667 um2, with the
 filter right of the stages.
 
@@ -53,16 +57,16 @@ filter right of the stages.
      - Share
    * - Load MIMs
      - 1542.8 um2
-     - 26.9 %
+     - 27.0 %
    * - Spacing, straps and ports, with the space over the stages left of the
        filter
      - 1511.2 um2
      - 26.4 %
    * - Filter MIMs
      - 1084.6 um2
-     - 18.9 %
+     - 19.0 %
    * - Left trunk channel
-     - 395.3 um2
+     - 394.5 um2
      - 6.9 %
    * - Schmitt trigger and buffer
      - 285.3 um2
@@ -71,19 +75,19 @@ filter right of the stages.
      - 284.4 um2
      - 5.0 %
    * - Switches MN and MP
-     - 238.8 um2
-     - 4.2 %
+     - 234.8 um2
+     - 4.1 %
    * - Guard ring
-     - 214.4 um2
+     - 214.3 um2
      - 3.7 %
    * - Starving devices outside the MIMs
-     - 167.6 um2
-     - 2.9 %
+     - 161.7 um2
+     - 2.8 %
    * - Resistor array outside the MIMs
      - 8.7 um2
      - 0.2 %
 
-The MIMs also cover another 733.2 um2 of starving devices and resistor array.
+The MIMs also cover another 626.2 um2 of starving devices and resistor array.
 The ring is larger than before, but it stands inside the bandgap's free corner,
 so the whole block is smaller, as the guide "Whole block layout results" shows.
 
@@ -110,11 +114,10 @@ They are the project's own stretch rows in ``signoff/block_parts.toml``, take th
 specification's bounds of freq_drift and freq_supply, and gate nothing, so
 ``make parts`` runs them outside CI. The figures come from ``signoff sim
 signoff/block_parts.toml BENCH`` on the extracted layout and the same command
-with ``--schematic``, run in a work tree of the commit "Read the 1 MHz rejection
-from its own pair of runs at 30 mV, narrow VREF's met4 run, and name the ring's
-sizing in the review". The reference level comes from the extracted bandgap in
-the first and from the bandgap's schematic in the second, 1.0011 against 1.0013 V
-at tt.
+with ``--schematic``, run in a work tree of the commit "Balance the bandgap's
+amplifier, trim the starving length and hang a filter capacitor on VREF". The
+reference level comes from the extracted bandgap in the first and from the
+bandgap's schematic in the second, 1.0014 against 1.0016 V at tt.
 
 .. list-table::
    :header-rows: 1
@@ -127,49 +130,49 @@ at tt.
      - Move
    * - Frequency at 27 C and 1.8 V, printed only
      - tt
-     - 201.74 kHz
-     - 220.10 kHz
-     - -8.34 %
+     - 199.57 kHz
+     - 217.86 kHz
+     - -8.40 %
    * -
      - ss
-     - 152.78 kHz
-     - 165.13 kHz
-     - -7.48 %
+     - 148.00 kHz
+     - 160.02 kHz
+     - -7.51 %
    * -
      - ff
-     - 265.15 kHz
-     - 292.50 kHz
-     - -9.35 %
+     - 267.08 kHz
+     - 294.46 kHz
+     - -9.30 %
    * - ring_freq_drift, at most 8 %
      - tt
-     - 2.096 %
-     - 2.156 %
-     - -0.060 points
+     - 1.890 %
+     - 1.979 %
+     - -0.089 points
    * -
      - ss
-     - 1.478 %
-     - 1.521 %
-     - -0.043 points
+     - 1.190 %
+     - 1.266 %
+     - -0.076 points
    * -
      - ff
-     - 2.793 %
-     - 2.970 %
-     - -0.177 points
+     - 2.555 %
+     - 2.810 %
+     - -0.255 points
    * - ring_freq_supply, at most 2 %, worst of -25, 27 and 80 C
      - tt
-     - 1.051 % at 80 C
-     - 1.104 % at 80 C
-     - -0.053 points
+     - 1.064 % at 80 C
+     - 1.045 % at 80 C
+     - +0.019 points
    * -
      - ss
-     - 0.950 % at 80 C
-     - 1.012 % at 80 C
-     - -0.062 points
+     - 0.932 % at 80 C
+     - 1.003 % at 80 C
+     - -0.071 points
    * -
      - ff
-     - 1.170 % at 80 C
-     - 1.202 % at 80 C
-     - -0.032 points
+     - 1.055 % at 80 C
+     - 1.402 % at 80 C
+     - -0.347 points
 
 Every row holds after extraction, and no row moves by a tenth of its bound. The
 ring alone runs within 0.1 % of the whole block at 27 C at each corner.
@@ -185,18 +188,22 @@ block sign-off of the fresh-clone ``.ci/run`` on the commit "Keep the doubly cut
 hand-drawn ring as a listed miss of the open ring rule", which added 42.6, 40.7,
 41.0, 40.8 and 46.8 fF to ring1 to ring5. The load is then C_load = 0.5 pF - dC,
 457 fF, drawn 15.5 um wide, since the stage cell hangs the load over the starving
-device and both switches, and 14.3 um long. The starving width is trimmed by a
-run of the ring's schematic with dC added to each ring node, to 0.66 um.
+device and both switches, and 14.3 um long. The starving device keeps a width of
+0.55 um, the narrowest of the kit's long bins that ngspice models at ss, and its
+length is trimmed by two runs of the ring's schematic with dC added to each ring
+node and VCTRL at the VREF that the sized bandgap's schematic gives, 1.0016 V.
+The first run at 20 um gave 168.8 kHz and the second at 16.88 um 195.4 kHz, so
+the length is 16.49 um. A shorter device in place of a wider one keeps the gate
+area, and with it the coupling of the ring nodes into VCTRL, 30 % below that of
+0.66/20, as the guide "Whole block layout results" shows in its section
+"Rejection against the runs before".
 
 The extraction of this layout adds 40.7, 38.9, 39.0, 39.0 and 45.1 fF to ring1
-to ring5, 40.5 fF on average, 1.5 fF less than the design input, as ``make test``
-prints in the ``.ci/run`` of the commit "Count the ring's package among the
-Makefile's sources, so that a patched ring generator draws again, and give the
-quiet two-processor run in the CI budget". The drift bench gives the frequency at 27 C and 1.8 V in the block
-sign-off of the commit "Read the 1 MHz rejection from its own pair of runs at
-30 mV, narrow VREF's met4 run, and name the ring's sizing in the review", run
-in a work tree, and on the schematic by ``signoff sim ... drift --schematic`` on
-the commit before it, whose cells are the same.
+to ring5, 40.5 fF on average, 1.5 fF less than the design input, as the ring
+capacitance check prints on run K of the guide "Whole block layout results".
+The drift bench gives the frequency at 27 C and 1.8 V in that run, and on the
+schematic by ``signoff sim ... drift --schematic`` in a work tree with the same
+cells.
 
 .. list-table::
    :header-rows: 1
@@ -207,24 +214,26 @@ the commit before it, whose cells are the same.
      - Schematic, no wiring
      - Move
    * - tt
-     - 201.63 kHz
-     - 219.99 kHz
-     - -8.34 %
+     - 199.43 kHz
+     - 217.67 kHz
+     - -8.38 %
    * - ss
-     - 152.71 kHz
-     - 165.12 kHz
+     - 147.94 kHz
+     - 159.97 kHz
      - -7.52 %
    * - ff
-     - 264.91 kHz
-     - 292.13 kHz
-     - -9.32 %
+     - 266.81 kHz
+     - 294.21 kHz
+     - -9.31 %
 
 The project's stretch row ``ring_frequency`` holds the extracted block at tt
-within 2 % of 200 kHz, 196 to 204 kHz, and is met by 0.8 %. The layout before
-this sizing ran at 184.2 kHz at tt.
+within 2 % of 200 kHz, 196 to 204 kHz, and is met by 0.3 %. The layout before
+this sizing ran at 184.2 kHz at tt. A single trim run, which took the frequency
+as inversely proportional to the starving length, left the extracted block at
+196.26 kHz in a work tree's sign-off, which is why the sizing trims twice.
 
 By hand the wiring scales the frequency by 456.7 / (456.7 + 40.5) - 1, or
--8.15 %, against the -8.34 % measured at tt. ``python3 -m
+-8.15 %, against the -8.38 % measured at tt. ``python3 -m
 latwick.characterisation.ring_capacitance`` makes the same comparison in ``make
 test`` and fails when the measured shift lies more than 30 % from the hand
 shift. The hand figure leaves out the gate and junction capacitance of the

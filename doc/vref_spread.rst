@@ -233,3 +233,50 @@ A sigma from 40 samples has a standard error of about 11 % of itself, both in
 the measured rows and in vref_sigma. The seeds are the same at every corner, so
 the three corners are not independent draws. The gap of 17.4 % at ss is about
 1.6 times the standard error of vref_sigma alone.
+
+With the amplifier balanced
+---------------------------
+
+Since the commit "Balance the bandgap's amplifier, trim the starving length and
+hang a filter capacitor on VREF", M4 is two mirror units and each side of the
+pair and of the load carries about 0.46 uA, the load's bias on the mirror
+bench. The command, run on that commit's work tree against the primitives'
+sign-off of the same tree, gives these sums. vref_sigma on the schematic comes
+from ``signoff sim signoff/bandgap_vco.toml mismatch --schematic`` on the same
+cells, as the guide "Whole block layout results" gives it in its section "Rows
+before and after extraction".
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Sum, % of VREF
+     - tt
+     - ss
+     - ff
+   * - Root sum of squares
+     - 0.699
+     - 0.695
+     - 0.703
+   * - With the error of M2 shared by the two mirror terms
+     - 0.755
+     - 0.750
+     - 0.760
+   * - And with the load at its bias in the block
+     - 0.760
+     - 0.755
+     - 0.764
+   * - vref_sigma on the schematic
+     - 0.745
+     - 0.773
+     - 0.713
+   * - Root sum against vref_sigma
+     - -6.1 %
+     - -10.0 %
+     - -1.4 %
+
+The root sum now agrees with vref_sigma within 15 % at every corner. The load
+term barely changes with its bias, since M12's gm/Id in the block, 8.00 /V, lies
+close to the bench's 7.74 /V, and the pair offset, 0.432 %, stays the largest
+term. The gain from the amplifier input to VREF reads 8.275 by hand against
+8.781 from the offset run, 5.8 % apart.

@@ -115,9 +115,9 @@ def test_two_vias_of_one_net_closer_than_their_spacing_clash():
 
 
 def test_single_row_resistor_array_steps_its_far_pins_out(tmp_path, capsys):
-    print("drawing the bandgap with R2 at 10 units, where the resistor array falls back to one row")
+    print("drawing the bandgap with R2 at 11 units, where the resistor array falls back to one row")
     halved = sizes()
-    halved["bandgap"]["resistors"]["R2"] = 10
+    halved["bandgap"]["resistors"]["R2"] = 11
     path = tmp_path / "halved.json"
     path.write_text(json.dumps(halved))
     gds = bandgap.write(tmp_path, path)

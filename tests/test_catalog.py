@@ -14,8 +14,8 @@ def test_bandgap_cells_follow_the_sizes():
     print("reading the bandgap's cells from the committed sizes")
     cells = catalog.bandgap_cells(sizes())
     resistors = cells["resistor_array_bandgap"]["arguments"]
-    assert resistors["groups"] == {"R1": 4, "R2": 20, "R3": 98} and resistors["rows"] == 2
-    assert cells["mirror_pfet_bandgap"]["arguments"]["ratio"] == [1, 1, 2, 1]
+    assert resistors["groups"] == {"R1": 4, "R2": 20, "R3": 96} and resistors["rows"] == 2
+    assert cells["mirror_pfet_bandgap"]["arguments"]["ratio"] == [1, 1, 2, 2]
     assert cells["pnp_array_bandgap"]["arguments"] == {"unit": "W3p40L3p40", "lone": 1, "base": "VSS"}
 
 
@@ -27,7 +27,7 @@ def test_two_rows_need_even_groups_and_a_centroid_per_row():
 
 
 def test_halved_r2_falls_back_to_one_row():
-    print("R2 at 10 units, as the r2_halved fault plants it")
+    print("R2 at 11 units, an odd group that no two rows can split")
     halved = copy.deepcopy(sizes())
-    halved["bandgap"]["resistors"]["R2"] = 10
+    halved["bandgap"]["resistors"]["R2"] = 11
     assert catalog.bandgap_cells(halved)["resistor_array_bandgap"]["arguments"]["rows"] == 1

@@ -87,10 +87,48 @@ def test_output_units_keep_a_common_centroid_row():
     assert sizing.output_units(97.6, {"R1": 4, "R2": 19}) == 98
 
 
+def test_output_units_prefer_two_rows():
+    print("an R3 of 95.4 units beside R2 of 20, where 95 would leave one row only")
+    assert sizing.output_units(95.4, {"R1": 4, "R2": 20}) == 96
+    assert sizing.output_units(94.6, {"R1": 4, "R2": 20}) == 94
+    print("an R3 of 96.6 units beside R2 of 19, which never folds, and 97 beside 19 leaves no row")
+    assert sizing.output_units(96.6, {"R1": 4, "R2": 19}) == 96
+
+
 def test_narrow_long_device_is_refused():
     print("a 0.42/10 device, which has no ss model")
     with pytest.raises(SimulationError, match="no ss model"):
         sizing.check_bins({"ring_vco": {"starving": {"w": 0.42, "l": 10.0}}})
+
+
+def stub_ring_devices(monkeypatch, frequency):
+    """Replace the ring sizing's ngspice runs by fixed figures, with the ring at frequency from L 20 um.
+
+    The stand-in ring runs at a frequency inversely proportional to the starving length.
+    """
+    monkeypatch.setattr(sizing.devices, "zero_tc_voltage", lambda *args, **kwargs: 0.89)
+    monkeypatch.setattr(sizing.devices, "pmos_threshold", lambda *args, **kwargs: [1.03, 0.93, 0.83])
+    monkeypatch.setattr(sizing.devices, "capacitance", lambda *args, **kwargs: 2.06e-13)
+    monkeypatch.setattr(sizing.devices, "mos_current", lambda *args, **kwargs: [6e-7, 5.6e-7, 5.2e-7])
+    monkeypatch.setattr(sizing.devices, "ring_frequency",
+                        lambda corner, directory, sizes, control, **kwargs:
+                        frequency * 20.0 / sizes["ring_vco"]["starving"]["l"])
+
+
+@pytest.mark.parametrize("frequency, length", [(200e3, 20.0), (80e3, 8.0), (150e3, 15.0)])
+def test_starving_length_trims_within_the_long_bin(monkeypatch, tmp_path, frequency, length):
+    print(f"ring at {frequency / 1e3:g} kHz from L 20 um, expecting L {length:g} um")
+    stub_ring_devices(monkeypatch, frequency)
+    ring, figures = sizing.size_ring({"tt": None, "ss": None, "ff": None}, tmp_path, print)
+    assert ring["starving"] == {"w": sizing.STARVING_WIDTH, "l": length}
+
+
+@pytest.mark.parametrize("frequency", [201e3, 79e3])
+def test_starving_length_past_the_long_bin_is_refused(monkeypatch, tmp_path, frequency):
+    print(f"ring at {frequency / 1e3:g} kHz from L 20 um, which trims the length out of its bin")
+    stub_ring_devices(monkeypatch, frequency)
+    with pytest.raises(SimulationError, match="leaves the kit's long bin"):
+        sizing.size_ring({"tt": None, "ss": None, "ff": None}, tmp_path, print)
 
 
 def test_missing_sizes_file_is_refused(tmp_path, capsys):

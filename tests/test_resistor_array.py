@@ -132,6 +132,11 @@ def test_each_group_is_one_chain(name):
         assert len(members) == count
 
 
+def row_length(arguments):
+    """Return the bodies of one row of a two-row array, its half of the units and a dummy at each end."""
+    return sum(arguments["groups"].values()) // 2 + 2 * arguments["dummies"]
+
+
 def test_bandgap_rows_hold_units_and_dummies():
     arguments = CELLS[BANDGAP]
     print(f"drawing {BANDGAP} in {arguments['rows']} rows")
@@ -142,12 +147,13 @@ def test_bandgap_rows_hold_units_and_dummies():
     for body in flat_region(cell, "poly_resistor").each():
         rows.setdefault(body.bbox().center().y, []).append(body)
     sizes = sorted(len(bodies) for bodies in rows.values())
-    print(f"  bodies in each row {sizes}")
-    assert sizes == [63, 63]
+    row = row_length(arguments)
+    print(f"  bodies in each row {sizes}, {row} expected")
+    assert sizes == [row, row]
 
     # count the dummies of each row in the netlist
     units = netlist_units(BANDGAP, arguments)
-    halves = [units[:63], units[63:]]
+    halves = [units[:row], units[row:]]
     dummies = [sum(1 for _, first, second in half if first == second == "VSS") for half in halves]
     print(f"  dummies in each row {dummies}")
     assert dummies == [2, 2]
@@ -173,8 +179,9 @@ def test_bandgap_rows_are_mirror_images():
     # check that each pair of mirrored units belongs to one group
     units = netlist_units(BANDGAP, arguments)
     groups = [{node.rsplit("_", 1)[0] for node in unit[1:]} for unit in units]
-    print(f"  {sum(1 for first, second in zip(groups[:63], groups[63:]) if first == second)} of 63 pairs in one group")
-    assert groups[:63] == groups[63:]
+    row = row_length(arguments)
+    print(f"  {sum(1 for first, second in zip(groups[:row], groups[row:]) if first == second)} of {row} pairs in one group")
+    assert groups[:row] == groups[row:]
 
 
 def test_bandgap_groups_share_one_centroid(tmp_path):

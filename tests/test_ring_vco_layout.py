@@ -257,6 +257,8 @@ def test_a_row_too_short_for_any_hairpin_is_refused():
     (lambda ring: ring.update(stages="five"), "odd number of stages"),
     (lambda ring: ring["filter_capacitor"].update(units=1), "two filter capacitor units"),
     (lambda ring: ring["filter_capacitor"].update(units=3), "two filter capacitor units"),
+    (lambda ring: ring["filter_capacitor"].update(input_units=2), "none or the first filter capacitor"),
+    (lambda ring: ring["filter_capacitor"].pop("input_units"), "none or the first filter capacitor"),
     (lambda ring: ring["buffer"].pop(), "buffer of two inverters"),
 ])
 def test_sizes_the_floorplan_can_not_hold_are_refused(change, message):

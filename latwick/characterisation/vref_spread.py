@@ -29,15 +29,16 @@ ROWS = {
     "resistor_sigma_bandgap_r3": "%",
 }
 
-# vref_sigma on the schematic, from the guide "Block results on the schematic", section "Rows on the schematic"
-SCHEMATIC_SIGMA = {"tt": 0.0080, "ss": 0.0082, "ff": 0.0078}
+# vref_sigma on the schematic, from the guide "Whole block layout results", section "Rows before and after
+# extraction"
+SCHEMATIC_SIGMA = {"tt": 0.00745, "ss": 0.00773, "ff": 0.00713}
 AGREEMENT = 0.15
 GAIN_TOLERANCE = 0.10
 
 # The mismatch of one W3p40 PNP unit in IS, from the architecture's section "Device figures"
 PNP_IS_SIGMA_PCT = 0.2
 
-# The mirror bench biases each side of the load at 0.5 uA, about twice its current in the block
+# The mirror bench biases each side of the load at 0.5 uA, about its current in the block
 LOAD_BENCH_CURRENT = 0.5e-6
 
 # Hold the VREF expression to the op's VREF, and the op's ideality to the sizes' one

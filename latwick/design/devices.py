@@ -145,6 +145,15 @@ def bandgap_sweep(corner, directory, sizes, temperatures, restored=False, name="
     return vectors["vref"]
 
 
+def bandgap_vref(corner, directory, sizes, supply=1.8, celsius=27.0):
+    """Return VREF of the bandgap schematic at its operating point."""
+    body = [netlists.block_netlist("bandgap", sizes), f"VSUPPLY supply 0 {supply:g}", "XDUT supply vref 0 bandgap"]
+    control = [f"option temp = {celsius:g}", "op", 'echo "vref = $&v(vref)"']
+    figures = run_deck(deck("bandgap VREF", model_header(*corner), "\n".join(body), "\n".join(control)), directory,
+                       "vref")
+    return single(figures, "vref")
+
+
 def ring_frequency(corner, directory, sizes, control_voltage, settle=40e-6, window=60e-6, wire=0.0):
     """Return the frequency of the ring VCO schematic driven from an ideal control voltage.
 

@@ -110,10 +110,11 @@ def ring_vco_netlist(sizes):
     stages = ring["stages"]
     lines = [f".subckt ring_vco {' '.join(PORTS['ring_vco'])}"]
 
-    # control filter from VREF
+    # control filter from VREF, its first capacitors on the VREF end
+    capacitor = ring["filter_capacitor"]
     lines.append(f"XRF VREF control VSS {FILTER_RESISTOR}")
-    for index in range(ring["filter_capacitor"]["units"]):
-        lines.append(mim(f"CF_{index + 1}", "control", "VSS", ring["filter_capacitor"]))
+    for index in range(capacitor["units"]):
+        lines.append(mim(f"CF_{index + 1}", "VREF" if index < capacitor["input_units"] else "control", "VSS", capacitor))
 
     # starved stages, each loaded by a MIM unit
     for stage in range(1, stages + 1):

@@ -3,6 +3,7 @@
 import math
 from pathlib import Path
 
+from latwick.catalog import two_rows_fit
 from latwick.design import devices, equations, netlists
 from latwick.primitives.resistor_array import arrangement
 from latwick.simulation import XHIGH_SHEET, SimulationError
@@ -20,7 +21,11 @@ DRIFT_TEMPERATURES = [-25.0 + step for step in range(106)]
 # Devices chosen by hand, with the reasons in the design guide
 PNP_UNIT = "W3p40L3p40"
 MIRROR_UNIT = {"w": 4.0, "l": 16.0}
-MIRROR_UNITS = {"M1": 1, "M2": 1, "M3": 2, "M4": 1}
+# M4 feeds the tail's diode M11 with two units, so that the tail carries twice the branch current
+# and each amplifier load carries what one mirror unit carries. The load's gate then sits within
+# about 10 mV of the gate line instead of 80 mV above it, which removes the amplifier's systematic
+# offset and doubles the pair's gm against capacitive injection from the supply.
+MIRROR_UNITS = {"M1": 1, "M2": 1, "M3": 2, "M4": 2}
 AMPLIFIER_LOAD = {"w": 4.0, "l": 16.0}
 INPUT_PAIR = {"w": 10.0, "l": 3.0, "fingers": 4}
 TAIL = {"w": 10.0, "l": 2.0}
@@ -42,7 +47,13 @@ RING_NODE_CAPACITANCE = 0.5e-12
 RING_WIRE_CAPACITANCE = 42e-15
 LOAD_LENGTH_STEP = 0.1
 
-STARVING_LENGTH = 20.0
+# The starving NMOS keeps the narrowest width that the kit's long bins model at ss, and its length
+# is trimmed for the frequency. Its gate area couples the ring nodes into VCTRL through Cgd, which
+# costs VREF rejection, so the short trimmed length beats a wider device at 20 um.
+STARVING_WIDTH = 0.55
+STARVING_PROBE_LENGTH = 20.0
+STARVING_LENGTH_LIMIT = (8.0, 20.0)
+TRIM_RUNS = 2
 PULL_UP = {"w": 0.42, "l": 1.0}
 PULL_DOWN = {"w": 1.0, "l": 0.5}
 # The stage cell hangs its load over the starving device and both switches, which take this
@@ -50,7 +61,9 @@ PULL_DOWN = {"w": 1.0, "l": 0.5}
 LOAD_WIDTH = 15.5
 LOAD_LENGTH_LIMIT = (8.0, 30.0)
 FILTER_RESISTOR = {"width": 0.35, "length": 18.4, "dummies": 1, "units": 8}
-FILTER_CAPACITOR = {"w": 28.0, "l": 14.3, "units": 2}
+# The first input_units of the filter capacitors hang on the resistor's VREF end, a C-R-C filter.
+# They load VREF against the supply at 1 MHz, while the rest still take the ring's kickback at VCTRL.
+FILTER_CAPACITOR = {"w": 28.0, "l": 14.3, "units": 2, "input_units": 1}
 SCHMITT = {
     "pmos": {"w": 0.42, "l": 2.0},
     "pmos_feedback": {"w": 0.42, "l": 1.0},
@@ -69,6 +82,10 @@ NARROW_LONG_LENGTH = 8.0
 
 def snap(value, step=0.01):
     return round(round(value / step) * step, 6)
+
+
+def limited(value, limits):
+    return min(max(value, limits[0]), limits[1])
 
 
 def check_bins(sizes):
@@ -107,9 +124,14 @@ def output_junction(figures, r2):
 
 
 def output_units(ideal, groups):
-    """Return the whole R3 count nearest the ideal that still leaves a common-centroid row."""
-    for count in sorted({math.floor(ideal), math.ceil(ideal), math.floor(ideal) - 1, math.ceil(ideal) + 1},
-                        key=lambda count: (abs(count - ideal), count)):
+    """Return the whole R3 count nearest the ideal that still leaves a common-centroid row.
+
+    A count that lets the array fold into two mirrored rows comes first, since one row
+    of the whole array would set the bandgap's width.
+    """
+    candidates = {math.floor(ideal), math.ceil(ideal), math.floor(ideal) - 1, math.ceil(ideal) + 1}
+    for count in sorted(candidates, key=lambda count: (not two_rows_fit({**groups, "R3": count}),
+                                                        abs(count - ideal), count)):
         try:
             arrangement({**groups, "R3": count})
         except ValueError:
@@ -213,12 +235,12 @@ def size_bandgap(corner, directory, log):
     return bandgap_sizes({"R1": n1, "R2": n2, "R3": n3}), figures
 
 
-def ring_sizes(starving_width, load_length):
+def ring_sizes(starving_length, load_length):
     return {
         "stages": RING_STAGES,
         "pull_up": dict(PULL_UP),
         "pull_down": dict(PULL_DOWN),
-        "starving": {"w": starving_width, "l": STARVING_LENGTH},
+        "starving": {"w": STARVING_WIDTH, "l": starving_length},
         "load": {"w": LOAD_WIDTH, "l": load_length},
         "filter_resistor": dict(FILTER_RESISTOR),
         "filter_capacitor": dict(FILTER_CAPACITOR),
@@ -227,13 +249,13 @@ def ring_sizes(starving_width, load_length):
     }
 
 
-def size_ring(corners, directory, log):
-    """Return the ring VCO sizes and the figures they rest on."""
+def size_ring(corners, directory, log, control_voltage=VREF_TARGET):
+    """Return the ring VCO sizes and the figures they rest on, trimmed with VCTRL at control_voltage."""
     directory = Path(directory)
     figures = {}
 
     # check that VREF biases the starving NMOS above its zero-coefficient point
-    probe = {"w": 1.0, "l": STARVING_LENGTH}
+    probe = {"w": STARVING_WIDTH, "l": STARVING_PROBE_LENGTH}
     ztc = {}
     for name, corner in corners.items():
         ztc[name] = devices.zero_tc_voltage(corner, directory / f"ztc_{name}", probe, vds=0.9)
@@ -254,29 +276,42 @@ def size_ring(corners, directory, log):
     area = devices.capacitance(tt, directory / "mim", {"w": 10.0, "l": 10.0}) / 100.0
     length = snap(equations.load_capacitance(RING_NODE_CAPACITANCE, RING_WIRE_CAPACITANCE) / (area * LOAD_WIDTH),
                   LOAD_LENGTH_STEP)
-    length = min(max(length, LOAD_LENGTH_LIMIT[0]), LOAD_LENGTH_LIMIT[1])
+    length = limited(length, LOAD_LENGTH_LIMIT)
     load = area * LOAD_WIDTH * length
     current = equations.ring_current(RING_FREQUENCY, RING_STAGES, load + RING_WIRE_CAPACITANCE, swing)
-    per_width = devices.mos_current(tt, directory / "starving", netlists.NFET, probe, VREF_TARGET, 0.9)[1]
-    width = snap(max(current / per_width, NARROW_LONG_WIDTH))
+    probe_current = devices.mos_current(tt, directory / "starving", netlists.NFET, probe, VREF_TARGET, 0.9)[1]
+    starving_length = limited(snap(STARVING_PROBE_LENGTH * probe_current / current), STARVING_LENGTH_LIMIT)
     figures.update({"mim_f_per_um2": area, "load_f": load, "wire_f": RING_WIRE_CAPACITANCE,
                     "starving_current_a": current})
     log(f"load {LOAD_WIDTH:g} x {length:g} um ({load * 1e15:.0f} fF) beside {RING_WIRE_CAPACITANCE * 1e15:.0f} fF of wiring, "
-        f"starving current {current * 1e9:.0f} nA, W {width:g} um at L {STARVING_LENGTH:g} um")
+        f"starving current {current * 1e9:.0f} nA, L {starving_length:g} um at W {STARVING_WIDTH:g} um")
 
-    # trim the starving width once by simulating the ring with the wiring's capacitance on each node
-    frequency = devices.ring_frequency(tt, directory / "ring", {"ring_vco": ring_sizes(width, length)}, VREF_TARGET,
-                                       wire=RING_WIRE_CAPACITANCE)
-    width = snap(max(width * RING_FREQUENCY / frequency, NARROW_LONG_WIDTH))
-    figures["first_frequency_hz"] = frequency
-    log(f"ring at {frequency / 1000:.1f} kHz, starving width trimmed to {width:g} um")
-    return ring_sizes(width, length), figures
+    # trim the starving length by simulating the ring with the wiring's capacitance on each node, twice,
+    # since the frequency follows 1/L only roughly
+    frequencies = []
+    for run in range(TRIM_RUNS):
+        frequency = devices.ring_frequency(tt, directory / f"ring_{run + 1}",
+                                           {"ring_vco": ring_sizes(starving_length, length)}, control_voltage,
+                                           wire=RING_WIRE_CAPACITANCE)
+        frequencies.append(frequency)
+        starving_length = snap(starving_length * frequency / RING_FREQUENCY)
+        log(f"ring at {frequency / 1000:.1f} kHz, starving length trimmed to {starving_length:g} um")
+        if not STARVING_LENGTH_LIMIT[0] <= starving_length <= STARVING_LENGTH_LIMIT[1]:
+            raise SimulationError(f"the starving length {starving_length:g} um leaves the kit's long bin "
+                                  f"of {STARVING_LENGTH_LIMIT[0]:g} to {STARVING_LENGTH_LIMIT[1]:g} um")
+    figures["trim_frequencies_hz"] = frequencies
+    return ring_sizes(starving_length, length), figures
 
 
 def size_block(corners, directory, log=print):
     """Return the sizes of the whole block with the device figures behind them."""
     bandgap, bandgap_figures = size_bandgap(corners["tt"], Path(directory) / "bandgap", log)
-    ring, ring_figures = size_ring(corners, Path(directory) / "ring", log)
+
+    # trim the ring at the VREF that the sized bandgap gives, not at the target
+    vref = devices.bandgap_vref(corners["tt"], Path(directory) / "bandgap" / "vref", {"bandgap": bandgap})
+    bandgap_figures["vref_v"] = vref
+    log(f"bandgap schematic VREF {vref:.4f} V at tt, 27 C and 1.8 V")
+    ring, ring_figures = size_ring(corners, Path(directory) / "ring", log, vref)
     sizes = {"bandgap": bandgap, "ring_vco": ring, "figures": {"bandgap": bandgap_figures, "ring_vco": ring_figures}}
     check_bins(sizes)
     return sizes

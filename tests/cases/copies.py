@@ -4,10 +4,10 @@ import shutil
 import subprocess
 
 
-def patched_copy(root, patch, directory):
-    """Copy the package and the schematics into a folder, apply a fault patch there and return the folder."""
+def patched_copy(root, patch, directory, folders=("latwick", "cells")):
+    """Copy the package, the schematics and any other folders, apply a fault patch there and return the copy."""
     copy = directory / "copy"
-    shutil.copytree(root / "latwick", copy / "latwick")
-    shutil.copytree(root / "cells", copy / "cells")
+    for folder in folders:
+        shutil.copytree(root / folder, copy / folder)
     subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=copy, check=True)
     return copy

@@ -32,7 +32,8 @@ class Filter:
     """The control filter drawn as a cell of its own, in that cell's um.
 
     The control line runs along y = 0 to CONTROL_WIDTH, and the capacitors hang
-    below it from their top plate pads, over the resistor array.
+    below it from their top plate pads, over the resistor array. A capacitor on
+    the filter's VREF end has its top plate pad cut from the control line.
     """
 
     cell: object
@@ -47,7 +48,9 @@ class Filter:
 def draw_filter(layout, ring, name="ring_vco_filter"):
     """Draw the filter's capacitors and the resistor array under them, wire the control net, and return them.
 
-    The VREF wire leaves the resistor array's VREF end and runs out past the capacitors.
+    The VREF wire leaves the resistor array's VREF end and runs out past the capacitors. It also
+    runs back under them and up past the first capacitor to its top plate pad, when that
+    capacitor stands on the VREF end.
     """
     cells = draw_filter_cells(layout, ring)
     canvas = Canvas(layout, name)
@@ -65,9 +68,11 @@ def draw_filter(layout, ring, name="ring_vco_filter"):
         grounds.append(db.DBox(origin.x + ground[0], origin.y + ground[1], origin.x + ground[2], origin.y + ground[3]))
     last = outlines[-1]
 
-    # run the control line through both top plate pads
+    # run the control line through the top plate pads of the control end's capacitors
+    inputs = ring["filter_capacitor"]["input_units"]
+    control_left = tech.snap(outlines[inputs].left - x1 + plate[0])
     control_right = tech.snap(last.left - x1 + plate[2])
-    box(canvas, "met2", 0.0, 0.0, control_right, CONTROL_WIDTH)
+    box(canvas, "met2", control_left, 0.0, control_right, CONTROL_WIDTH)
 
     # turn the resistor array on its side under the capacitors, its ends under the last top plate pad
     resistors = cells["resistor"]
@@ -90,4 +95,13 @@ def draw_filter(layout, ring, name="ring_vco_filter"):
     port = tech.snap(last.right + PLATE_CLEARANCE)
     box(canvas, "met2", vref.left, vref_y - WIRE / 2, vref.right, vref.top)
     box(canvas, "met2", vref.left, vref_y - WIRE / 2, port, vref_y + WIRE / 2)
+
+    # run back under the capacitors and up past the first to its top plate pad
+    if inputs:
+        first = outlines[0]
+        riser = tech.snap(first.left - SPACE - WIRE)
+        pad_right = tech.snap(first.left - x1 + plate[2])
+        box(canvas, "met2", riser, vref_y - WIRE / 2, vref.right, vref_y + WIRE / 2)
+        box(canvas, "met2", riser, vref_y - WIRE / 2, tech.snap(riser + WIRE), CONTROL_WIDTH)
+        box(canvas, "met2", riser, 0.0, pad_right, CONTROL_WIDTH)
     return Filter(canvas.cell, outlines, grounds, resistors, trans, db.DPoint(port, vref_y), control_right)

@@ -14,9 +14,11 @@ from latwick.layout.ring_vco.dimensions import (
     SPACE, STAGE_GAP, TRACK_WIDTH, TRUNKS, WIRE,
 )
 from latwick.layout.ring_vco.geometry import box, insert, ring_metal, via1, via2
-from latwick.layout.ring_vco.stage import draw_stage
+from latwick.layout.ring_vco.stage import draw_stage, supply_strap
 from latwick.layout.ring_vco.wires import draw_route, fold, plan_ring
-from latwick.layout.ring_vco.schmitt import column_box, draw_left_cells, draw_trunks, place_left, trunk_positions
+from latwick.layout.ring_vco.schmitt import (
+    column_box, draw_left_cells, draw_trunks, place_left, schmitt_top, trunk_positions,
+)
 from latwick.layout.ring_vco.control_filter import draw_filter
 
 
@@ -42,6 +44,8 @@ def check_sizes(sizes):
     fold(ring["stages"])
     if ring["filter_capacitor"]["units"] != 2:
         raise ValueError("the floorplan holds two filter capacitor units side by side")
+    if ring["filter_capacitor"].get("input_units") not in (0, 1):
+        raise ValueError("the floorplan puts none or the first filter capacitor on the VREF end")
     if len(ring["buffer"]) != 2:
         raise ValueError("the floorplan holds a buffer of two inverters")
     return ring
@@ -93,8 +97,8 @@ def draw(sizes, layout=None, name="ring_vco"):
     """Draw the ring VCO from the block's sizes and return the drawing with its stage wires and parts."""
     ring = check_sizes(sizes)
     layout = layout or new_layout()
-    stage = draw_stage(layout, ring)
     left_cells = draw_left_cells(layout, ring)
+    stage = draw_stage(layout, ring, schmitt_top(left_cells, supply_strap()))
     top = Canvas(layout, name)
     order = fold(ring["stages"])
     last = f"ring{ring['stages']}"

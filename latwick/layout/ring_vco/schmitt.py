@@ -121,14 +121,23 @@ def draw_stubs(canvas, stubs):
             box(canvas, "via", inner - VIA1 / 2, stub.via.y - VIA1 / 2, inner + VIA1 / 2, stub.via.y + VIA1 / 2)
 
 
+def schmitt_top(cells, supply):
+    """Return the top of the Schmitt trigger's column stacked just clear of the supply strap."""
+    return tech.snap(column_bottom(supply) + column_height(SCHMITT_COLUMN, cells))
+
+
+def column_bottom(supply):
+    return tech.snap(supply[1] + SPACE - tech.rule("implant.enclosure"))
+
+
 def place_left(top, cells, stage, centres, edges, floor, ceiling):
     """Stack the Schmitt trigger over the supply strap, slide the buffer until no stubs clash, and return the plan."""
     schmitt = Column(SCHMITT_COLUMN, False, edges[1])
     buffer = Column(BUFFER_COLUMN, True, edges[0])
 
     # stack the Schmitt trigger just clear of the supply strap
-    bottom = tech.snap(stage.supply[1] + SPACE - tech.rule("implant.enclosure"))
-    if bottom + column_height(SCHMITT_COLUMN, cells) > ceiling:
+    bottom = column_bottom(stage.supply)
+    if schmitt_top(cells, stage.supply) > ceiling:
         raise ValueError("the Schmitt trigger's column is taller than the stages")
     schmitt.placements = stack(schmitt, cells, bottom)
 

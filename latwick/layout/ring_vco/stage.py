@@ -33,8 +33,16 @@ class Stage:
     parts: dict
 
 
-def draw_stage(layout, ring, name="ring_vco_stage"):
-    """Draw one starved stage with its load and return it with the places that its wiring meets."""
+def supply_strap():
+    """Return the bottom and top of the stage's supply strap."""
+    return tech.snap(TRACK_TOP - SUPPLY_WIDTH / 2), tech.snap(TRACK_TOP + SUPPLY_WIDTH / 2)
+
+
+def draw_stage(layout, ring, least_top=0.0, name="ring_vco_stage"):
+    """Draw one starved stage with its load and return it with the places that its wiring meets.
+
+    The load's top reaches at least least_top, so that the column beside the stages fits under it.
+    """
     starving = transistor(ring["starving"]["w"], ring["starving"]["l"], "nfet", "VSS", "starved", "control",
                           layout=layout, name="ring_vco_starving")
     pull_down = transistor(ring["pull_down"]["w"], ring["pull_down"]["l"], "nfet", "starved", "output", "input",
@@ -64,20 +72,23 @@ def draw_stage(layout, ring, name="ring_vco_stage"):
     input_x = snap_even((mp * metal_box(pull_up)).right + SPACE + WIRE / 2 + tech.GRID)
     output_x = snap_even(input_x + 2 * WIRE)
 
-    # hang the load upside down over the switches, its ground pad clear of the control line
-    control_bottom = tech.snap((ms * metal_box(starving)).top + SPACE)
-    control = (control_bottom, tech.snap(control_bottom + CONTROL_WIDTH))
+    # hang the load upside down over the switches, its ground pad clear of the control line, its top
+    # plate pad clear of the switches' buses and its top at least at least_top
     x1, y1, x2, y2 = outline(load_w, load_l)
     pad = bottom_pad(load_w, load_l)
-    origin_y = tech.snap(control[1] + SPACE + pad[3])
-    insert(canvas, load, db.DCplxTrans(1.0, 0.0, True, tech.snap(-x1), origin_y))
-    ground = (tech.snap(origin_y - pad[3]), tech.snap(origin_y - pad[1]))
     plate = top_pad(load_w, load_l)
-    plate_box = db.DBox(-x1 + plate[0], origin_y - plate[3], -x1 + plate[2], origin_y - plate[1])
-    load_box = db.DBox(0.0, tech.snap(origin_y - y2), tech.snap(x2 - x1), tech.snap(origin_y - y1))
     drains = min(mn_buses["output"].bottom, mp_buses["output"].bottom)
     others = max(shape.top for cell, trans in ((pull_down, mn), (pull_up, mp)) for shape in met2_shapes(cell, trans)
                  if shape.top < drains)
+    control_bottom = tech.snap(max((ms * metal_box(starving)).top + SPACE,
+                                   others + plate[3] - pad[3] - CONTROL_WIDTH,
+                                   least_top + y1 - pad[3] - SPACE - CONTROL_WIDTH))
+    control = (control_bottom, tech.snap(control_bottom + CONTROL_WIDTH))
+    origin_y = tech.snap(control[1] + SPACE + pad[3])
+    insert(canvas, load, db.DCplxTrans(1.0, 0.0, True, tech.snap(-x1), origin_y))
+    ground = (tech.snap(origin_y - pad[3]), tech.snap(origin_y - pad[1]))
+    plate_box = db.DBox(-x1 + plate[0], origin_y - plate[3], -x1 + plate[2], origin_y - plate[1])
+    load_box = db.DBox(0.0, tech.snap(origin_y - y2), tech.snap(x2 - x1), tech.snap(origin_y - y1))
     if plate_box.bottom < others + SPACE - 1e-6:
         raise ValueError("the load's top plate pad comes down onto the switches' buses")
     if not plate_box.left <= output_x - WIRE / 2 < output_x + WIRE / 2 <= plate_box.right:
@@ -120,7 +131,7 @@ def draw_stage(layout, ring, name="ring_vco_stage"):
         ms_ring.bottom + METAL_WIDTH)
 
     # run the supply strap across the stage and tie the pull-up's ring down to it
-    supply = (tech.snap(TRACK_TOP - SUPPLY_WIDTH / 2), tech.snap(TRACK_TOP + SUPPLY_WIDTH / 2))
+    supply = supply_strap()
     box(canvas, "met1", left, supply[0], right, supply[1])
     mp_ring = ring_metal(pull_up, mp)
     tab = tech.snap(mp_ring.center().x)

@@ -65,9 +65,9 @@ Each cell is drawn and netlisted from the same entry of `latwick/catalog.py`.
 | `pair_w4_l1` | `pair` | a small comparator pair, two nfet_01v8 fingers of 4/1 a side, ABBA in one row, one dummy at each end | DA, DB, GA, GB, S, VSS |
 | `ptap_guard_ring_10x10`, `ptap_guard_ring_40x20` | `ptap_guard_ring` | a p-tap ring around an opening of 10 x 10 or 40 x 20 um | VSS |
 | `nwell_guard_ring_10x10`, `nwell_guard_ring_40x20` | `nwell_guard_ring` | an n-tap ring in an n-well around an opening of 10 x 10 or 40 x 20 um | VDD |
-| `resistor_array_bandgap` | `resistor_array` | the bandgap's R1, R2 and R3, 4, 20 and 98 res_xhigh_po_1p41 units of 18.4 um in two mirrored rows, one dummy at each row end | R1_A, R1_B, R2_A, R2_B, R3_A, R3_B, VSS |
+| `resistor_array_bandgap` | `resistor_array` | the bandgap's R1, R2 and R3, 4, 20 and 96 res_xhigh_po_1p41 units of 18.4 um in two mirrored rows, one dummy at each row end | R1_A, R1_B, R2_A, R2_B, R3_A, R3_B, VSS |
 | `pnp_array_bandgap` | `pnp_array` | B1 and B2 as a 3x3 array of W3p40L3p40 units, with B3 as one unit above it in a ring of its own, every base on VSS | EC, EO, E3, VSS |
-| `mirror_pfet_bandgap` | `mirror` | the bandgap's M1, M2, M3 and M4, pfet_01v8 units of 4/16 at 1:1:2:1, each unit two 2/16 fingers, in two rows with one dummy at each row end | G, D1, D2, D3, D4, VDD |
+| `mirror_pfet_bandgap` | `mirror` | the bandgap's M1, M2, M3 and M4, pfet_01v8 units of 4/16 at 1:1:2:2, each unit two 2/16 fingers, in two rows with one dummy at each row end | G, D1, D2, D3, D4, VDD |
 | `mirror_pfet_load` | `mirror` | the amplifier's load M12 and M13, pfet_01v8 units of 4/16 at 1:1, each unit two 2/16 fingers, one dummy at each end | G, D1, D2, VDD |
 
 The four cells named for the bandgap take their sizes from `cells/bandgap_vco.sizes.json`, so a new
@@ -218,9 +218,9 @@ ring drawn by hand and then slotted fails even without a mark.
 
 ## Results
 
-The figures below come from one `.ci/run` on a fresh clone of the commit "Draw the bandgap's
-matched sets as primitive cells at the block's own sizes", with `signoff` 1.6c. The verdict of
-`signoff run signoff/primitives.toml` was `SIGNOFF OPEN`. DRC and extraction passed on all sixteen
+The figures below come from `signoff run signoff/primitives.toml` with `signoff` 1.6c, on the
+work tree of the commit "Balance the bandgap's amplifier, trim the starving length and hang a
+filter capacitor on VREF". Its verdict was `SIGNOFF OPEN`. DRC and extraction passed on all sixteen
 cells, LVS on the twelve cells that hold devices, and the three planted faults were caught. Only the
 LVS items of the four guard ring cells stayed open, on their "tool:" rows. The per-corner values
 are read from `build/signoff/primitives/spec/<bench>/<corner>/run.log` and
@@ -235,8 +235,8 @@ it runs.
 | VEB of B3 at 1 uA | 679.6 mV | 683.7 mV | 674.8 mV | printed only |
 | `ratio_error_pct`, R1 and R2 of `resistor_array_w1p41` | 0.0286 % | 0.0283 % | 0.0297 % | resistor_ratio, at most 1 % |
 | `ratio_error_pct`, RA and RB | 0.00029 % | 0.00025 % | 0.00034 % | resistor_ratio, at most 1 % |
-| `ratio_error_pct`, R2/R1 of `resistor_array_bandgap` | 0.0429 % | 0.0386 % | 0.0490 % | resistor_ratio, at most 1 % |
-| `ratio_error_pct`, R3/R1 of `resistor_array_bandgap` | 0.0787 % | 0.0760 % | 0.0837 % | resistor_ratio, at most 1 % |
+| `ratio_error_pct`, R2/R1 of `resistor_array_bandgap` | 0.0426 % | 0.0383 % | 0.0486 % | resistor_ratio, at most 1 % |
+| `ratio_error_pct`, R3/R1 of `resistor_array_bandgap` | 0.0752 % | 0.0728 % | 0.0799 % | resistor_ratio, at most 1 % |
 | R1 of `resistor_array_w1p41` | 108.9 kOhm | 125.3 kOhm | 92.6 kOhm | printed only |
 | `ratio_error_pct`, all four mirrors, worst output | below 1e-8 % | below 1e-8 % | below 1e-8 % | mirror_ratio, at most 1 % |
 
@@ -258,30 +258,32 @@ threshold term only.
 |---|---|---|---|---|---|
 | mirror_sigma_pfet_d2 | 0.988 % | 0.976 % | 0.999 % | 0.80 % | 1 % |
 | mirror_sigma_pfet_d3 | 0.689 % | 0.681 % | 0.697 % | 0.69 % | 1 % |
-| mirror_sigma_nfet_d2 | 2.770 % | 2.769 % | 2.771 % | 2.44 % | 1 %, missed |
-| mirror_sigma_bandgap_d2 | 0.869 % | 0.860 % | 0.879 % | 0.80 % | 1 % |
-| mirror_sigma_bandgap_d3 | 0.581 % | 0.574 % | 0.587 % | 0.69 % | 1 % |
-| mirror_sigma_bandgap_d4 | 0.602 % | 0.595 % | 0.609 % | 0.80 % | 1 % |
-| mirror_sigma_load_d2 | 1.047 % | 1.035 % | 1.058 % | 0.80 % | 1 %, missed |
-| resistor_sigma_w1p41 | 0.556 % | 0.556 % | 0.555 % | 0.50 % | 1 % |
-| resistor_sigma_w0p69 | 0.965 % | 0.965 % | 0.964 % | 0.99 % | 1 % |
-| resistor_sigma_bandgap_r2 | 0.542 % | 0.542 % | 0.542 % | 0.50 % | 1 % |
-| resistor_sigma_bandgap_r3 | 0.467 % | 0.467 % | 0.467 % | 0.46 % | 1 % |
+| mirror_sigma_nfet_d2 | 2.986 % | 2.985 % | 2.987 % | 2.44 % | 1 %, missed |
+| mirror_sigma_bandgap_d2 | 0.913 % | 0.903 % | 0.923 % | 0.80 % | 1 % |
+| mirror_sigma_bandgap_d3 | 0.763 % | 0.754 % | 0.771 % | 0.69 % | 1 % |
+| mirror_sigma_bandgap_d4 | 0.836 % | 0.827 % | 0.846 % | 0.69 % | 1 % |
+| mirror_sigma_load_d2 | 0.931 % | 0.920 % | 0.941 % | 0.80 % | 1 % |
+| resistor_sigma_w1p41 | 0.476 % | 0.476 % | 0.476 % | 0.50 % | 1 % |
+| resistor_sigma_w0p69 | 1.150 % | 1.151 % | 1.150 % | 0.99 % | 1 %, missed |
+| resistor_sigma_bandgap_r2 | 0.511 % | 0.511 % | 0.511 % | 0.50 % | 1 % |
+| resistor_sigma_bandgap_r3 | 0.485 % | 0.485 % | 0.484 % | 0.46 % | 1 % |
 | pair_offset_sigma_w10_l3 | 0.523 mV | 0.523 mV | 0.523 mV | 0.43 mV | 1.2 mV |
 | pair_offset_sigma_w4_l1 | 1.657 mV | 1.658 mV | 1.655 mV | 1.68 mV | 1.2 mV, missed |
 
 A sigma taken from 40 samples has a standard error of about 11 % of itself, and the seeds are the
-same at every corner, so the three corners are not independent draws. Adding the bandgap's cells
-to the benches changed the draws of the cells already there, because each sample takes its values
-in the order of the devices in the deck. The tail mirror's spread moved from 2.49 % to 2.77 % and
-the 1.41 um resistor spread from 0.39 % to 0.56 % between the runs of the commits "Draw the guard
-rings as cells of their own and check every ring in the layout check" and this one, with no change
-to those cells. The load's spread lies 31 % above its threshold-only estimate and the bandgap
-mirror's D4 24 % below, within about three standard errors, and this work has not separated the
-current-factor term from that sampling error. The tail mirror, the load and the small pair miss
-their stretch bounds. The tail current does not enter VREF, the small pair is only the comparator's
-kind, and the load enters VREF through the amplifier, which the guide "VREF spread from its parts"
-under `doc/` weighs.
+same at every corner, so the three corners are not independent draws. A change to one cell of the
+benches changes the draws of the cells after it, because each sample takes its values in the order
+of the devices in the deck. M4's second unit added two fingers to `mirror_pfet_bandgap`, and
+between the runs of the commit "Draw the bandgap's matched sets as primitive cells at the block's
+own sizes" and this one the 0.69 um resistor spread moved from 0.965 % to 1.150 %, the 1.41 um one
+from 0.556 % to 0.476 % and the tail mirror's from 2.770 % to 2.986 %, with no change to those
+cells. The 0.69 um resistor spread now lies 16 % above its estimate and misses its stretch bound,
+within about one and a half standard errors of the estimate. The bandgap mirror's D4, now two units
+against D1, lies 21 % above the estimate of a two-unit output, and this work has not separated the
+current-factor term from that sampling error. The tail mirror, the 0.69 um resistor array and the
+small pair miss their stretch bounds. The tail current does not enter VREF, the 0.69 um array and
+the small pair are only the library's smaller kinds, and the load enters VREF through the
+amplifier, which the guide "VREF spread from its parts" under `doc/` weighs.
 
 The resistor arrays are extracted with the resistance of their wiring, so the ratio errors
 include the metal and local interconnect of the series links. The area ratio is exactly 8 in
@@ -299,9 +301,9 @@ layout's own matching.
 | `mirror_nfet_l2` | 207.56 um2 | 16.11 fF |
 | `pair_w10_l3` | 948.1 um2 | 77.83 fF |
 | `pair_w4_l1` | 145.66 um2 | 15.82 fF |
-| `resistor_array_bandgap` | 5841.1 um2 | 236.4 fF |
+| `resistor_array_bandgap` | 5751.2 um2 | 242.5 fF |
 | `pnp_array_bandgap` | 664.58 um2 | 21.13 fF |
-| `mirror_pfet_bandgap` | 2023.4 um2 | 438.4 fF |
+| `mirror_pfet_bandgap` | 2297.2 um2 | 501.4 fF |
 | `mirror_pfet_load` | 813.76 um2 | 166.9 fF |
 
 The planted fault `resistor_array_spacing` cuts the unit gap to 0.19 um, below the kit's poly
@@ -330,16 +332,20 @@ short ngspice runs of the kit's devices and writes `build/design/sizes.json`, an
 The bandgap is the reference paper's circuit with the resistor at the output. A 4/16 PMOS mirror
 feeds B1, one W3p40 PNP unit, and B2, eight units in series with R1, from a `pnp_array`, and M3,
 two mirror units, feeds the output node with R3 to ground beside R2 and B3. R1, R2 and R3 are
-4, 20 and 98 units of one `resistor_array`, so K = 2 R2/R1 = 10. An amplifier with a 40/3 NMOS
+4, 20 and 96 units of one `resistor_array`, so K = 2 R2/R1 = 10. An amplifier with a 40/3 NMOS
 input pair per side and a weak-inversion tail holds the emitter of B1 and the top of R1 together.
+M4, two mirror units, feeds the tail's diode, so the tail carries twice the branch current and each
+side of the amplifier's 4/16 load carries what one mirror unit carries, which keeps the amplifier
+balanced.
 A start-up pull-up on VREF drives the gate of its 0.42/2 switch to VSS once the core runs. C1 sits
 between the mirror gate line and VDD, and 800 um2 of MIM holds VREF.
 
-The ring VCO takes VREF through a res_xhigh_po and MIM low-pass to VCTRL. Five stages with 0.42/1
-PMOS and 1/0.5 NMOS switches are each starved by a 0.66/20 NMOS and loaded by a 15.5 x 14.3 um MIM
-capacitor. The sizing makes each ring node 0.5 pF in all, the MIM load and the 42 fF of wiring
-that extraction adds, so that the laid-out block runs at 200 kHz. A Schmitt trigger with long
-channels restores the last stage, and two inverters drive CLK.
+The ring VCO takes VREF through a res_xhigh_po low-pass to VCTRL, with one MIM unit at each end of
+the resistor. Five stages with 0.42/1 PMOS and 1/0.5 NMOS switches are each starved by a
+0.55/16.49 NMOS and loaded by a 15.5 x 14.3 um MIM capacitor. The sizing makes each ring node
+0.5 pF in all, the MIM load and the 42 fF of wiring that extraction adds, and trims the starving
+length with VCTRL at the bandgap's own VREF, so that the laid-out block runs at 200 kHz. A Schmitt
+trigger with long channels restores the last stage, and two inverters drive CLK.
 
 | Bench | Figures | What it does |
 |---|---|---|
