@@ -66,6 +66,8 @@ test: build
 	$(PYTHON) -m latwick.characterisation.vref_spread build/signoff/primitives/report.json --directory build/hand_check/spread
 	signoff run signoff/bandgap_vco.toml
 	$(PYTHON) -m latwick.characterisation.block_check build/signoff/bandgap_vco/spec
+	$(PYTHON) -m latwick.characterisation.noise_check
+	$(PYTHON) -m latwick.characterisation.jitter_check build/signoff/bandgap_vco/spec/jitter/tt/post.log
 	signoff sim signoff/bandgap_vco.toml drift --corner tt --schematic --out build/signoff/block_schematic
 	$(PYTHON) -m latwick.characterisation.ring_capacitance build/signoff/bandgap_vco/netlists/ring_vco.spice \
 		build/signoff/bandgap_vco/spec/drift/tt/post.log build/signoff/block_schematic/spec/drift/tt/post.log

@@ -553,3 +553,23 @@ taken here.
 A slower machine stretches every figure here. A run of one bench took 1.1 to
 1.7 times as long in run A as in run B, so run D would take 45 to 69 minutes on
 run A's machine.
+
+Lighter guard rings and the jitter bench
+----------------------------------------
+
+Since the commit that adds the jitter bench, every guard ring takes a licon and
+an mcon cut about every 10 um along each side, at least one a side, in place of
+cuts at the minimum pitch. The PNP units keep their own rings as they were. The
+extracted block then holds 3720 wire resistors in place of 8102, and the current
+bench's three runs at tt and 27 C took 32.0 s in place of 61.8 s, extraction
+included, in two ``signoff sim`` runs side by side beside other simulations.
+DRC, LVS and extraction of every cell passed, the layout check found every ring
+closed and contacted on each side, and the current moved by 0.6 % at 1.89 V,
+inside the scatter of a settled transient.
+
+The jitter bench runs one transient of 580 us at tt with 32 noise sources and
+``reltol=1e-4``. Its runs T3 and T4 of the guide "Period jitter from device
+noise" took 653 and 497 s, each on one processor beside other simulations, two
+to three times the share of 211 CPU seconds that the budget above gave it. The current bench's halving
+suggests that the lighter rings pay for it several times over, but no
+two-processor run of ``.ci/run`` on a quiet machine was timed for this guide.

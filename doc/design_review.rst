@@ -265,9 +265,10 @@ and L13 by a transient of the extracted block with a tone on VDD, L8 and L9 by
 300 mismatch samples as a new user would run them, L10 by a run of the
 extracted block at the design frequency, L11 by reading the repair that L6 asks
 for, L12 by timing ``.ci/run`` on a fresh clone pinned to two
-processors, and L15 and L16 by AC runs that added capacitance at one node of
-the extracted bandgap at a time, or fed the ring from a copy of VREF. The table
-below holds the findings whose repair has landed.
+processors, L15 and L16 by AC runs that added capacitance at one node of
+the extracted bandgap at a time, or fed the ring from a copy of VREF, and L17
+and L18 by jitter runs with some or none of the noise sources in place. The
+table below holds the findings whose repair has landed.
 
 .. list-table::
    :header-rows: 1
@@ -495,6 +496,22 @@ below holds the findings whose repair has landed.
        the two filter capacitors moves to the filter's VREF end.
      - The project's AC rows ``vref_psrr_ac_10k`` and ``vref_psrr_ac_1m``, with
        the same table.
+   * - L17
+     - At ngspice's default tolerance the extracted block's period spread
+       read 6838 ppm on CLK and 404 ppm on a ring node with no noise source
+       at all, since each edge lands about 2 ns off.
+     - The jitter bench tightens reltol to 1e-4.
+     - The guide "Period jitter from device noise", section "Numerical floor",
+       with the floor of the bench as committed, 396 ppm on CLK.
+   * - L18
+     - A trnoise source beside a ring switch, sized at the switch's on state,
+       kept driving the node while the switch was off. With only the five MP
+       sources in place, the spread read 471 ppm on the ring node against a
+       floor of 228 ppm.
+     - Each switch's source is gated by the stage's input about the trip
+       point.
+     - The same guide, runs S3 to S5, where the gated sources add nothing that
+       the floor lets one see.
 
 Cases from the second review of the plan
 ----------------------------------------

@@ -62,6 +62,26 @@ def test_fault_runs_are_read_apart(tmp_path):
     assert table[("", "drift")][1] == pytest.approx(200.0)
 
 
+def test_fault_that_ended_before_simulating_is_named_apart(tmp_path, capsys):
+    print("a fault whose extraction stopped it, leaving three empty run folders")
+    write_run(tmp_path / "spec" / "drift" / "tt", 200.0)
+    for corner in ("ff", "ss", "tt"):
+        (tmp_path / "faults" / "r2_halved" / "run" / "spec" / "drift" / corner).mkdir(parents=True)
+    records = run_time.collect(tmp_path)
+    assert [record["fault"] for record in records] == [""]
+    assert run_time.unsimulated(tmp_path) == [("r2_halved", "drift", corner) for corner in ("ff", "ss", "tt")]
+    assert run_time.main([str(tmp_path)]) == 0
+    assert capsys.readouterr().out.count("not simulated") == 3
+
+
+def test_empty_run_folder_of_the_design_fails(tmp_path):
+    print("a run folder of the design itself that holds no file")
+    write_run(tmp_path / "spec" / "drift" / "tt", 200.0)
+    (tmp_path / "spec" / "drift" / "ss").mkdir()
+    with pytest.raises(run_time.RunTimeError, match="0 command files"):
+        run_time.collect(tmp_path)
+
+
 def test_run_point_is_read_from_the_folder_name():
     print("reading ss_temp_-25_vdd_1.71 and ff_sample_12")
     assert run_time.parse_run("ss_temp_-25_vdd_1.71") == {"corner": "ss", "temp": "-25", "vdd": "1.71", "sample": ""}

@@ -106,14 +106,24 @@ def parse_run(name):
     return {key: match.group(key) or "" for key in ("corner", "temp", "vdd", "sample")}
 
 
+def empty(folder):
+    return not any(path.is_file() for path in Path(folder).rglob("*"))
+
+
 def spec_runs(spec, fault="", cpu=None):
-    """Return one record per run folder under a spec folder, with its CPU seconds where a watcher saw it."""
+    """Return one record per run folder under a spec folder, with its CPU seconds where a watcher saw it.
+
+    Under a fault, a run folder that holds no file at all was never simulated, because the
+    fault's run ended before it, and is left to unsimulated().
+    """
     spec = Path(spec)
     if not spec.is_dir():
         raise RunTimeError(f"spec folder {spec} not found")
     records = []
     for bench in sorted(path for path in spec.iterdir() if path.is_dir()):
         for folder in sorted(path for path in bench.iterdir() if path.is_dir()):
+            if fault and empty(folder):
+                continue
             record = {"fault": fault, "bench": bench.name, **parse_run(folder.name)}
             record["seconds"] = run_seconds(folder)
             if cpu is not None:
@@ -121,7 +131,7 @@ def spec_runs(spec, fault="", cpu=None):
                     raise RunTimeError(f"the watcher saw no ngspice in {folder}")
                 record["cpu"] = cpu[str(folder.resolve())]
             records.append(record)
-    if not records:
+    if not records and not fault:
         raise RunTimeError(f"no run folder under {spec}")
     return records
 
@@ -137,6 +147,18 @@ def collect(signoff_folder, cpu=None):
             if spec.is_dir():
                 records += spec_runs(spec, fault.name, cpu)
     return records
+
+
+def unsimulated(signoff_folder):
+    """Return (fault, bench, run) of each fault's run folder that holds no file."""
+    found = []
+    faults = Path(signoff_folder) / "faults"
+    if faults.is_dir():
+        for spec in sorted(fault / "run" / "spec" for fault in faults.iterdir() if (fault / "run" / "spec").is_dir()):
+            for bench in sorted(path for path in spec.iterdir() if path.is_dir()):
+                found += [(spec.parent.parent.name, bench.name, folder.name)
+                          for folder in sorted(path for path in bench.iterdir() if path.is_dir()) if empty(folder)]
+    return found
 
 
 def summary(records, key="seconds"):
@@ -202,6 +224,8 @@ def main(argv=None):
         return 2
 
     print_tables(records, arguments.runs)
+    for fault, bench, run in unsimulated(arguments.folder):
+        print(f"{fault},{bench},{run},not simulated: the fault's run ended before it, and its folder holds no file")
     if cpu is not None:
         print(f"watched,all,{len(cpu)},{sum(cpu.values()):.0f},")
     return 0

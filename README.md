@@ -70,6 +70,10 @@ Each cell is drawn and netlisted from the same entry of `latwick/catalog.py`.
 | `mirror_pfet_bandgap` | `mirror` | the bandgap's M1, M2, M3 and M4, pfet_01v8 units of 4/16 at 1:1:2:2, each unit two 2/16 fingers, in two rows with one dummy at each row end | G, D1, D2, D3, D4, VDD |
 | `mirror_pfet_load` | `mirror` | the amplifier's load M12 and M13, pfet_01v8 units of 4/16 at 1:1, each unit two 2/16 fingers, one dummy at each end | G, D1, D2, VDD |
 
+Every guard ring runs its tap, li and met1 closed all the way round and takes a licon and an mcon
+cut about every 10 um along each side, at least one a side. The PNP units keep their own base and
+collector rings contacted at the minimum pitch.
+
 The four cells named for the bandgap take their sizes from `cells/bandgap_vco.sizes.json`, so a new
 sizing draws them again. The bandgap's input pair and its tail are `pair_w10_l3` and
 `mirror_nfet_l2` as they stand.
@@ -129,6 +133,8 @@ ss and ff, with the pair offsets beside them.
 | `python3 -m latwick.characterisation.vref_spread REPORT` | sums the VREF spread from the measured spreads of the bandgap's parts and holds the hand gain from the amplifier input to VREF within 10 % of a second simulation, as the guide "VREF spread from its parts" under `doc/` describes |
 | `python3 -m latwick.characterisation.rejection_check TRANSIENT AC` | that the transient runs of `bandgap_rejection` read the bandgap's rejection at 10 kHz within 1 dB of `bandgap_psrr`'s AC figure, from two `signoff sim` outputs at one corner, and prints the 1 MHz figures beside it |
 | `python3 -m latwick.characterisation.pnp_check LOG` | that the bench's `area_ratio` lies within 5 % of 8 and its dVEB within 2 % of n kT/q ln 8, with n from a second simulation of one kit unit |
+| `python3 -m latwick.characterisation.noise_check` | that a static starving NMOS with its trnoise source beside it gives, over a 20 ms transient, an output noise within 20 % of `.noise` of the same circuit integrated over the same band |
+| `python3 -m latwick.characterisation.jitter_check POST_LOG` | that the jitter bench's `period_jitter_ppm` lies within a factor of 2 of a hand estimate from the same densities, the starving devices' charge noise over their slow edges and VCTRL's noise over a period |
 
 Each prints one line per group or figure and ends in PASS or FAIL. A missing or unreadable input
 ends in ERROR with exit status 2.
@@ -358,6 +364,7 @@ trigger with long channels restores the last stage, and two inverters drive CLK.
 | `benches/startup.sp` | `settle_fast_us`, `settle_slow_us` | start from 0 V with a 1 us and a 1 ms supply ramp |
 | `python3 -m latwick.characterisation.resistor_tc` | `probe_ratio_cold`, `probe_ratio_hot`, `vref_drift_pct`, `freq_drift_pct` | the drift bench with the res_xhigh_po coefficients restored |
 | `benches/headroom.sp` | tail, pair and mirror voltages | the operating point at 1.71 V, judged by no row |
+| `benches/jitter.sp` | `period_jitter_ppm`, `period_us`, `period_sigma_ns` | one transient at tt with a trnoise source beside each noisy device, 100 whole periods of CLK from 30 us |
 
 The drift, supply and current benches start each transient from the block's operating point, and
 a switch pulls the first ring node to ground through 10 kOhm for 100 ns, so that the ring runs at
@@ -385,6 +392,13 @@ which holds no oscillator: `python3 -m latwick.characterisation.rejection_check`
 bench `bandgap_rejection` within 1 dB of `bandgap_psrr` at 10 kHz at tt and 27 C. The guide
 "Supply rejection with the ring running and the spread over 300 samples" under `doc/` gives the
 figures and why the AC figures of the whole block differ.
+
+The jitter bench is typed out with its noise sources by `python3 -m
+latwick.characterisation.noise_sources`, which sizes each source from `.noise` of its device at
+its operating point and writes the densities into `benches/jitter_noise.json`. ngspice draws
+trnoise afresh in every run whatever seed it is given, so `period_jitter_ppm` moves from run to
+run by its sampling error. The guide "Period jitter from device noise" under `doc/` gives the
+densities, the sizing and the spread of repeated runs.
 
 Every reader of a transient fails the run when a ring node or VREF leaves the range from -0.3 V to
 the supply plus 0.3 V anywhere in the waveform. A transient of the extracted block that diverges
