@@ -7,7 +7,8 @@ BLOCK_GDS := build/gds/bandgap.gds build/gds/ring_vco.gds build/gds/bandgap_vco.
 SOURCES := $(wildcard latwick/*.py latwick/*/*.py latwick/*/*/*.py)
 SIZES := cells/bandgap_vco.sizes.json
 
-.PHONY: all build cells sizes layout-check signoff test parts clean
+.PHONY: all build cells sizes layout-check signoff test parts clean block-checks block-check noise-check \
+	jitter-check ring-check rejection-check
 
 all: signoff
 
@@ -65,12 +66,26 @@ test: build
 	$(PYTHON) -m latwick.characterisation.mirror_check build/signoff/primitives/spec/mirror/tt/run.log
 	$(PYTHON) -m latwick.characterisation.vref_spread build/signoff/primitives/report.json --directory build/hand_check/spread
 	signoff run signoff/bandgap_vco.toml
+	$(MAKE) -j2 --output-sync=target block-checks
+
+# hold the block's figures against second measures and hand estimates, two at a time
+block-checks: block-check noise-check jitter-check ring-check rejection-check
+
+block-check:
 	$(PYTHON) -m latwick.characterisation.block_check build/signoff/bandgap_vco/spec
+
+noise-check:
 	$(PYTHON) -m latwick.characterisation.noise_check
+
+jitter-check:
 	$(PYTHON) -m latwick.characterisation.jitter_check build/signoff/bandgap_vco/spec/jitter/tt/post.log
+
+ring-check:
 	signoff sim signoff/bandgap_vco.toml drift --corner tt --schematic --out build/signoff/block_schematic
 	$(PYTHON) -m latwick.characterisation.ring_capacitance build/signoff/bandgap_vco/netlists/ring_vco.spice \
 		build/signoff/bandgap_vco/spec/drift/tt/post.log build/signoff/block_schematic/spec/drift/tt/post.log
+
+rejection-check:
 	signoff sim signoff/block_parts.toml bandgap_rejection --corner tt --out build/signoff/rejection_transient
 	signoff sim signoff/block_parts.toml bandgap_psrr --corner tt --at temp=27 --out build/signoff/rejection_ac
 	$(PYTHON) -m latwick.characterisation.rejection_check build/signoff/rejection_transient build/signoff/rejection_ac

@@ -76,27 +76,27 @@ unset appendwrite
 alterparam kick = 1
 reset
 option temp = -25
-tran 50n 70u
+tran 50n 64u
 wrdata drift_tran_m25 v(clk) v(vref) v(xdut.xring.ring1) v(xdut.xring.ring2) v(xdut.xring.ring3) v(xdut.xring.ring4) v(xdut.xring.ring5)
 meas tran period_m25 trig v(xdut.xring.ring1) val=0.9 td=20u fall=1 targ v(xdut.xring.ring1) val=0.9 td=20u fall=6
 
 option temp = 0
-tran 50n 70u
+tran 50n 64u
 wrdata drift_tran_0 v(clk) v(vref) v(xdut.xring.ring1) v(xdut.xring.ring2) v(xdut.xring.ring3) v(xdut.xring.ring4) v(xdut.xring.ring5)
 meas tran period_0 trig v(xdut.xring.ring1) val=0.9 td=20u fall=1 targ v(xdut.xring.ring1) val=0.9 td=20u fall=6
 
 option temp = 27
-tran 50n 70u
+tran 50n 64u
 wrdata drift_tran_27 v(clk) v(vref) v(xdut.xring.ring1) v(xdut.xring.ring2) v(xdut.xring.ring3) v(xdut.xring.ring4) v(xdut.xring.ring5)
 meas tran period_27 trig v(xdut.xring.ring1) val=0.9 td=20u fall=1 targ v(xdut.xring.ring1) val=0.9 td=20u fall=6
 
 option temp = 55
-tran 50n 70u
+tran 50n 64u
 wrdata drift_tran_55 v(clk) v(vref) v(xdut.xring.ring1) v(xdut.xring.ring2) v(xdut.xring.ring3) v(xdut.xring.ring4) v(xdut.xring.ring5)
 meas tran period_55 trig v(xdut.xring.ring1) val=0.9 td=20u fall=1 targ v(xdut.xring.ring1) val=0.9 td=20u fall=6
 
 option temp = 80
-tran 50n 70u
+tran 50n 64u
 wrdata drift_tran_80 v(clk) v(vref) v(xdut.xring.ring1) v(xdut.xring.ring2) v(xdut.xring.ring3) v(xdut.xring.ring4) v(xdut.xring.ring5)
 meas tran period_80 trig v(xdut.xring.ring1) val=0.9 td=20u fall=1 targ v(xdut.xring.ring1) val=0.9 td=20u fall=6
 .endc

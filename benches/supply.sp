@@ -22,17 +22,17 @@ Vkick kick_control 0 PULSE(0 1 0 1n 1n 100n 1)
 * run one transient at each supply
 alterparam vdd = 1.71
 reset
-tran 50n 70u
+tran 50n 64u
 wrdata supply_171 v(clk) v(vref) v(xdut.xring.ring1) v(xdut.xring.ring2) v(xdut.xring.ring3) v(xdut.xring.ring4) v(xdut.xring.ring5)
 
 alterparam vdd = 1.8
 reset
-tran 50n 70u
+tran 50n 64u
 wrdata supply_180 v(clk) v(vref) v(xdut.xring.ring1) v(xdut.xring.ring2) v(xdut.xring.ring3) v(xdut.xring.ring4) v(xdut.xring.ring5)
 
 alterparam vdd = 1.89
 reset
-tran 50n 70u
+tran 50n 64u
 wrdata supply_189 v(clk) v(vref) v(xdut.xring.ring1) v(xdut.xring.ring2) v(xdut.xring.ring3) v(xdut.xring.ring4) v(xdut.xring.ring5)
 .endc
 .end

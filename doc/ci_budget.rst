@@ -554,22 +554,31 @@ A slower machine stretches every figure here. A run of one bench took 1.1 to
 1.7 times as long in run A as in run B, so run D would take 45 to 69 minutes on
 run A's machine.
 
-Lighter guard rings and the jitter bench
-----------------------------------------
+The jitter bench and the cuts that make room for it
+---------------------------------------------------
 
-Since the commit that adds the jitter bench, every guard ring takes a licon and
-an mcon cut about every 10 um along each side, at least one a side, in place of
-cuts at the minimum pitch. The PNP units keep their own rings as they were. The
-extracted block then holds 3720 wire resistors in place of 8102, and the current
-bench's three runs at tt and 27 C took 32.0 s in place of 61.8 s, extraction
-included, in two ``signoff sim`` runs side by side beside other simulations.
-DRC, LVS and extraction of every cell passed, the layout check found every ring
-closed and contacted on each side, and the current moved by 0.6 % at 1.89 V,
-inside the scatter of a settled transient.
-
-The jitter bench runs one transient of 580 us at tt with 32 noise sources and
+The jitter bench runs one transient at tt with 32 noise sources and
 ``reltol=1e-4``. Its runs T3 and T4 of the guide "Period jitter from device
-noise" took 653 and 497 s, each on one processor beside other simulations, two
-to three times the share of 211 CPU seconds that the budget above gave it. The current bench's halving
-suggests that the lighter rings pay for it several times over, but no
-two-processor run of ``.ci/run`` on a quiet machine was timed for this guide.
+noise", 580 us each, took 653 and 497 s, each on one processor beside other
+simulations, two to three times the share of 211 CPU seconds that the budget
+above gave it. The bench now stops at 550 us, which still holds 100 periods from
+30 us with at least 14 us to spare at tt.
+
+The fresh-clone run of the commit that added the bench, pinned to two processors
+on a quiet machine, took 3657 s and stopped before its hand checks. Its
+specification phase took 3136 s, with 1439 CPU seconds in startup, 1363 in psrr,
+751 in resistor_tc, 720 in current, 692 in supply, 496 in jitter, 453 in drift,
+86 in mismatch and 14 in psrr_ac. That run also drew every guard ring with a cut
+about every 10 um in place of at the minimum pitch. The extracted block then held
+3720 wire resistors in place of 8102, but each bench's CPU seconds stayed within
+a few per cent of run G's, and the fault ``pnp_ratio_one_to_one`` ended its run
+at tt in an ngspice overflow, so the rings went back to the minimum pitch. A
+two-run comparison of the current bench beside other simulations had read 32.0 s
+against 61.8 s, which the whole run did not bear out.
+
+Three cuts follow instead. The drift, supply and current benches stop at 64 us in
+place of 70 us, since the sixth falling edge from 20 us comes by 61 us at the
+slowest point, 147 kHz at ss and 80 C. That takes about 8 % off 2600 CPU seconds.
+The jitter bench's shorter run takes about 5 % off its own. The block's hand
+checks after sign-off run two at a time. No two-processor run of the commit that
+makes these cuts was timed for this guide.

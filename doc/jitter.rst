@@ -10,8 +10,8 @@ device noise at tt, as a share of the period. The bench ``jitter`` gives it as
 The bench
 ---------
 
-``benches/jitter.sp`` runs one transient of the extracted whole block at tt,
-27 C and 1.8 V. The ring starts at once from the operating point, as in the
+``benches/jitter.sp`` runs one transient of 550 us of the extracted whole block
+at tt, 27 C and 1.8 V. The ring starts at once from the operating point, as in the
 other transient benches, and ``python3 -m latwick.characterisation.jitter``
 times 100 whole periods of CLK's rising edges from 30 us on. A run that holds
 fewer fails. The figure is the sample spread of the 100 periods over their mean.
@@ -263,8 +263,9 @@ Results
 
 Each run below is the bench's deck as committed, or as noted, run by ``signoff
 sim signoff/bandgap_vco.toml jitter --corner tt`` in a work tree of the commit
-that adds this guide, with the guard rings of the guide "CI run time and
-budget". The decompositions ran the same deck in ngspice with only some sources
+that adds this guide, at 580 us in place of the committed 550 us and with every
+guard ring cut about every 10 um, which the guide "CI run time and budget" says
+went back. The decompositions ran the same deck in ngspice with only some sources
 in place, on the same extracted netlist, and read 100 periods from 30 us with
 the bench's method.
 
@@ -366,7 +367,7 @@ Run time
 Runs T1, T3 and T4 took 585, 653 and 497 s, each on one processor beside other
 simulations, and a noiseless run of the same length without the tighter
 tolerance 474 CPU s. The guide "CI run time and budget" gives the bench's share
-and the lighter guard rings that pay for it.
+and the cuts that make room for it.
 
 What was not run
 ----------------

@@ -37,7 +37,7 @@ FLICKER_FLOOR = 0.01
 # The jitter transient, at tt only as the specification's row asks
 SETTLE = 30e-6
 PERIODS = 100
-STOP = 580e-6
+STOP = 550e-6
 
 KINDS = ("nfet", "pfet", "pnp", "res")
 

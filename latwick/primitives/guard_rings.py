@@ -6,10 +6,6 @@ from latwick.ring_list import Ring
 
 TAP_WIDTH = 0.41
 METAL_WIDTH = 0.41
-# Each side of a ring takes a licon and an mcon cut about every CUT_PITCH. Cuts at the minimum
-# pitch gave the extracted block 8930 wire resistors, most of them in the VSS rings, and cost
-# its transients about an eighth of their time, with no row moved by the few ohms they save.
-CUT_PITCH = 10.0
 
 
 def ring_width():
@@ -52,9 +48,7 @@ def draw_tap_ring(canvas, x1, y1, x2, y2, implant_layer, net, pin, name=None):
     # contact each side
     end = tech.snap(TAP_WIDTH + tech.rule("licon.tap_enclosure_one_direction"))
     for layer in ("licon", "mcon"):
-        size = tech.rule(f"{layer}.size")
-        space = max(tech.rule(f"{layer}.space"), tech.snap(CUT_PITCH - size))
-        canvas.ring_cuts(layer, tx1, ty1, tx2, ty2, TAP_WIDTH, size, space, end)
+        canvas.ring_cuts(layer, tx1, ty1, tx2, ty2, TAP_WIDTH, tech.rule(f"{layer}.size"), tech.rule(f"{layer}.space"), end)
 
     # mark the ring for the layout check
     canvas.mark_ring(name or canvas.cell.name, tech.snap(tx1 + TAP_WIDTH), tech.snap(ty1 + TAP_WIDTH),

@@ -70,10 +70,6 @@ Each cell is drawn and netlisted from the same entry of `latwick/catalog.py`.
 | `mirror_pfet_bandgap` | `mirror` | the bandgap's M1, M2, M3 and M4, pfet_01v8 units of 4/16 at 1:1:2:2, each unit two 2/16 fingers, in two rows with one dummy at each row end | G, D1, D2, D3, D4, VDD |
 | `mirror_pfet_load` | `mirror` | the amplifier's load M12 and M13, pfet_01v8 units of 4/16 at 1:1, each unit two 2/16 fingers, one dummy at each end | G, D1, D2, VDD |
 
-Every guard ring runs its tap, li and met1 closed all the way round and takes a licon and an mcon
-cut about every 10 um along each side, at least one a side. The PNP units keep their own base and
-collector rings contacted at the minimum pitch.
-
 The four cells named for the bandgap take their sizes from `cells/bandgap_vco.sizes.json`, so a new
 sizing draws them again. The bandgap's input pair and its tail are `pair_w10_l3` and
 `mirror_nfet_l2` as they stand.
@@ -370,7 +366,8 @@ The drift, supply and current benches start each transient from the block's oper
 a switch pulls the first ring node to ground through 10 kOhm for 100 ns, so that the ring runs at
 once. Each
 figure is taken over five whole periods from the first falling edge after 20 us, and each
-transient ends at 70 us, which holds six periods at the slowest corner. The frequency is timed on
+transient ends at 64 us, which holds the six falling edges from 20 us down to 136 kHz, against 147 kHz
+at the slowest point, ss and 80 C. The frequency is timed on
 the slow falling edge of the first ring node, and the clock must give as many edges.
 `latwick.characterisation.block` reads each bench's waveforms and prints its figures. When the ring
 does not run, the drift bench still prints `vref_drift_pct` and leaves `freq_drift_pct` out, so
