@@ -351,6 +351,32 @@ against 44.78 dB. The wire capacitance now costs 4.8 to 5.9 dB at 10 kHz in
 place of up to 3.6 dB, since the balanced amplifier gains more on the schematic
 than it keeps against the wiring.
 
+Longer resistor units
+---------------------
+
+The resistor array now uses res_xhigh_po_1p41 units of 36.8 um in place of
+18.4 um, because the kit's body expression of each unit took more than half
+of every transient's time on the extracted block. The guide "CI run time and
+budget" gives the profile in its section "Longer resistor units". The sizing
+gives R1, R2 and R3 of 2, 10 and 48 units, each group with the resistance that
+it had before, and the same starving length of 16.49 um. R1 and R2 no longer
+split evenly into two mirrored rows, so the array is one common-centroid row of
+60 units with a dummy at each end. It measures 103.55 x 46.88 um in place of
+103.55 x 55.54 um, and the bandgap measures 262.03 x 103.37 um, or 27085 um2.
+
+The group resistances and the area of each group are unchanged. The kit's
+mismatch of a unit scales with one over the square root of its area, so each
+group's spread is the same in the model. In one row every unit stands at the
+same height, and the groups share one centroid through their order along the
+row. The primitive's 40-sample spreads at ss moved from 0.511 to 0.634 % for
+R2 against R1 and from 0.485 to 0.584 % for R3 against R1, both through the
+same draws of R1, from the fresh-clone run of the commit before to the
+primitives' sign-off of the new array on the same machine. The model's 4.64 %
+over the square root of a unit's area in um2 gives 0.50 % for R2 against R1 in
+either array, and a sigma from 40 samples has a standard error of about 11 %
+of itself. The block's
+vref_sigma moved from 0.00774 to 0.00695 at ss in the same two runs.
+
 What was not run
 ----------------
 

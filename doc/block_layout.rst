@@ -101,7 +101,7 @@ deliberate test bug.
        array's layout and netlist alike
      - ``spec:vref_drift``
    * - ``r2_halved``
-     - R2 at 10 units in the sizes, which the resistor array's layout and the
+     - R2 at 5 units in the sizes, which the resistor array's layout and the
        schematic both follow
      - ``spec:vref_drift``
    * - ``vco_control_open``
@@ -114,18 +114,16 @@ deliberate test bug.
      - the ring VCO's outer ring and its mark left out of its generator
      - ``make layout-check``
 
-With R3 at 96 units, R2 at 10 units still splits into two mirrored rows. On the
-layout that ``r2_halved`` draws, DRC, LVS and the extraction of ``bandgap`` and
-``ring_vco`` pass in a ``signoff run --only drc,lvs,pex`` on a copy with the
-patch applied, but Magic's resistance extraction of the whole block leaves the
-substrate terminal of the bottom middle PNP unit on a node that no resistor
-reaches, and signoff stops the fault's run with "Magic changed the circuit".
-The fault therefore stands in ``signoff/pending`` on a row whose reason starts
-with "tool:", and ``tests/test_fault_stand_in.py`` stands in for it in ``make
-test``. The test applies the patch to a copy, draws its bandgap and runs
-``bandgap_drift`` of ``signoff/block_parts.toml`` on the extracted bandgap
-alone at tt, which must miss ``bandgap_vref_drift``. It read 5.30 % against at
-most 1 %, in 59 s.
+Signoff judges every fault above. With the bandgap's resistor array in two
+mirrored rows, Magic's resistance extraction of the whole block under
+``r2_halved`` left the substrate terminal of one PNP unit on a node that no
+resistor reached, and signoff stopped the fault's run, so a test on the bandgap
+alone stood in for it. Since the resistor units were lengthened, as the guide
+"Bandgap layout results" gives in its section "Longer resistor units", the array
+and the fault's R2 of 5 units lie in one row. The fault's run then extracts,
+and it reads vref_drift of 5.30 % at ss against at most 1 %, in the block's
+sign-off on the work tree of that change, so the test that stood in for it is
+gone.
 
 When a group is odd, the resistor array can not split into two mirrored rows
 and falls back to one row, whose far end holds three pins. The bandgap generator

@@ -266,9 +266,10 @@ and L13 by a transient of the extracted block with a tone on VDD, L8 and L9 by
 extracted block at the design frequency, L11 by reading the repair that L6 asks
 for, L12 by timing ``.ci/run`` on a fresh clone pinned to two
 processors, L15 and L16 by AC runs that added capacitance at one node of
-the extracted bandgap at a time, or fed the ring from a copy of VREF, and L17
-and L18 by jitter runs with some or none of the noise sources in place. The
-table below holds the findings whose repair has landed.
+the extracted bandgap at a time, or fed the ring from a copy of VREF, L17
+and L18 by jitter runs with some or none of the noise sources in place, and
+L19 by a profile of one transient of the extracted block. The table below
+holds the findings whose repair has landed.
 
 .. list-table::
    :header-rows: 1
@@ -512,6 +513,18 @@ table below holds the findings whose repair has landed.
        point.
      - The same guide, runs S3 to S5, where the gated sources add nothing that
        the floor lets one see.
+   * - L19
+     - The kit writes the body of each res_xhigh_po unit as a resistance that
+       depends on the voltages across it, and ngspice evaluates that
+       expression at every Newton iteration. In a 20 us transient of the
+       extracted block, the 134 units took about 4.2 s of 7.9 s, which left
+       ``.ci/run`` on two processors no room for the benches still to come.
+     - The bandgap's resistor units are 36.8 um long in place of 18.4 um, so
+       that R1, R2 and R3 are 2, 10 and 48 units of the same total
+       resistance, in one common-centroid row. The extracted block holds 72
+       units, and the same transient takes 4.1 s.
+     - The guide "CI run time and budget", section "Longer resistor units",
+       with the CPU seconds of every bench before and after.
 
 Cases from the second review of the plan
 ----------------------------------------

@@ -59,7 +59,7 @@ K / f^alpha from the densities at 300 Hz and 3 kHz less the thermal density,
 below the band of 2 to 200 kHz that the period sees. The kit draws the body of
 res_xhigh_po without noise and gives it only to the end contacts, so each
 resistor body takes the thermal current 4kT/R of the resistance that the group
-shows at its operating point: 108.9 kOhm for R1, 544.5 kOhm for R2, 2613 kOhm
+shows at its operating point: 108.8 kOhm for R1, 544.0 kOhm for R2, 2611 kOhm
 for R3 and 1084 kOhm for the filter resistor.
 
 .. list-table:: Densities at tt, 27 C and 1.8 V, with their trnoise amplitudes
@@ -73,12 +73,12 @@ for R3 and 1084 kOhm for the filter resistor.
      - NAMP
    * - M1, two 2/16 fingers
      - 6.59 x 10^-26
-     - 7.65 x 10^-23 / f^1.00
+     - 7.66 x 10^-23 / f^1.00
      - 4.06 x 10^-10 A
      - 1.56 x 10^-11 A
    * - M2, two 2/16 fingers
      - 6.59 x 10^-26
-     - 7.65 x 10^-23 / f^1.00
+     - 7.66 x 10^-23 / f^1.00
      - 4.06 x 10^-10 A
      - 1.56 x 10^-11 A
    * - M3, four 2/16 fingers
@@ -93,48 +93,48 @@ for R3 and 1084 kOhm for the filter resistor.
      - 2.21 x 10^-11 A
    * - M8, four 10/3 fingers
      - 2.52 x 10^-25
-     - 3.63 x 10^-22 / f^0.84
+     - 3.64 x 10^-22 / f^0.84
      - 7.94 x 10^-10 A
-     - 9.96 x 10^-11 A
+     - 9.97 x 10^-11 A
    * - M9, four 10/3 fingers
      - 2.52 x 10^-25
-     - 3.63 x 10^-22 / f^0.84
+     - 3.64 x 10^-22 / f^0.84
      - 7.94 x 10^-10 A
-     - 9.96 x 10^-11 A
+     - 9.97 x 10^-11 A
    * - M10, two 5/2 fingers
      - 4.91 x 10^-25
-     - 5.11 x 10^-21 / f^0.84
+     - 5.12 x 10^-21 / f^0.84
      - 1.11 x 10^-9 A
      - 3.73 x 10^-10 A
    * - M11, two 5/2 fingers
      - 5.50 x 10^-25
-     - 6.04 x 10^-21 / f^0.84
+     - 6.05 x 10^-21 / f^0.84
      - 1.17 x 10^-9 A
      - 4.05 x 10^-10 A
    * - M12, two 2/16 fingers
-     - 6.36 x 10^-26
+     - 6.37 x 10^-26
      - 7.08 x 10^-23 / f^1.00
      - 3.99 x 10^-10 A
      - 1.50 x 10^-11 A
    * - M13, two 2/16 fingers
      - 6.37 x 10^-26
-     - 7.08 x 10^-23 / f^1.00
+     - 7.09 x 10^-23 / f^1.00
      - 3.99 x 10^-10 A
      - 1.50 x 10^-11 A
    * - B1, one unit
      - 1.64 x 10^-25
-     - 9.13 x 10^-21 / f^1.00
+     - 9.14 x 10^-21 / f^1.00
      - 6.41 x 10^-10 A
      - 1.69 x 10^-10 A
    * - B2, eight units
-     - 1.62 x 10^-25
+     - 1.63 x 10^-25
      - 5.57 x 10^-21 / f^1.00
      - 6.37 x 10^-10 A
      - 1.32 x 10^-10 A
    * - B3, one unit
-     - 2.02 x 10^-25
+     - 2.03 x 10^-25
      - 1.19 x 10^-20 / f^1.00
-     - 7.11 x 10^-10 A
+     - 7.12 x 10^-10 A
      - 1.93 x 10^-10 A
    * - R1 body
      - 1.52 x 10^-25
@@ -142,12 +142,12 @@ for R3 and 1084 kOhm for the filter resistor.
      - 6.17 x 10^-10 A
      - 0
    * - R2 body
-     - 3.04 x 10^-26
+     - 3.05 x 10^-26
      - none
      - 2.76 x 10^-10 A
      - 0
    * - R3 body
-     - 6.34 x 10^-27
+     - 6.35 x 10^-27
      - none
      - 1.26 x 10^-10 A
      - 0

@@ -14,7 +14,7 @@ def test_bandgap_cells_follow_the_sizes():
     print("reading the bandgap's cells from the committed sizes")
     cells = catalog.bandgap_cells(sizes())
     resistors = cells["resistor_array_bandgap"]["arguments"]
-    assert resistors["groups"] == {"R1": 4, "R2": 20, "R3": 96} and resistors["rows"] == 2
+    assert resistors["groups"] == {"R1": 2, "R2": 10, "R3": 48} and resistors["rows"] == 1
     assert cells["mirror_pfet_bandgap"]["arguments"]["ratio"] == [1, 1, 2, 2]
     assert cells["pnp_array_bandgap"]["arguments"] == {"unit": "W3p40L3p40", "lone": 1, "base": "VSS"}
 

@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 from latwick.characterisation import jitter, jitter_check, noise_check, noise_sources
-from latwick.characterisation.waveforms import WaveformError
+from latwick.characterisation.waveforms import WaveformError, sample_variance
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -54,6 +54,13 @@ def test_too_few_or_negative_periods_fail():
         jitter.jitter_figures([5e-6])
     with pytest.raises(WaveformError, match="at or below zero"):
         jitter.jitter_figures([5e-6, 0.0])
+
+
+def test_a_variance_needs_two_samples():
+    print("the variance of one sample, then of two")
+    with pytest.raises(WaveformError, match="at least two"):
+        sample_variance([1.0])
+    assert sample_variance([1.0, 3.0]) == pytest.approx(2.0)
 
 
 def test_missing_or_garbled_waveform_fails(tmp_path):

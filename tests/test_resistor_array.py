@@ -14,6 +14,12 @@ from latwick.primitives.resistor_array import arrangement, resistor_array, resis
 CELLS = {name: entry["arguments"] for name, entry in PRIMITIVE_CELLS.items() if entry["primitive"] == "resistor_array"}
 BANDGAP = "resistor_array_bandgap"
 
+# Two mirrored rows of 4, 20 and 96 units of 18.4 um, as the bandgap's earlier sizing drew them.
+# The bandgap's array now fits in one row, and this case keeps the two-row drawing tested.
+TWO_ROWS = "resistor_array_two_rows"
+TWO_ROW_ARGUMENTS = {"width": 1.41, "unit_length": 18.4, "units": 120, "groups": {"R1": 4, "R2": 20, "R3": 96},
+                     "dummies": 1, "rows": 2}
+
 # Layers that only name nets or mark the cell, left out when comparing shapes
 NAMING_LAYERS = {"text"} | {name for name in tech.LAYERS if name.endswith(("_label", "_pin"))}
 
@@ -137,9 +143,9 @@ def row_length(arguments):
     return sum(arguments["groups"].values()) // 2 + 2 * arguments["dummies"]
 
 
-def test_bandgap_rows_hold_units_and_dummies():
-    arguments = CELLS[BANDGAP]
-    print(f"drawing {BANDGAP} in {arguments['rows']} rows")
+def test_two_rows_hold_units_and_dummies():
+    arguments = TWO_ROW_ARGUMENTS
+    print(f"drawing {TWO_ROWS} in {arguments['rows']} rows")
     cell = resistor_array(**arguments)
 
     # count the bodies of each row by their height
@@ -152,7 +158,7 @@ def test_bandgap_rows_hold_units_and_dummies():
     assert sizes == [row, row]
 
     # count the dummies of each row in the netlist
-    units = netlist_units(BANDGAP, arguments)
+    units = netlist_units(TWO_ROWS, arguments)
     halves = [units[:row], units[row:]]
     dummies = [sum(1 for _, first, second in half if first == second == "VSS") for half in halves]
     print(f"  dummies in each row {dummies}")
@@ -161,9 +167,9 @@ def test_bandgap_rows_hold_units_and_dummies():
     assert [half[-1][1:] for half in halves] == [("VSS", "VSS")] * 2
 
 
-def test_bandgap_rows_are_mirror_images():
-    arguments = CELLS[BANDGAP]
-    print(f"drawing {BANDGAP}")
+def test_two_rows_are_mirror_images():
+    arguments = TWO_ROW_ARGUMENTS
+    print(f"drawing {TWO_ROWS}")
     cell = resistor_array(**arguments)
     box = flat_region(cell, "poly_resistor").bbox()
     mirror = db.Trans(db.Trans.M0, db.Vector(0, box.bottom + box.top))
@@ -177,7 +183,7 @@ def test_bandgap_rows_are_mirror_images():
         assert (shapes ^ shapes.transformed(mirror)).is_empty(), f"{name} is not mirrored about the channel"
 
     # check that each pair of mirrored units belongs to one group
-    units = netlist_units(BANDGAP, arguments)
+    units = netlist_units(TWO_ROWS, arguments)
     groups = [{node.rsplit("_", 1)[0] for node in unit[1:]} for unit in units]
     row = row_length(arguments)
     print(f"  {sum(1 for first, second in zip(groups[:row], groups[row:]) if first == second)} of {row} pairs in one group")

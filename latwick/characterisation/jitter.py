@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 from latwick.characterisation.block import print_figures, read_transient, run_directory, supply_voltage
-from latwick.characterisation.waveforms import WaveformError, crossings
+from latwick.characterisation.waveforms import WaveformError, crossings, sample_variance
 
 # The bench's own counts, which benches/jitter.sp states again in its notes
 SETTLE = 30e-6
@@ -33,7 +33,7 @@ def jitter_figures(periods):
     if any(period <= 0 for period in periods):
         raise WaveformError("a period at or below zero")
     mean = sum(periods) / len(periods)
-    spread = math.sqrt(sum((period - mean) ** 2 for period in periods) / (len(periods) - 1))
+    spread = math.sqrt(sample_variance(periods))
     return {"period_us": 1e6 * mean, "frequency_khz": 1e-3 / mean, "period_sigma_ns": 1e9 * spread,
             "period_jitter_ppm": 1e6 * spread / mean, "periods": float(len(periods)),
             "shortest_us": 1e6 * min(periods), "longest_us": 1e6 * max(periods)}

@@ -6,7 +6,7 @@ import math
 import sys
 from pathlib import Path
 
-from latwick.characterisation.noise_sources import DENSITIES, deck, read_spectrum
+from latwick.characterisation.noise_sources import DENSITIES, deck, density_at, read_spectrum
 from latwick.design import netlists
 from latwick.simulation import SimulationError, read_printed, run_deck
 
@@ -118,11 +118,7 @@ def control_part(frequencies, densities, edge, span, period, periods):
             return densities[0]
         if frequency >= frequencies[-1]:
             return densities[-1] * (frequencies[-1] / frequency) ** 2
-        for (f1, s1), (f2, s2) in zip(zip(frequencies, densities), zip(frequencies[1:], densities[1:])):
-            if f1 <= frequency <= f2:
-                ratio = math.log(frequency / f1) / math.log(f2 / f1)
-                return math.exp(math.log(s1) + ratio * (math.log(s2) - math.log(s1)))
-        raise JitterCheckError(f"no density at {frequency:g} Hz")
+        return density_at(frequencies, densities, frequency)
 
     gain = STAGES * span / period * edge["gm_s"] / edge["current_a"]
     return gain * gain * averaged_variance(density, periods * period, period)

@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 from latwick.characterisation.noise_sources import DENSITIES, NOISE_STEP, deck
-from latwick.characterisation.waveforms import WaveformError, read_wrdata
+from latwick.characterisation.waveforms import WaveformError, read_wrdata, sample_variance
 from latwick.design import netlists
 from latwick.simulation import SimulationError, run_deck, single
 
@@ -87,13 +87,6 @@ def transient_variance(sizes, edge, source, directory):
     times, vectors = read_wrdata(Path(directory) / "static", ["out"], minimum=1000)
     samples = [value for time, value in zip(times, vectors["out"]) if time >= SKIP]
     return sample_variance(samples)
-
-
-def sample_variance(values):
-    if len(values) < 2:
-        raise WaveformError("a variance needs at least two samples")
-    mean = sum(values) / len(values)
-    return sum((value - mean) ** 2 for value in values) / (len(values) - 1)
 
 
 def compare(transient, noise, tolerance=TOLERANCE):

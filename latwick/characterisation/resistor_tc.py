@@ -13,7 +13,7 @@ from latwick.simulation import SimulationError, bench_body, restore_resistor_tc,
 ROOT = Path(__file__).resolve().parents[2]
 DRIFT_DECK = ROOT / "benches" / "drift.sp"
 PROBE_DEVICE = "sky130_fd_pr__res_xhigh_po_1p41"
-PROBE_LENGTH = 18.4
+PROBE_LENGTH = 36.8
 PROBE_CURRENT = 1e-6
 PROBE_TEMPERATURES = {"m25": -25.0, "27": 27.0, "80": 80.0}
 

@@ -134,3 +134,11 @@ def worst_deviation_pct(values, reference):
     if reference == 0:
         raise WaveformError("a reference of zero gives no relative deviation")
     return max(100 * abs(value / reference - 1) for value in values)
+
+
+def sample_variance(values):
+    """Return the unbiased variance of a series of samples."""
+    if len(values) < 2:
+        raise WaveformError("a variance needs at least two samples")
+    mean = sum(values) / len(values)
+    return sum((value - mean) ** 2 for value in values) / (len(values) - 1)

@@ -36,7 +36,11 @@ STARTUP = {
 }
 COMPENSATION = {"w": 20.0, "l": 20.0, "units": 1}
 DECOUPLING = {"w": 20.0, "l": 20.0, "units": 2}
-RESISTOR_UNIT = {"width": 1.41, "length": 18.4, "dummies": 1}
+# The kit writes each res_xhigh_po body as a resistance that depends on the voltages across it,
+# and ngspice evaluates that expression for every unit at every Newton iteration. On the extracted
+# block it took two thirds of a transient's time with 18.4 um units, so the units are twice as
+# long and half as many, which also lets the whole array fit in one common-centroid row.
+RESISTOR_UNIT = {"width": 1.41, "length": 36.8, "dummies": 1}
 
 # Each ring node carries RING_NODE_CAPACITANCE in all: its MIM load and the wire capacitance
 # that extraction adds. RING_WIRE_CAPACITANCE is a design input read from the ring VCO as laid

@@ -65,7 +65,7 @@ Each cell is drawn and netlisted from the same entry of `latwick/catalog.py`.
 | `pair_w4_l1` | `pair` | a small comparator pair, two nfet_01v8 fingers of 4/1 a side, ABBA in one row, one dummy at each end | DA, DB, GA, GB, S, VSS |
 | `ptap_guard_ring_10x10`, `ptap_guard_ring_40x20` | `ptap_guard_ring` | a p-tap ring around an opening of 10 x 10 or 40 x 20 um | VSS |
 | `nwell_guard_ring_10x10`, `nwell_guard_ring_40x20` | `nwell_guard_ring` | an n-tap ring in an n-well around an opening of 10 x 10 or 40 x 20 um | VDD |
-| `resistor_array_bandgap` | `resistor_array` | the bandgap's R1, R2 and R3, 4, 20 and 96 res_xhigh_po_1p41 units of 18.4 um in two mirrored rows, one dummy at each row end | R1_A, R1_B, R2_A, R2_B, R3_A, R3_B, VSS |
+| `resistor_array_bandgap` | `resistor_array` | the bandgap's R1, R2 and R3, 2, 10 and 48 res_xhigh_po_1p41 units of 36.8 um in one row, one dummy at each end | R1_A, R1_B, R2_A, R2_B, R3_A, R3_B, VSS |
 | `pnp_array_bandgap` | `pnp_array` | B1 and B2 as a 3x3 array of W3p40L3p40 units, with B3 as one unit above it in a ring of its own, every base on VSS | EC, EO, E3, VSS |
 | `mirror_pfet_bandgap` | `mirror` | the bandgap's M1, M2, M3 and M4, pfet_01v8 units of 4/16 at 1:1:2:2, each unit two 2/16 fingers, in two rows with one dummy at each row end | G, D1, D2, D3, D4, VDD |
 | `mirror_pfet_load` | `mirror` | the amplifier's load M12 and M13, pfet_01v8 units of 4/16 at 1:1, each unit two 2/16 fingers, one dummy at each end | G, D1, D2, VDD |
@@ -334,7 +334,7 @@ short ngspice runs of the kit's devices and writes `build/design/sizes.json`, an
 The bandgap is the reference paper's circuit with the resistor at the output. A 4/16 PMOS mirror
 feeds B1, one W3p40 PNP unit, and B2, eight units in series with R1, from a `pnp_array`, and M3,
 two mirror units, feeds the output node with R3 to ground beside R2 and B3. R1, R2 and R3 are
-4, 20 and 96 units of one `resistor_array`, so K = 2 R2/R1 = 10. An amplifier with a 40/3 NMOS
+2, 10 and 48 units of one `resistor_array`, so K = 2 R2/R1 = 10. An amplifier with a 40/3 NMOS
 input pair per side and a weak-inversion tail holds the emitter of B1 and the top of R1 together.
 M4, two mirror units, feeds the tail's diode, so the tail carries twice the branch current and each
 side of the amplifier's 4/16 load carries what one mirror unit carries, which keeps the amplifier
@@ -351,7 +351,7 @@ trigger with long channels restores the last stage, and two inverters drive CLK.
 
 | Bench | Figures | What it does |
 |---|---|---|
-| `benches/drift.sp` | `vref_drift_pct`, `freq_drift_pct`, `startup_leak_na` | an operating point solved afresh every 5 C from -25 to 80 C and at 27 C, then one transient at each of -25, 0, 27, 55 and 80 C |
+| `benches/drift.sp` | `vref_drift_pct`, `freq_drift_pct`, `startup_leak_na` | an operating point solved afresh every 5 C from -25 to 80 C and at 27 C, then one transient at each of -25, 0, 27, 55 and 80 C from an operating point solved afresh, every operating point started from nodesets at the nominal solution |
 | `benches/mismatch.sp` | `vref_v` | the operating point of one mismatch sample, started from nodesets at the bandgap's nominal solution, with gmin stepping as the fallback |
 | `benches/psrr.sp` | `psrr_10k_db`, `psrr_1m_db`, and for each the signal, residue and floor in uV | three transients with the ring running and 10 mV tones at 10 kHz and 1 MHz on VDD, each tone in and out of phase |
 | `benches/psrr_ac.sp` | `psrr_10k_db`, `psrr_1m_db` | a unit AC source on VDD, about the operating point where the ring stands still, for the project's own rows `vref_psrr_ac_10k` and `vref_psrr_ac_1m` |
@@ -452,7 +452,8 @@ extraction on the benches `benches/bandgap_drift.sp`, `benches/bandgap_psrr.sp` 
 `benches/bandgap_mismatch.sp`. VREF there carries the ring's control
 filter as its load. `benches/write_bandgap_benches.py` types out these benches and
 `benches/bandgap_rejection.sp` from the sizes, and writes the nominal operating point that starts
-each mismatch sample into both mismatch benches.
+each mismatch sample into both mismatch benches. It also types out the block's drift bench
+`benches/drift.sp`, whose operating points start from the same nominal point.
 The guide "Bandgap layout results" under `doc/` gives the floorplan, where the area goes, and these
 rows after extraction beside the same benches on the schematic.
 
@@ -509,7 +510,7 @@ gives the block's area and its rows before and after extraction.
 | Fault | Patch | Caught by |
 |---|---|---|
 | `pnp_ratio_one_to_one` | B2 drawn and netlisted as one unit of the PNP array, the other seven outer emitters left open | vref_drift on the extracted block |
-| `r2_halved` | R2 at 10 units in the sizes, which the layout and the schematic both follow | vref_drift on the extracted block |
+| `r2_halved` | R2 at 5 units in the sizes, which the layout and the schematic both follow | vref_drift on the extracted block |
 | `vco_control_open` | the control wire between the filter and the starving gates cut in the ring's layout generator | LVS of `ring_vco` |
 | `vco_control_open_block` | the same cut | LVS of `bandgap_vco` |
 | `vco_outer_ring_removed` | the ring VCO's outer p-tap ring, and with it its mark, left out of its layout generator | `make layout-check`, which finds the listed ring `ring_vco` missing |
