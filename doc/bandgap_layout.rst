@@ -368,14 +368,14 @@ The group resistances and the area of each group are unchanged. The kit's
 mismatch of a unit scales with one over the square root of its area, so each
 group's spread is the same in the model. In one row every unit stands at the
 same height, and the groups share one centroid through their order along the
-row. The primitive's 40-sample spreads at ss moved from 0.511 to 0.634 % for
-R2 against R1 and from 0.485 to 0.584 % for R3 against R1, both through the
-same draws of R1, from the fresh-clone run of the commit before to the
-primitives' sign-off of the new array on the same machine. The model's 4.64 %
-over the square root of a unit's area in um2 gives 0.50 % for R2 against R1 in
-either array, and a sigma from 40 samples has a standard error of about 11 %
-of itself. The block's
-vref_sigma moved from 0.00774 to 0.00695 at ss in the same two runs.
+row. The primitive's 40-sample spreads at ss moved from 0.511 to 0.634 % for R2
+against R1 and from 0.485 to 0.584 % for R3 against R1, both through the same
+draws of R1, from run L to run R of the guide "CI run time and budget". The
+model's 4.64 % over the square root of a unit's area in um2 gives 0.50 % for R2
+against R1 in either array, and a sigma from 40 samples has a standard error of
+about 11 % of itself. The block's vref_sigma moved from 0.00774 to 0.00695 at
+ss in the same two runs. ``make parts`` was not run on this layout, so the
+bandgap-alone rows above stand for the array in two rows.
 
 What was not run
 ----------------

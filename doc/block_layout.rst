@@ -121,9 +121,8 @@ resistor reached, and signoff stopped the fault's run, so a test on the bandgap
 alone stood in for it. Since the resistor units were lengthened, as the guide
 "Bandgap layout results" gives in its section "Longer resistor units", the array
 and the fault's R2 of 5 units lie in one row. The fault's run then extracts,
-and it reads vref_drift of 5.30 % at ss against at most 1 %, in the block's
-sign-off on the work tree of that change, so the test that stood in for it is
-gone.
+and it reads vref_drift of 5.30 % at ss against at most 1 % in run R of the
+guide "CI run time and budget", so the test that stood in for it is gone.
 
 When a group is odd, the resistor array can not split into two mirrored rows
 and falls back to one row, whose far end holds three pins. The bandgap generator

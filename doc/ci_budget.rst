@@ -10,16 +10,20 @@ every change made on a small one.
 How a run spends its time
 -------------------------
 
-Nearly all of the time is ngspice on the extracted block. The extracted top
-cell holds 8930 wire resistors, 7536 of them in a dense mesh on VSS, and 136
-res_xhigh_po units whose body resistance the kit writes as a function of the
-voltages across it. A transient takes at most 50 ns a step, so every
-microsecond costs about 20 time points whatever the ring does, and each point
-costs about four Newton iterations. In a 20 us profile of the tt netlist, 3.9 s
-of 6.5 s went to loading the devices and 1.5 s to factoring the matrix. The
-cost therefore follows the simulated time, at about 0.28 CPU seconds a
-microsecond on this machine. The time step is not a lever, since a step of
-100 ns diverges on the extracted block with no ngspice error.
+Nearly all of the time is ngspice on the extracted block. A transient takes
+at most 50 ns a step, so every microsecond costs about 20 time points whatever
+the ring does, and each point costs about five Newton iterations. The cost
+therefore follows the simulated time. The time step is not a lever, since a
+step of 100 ns diverges on the extracted block with no ngspice error.
+
+At each iteration ngspice loads every device, and the kit writes the body of
+each res_xhigh_po unit as a resistance that depends on the voltages across it,
+which ngspice evaluates with its derivatives every time. Those bodies took
+more than half of each transient until the bandgap's resistor units were
+lengthened, as the section `Longer resistor units`_ shows. The extracted top
+cell also holds 8642 wire resistors, most of them in a dense mesh on VSS. They
+cost little to load, and factoring the matrix took a quarter of a transient's
+time before the change and two fifths after it.
 
 Runs behind the figures
 -----------------------
@@ -87,6 +91,26 @@ Runs behind the figures
        and by a current pulse, and 70 us transients at tt of netlists with
        fewer guard ring contacts, two at a time on two pinned processors
      - the scatter and the layout figures below
+   * - L
+     - "Draw the guard rings at the minimum cut pitch again, end the short
+       transients at 64 us, and run the block's hand checks two at a time"
+     - ``.ci/run`` on a fresh clone with an empty HOME on eight processors,
+       beside other simulations
+     - exit 0 in 35 min 7 s, the figures before the longer resistor units
+   * - N
+     - the extracted block of run L, and of the commit that follows
+     - ngspice alone, 20 us of the psrr bench's deck at tt, 27 C and 1.8 V
+       with ``rusage all``, each run pinned to one processor, three at a time
+       beside two simulations of run L
+     - the profile in the section `Longer resistor units`_
+   * - R
+     - "Lengthen the bandgap's resistor units to halve the kit's body
+       evaluations, start the drift bench's operating points from nodesets,
+       and judge r2_halved in sign-off"
+     - ``.ci/run`` on a fresh clone with an empty HOME, pinned to two
+       processors by ``taskset -c 0,1``, the machine otherwise quiet
+     - exit 0 in 53 min 42 s, with 470 tests passed, the three listed misses
+       and every fault caught
 
 Whole CI
 --------
@@ -582,3 +606,217 @@ slowest point, 147 kHz at ss and 80 C. That takes about 8 % off 2600 CPU seconds
 The jitter bench's shorter run takes about 5 % off its own. The block's hand
 checks after sign-off run two at a time. No two-processor run of the commit that
 makes these cuts was timed for this guide.
+
+Longer resistor units
+---------------------
+
+Run N profiled 20 us of the psrr bench's deck on the extracted block of run L.
+Of 7.92 s of transient analysis over 2384 Newton iterations, 4.98 s went to
+loading the devices and 1.87 s to factoring the matrix. The same run on a copy
+of the kit's resistor models, in which the body of res_xhigh_po keeps its value
+at zero volts, took 2.55 s with 0.77 s of loading over 2307 iterations. That
+copy served only the profile. The 134 res_xhigh_po units of the extracted
+block, 124 in the bandgap's array and 10 in the ring's filter, therefore took
+about 4.2 s, more than half of the run.
+
+The bandgap's array now uses units of 36.8 um, twice as long as before. Each
+group keeps its resistance with half as many units, R1, R2 and R3 of 2, 10 and
+48, and the array holds 62 units with its dummies where it held 124. The guide
+"Bandgap layout results" gives its layout in the section "Longer resistor
+units". On the netlist of the new layout the same 20 us took 4.13 s in run N,
+with 2.02 s of loading and 1.62 s of factoring, 48 % less than before. The
+ring's filter keeps its ten 0p35 units, which would save about 7 % more,
+because lengthening them redraws the ring, whose wire capacitance the sizing
+takes as an input.
+
+The drift bench's operating points
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first sign-off of the new layout, on eight processors, found two operating
+points that the drift bench no longer solved. With the kit's resistor
+coefficients restored at ss, Newton's first attempt at one fresh point
+overflowed a resistor body's expression, and ngspice's error voided the run of
+``resistor_tc`` although source stepping then solved the point. Under the fault
+``pnp_ratio_one_to_one`` at ss, the transient at 27 C began from a solution with
+VREF at 3.68 V, solved from the end of the transient before, and held it to the
+end, which voided that run too. A 1e14 Ohm shunt on every node alone removed the
+overflow and moved VREF by under 1 uV at every point, but the first transient's
+operating point at ss and -25 C then failed source stepping, and ngspice's
+transient fallback left VREF at -11754 V.
+
+The drift bench is now typed out by ``benches/write_bandgap_benches.py``, which
+starts every operating point from nodesets at the block's nominal solution at
+tt and 27 C, as the mismatch bench does, keeps the shunts and solves each
+transient's operating point afresh after a reset. Runs of the drift deck at tt,
+ss and ff, of the restored deck at ss and of the fault at tt and ss, each cut
+to 2 us a transient, then solved every point with no ngspice error, and each
+transient at -25, 27 and 80 C began within 0.1 mV of the operating point at its
+temperature.
+
+Run R
+~~~~~
+
+Run R timed the commit that makes these changes on two processors of a quiet
+machine. Its specification phase took 2618 s and its faults 261 s, and the whole
+run ended in 53 min 42 s, within the bound of 60 minutes by 6 min 18 s. The
+watcher counted 5065 CPU seconds in the specification rows and 417 in the two
+simulated faults.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Bench or fault
+     - Runs
+     - CPU seconds
+     - Longest run
+   * - psrr
+     - 9
+     - 1286
+     - 257
+   * - startup
+     - 9
+     - 1257
+     - 204
+   * - current
+     - 27
+     - 593
+     - 43
+   * - supply
+     - 9
+     - 581
+     - 98
+   * - jitter
+     - 1
+     - 432
+     - 432
+   * - resistor_tc
+     - 3
+     - 427
+     - 165
+   * - drift
+     - 3
+     - 326
+     - 125
+   * - mismatch
+     - 120
+     - 145
+     - 2
+   * - psrr_ac
+     - 9
+     - 18
+     - 3
+   * - fault r2_halved, drift bench
+     - 3
+     - 216
+     - 82
+   * - fault pnp_ratio_one_to_one, drift bench
+     - 3
+     - 201
+     - 73
+
+No two-processor run of the commit before was made, so the whole run has no
+measured figure before the change. Run N gives one that does not depend on the
+load of the machine. The current bench at tt, 27 C and 1.8 V, 64 us, took
+31.5 s of transient analysis on the netlist of run L and 13.1 s on that of run
+R, each alone on one processor, with loading down from 20.5 to 6.5 s and
+factoring from 6.8 to 5.0 s. The same run took 21 CPU s inside run R, where two
+simulations share the machine's memory, so each bench's CPU seconds in a
+two-processor run stand about 1.6 times above its time alone.
+
+The jitter bench takes 432 CPU s, twice the share of 211 that the budget above
+gave it, because of its tighter tolerance. The whole run still ends within the
+bound, with about 720 CPU seconds left at the load that the block sign-off
+keeps on two processors. That does not hold the rail bench and the model bench
+as the budget above reckons them, 1346 and 535 CPU seconds. The current bench's
+0.34 CPU seconds a simulated microsecond in run R would make 18 rail cases of
+200 us about 1600 CPU seconds. The levers left are rail cases of 100 us, the
+ring's ten filter units at twice their length, and a model bench that reuses the
+drift bench's operating points. None of them is taken here.
+
+Figures before and after the longer units
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Run L gives the figures before and run R the figures after. The worst figure of
+each row over the corners is given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Row
+     - Run L
+     - Run R
+     - Where in run R
+   * - vref_drift, at most 1 %
+     - 0.2083 %
+     - 0.2095 %
+     - ss
+   * - vref_sigma, at most 0.01
+     - 0.00774
+     - 0.00695
+     - ss
+   * - vref_psrr_10k, at least 40 dB
+     - 46.87 dB
+     - 46.89 dB
+     - ss, 80 C
+   * - vref_psrr_1m, stretch, at least 20 dB
+     - 27.09 dB
+     - 27.07 dB
+     - ff, 80 C
+   * - freq_drift, at most 8 %
+     - 2.259 %
+     - 2.117 %
+     - ff
+   * - freq_supply, at most 2 %
+     - 1.036 %
+     - 0.949 %
+     - ff, 80 C
+   * - supply_current, at most 20 uA
+     - 7.117 uA
+     - 7.109 uA
+     - ff, 80 C, 1.89 V
+   * - startup_fast, at most 1000 us
+     - 17.75 us
+     - 17.69 us
+     - tt, -25 C
+   * - startup_slow, at most 1000 us
+     - 0 us
+     - 0 us
+     - every point
+   * - vref_drift_resistor_tc, at most 1 %
+     - 0.3283 %
+     - 0.3264 %
+     - tt
+   * - freq_drift_resistor_tc, at most 8 %
+     - 1.428 %
+     - 1.453 %
+     - ff
+   * - vref_psrr_ac_10k, at least 40 dB
+     - 43.65 dB
+     - 43.67 dB
+     - ss, 80 C
+   * - vref_psrr_ac_1m, at least 20 dB
+     - 27.02 dB
+     - 26.99 dB
+     - ff, 80 C
+   * - period_jitter, stretch, at most 1000 ppm
+     - 1025.0 ppm
+     - 1059.4 ppm
+     - tt, a fresh draw each run
+   * - ring_frequency, 196 to 204 kHz
+     - 199.43 kHz
+     - 199.49 kHz
+     - tt
+   * - area, stretch, at most 30000 um2
+     - 28232 um2
+     - 28511 um2
+     - the block's bounding box
+
+Every move is of the size of the scatter that the section `Scatter of a
+settled transient`_ gives, except vref_sigma, whose 40 samples draw other mismatch on
+the new layout, and the area, which grows by the bandgap's 2.6 um of width. The
+bandgap's wire capacitance fell from 1307 to 1207 fF. Both drift faults are
+caught in run R, ``pnp_ratio_one_to_one`` at 10.34 to 10.72 % and ``r2_halved``
+at 5.297 to 5.300 %.
+

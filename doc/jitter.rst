@@ -334,6 +334,16 @@ row is met in each run, by 3 to 16 %. The three draws of the committed deck
 average 893 ppm with a spread of 68 ppm, so a run of the bench can miss the
 stretch bound, and its row then prints as missed.
 
+The fresh-clone runs L and R of the guide "CI run time and budget" ran the
+committed deck at 550 us, run L on the layout with resistor units of 18.4 um
+and run R on the layout with units of 36.8 um. They read 1025.0 and 1059.4 ppm
+on CLK, both over the specification's stretch bound of 1000 ppm, and signoff
+printed the row as missed. A block sign-off of run R's netlist and deck on eight
+processors, made before the drift bench changed, read 953.6 ppm. With T2 to T4
+these six draws average 953 ppm with a spread of 85 ppm, so a run misses the
+stretch bound about one time in three. The hand check held runs L and R at 1.43
+and 1.48 times its estimate of 715 ppm.
+
 
 The hand estimate
 -----------------
@@ -366,7 +376,8 @@ Run time
 
 Runs T1, T3 and T4 took 585, 653 and 497 s, each on one processor beside other
 simulations, and a noiseless run of the same length without the tighter
-tolerance 474 CPU s. The guide "CI run time and budget" gives the bench's share
+tolerance 474 CPU s. In run R the bench took 432 CPU s beside the other benches
+on two processors, twice the share of 211 CPU s that the budget gave it. The guide "CI run time and budget" gives the bench's share
 and the cuts that make room for it.
 
 What was not run
