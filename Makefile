@@ -7,7 +7,7 @@ BLOCK_GDS := build/gds/bandgap.gds build/gds/ring_vco.gds build/gds/bandgap_vco.
 SOURCES := $(wildcard latwick/*.py latwick/*/*.py latwick/*/*/*.py)
 SIZES := cells/bandgap_vco.sizes.json
 
-.PHONY: all build cells sizes layout-check signoff test parts clean block-checks block-check noise-check \
+.PHONY: all build cells sizes layout-check signoff test parts clean block-checks block-check noise-check crossings \
 	jitter-check ring-check rejection-check
 
 all: signoff
@@ -95,6 +95,26 @@ PARTS := bandgap_drift bandgap_psrr bandgap_mismatch ring_drift ring_supply
 
 parts: build
 	for bench in $(PARTS); do signoff sim signoff/block_parts.toml $$bench --out build/signoff/parts_$$bench || exit 1; done
+
+# run each block's shortest bench and the primitives' benches at the corner crossings, the loop's
+# step and the supply dip, outside CI
+CROSSING_BENCHES := bandgap_drift ring_supply current
+PRIMITIVE_BENCHES := pnp_array mirror resistor_array pair
+
+crossings: build
+	for bench in $(CROSSING_BENCHES); do \
+		signoff sim signoff/crossings.toml $$bench --samples 0 --out build/signoff/crossings_$$bench \
+			> build/signoff/crossings_$$bench.out 2>&1; done
+	for bench in $(PRIMITIVE_BENCHES); do \
+		signoff sim signoff/crossings_primitives.toml $$bench --samples 0 --out build/signoff/crossings_$$bench \
+			> build/signoff/crossings_$$bench.out 2>&1; done
+	for corner in tt ss ff; do \
+		signoff sim signoff/crossings.toml stability --corner $$corner --out build/signoff/stability_$$corner \
+			> build/signoff/stability_$$corner.out 2>&1; done
+	for corner in ss_cold ff_hot; do \
+		signoff sim signoff/crossings.toml supply_dip --corner $$corner --out build/signoff/dip_$$corner \
+			> build/signoff/dip_$$corner.out 2>&1; done
+	$(PYTHON) -m latwick.studies.crossings build/signoff
 
 clean:
 	rm -rf build/gds build/signoff build/design

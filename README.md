@@ -40,7 +40,10 @@ tools with pip, once.
 | `make test` | builds the same, runs the tests and the layout check, both sign-offs, the PNP and mirror hand checks, the VREF spread from its parts and the block's second measures |
 
 `make parts` holds the bandgap alone and the ring alone to the project's stretch rows, which gate
-nothing and run outside CI. The guide "CI run time and budget" under `doc/` gives the run time of
+nothing and run outside CI. `make crossings` runs each block's shortest bench and the primitives'
+benches where process, passives, temperature and supply cross, the loop's step and a supply dip,
+also outside CI, as the guide "Corner crossings, loop stability and a supply dip" under `doc/`
+describes. The guide "CI run time and budget" under `doc/` gives the run time of
 `.ci/run` on two and on eight cores and the share of it that each bench takes.
 
 `make cells` types out the schematics in `cells/` again, the primitives from the catalogue and
@@ -130,6 +133,7 @@ ss and ff, with the pair offsets beside them.
 | `python3 -m latwick.characterisation.rejection_check TRANSIENT AC` | that the transient runs of `bandgap_rejection` read the bandgap's rejection at 10 kHz within 1 dB of `bandgap_psrr`'s AC figure, from two `signoff sim` outputs at one corner, and prints the 1 MHz figures beside it |
 | `python3 -m latwick.characterisation.pnp_check LOG` | that the bench's `area_ratio` lies within 5 % of 8 and its dVEB within 2 % of n kT/q ln 8, with n from a second simulation of one kit unit |
 | `python3 -m latwick.characterisation.noise_check` | that a static starving NMOS with its trnoise source beside it gives, over a 20 ms transient, an output noise within 20 % of `.noise` of the same circuit integrated over the same band |
+| `python3 -m latwick.studies.crossings ROOT` | that at every crossing run of the current bench under ROOT the ring runs, VREF settles within 1 % over whole periods and the current stays within 20 uA, and that the block comes back from each supply dip; it prints the step responses and ends in `CROSSINGS PASS` |
 | `python3 -m latwick.characterisation.jitter_check POST_LOG` | that the jitter bench's `period_jitter_ppm` lies within a factor of 2 of a hand estimate from the same densities, the starving devices' charge noise over their slow edges and VCTRL's noise over a period |
 
 Each prints one line per group or figure and ends in PASS or FAIL. A missing or unreadable input
