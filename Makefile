@@ -7,7 +7,7 @@ BLOCK_GDS := build/gds/bandgap.gds build/gds/ring_vco.gds build/gds/bandgap_vco.
 SOURCES := $(wildcard latwick/*.py latwick/*/*.py latwick/*/*/*.py)
 SIZES := cells/bandgap_vco.sizes.json
 
-.PHONY: all build cells sizes layout-check signoff test parts clean block-checks block-check noise-check crossings \
+.PHONY: all build cells sizes layout-check signoff test parts clean block-checks block-check noise-check crossings timer-energy \
 	jitter-check ring-check rejection-check
 
 all: signoff
@@ -17,11 +17,15 @@ build/installed: pyproject.toml
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check ".[test]"
 	mkdir -p build && touch $@
 
-build: build/installed $(GDS) $(BLOCK_GDS) build/design/sizes.json
+build: build/installed $(GDS) $(BLOCK_GDS) build/design/sizes.json build/cosim/wakeup_timer.so
 
 # The layouts need no install step, so that a planted fault's copy never reinstalls the package
 build/gds/%.gds: $(SOURCES)
 	$(PYTHON) -m latwick.build build/gds --cell $*
+
+# build the wake-up timer's library for ngspice's d_cosim with the script that ngspice ships
+build/cosim/wakeup_timer.so: rtl/wakeup_timer.v latwick/timer/cosim.py
+	$(PYTHON) -m latwick.timer.cosim --force
 
 # draw the block's laid-out cells from the committed sizes
 build/gds/bandgap.gds: $(SOURCES) $(SIZES)
@@ -116,5 +120,10 @@ crossings: build
 			> build/signoff/dip_$$corner.out 2>&1; done
 	$(PYTHON) -m latwick.studies.crossings build/signoff
 
+# synthesise the wake-up timer and read its switching energy with OpenSTA, outside CI
+timer-energy: build/installed
+	mkdir -p build/timer
+	$(PYTHON) -m latwick.timer.energy
+
 clean:
-	rm -rf build/gds build/signoff build/design
+	rm -rf build/gds build/signoff build/design build/cosim

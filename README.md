@@ -21,6 +21,7 @@ behavioural model and the hand-over views are not built yet, so the block is not
 | `signoff` | the project's sign-off: DRC (KLayout and Magic full rules), LVS, extraction and the specification benches |
 | Python 3.11 with `klayout` and `pytest` | the generators, the layout check and the tests |
 | ngspice, Magic, Netgen, KLayout | run by `signoff`, and ngspice by the sizing, the hand checks and the tests |
+| Icarus Verilog and Verilator | the wake-up timer's testbenches and its lint |
 | the sky130A kit under `$PDK_ROOT` | layers, rules and device models |
 
 `signoff` is a tool that the project needs and does not ship. Its last line is its verdict, and
@@ -509,6 +510,60 @@ resistors, and the configuration has ngspice solve it with KLU, which runs its t
 under half the time of the default solver. The guide "Whole block layout results" under `doc/`
 gives the block's area and its rows before and after extraction.
 
+## Wake-up timer
+
+`rtl/wakeup_timer.v` is the receiver's wake-up timer in Verilog-2005. It counts the rising edges
+of CLK, the block's clock, in 16 bits and opens a listening window at a programmed count for a
+programmed number of counts. With the enable low its clock is gated, so that no flop but the
+gate's own changes state while the receiver sleeps.
+
+| Port | Direction | Width | Function |
+|---|---|---|---|
+| `clk` | input | 1 | the VCO's clock |
+| `reset_n` | input | 1 | asynchronous reset, active low, to count 0 and the window closed |
+| `enable` | input | 1 | counts while high, holds every bit still while low |
+| `load` | input | 1 | loads `load_value` at the next rising edge, whether enabled or not |
+| `load_value` | input | 16 | the count to load |
+| `window_open` | input | 16 | the count at which the window opens |
+| `window_length` | input | 16 | the number of counts for which it stays open, 0 for never |
+| `count` | output | 16 | the count, 65535 wraps to 0 |
+| `window` | output | 1 | high while the count lies within `window_length` counts from `window_open`, across the wrap too |
+
+| Event | Timing |
+|---|---|
+| count | changes on each rising edge of `clk` that the gate lets through |
+| window opens | on the rising edge at which the count becomes `window_open` |
+| window closes | on the rising edge at which the count becomes `window_open` + `window_length`, modulo 65536 |
+| enable and load | taken by the gate at the falling edge before the rising edge that acts on them, so hold them for a whole cycle |
+| reset | clears the count and closes the window at once, and the window stays closed until the next counted edge |
+
+`python3 -m latwick.timer.testbench` compiles `tests/timer/wakeup_timer_tb.v` with Icarus and runs
+it. The testbench holds the timer, cycle by cycle, against a reference written in the testbench
+through reset, counting, a window, a load a few counts below the wrap with a window across it,
+the enable held low, a load while idle and a window of no length. It also counts the gated
+clock's edges while the enable is low, which must be none. `make test` runs it through pytest,
+together with `verilator --lint-only -Wall` on the timer and short tests that a missing
+`iverilog` or `vvp`, a compile error, a run without its pass line and a mismatch each fail.
+
+`make` builds the timer into `build/cosim/wakeup_timer.so` for ngspice's d_cosim, through
+`python3 -m latwick.timer.cosim`, which runs the script `vlnggen` that ngspice ships. A build
+that leaves no library fails, since the script exits 0 even when Verilator stops.
+`tests/test_timer_cosim.py` runs the deck `tests/cases/timer_cosim.sp`, which clocks the library
+at 100 ns from a pulse source, loads 65530 and opens a window of 4 counts at 65534, and checks
+the count and the window after each rising edge against a reference in the test, across the wrap
+and both window edges.
+
+| Bridge | Setting | Why |
+|---|---|---|
+| `adc_bridge` into the timer | `in_low` and `in_high` 0.9 V, delays 1 ns | one threshold at half of 1.8 V, so that no input passes an unknown band and each edge falls at the clock's 50 % crossing |
+| `dac_bridge` out of the timer | 0 and 1.8 V, `out_undef` 0.9 V, rise and fall 1 ns | full-swing outputs that settle within a few ns, which the test samples 75 ns after each rising edge |
+
+`make timer-energy` synthesises the timer to the kit's sky130_fd_sc_hd cells with Yosys, runs the
+gate-level netlist through a full wrap and both window edges in Icarus, and reads its power with
+OpenSTA at tt, 25 C and 1.8 V. The guide "Wake-up timer switching energy" under `doc/` gives the
+cell count, the area, the energy per count and at the full carry, the clock's share, the hand
+estimate and the loads that stand for the timer on the shared rail.
+
 ## Planted faults of the block
 
 | Fault | Patch | Caught by |
@@ -518,6 +573,7 @@ gives the block's area and its rows before and after extraction.
 | `vco_control_open` | the control wire between the filter and the starving gates cut in the ring's layout generator | LVS of `ring_vco` |
 | `vco_control_open_block` | the same cut | LVS of `bandgap_vco` |
 | `vco_outer_ring_removed` | the ring VCO's outer p-tap ring, and with it its mark, left out of its layout generator | `make layout-check`, which finds the listed ring `ring_vco` missing |
+| `timer_window_late` | the wake-up timer's window closing a cycle late | the timer's Icarus testbench, through `python3 -m latwick.timer.testbench` |
 
 Each patch's first lines say that it is a deliberate test bug. Each fault's build draws the
 layouts again, and the two drift faults type out the schematics again, so that LVS still passes
