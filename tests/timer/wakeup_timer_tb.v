@@ -63,7 +63,7 @@ module wakeup_timer_tb;
         checks = checks + 1;
         if (count !== expected_count || window !== expected_window) begin
             mismatches = mismatches + 1;
-            $display("MISMATCH at %0t ns: count %0d window %b, expected %0d and %b",
+            $display("MISMATCH at %0t: count %0d window %b, expected %0d and %b",
                      $time, count, window, expected_count, expected_window);
         end
     end
@@ -83,6 +83,8 @@ module wakeup_timer_tb;
     endtask
 
     initial begin
+        $timeformat(-9, 0, " ns", 0);
+
         // hold reset for three cycles
         #1 phase("reset");
         cycles(3);
