@@ -339,10 +339,15 @@ committed deck at 550 us, run L on the layout with resistor units of 18.4 um
 and run R on the layout with units of 36.8 um. They read 1025.0 and 1059.4 ppm
 on CLK, both over the specification's stretch bound of 1000 ppm, and signoff
 printed the row as missed. A block sign-off of run R's netlist and deck on eight
-processors, made before the drift bench changed, read 953.6 ppm. With T2 to T4
-these six draws average 953 ppm with a spread of 85 ppm, so a run misses the
-stretch bound about one time in three. The hand check held runs L and R at 1.43
-and 1.48 times its estimate of 715 ppm.
+processors, made before the drift bench changed, read 953.6 ppm. The fresh-clone
+runs of ``.ci/run`` on eight processors of the commits "Run the block's benches
+at the corner crossings, step the bandgap's loop and dip the supply, outside CI"
+and "Catch the timer's planted fault by its mismatch line, which a passing run
+never prints, and time the mismatches in ns", which leave the netlist and the
+deck as in run R, read 1170.6 and 1054.7 ppm. With T2 to T4 these eight draws
+average 993 ppm with a spread of 108 ppm, so a run misses the stretch bound
+about one time in two. The hand check held the four fresh-clone runs at 1.43 to
+1.64 times its estimate of 715 ppm.
 
 
 The hand estimate
