@@ -17,10 +17,10 @@ Vkick kick_control 0 PULSE(0 1 0 1n 1n 100n 1)
 .model kick_switch sw vt=0.5 ron=10k roff=1e12
 
 .control
-tran 50n 64u
+tran 50n 54u
 wrdata current v(clk) v(vref) v(xdut.xring.ring1) v(xdut.xring.ring2) v(xdut.xring.ring3) v(xdut.xring.ring4) v(xdut.xring.ring5) i(vsupply)
-meas tran window_start when v(xdut.xring.ring1)=0.9 td=20u fall=1
-meas tran window_stop when v(xdut.xring.ring1)=0.9 td=20u fall=6
+meas tran window_start when v(xdut.xring.ring1)=0.9 td=10u fall=1
+meas tran window_stop when v(xdut.xring.ring1)=0.9 td=10u fall=6
 meas tran supply_average avg i(vsupply) from=$&window_start to=$&window_stop
 .endc
 .end

@@ -2,7 +2,7 @@
 
 * The block starts from 0 V with a 1 us and a 1 ms supply ramp. The post script
 * holds the final VREF against the DC operating point and the final frequency
-* against five whole periods of the fast run from 40 us on.
+* against five whole periods of the fast run from 30 us on.
 
 * block under test with its clock load
 Xdut vdd 0 vref clk bandgap_vco
@@ -19,7 +19,7 @@ wrdata startup_op v(vref)
 * ramp the supply in 1 us
 alterparam ramp = 1u
 reset
-tran 50n 90u
+tran 50n 75u
 wrdata startup_fast v(clk) v(vref) v(xdut.xring.ring1) v(xdut.xring.ring2) v(xdut.xring.ring3) v(xdut.xring.ring4) v(xdut.xring.ring5)
 
 * ramp the supply in 1 ms

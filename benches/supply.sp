@@ -4,7 +4,7 @@
 * against the 1.8 V frequency of the same sample and temperature. Each transient
 * starts from its operating point, and a switch pulls the first ring node to
 * ground for 100 ns so that the ring runs at once. The post script times five whole periods
-* from 20 us on.
+* from 10 us on.
 
 * block under test with its clock load
 Xdut vdd 0 vref clk bandgap_vco
@@ -22,17 +22,17 @@ Vkick kick_control 0 PULSE(0 1 0 1n 1n 100n 1)
 * run one transient at each supply
 alterparam vdd = 1.71
 reset
-tran 50n 64u
+tran 50n 54u
 wrdata supply_171 v(clk) v(vref) v(xdut.xring.ring1) v(xdut.xring.ring2) v(xdut.xring.ring3) v(xdut.xring.ring4) v(xdut.xring.ring5)
 
 alterparam vdd = 1.8
 reset
-tran 50n 64u
+tran 50n 54u
 wrdata supply_180 v(clk) v(vref) v(xdut.xring.ring1) v(xdut.xring.ring2) v(xdut.xring.ring3) v(xdut.xring.ring4) v(xdut.xring.ring5)
 
 alterparam vdd = 1.89
 reset
-tran 50n 64u
+tran 50n 54u
 wrdata supply_189 v(clk) v(vref) v(xdut.xring.ring1) v(xdut.xring.ring2) v(xdut.xring.ring3) v(xdut.xring.ring4) v(xdut.xring.ring5)
 .endc
 .end

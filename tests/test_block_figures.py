@@ -137,8 +137,8 @@ def test_ring_node_or_vref_past_the_rails_voids_the_run(tmp_path, column, level,
 @pytest.mark.parametrize("about, column, change, message", [
     ("ring5 at 40 V after 60 us, as a diverged transient gives", 13,
      lambda time, value: 40.0 if time > 60e-6 else value, "ring5 reaches 40.000 V"),
-    ("a ring that stops after 40 us, four whole periods after 20 us", 5,
-     lambda time, value: 1.8 if time > 40.5e-6 else value, "whole periods from 20 us, fewer than 5"),
+    ("a ring that stops after 30 us, four whole periods after 10 us", 5,
+     lambda time, value: 1.8 if time > 30.5e-6 else value, "whole periods from 10 us, fewer than 5"),
 ])
 def test_damaged_current_run_fails(tmp_path, about, column, change, message):
     print(f"current run with {about}")

@@ -9,9 +9,11 @@ import pytest
 from cases import rings
 from cases.copies import patched_copy
 from latwick import build
+from latwick import technology as tech
 from latwick.checks import LayoutCheckError
 from latwick.checks import layout as layout_check
 from latwick.checks.rings import check_rings
+from latwick.primitives.guard_rings import CUT_PITCH, nwell_guard_ring, ptap_guard_ring
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -87,3 +89,34 @@ def test_resistor_array_without_its_ring_fails(tmp_path):
     print(result.stdout)
     assert result.returncode != 0
     assert "sits inside no closed p-tap ring" in result.stdout
+
+
+def test_guard_ring_cuts_every_pitch_on_each_side():
+    print("a 40 x 20 um p-tap guard ring, its licon and mcon cuts side by side")
+    cell = ptap_guard_ring(40.0, 20.0)
+    layout = cell.layout()
+    for name in ("licon", "mcon"):
+        index = layout.find_layer(*tech.LAYERS[name])
+        boxes = [shape.dbox for shape in cell.shapes(index).each()]
+        lower = sorted(box.center().x for box in boxes if box.center().y < 1.0)
+        gaps = [later - earlier for earlier, later in zip(lower, lower[1:])]
+        print(f"  {name}: {len(boxes)} cuts, {len(lower)} on the lower side, gaps {min(gaps):.2f} to {max(gaps):.2f} um")
+        assert len(lower) >= 4
+        assert all(CUT_PITCH - 0.01 <= gap <= CUT_PITCH + 0.5 for gap in gaps)
+        for side in (lambda box: box.center().x < 1.0, lambda box: box.center().y > 19.0):
+            assert any(side(box) for box in boxes)
+
+
+def test_nwell_ring_keeps_the_minimum_cut_pitch():
+    print("a 40 x 20 um n-well guard ring, its licon and mcon cuts side by side")
+    cell = nwell_guard_ring(40.0, 20.0)
+    layout = cell.layout()
+    for name in ("licon", "mcon"):
+        index = layout.find_layer(*tech.LAYERS[name])
+        boxes = [shape.dbox for shape in cell.shapes(index).each()]
+        lower = sorted(box.center().x for box in boxes if box.center().y < 1.0)
+        gaps = [later - earlier for earlier, later in zip(lower, lower[1:])]
+        pitch = tech.rule(f"{name}.size") + tech.rule(f"{name}.space")
+        print(f"  {name}: {len(lower)} cuts on the lower side, gaps {min(gaps):.3f} to {max(gaps):.3f} um")
+        assert min(gaps) == pytest.approx(pitch, abs=0.006)
+        assert len(lower) >= 0.9 * 40.0 / pitch

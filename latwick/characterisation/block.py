@@ -26,8 +26,8 @@ RING_NODES = [f"ring{index}" for index in range(1, 6)]
 # its operating point counts them from SETTLE, and the start-up bench's fast run, which
 # starts from 0 V, counts its reference from FAST_REFERENCE.
 PERIODS = 5
-SETTLE = 20e-6
-FAST_REFERENCE = 40e-6
+SETTLE = 10e-6
+FAST_REFERENCE = 30e-6
 FAST_RAMP = 1e-6
 SLOW_RAMP = 1e-3
 FINAL_PERIODS = PERIODS

@@ -6,6 +6,12 @@ from latwick.ring_list import Ring
 
 TAP_WIDTH = 0.41
 METAL_WIDTH = 0.41
+# Each side of a p-tap ring takes a licon and an mcon cut about every CUT_PITCH. At the minimum
+# pitch the extracted block held 8642 wire resistors, 7433 of them on VSS, and factoring its
+# matrix took two fifths of a transient. An n-tap ring keeps the minimum pitch, because with
+# its cuts 10 um apart Magic's resistance extraction of both drift faults' layouts left one
+# PNP unit's collector on a node of its own and stopped their runs.
+CUT_PITCH = 10.0
 
 
 def ring_width():
@@ -20,7 +26,7 @@ def draw_ptap_ring(canvas, x1, y1, x2, y2, net="VSS", pin=True, name=None):
     along every side, and returns the inner corners of its implant. It is marked
     with its name, by default the name of the cell that it is drawn in.
     """
-    return draw_tap_ring(canvas, x1, y1, x2, y2, "psdm", net, pin, name)
+    return draw_tap_ring(canvas, x1, y1, x2, y2, "psdm", net, pin, name, CUT_PITCH)
 
 
 def draw_ntap_ring(canvas, x1, y1, x2, y2, net="VDD", pin=True, name=None):
@@ -30,11 +36,14 @@ def draw_ntap_ring(canvas, x1, y1, x2, y2, net="VDD", pin=True, name=None):
     """
     margin = tech.snap(tech.rule("nwell.enclosure_ntap") - tech.rule("implant.enclosure"))
     canvas.box("nwell", tech.snap(x1 - margin), tech.snap(y1 - margin), tech.snap(x2 + margin), tech.snap(y2 + margin))
-    return draw_tap_ring(canvas, x1, y1, x2, y2, "nsdm", net, pin, name)
+    return draw_tap_ring(canvas, x1, y1, x2, y2, "nsdm", net, pin, name, 0.0)
 
 
-def draw_tap_ring(canvas, x1, y1, x2, y2, implant_layer, net, pin, name=None):
-    """Draw a closed, contacted, marked tap ring on one implant and return the inner corners of its implant."""
+def draw_tap_ring(canvas, x1, y1, x2, y2, implant_layer, net, pin, name, pitch):
+    """Draw a closed, contacted, marked tap ring on one implant and return the inner corners of its implant.
+
+    Its cuts lie about pitch um apart along each side, and at the minimum spacing where pitch is smaller.
+    """
     implant = tech.rule("implant.enclosure")
     width = ring_width()
     canvas.ring(implant_layer, x1, y1, x2, y2, width)
@@ -48,7 +57,9 @@ def draw_tap_ring(canvas, x1, y1, x2, y2, implant_layer, net, pin, name=None):
     # contact each side
     end = tech.snap(TAP_WIDTH + tech.rule("licon.tap_enclosure_one_direction"))
     for layer in ("licon", "mcon"):
-        canvas.ring_cuts(layer, tx1, ty1, tx2, ty2, TAP_WIDTH, tech.rule(f"{layer}.size"), tech.rule(f"{layer}.space"), end)
+        size = tech.rule(f"{layer}.size")
+        space = max(tech.rule(f"{layer}.space"), tech.snap(pitch - size))
+        canvas.ring_cuts(layer, tx1, ty1, tx2, ty2, TAP_WIDTH, size, space, end)
 
     # mark the ring for the layout check
     canvas.mark_ring(name or canvas.cell.name, tech.snap(tx1 + TAP_WIDTH), tech.snap(ty1 + TAP_WIDTH),
