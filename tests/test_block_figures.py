@@ -6,7 +6,7 @@ import pytest
 
 from cases import waveforms
 from latwick.characterisation import block
-from latwick.characterisation.waveforms import WaveformError
+from latwick.waveforms import WaveformError
 
 
 def parabola(cold, hot):

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from latwick.characterisation.waveforms import WaveformError
+from latwick.waveforms import WaveformError
 from latwick.studies import crossings
 
 PERIOD = 5e-6

@@ -152,3 +152,19 @@ def test_garbled_sizes_file_is_refused(tmp_path, capsys):
     path = tmp_path / "sizes.json"
     path.write_text('{"bandgap": {')
     assert netlists.main([str(path), str(tmp_path)]) == 2
+
+
+def test_design_code_imports_nothing_from_the_characterisation_package():
+    import ast
+
+    root = Path(__file__).resolve().parents[1] / "latwick"
+    for path in sorted([*(root / "design").glob("*.py"), root / "simulation.py", root / "waveforms.py"]):
+        print(f"imports of {path.relative_to(root.parent)}")
+        for node in ast.walk(ast.parse(path.read_text())):
+            if isinstance(node, ast.ImportFrom):
+                names = [node.module or ""] + [f"{node.module}.{alias.name}" for alias in node.names]
+            elif isinstance(node, ast.Import):
+                names = [alias.name for alias in node.names]
+            else:
+                continue
+            assert not any(name.startswith("latwick.characterisation") for name in names), names

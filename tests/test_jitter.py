@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 from latwick.characterisation import jitter, jitter_check, noise_check, noise_sources
-from latwick.characterisation.waveforms import WaveformError, sample_variance
+from latwick.waveforms import WaveformError, sample_variance
 
 ROOT = Path(__file__).resolve().parent.parent
 

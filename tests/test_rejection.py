@@ -6,7 +6,7 @@ import pytest
 
 from cases import rejection as cases
 from latwick.characterisation import rejection, rejection_check
-from latwick.characterisation.waveforms import WaveformError
+from latwick.waveforms import WaveformError
 
 SIGNAL_10K = 50e-6
 SIGNAL_1M = 450e-6

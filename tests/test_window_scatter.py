@@ -3,7 +3,7 @@
 import pytest
 
 from cases import waveforms
-from latwick.characterisation.waveforms import WaveformError
+from latwick.waveforms import WaveformError
 from latwick.studies import window_scatter
 
 COLUMNS = ["clk", "vref", "ring1", "ring2", "ring3", "ring4", "ring5", "isupply"]

@@ -5,7 +5,7 @@ import os
 import sys
 from pathlib import Path
 
-from latwick.characterisation.waveforms import (
+from latwick.waveforms import (
     WaveformError,
     check_rails,
     crossings,

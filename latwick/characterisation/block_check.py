@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 from latwick.characterisation.block import DRIFT_TEMPERATURES, REFERENCE_TEMPERATURE
-from latwick.characterisation.waveforms import WaveformError, read_wrdata
+from latwick.waveforms import WaveformError, read_wrdata
 from latwick.simulation import SimulationError, model_header, read_printed, run_deck, single
 
 # The drift bench's meas spans five whole periods of the first ring node, as the post script does

@@ -6,9 +6,9 @@ import sys
 from pathlib import Path
 
 from latwick.characterisation.block import print_figures, read_transient, run_directory, supply_voltage
-from latwick.characterisation.waveforms import WaveformError, crossings, sample_variance
+from latwick.waveforms import WaveformError, crossings, sample_variance
 
-# The bench's own counts, which benches/jitter.sp states again in its notes
+# Settling before the measured periods, and their count
 SETTLE = 30e-6
 PERIODS = 100
 

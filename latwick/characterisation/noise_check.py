@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 from latwick.characterisation.noise_sources import DENSITIES, NOISE_STEP, deck
-from latwick.characterisation.waveforms import WaveformError, read_wrdata, sample_variance
+from latwick.waveforms import WaveformError, read_wrdata, sample_variance
 from latwick.design import netlists
 from latwick.simulation import SimulationError, run_deck, single
 

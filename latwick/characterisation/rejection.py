@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 from latwick.characterisation.block import print_figures, run_directory, supply_voltage
-from latwick.characterisation.waveforms import WaveformError, check_rails, read_wrdata
+from latwick.waveforms import WaveformError, check_rails, read_wrdata
 
 # The benches run three transients. The first adds the 10 kHz tone to VDD, and the
 # second and third add it in opposite phase together with the 1 MHz tone, in phase in

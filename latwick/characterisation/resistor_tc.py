@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 from latwick.characterisation.block import drift_figures, print_figures, supply_voltage
-from latwick.characterisation.waveforms import WaveformError
+from latwick.waveforms import WaveformError
 from latwick.simulation import SimulationError, bench_body, restore_resistor_tc, run_deck, single
 
 ROOT = Path(__file__).resolve().parents[2]

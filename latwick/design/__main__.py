@@ -5,7 +5,7 @@ import json
 import sys
 from pathlib import Path
 
-from latwick.characterisation.waveforms import WaveformError
+from latwick.waveforms import WaveformError
 from latwick.design.sizing import size_block
 from latwick.simulation import SimulationError, read_corners
 

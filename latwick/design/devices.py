@@ -2,7 +2,7 @@
 
 from pathlib import Path
 
-from latwick.characterisation.waveforms import crossings, read_wrdata, whole_period_frequency
+from latwick.waveforms import crossings, read_wrdata, whole_period_frequency
 from latwick.design import netlists
 from latwick.simulation import SimulationError, model_header, restore_resistor_tc, run_deck, single
 

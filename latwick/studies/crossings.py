@@ -16,7 +16,7 @@ from latwick.characterisation.block import (
     ring_edges,
     settle_after,
 )
-from latwick.characterisation.waveforms import WaveformError, period_average
+from latwick.waveforms import WaveformError, period_average
 
 # The step bench steps its current at STEP_TIME, and the dip bench holds VDD low between
 # DIP_START and DIP_END, as benches/stability.sp and benches/supply_dip.sp state again

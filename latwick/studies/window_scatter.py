@@ -3,7 +3,7 @@
 import argparse
 import sys
 
-from latwick.characterisation.waveforms import WaveformError, crossings, period_average, read_wrdata
+from latwick.waveforms import WaveformError, crossings, period_average, read_wrdata
 
 
 def windows(times, ring, supply, start, periods, current=None):
