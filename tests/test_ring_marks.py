@@ -60,6 +60,46 @@ def test_slotted_outer_ring_is_an_open_ring_without_its_list(tmp_path, capsys):
     assert failed_with(lines, "p-tap tap at", "is an open ring")
 
 
+# A slot wider than the bridged gap, judged from the mark alone where no list is given
+WIDE_SLOTS = [
+    ("ring_vco", "outer_wide_slot", ["ring ring_vco at", "is no closed p-tap loop"]),
+    ("pnp_array_w3p40", "base_slotted_wide", ["ring pnp_unit_w3p40l3p40.base at", "is no closed n-tap loop"]),
+]
+
+
+def changed_cell(directory, name, change=None):
+    path = directory / f"{name}.gds"
+    if name == "ring_vco":
+        return ring_marks.ring_vco_changed(path, change)
+    return ring_marks.pnp_changed(path, name, change)
+
+
+@pytest.mark.parametrize("with_list", [True, False])
+@pytest.mark.parametrize("name, change, phrases", WIDE_SLOTS)
+def test_wide_slot_fails_with_and_without_the_list(name, change, phrases, with_list, tmp_path, capsys):
+    print(f"case {name} {change}, {'with' if with_list else 'without'} its ring list")
+    path = changed_cell(tmp_path, name, change)
+    status, lines = run(path, capsys, name, committed(name) if with_list else None)
+    assert status == 1
+    assert failed_with(lines, *phrases)
+
+
+def test_mark_left_without_its_ring_fails_without_the_list(tmp_path, capsys):
+    print("case ring_vco with the feedback nfet's ring deleted and its mark kept, without its ring list")
+    path = ring_marks.ring_vco_changed(tmp_path / "ring_vco.gds", "feedback_tap_deleted")
+    status, lines = run(path, capsys, "ring_vco")
+    assert status == 1
+    assert failed_with(lines, "ring ring_vco_feedback_n at", "has no tap of one kind in its band")
+
+
+@pytest.mark.parametrize("with_list", [True, False])
+@pytest.mark.parametrize("name", ["ring_vco", "pnp_array_w3p40"])
+def test_whole_cell_passes_with_and_without_the_list(name, with_list, tmp_path, capsys):
+    print(f"case {name} whole, {'with' if with_list else 'without'} its ring list")
+    status, lines = run(changed_cell(tmp_path, name), capsys, name, committed(name) if with_list else None)
+    assert status == 0 and lines[-1] == "LAYOUT CHECK PASS"
+
+
 # Cases 3 and 4: the PNP arrays' own rings
 @pytest.mark.parametrize("name, change, phrases", [
     ("pnp_array_bandgap", "lone_deleted", ["ring pnp_array_bandgap is listed 1 time(s) and found 0 time(s)"]),
@@ -230,7 +270,7 @@ def test_kit_pnp_cell_without_marks_or_list_passes(name, tmp_path, capsys):
     print(f"case the kit's own PNP cell {name}")
     status, lines = run(sets.kit_cell(tmp_path / "kit_pnp.gds", "sky130_fd_pr", name), capsys)
     assert status == 0 and lines[-1] == "LAYOUT CHECK PASS"
-    assert "listed    no ring list given, so the 0 marked ring(s) are not judged" in lines
+    assert "listed    no ring list given, so the 0 marked ring(s) are judged by their marks alone" in lines
 
 
 def test_committed_lists_name_their_cells():

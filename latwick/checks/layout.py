@@ -34,7 +34,8 @@ def main(argv=None):
             found = sum(1 for mark in rings.marks if mark.name == ring.name)
             print(f"listed    {RING_NAMES[ring.kind]:<6s} {ring.net:<18s} {ring.name}, marked {found} of {ring.count}")
         if arguments.rings is None:
-            print(f"listed    no ring list given, so the {len(rings.marks)} marked ring(s) are not judged")
+            print(f"listed    no ring list given, so the {len(rings.marks)} marked ring(s) are judged by their marks "
+                  "alone")
         counted = ", ".join(f"{count} {kind}" for kind, count in rings.devices.items() if count)
         print(f"devices   {counted or 'none'}")
         for reason in rings.reasons:

@@ -252,15 +252,27 @@ def open_shapes(taps, dbu):
     return reasons
 
 
-def judge_mark(mark, ring, taps, licon, extraction, conductors, labels, devices, dbu):
-    """Return the reasons against one marked ring: closed, contacted, on its net and around its devices."""
+def mark_kind(mark, taps):
+    """Return the kind of tap that lies in a mark's band, or None where there is none or both."""
+    band = db.Region(mark.opening.enlarged(mark.band, mark.band)) - db.Region(mark.opening)
+    kinds = [kind for kind, tap in taps.items() if not (tap & band).is_empty()]
+    return kinds[0] if len(kinds) == 1 else None
+
+
+def judge_mark(mark, kind, taps, licon, extraction, conductors, labels, dbu, net=None):
+    """Return the reasons against one marked ring: closed in its band, contacted on each side and on a net.
+
+    With a listed net the ring must be joined to it, and with none to some labelled net.
+    """
     label = f"ring {mark.name} at {mark.where(dbu)}"
+    if kind is None:
+        return [f"{label} has no tap of one kind in its band"]
     opening = db.Region(mark.opening)
-    clipped = (taps[ring.kind] & (db.Region(mark.opening.enlarged(mark.band, mark.band)) - opening)).merged()
+    clipped = (taps[kind] & (db.Region(mark.opening.enlarged(mark.band, mark.band)) - opening)).merged()
 
     # close the band around the opening
     if clipped.is_empty() or not (opening - clipped.holes()).is_empty():
-        return [f"{label} is no closed {RING_NAMES[ring.kind]} loop around its opening"]
+        return [f"{label} is no closed {RING_NAMES[kind]} loop around its opening"]
     reasons = []
 
     # contact each side of the opening
@@ -268,17 +280,36 @@ def judge_mark(mark, ring, taps, licon, extraction, conductors, labels, devices,
         if (licon & db.Region(box) & clipped).is_empty():
             reasons.append(f"{label} has no contact on the {side} side of its opening")
 
-    # join the listed net
-    net = extraction.probe_net(conductors[ring.kind], inner_point(next(clipped.each())))
-    names = net_labels(extraction, net, labels) if net is not None else set()
-    if ring.net not in names:
-        reasons.append(f"{label} is joined to {','.join(sorted(names)) or 'no labelled net'}, not to {ring.net}")
+    # join a labelled net, the listed one where given
+    found = extraction.probe_net(conductors[kind], inner_point(next(clipped.each())))
+    names = net_labels(extraction, found, labels) if found is not None else set()
+    if net is not None and net not in names:
+        reasons.append(f"{label} is joined to {','.join(sorted(names)) or 'no labelled net'}, not to {net}")
+    elif net is None and not names:
+        reasons.append(f"{label} is joined to no labelled net")
+    return reasons
 
-    # hold the listed devices
+
+def hold_devices(mark, ring, devices, dbu):
+    """Return the reasons against a listed ring that holds fewer devices of a kind than its list gives."""
+    opening = db.Region(mark.opening)
+    reasons = []
     for kind, needed in ring.devices.items():
         inside = sum(1 for box in devices[kind] if not opening.covering(db.Region(box)).is_empty())
         if inside < needed:
-            reasons.append(f"{label} holds {inside} {kind} device(s), fewer than the {needed} listed")
+            reasons.append(f"ring {mark.name} at {mark.where(dbu)} holds {inside} {kind} device(s), "
+                           f"fewer than the {needed} listed")
+    return reasons
+
+
+def check_marked(layout, flat, marks, extraction, conductors, labels):
+    """Return the reasons against the marked rings of a top cell that has no ring list."""
+    taps = tap_regions(layout, flat)
+    licon = region(layout, flat, "licon")
+    reasons = []
+    for mark in marks:
+        reasons.extend(judge_mark(mark, mark_kind(mark, taps), taps, licon, extraction, conductors, labels,
+                                  layout.dbu))
     return reasons
 
 
@@ -303,8 +334,9 @@ def check_listed(layout, flat, marks, rings, extraction, conductors, labels, dev
         if mark.name not in listed:
             reasons.append(f"ring {mark.name} at {mark.where(dbu)} is marked but not listed")
             continue
-        reasons.extend(judge_mark(mark, listed[mark.name], taps, licon, extraction, conductors, labels, devices,
-                                  dbu))
+        ring = listed[mark.name]
+        found = judge_mark(mark, ring.kind, taps, licon, extraction, conductors, labels, dbu, ring.net)
+        reasons.extend(found or hold_devices(mark, ring, devices, dbu))
     return reasons
 
 
@@ -313,9 +345,10 @@ def check_rings(path, top=None, rings_path=None):
     that every matched set lies whole inside the openings of one such ring, and that no
     tap shape is a ring left open by a short gap.
 
-    Given a ring list, every listed ring must also be found as a marked ring as often
-    as it is placed, closed, contacted on each side, joined to its listed net and
-    around its listed devices, and every marked ring must be listed.
+    Every marked ring must be closed within its marked band, contacted on each side of
+    its opening and joined to a labelled net. Given a ring list, every listed ring must
+    also be found as a marked ring as often as it is placed, of its listed kind, joined
+    to its listed net and around its listed devices, and every marked ring must be listed.
 
     Raises LayoutCheckError when the check cannot run on the layout or the list.
     """
@@ -369,5 +402,7 @@ def check_rings(path, top=None, rings_path=None):
         emitters = (region(work, flat, "diff") & region(work, flat, "pnp_marker")).merged()
         cores["pnp"] = [polygon.bbox() for polygon in emitters.each()]
         reasons.extend(check_listed(work, flat, marks, listed, extraction, conductors, labels, cores))
+    else:
+        reasons.extend(check_marked(work, flat, marks, extraction, conductors, labels))
     return RingResult(path, cell.name, rings, {kind: len(boxes) for kind, boxes in devices.items()}, reasons, marks,
                       listed or [])

@@ -21,6 +21,7 @@ from cases.sets import primitive
 
 GENERATOR = "tests/cases/ring_marks.py"
 SLOT = 1.0
+WIDE_SLOT = 3.0
 GAP = 4.0
 
 # A deleted ring loses these layers inside its band, and a slot cuts them
@@ -82,10 +83,10 @@ def delete_ring(cell, name, keep_mark=False):
             shape.delete()
 
 
-def slot_ring(cell, name, side):
-    """Cut a cell's own ring of one name by a slot of SLOT um across the middle of one side."""
+def slot_ring(cell, name, side, width=SLOT):
+    """Cut a cell's own ring of one name by a slot of the given width in um across the middle of one side."""
     opening, reach = band(cell, name)
-    half = round(SLOT / 2 / cell.layout().dbu)
+    half = round(width / 2 / cell.layout().dbu)
     middle = opening.center()
     slots = {
         "left": db.Box(opening.left - reach, middle.y - half, opening.left, middle.y + half),
@@ -106,12 +107,17 @@ def one_unit(layout, array, unit):
     return copy
 
 
-def ring_vco_changed(path, change):
-    """Write the ring VCO with its outer ring slotted on the right, or the feedback nfet's own ring deleted."""
+def ring_vco_changed(path, change=None):
+    """Write the ring VCO whole, with its outer ring slotted on the right, or with the feedback nfet's own ring
+    deleted."""
     drawing = ring_vco.draw(json.loads(BLOCK_SIZES.read_text()))
     layout = drawing.layout
-    if change == "outer_slot":
+    if change is None:
+        pass
+    elif change == "outer_slot":
         slot_ring(drawing.cell, "ring_vco", "right")
+    elif change == "outer_wide_slot":
+        slot_ring(drawing.cell, "ring_vco", "right", WIDE_SLOT)
     elif change == "feedback_deleted":
         delete_ring(layout.cell("ring_vco_feedback_n"), "ring_vco_feedback_n")
     elif change == "feedback_tap_deleted":
@@ -121,21 +127,24 @@ def ring_vco_changed(path, change):
     return save(layout, path)
 
 
-def pnp_changed(path, name, change):
-    """Write a PNP array with its lone ring deleted, or one unit's base or collector ring deleted or slotted."""
+def pnp_changed(path, name, change=None):
+    """Write a PNP array whole, with its lone ring deleted, or with one unit's base or collector ring deleted or
+    slotted, the slot 1 um wide, or 3 um where the change ends in wide."""
     layout = new_layout()
     cell = primitive(layout, name)
+    if change is None:
+        return save(layout, path)
     unit = next(child.name for child in map(layout.cell, cell.called_cells()) if child.name.startswith("pnp_unit_"))
     if change == "lone_deleted":
         delete_ring(cell, name)
         return save(layout, path)
     array = layout.cell(f"{name}_matched") or cell
     changed = one_unit(layout, array, unit)
-    ring, mutation = change.split("_")
+    ring, mutation, *wide = change.split("_")
     if mutation == "deleted":
         delete_ring(changed, f"{unit}.{ring}")
     elif mutation == "slotted":
-        slot_ring(changed, f"{unit}.{ring}", "left")
+        slot_ring(changed, f"{unit}.{ring}", "left", WIDE_SLOT if wide == ["wide"] else SLOT)
     else:
         raise KeyError(f"unknown PNP change {change}")
     return save(layout, path)

@@ -198,14 +198,16 @@ marked, and the two are held against each other.
   and the tap's width are in um. A ring drawn by `draw_ptap_ring` or `draw_ntap_ring` is named after
   the cell that it is drawn in, and a PNP unit's rings are `UNIT.collector` and `UNIT.base`.
 
-With `--rings`, each listed ring must be found as a mark as many times as it is listed. At each
-place the tap of its kind must form a closed loop within the marked band around the marked opening,
-with a contact on each of the four sides, joined to the listed net and holding at least the listed
-devices of each kind. A PNP counts as held when its emitter lies inside. A listed ring that is not
-found and a marked ring that is not listed each fail with the ring's name. Without `--rings` the
-marks are counted and not judged, and a line says so. Whether or not a list is given, a tap shape
-that would close into a new loop if a gap of up to 2 um were bridged fails as an open ring, so a
-ring drawn by hand and then slotted fails even without a mark.
+Every marked ring is judged from its mark, whether or not a list is given. The tap in the marked
+band must be of one kind and form a closed loop around the marked opening, with a contact on each
+of the four sides, joined to a labelled net. With `--rings`, each listed ring must also be found as
+a mark as many times as it is listed, of its listed kind, joined to its listed net and holding at
+least the listed devices of each kind. A PNP counts as held when its emitter lies inside. A listed
+ring that is not found and a marked ring that is not listed each fail with the ring's name. Without
+`--rings`, a ring that is missing with its mark goes unseen, and a line says that the marked rings
+are judged by their marks alone. Whether or not a list is given, a tap shape that would close into
+a new loop if a gap of up to 2 um were bridged fails as an open ring, so a ring drawn by hand and
+then slotted fails even without a mark.
 
 | Exit status | Last line | Meaning |
 |---|---|---|
