@@ -7,17 +7,22 @@ BLOCK_GDS := build/gds/bandgap.gds build/gds/ring_vco.gds build/gds/bandgap_vco.
 SOURCES := $(wildcard latwick/*.py latwick/*/*.py latwick/*/*/*.py)
 SIZES := cells/bandgap_vco.sizes.json
 
-.PHONY: all build cells sizes layout-check signoff test parts clean block-checks block-check noise-check crossings timer-energy \
+.PHONY: all kit build cells sizes layout-check signoff test parts clean block-checks block-check noise-check crossings timer-energy \
 	jitter-check ring-check rejection-check
 
 all: signoff
+
+# stop at once where the kit can not be found
+kit:
+	@test -n "$$PDK_ROOT" || { echo "make: PDK_ROOT is not set, so the sky130A kit can not be found"; exit 2; }
+	@test -d "$$PDK_ROOT/sky130A" || { echo "make: PDK_ROOT ($$PDK_ROOT) holds no sky130A kit"; exit 2; }
 
 # install the package and its test tools once
 build/installed: pyproject.toml
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check ".[test]"
 	mkdir -p build && touch $@
 
-build: build/installed $(GDS) $(BLOCK_GDS) build/design/sizes.json build/cosim/wakeup_timer.so
+build: kit build/installed $(GDS) $(BLOCK_GDS) build/design/sizes.json build/cosim/wakeup_timer.so
 
 # The layouts need no install step, so that a planted fault's copy never reinstalls the package
 build/gds/%.gds: $(SOURCES)
@@ -121,7 +126,7 @@ crossings: build
 	$(PYTHON) -m latwick.studies.crossings build/signoff
 
 # synthesise the wake-up timer and read its switching energy with OpenSTA, outside CI
-timer-energy: build/installed
+timer-energy: kit build/installed
 	mkdir -p build/timer
 	$(PYTHON) -m latwick.timer.energy
 

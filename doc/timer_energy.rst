@@ -9,8 +9,8 @@ Running it
 ----------
 
 ``make timer-energy`` runs ``python3 -m latwick.timer.energy``, which
-synthesises ``rtl/wakeup_timer.v`` with ``synth/wakeup_timer.ys`` against the
-tt Liberty at 25 C and 1.8 V, simulates the gate-level netlist in Icarus with
+synthesises ``rtl/wakeup_timer.v`` with the Tcl script ``synth/wakeup_timer.tcl``
+in Yosys against the tt Liberty at 25 C and 1.8 V, simulates the gate-level netlist in Icarus with
 the kit's cell models and ``synth/wakeup_timer_gates_tb.v``, and reads the
 power of the recorded activity with OpenSTA through
 ``synth/wakeup_timer_power.tcl``. The gate-level bench clocks the timer at
@@ -18,6 +18,12 @@ power of the recorded activity with OpenSTA through
 window opens before the wrap and closes after it, and checks the count and the
 window after every edge. The command fails with exit status 2 on a missing
 tool, a missing report or section, or a garbled number.
+
+The flow takes the Liberty and the cell models from the kit under
+``$PDK_ROOT`` and hands the Liberty's path to both Tcl scripts as
+``TIMER_LIBERTY``. With ``PDK_ROOT`` unset, or naming a folder without the
+sky130A kit, ``make timer-energy`` stops at once with a message that names the
+variable.
 
 Results
 -------

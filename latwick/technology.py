@@ -118,9 +118,12 @@ def rule(name):
     return RULES[name]
 
 
-def pdk_root():
-    """Return the kit root, failing when it is not installed."""
-    root = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT
+def pdk_root(environment=os.environ):
+    """Return the kit root under PDK_ROOT, failing when the variable is unset or the kit is not installed."""
+    folder = environment.get("PDK_ROOT")
+    if not folder:
+        raise FileNotFoundError(f"PDK_ROOT is not set, so process kit {KIT} can not be found")
+    root = Path(folder) / KIT
     if not root.is_dir():
         raise FileNotFoundError(f"process kit {KIT} not found under PDK_ROOT ({root.parent})")
     return root

@@ -1,7 +1,8 @@
 # Wake-up timer power
 
-# inputs, from the environment when set
-set liberty /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+# inputs, the Liberty from the flow and the others from the environment when set
+if {![info exists ::env(TIMER_LIBERTY)]} { error "TIMER_LIBERTY is not set: run the flow with make timer-energy" }
+set liberty $::env(TIMER_LIBERTY)
 set netlist build/timer/wakeup_timer_gates.v
 set vcd build/timer/wakeup_timer_average.vcd
 if {[info exists ::env(TIMER_NETLIST)]} { set netlist $::env(TIMER_NETLIST) }

@@ -3,7 +3,10 @@
 import copy
 import json
 
+import pytest
+
 from latwick import catalog
+from latwick import technology as tech
 
 
 def sizes():
@@ -31,3 +34,11 @@ def test_halved_r2_falls_back_to_one_row():
     halved = copy.deepcopy(sizes())
     halved["bandgap"]["resistors"]["R2"] = 11
     assert catalog.bandgap_cells(halved)["resistor_array_bandgap"]["arguments"]["rows"] == 1
+
+
+@pytest.mark.parametrize("environment, message", [({}, "PDK_ROOT is not set"),
+                                                  ({"PDK_ROOT": "nokit"}, "not found under PDK_ROOT")])
+def test_kit_root_needs_pdk_root(environment, message):
+    print(f"kit root with {environment or 'no PDK_ROOT'}")
+    with pytest.raises(FileNotFoundError, match=message):
+        tech.pdk_root(environment)

@@ -1,8 +1,14 @@
 """Timer energy report tests"""
 
+import os
+import subprocess
+from pathlib import Path
+
 import pytest
 
 from latwick.timer import energy
+
+ROOT = Path(__file__).resolve().parents[1]
 
 TABLE = """Group                    Internal    Switching      Leakage        Total
                             Power        Power        Power        Power (Watts)
@@ -119,3 +125,51 @@ def test_command_on_good_reports(tmp_path, capsys):
     output = capsys.readouterr().out
     print(output)
     assert status == 0 and "energy per count 1.118 pJ" in output
+
+
+def test_flow_without_pdk_root_fails(monkeypatch, tmp_path, capsys):
+    print("running the flow with PDK_ROOT unset")
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    status = energy.main(["--build", str(tmp_path)])
+    output = capsys.readouterr().out
+    print(output)
+    assert status == 2 and "PDK_ROOT is not set" in output
+    assert not any(tmp_path.iterdir())
+
+
+@pytest.mark.parametrize("kit, message", [("nokit", "holds no sky130A kit"), ("", "PDK_ROOT is not set")])
+def test_make_without_the_kit_stops_at_once(kit, message, tmp_path):
+    print(f"running make timer-energy with PDK_ROOT {'unset' if not kit else 'at a folder that holds ' + kit}")
+    environment = {name: value for name, value in os.environ.items() if name != "PDK_ROOT"}
+    if kit:
+        (tmp_path / kit).mkdir()
+        environment["PDK_ROOT"] = str(tmp_path / kit)
+    result = subprocess.run(["make", "--no-print-directory", "-C", str(ROOT), "timer-energy"], env=environment,
+                            capture_output=True, text=True, timeout=60)
+    output = result.stdout + result.stderr
+    print(output)
+    assert result.returncode != 0 and message in output
+    assert "running" not in output
+
+
+def test_kit_files_lie_under_pdk_root(tmp_path):
+    print("the Liberty and the cell models under a made-up PDK_ROOT")
+    kit = tmp_path / "sky130A"
+    (kit / energy.MODELS).mkdir(parents=True)
+    with pytest.raises(energy.TimerEnergyError, match="sky130_fd_sc_hd__tt_025C_1v80.lib not found under PDK_ROOT"):
+        energy.kit_files({"PDK_ROOT": str(tmp_path)})
+    (kit / energy.LIBERTY).parent.mkdir()
+    (kit / energy.LIBERTY).write_text("library (nokit) { }\n")
+    liberty, models = energy.kit_files({"PDK_ROOT": str(tmp_path)})
+    assert liberty == kit / energy.LIBERTY and models == kit / energy.MODELS
+
+
+def test_no_project_file_names_the_kit_folder():
+    kit = os.environ.get("PDK_ROOT")
+    assert kit, "PDK_ROOT is not set"
+    print(f"tracked sources, benches and configurations that name {kit}")
+    files = subprocess.run(["git", "ls-files"], cwd=ROOT, capture_output=True, text=True, check=True).stdout.split()
+    named = [name for name in files if not name.startswith("doc/") and name != "README.md"
+             and kit in (ROOT / name).read_text(errors="replace")]
+    print(named)
+    assert named == []

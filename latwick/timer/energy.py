@@ -10,11 +10,16 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from latwick.technology import pdk_root
+
 ROOT = Path(__file__).resolve().parents[2]
 BUILD = Path("build/timer")
 PERIOD = 5e-6
 SUPPLY = 1.8
 TOOLS = ("yosys", "iverilog", "vvp", "sta")
+LIBRARY = Path("libs.ref/sky130_fd_sc_hd")
+LIBERTY = LIBRARY / "lib" / "sky130_fd_sc_hd__tt_025C_1v80.lib"
+MODELS = LIBRARY / "verilog"
 GROUPS = ("Sequential", "Combinational", "Clock", "Macro", "Pad")
 RUN_SECTION = "POWER FROM THE RUN"
 CLOCK_SECTION = "POWER FROM THE CLOCK ALONE"
@@ -131,17 +136,31 @@ def run(command, log, environment=None):
         raise TimerEnergyError(f"{command[0]} failed with status {result.returncode}, see {log}")
 
 
+def kit_files(environment=os.environ):
+    """Return the kit's Liberty and its cell models under PDK_ROOT, failing when either is missing."""
+    try:
+        root = pdk_root(environment)
+    except FileNotFoundError as error:
+        raise TimerEnergyError(str(error)) from None
+    liberty, models = root / LIBERTY, root / MODELS
+    for path in (liberty, models):
+        if not path.exists():
+            raise TimerEnergyError(f"{path} not found under PDK_ROOT")
+    return liberty, models
+
+
 def run_flow(build):
     """Synthesise, simulate the gates and report their power into build."""
+    liberty, models = kit_files()
     missing = [tool for tool in TOOLS if shutil.which(tool) is None]
     if missing:
         raise TimerEnergyError(f"{', '.join(missing)} not on PATH")
     build = ROOT / build
     build.mkdir(parents=True, exist_ok=True)
-    models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
 
     # synthesis
-    run(["yosys", "-q", "-l", str(build / "yosys.log"), "synth/wakeup_timer.ys"], build / "yosys.out", {"TMPDIR": "/tmp"})
+    run(["yosys", "-q", "-l", str(build / "yosys.log"), "-c", "synth/wakeup_timer.tcl"], build / "yosys.out",
+        {"TMPDIR": "/tmp", "TIMER_LIBERTY": str(liberty)})
 
     # gate-level runs
     run(["iverilog", "-g2005", "-DFUNCTIONAL", "-DUNIT_DELAY=#1", "-o", str(build / "wakeup_timer_gates_tb.vvp"),
@@ -157,7 +176,8 @@ def run_flow(build):
     # power of the average count and of the full carry
     for part in ("average", "carry"):
         run(["sta", "-no_splash", "-exit", "synth/wakeup_timer_power.tcl"], build / f"power_{part}.txt",
-            {"TIMER_NETLIST": str(build / "wakeup_timer_gates.v"), "TIMER_VCD": str(build / f"wakeup_timer_{part}.vcd")})
+            {"TIMER_LIBERTY": str(liberty), "TIMER_NETLIST": str(build / "wakeup_timer_gates.v"),
+             "TIMER_VCD": str(build / f"wakeup_timer_{part}.vcd")})
 
 
 def main(argv=None):
