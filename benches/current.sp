@@ -1,10 +1,5 @@
 * Supply current bench
 
-* The transient starts from the operating point, and a switch pulls the first ring
-* node to ground for 100 ns, so the ring runs at once. The post script averages the VDD current over
-* five whole VCO periods from 20 us on, and the meas lines take ngspice's own
-* average over the same periods for the block check.
-
 * block under test with its clock load
 Xdut vdd 0 vref clk bandgap_vco
 Vsupply vdd 0 DC {vdd}
@@ -19,6 +14,7 @@ Vkick kick_control 0 PULSE(0 1 0 1n 1n 100n 1)
 .control
 tran 50n 54u
 wrdata current v(clk) v(vref) v(xdut.xring.ring1) v(xdut.xring.ring2) v(xdut.xring.ring3) v(xdut.xring.ring4) v(xdut.xring.ring5) i(vsupply)
+* average the current again over the post script's five periods from 10 us, for the block check
 meas tran window_start when v(xdut.xring.ring1)=0.9 td=10u fall=1
 meas tran window_stop when v(xdut.xring.ring1)=0.9 td=10u fall=6
 meas tran supply_average avg i(vsupply) from=$&window_start to=$&window_stop

@@ -1,9 +1,5 @@
 * Amplifier headroom bench
 
-* The operating point at 1.71 V, hot and cold, shows the room that the
-* weak-inversion tail and the mirror keep. No row judges these figures, and
-* the design review reads them at ss.
-
 * block under test with its clock load
 Xdut vdd 0 vref clk bandgap_vco
 Vsupply vdd 0 {vdd}

@@ -1,9 +1,5 @@
 * Mirror ratio bench
 
-* D1 of each mirror is diode-connected at the bandgap's 0.5 uA branch current,
-* and every other drain is held at the voltage of D1 through a unit-gain copy,
-* so each output reads the units' match at equal drain voltage.
-
 * bias the PMOS mirror of the bandgap, drawn 1:1:2
 Xpmos dp dp dp2 dp3 vdd mirror_pfet_l16
 Vsupply vdd 0 {vdd}

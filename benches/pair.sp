@@ -1,9 +1,5 @@
 * Pair offset bench
 
-* Both drains of each pair sit at 1.0 V. GA is held at the common mode, and a
-* high-gain loop moves GB until both drains carry the same current, so GB - GA
-* is the input offset.
-
 * bias the bandgap's input pair at its 0.5 uA tail
 Xbig dab dbb gab gbb sb 0 pair_w10_l3
 Itail_big sb 0 0.5u

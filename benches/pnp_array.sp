@@ -1,9 +1,5 @@
 * PNP array area ratio bench
 
-* The eight outer units share I = 1 uA in both copies of each array. The first copy runs the
-* centre unit at I/8, the density of an outer unit, and the second at I, which gives the
-* ideality factor and dVEB as the bandgap sees them.
-
 * bias the W0p68 arrays
 Xsmall_low ec_small_low eo_small_low 0 0 pnp_array_w0p68
 Xsmall_high ec_small_high eo_small_high 0 0 pnp_array_w0p68

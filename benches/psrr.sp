@@ -1,17 +1,5 @@
 * Supply rejection bench with the ring running
 
-* Three transients start the ring at once from the operating point, as the current bench
-* does, and add tones to VDD from the same instant, 10 mV at 10 kHz and 30 mV at 1 MHz: 10 kHz
-* alone in the first run, and 10 kHz in opposite phase with 1 MHz in phase in the second and
-* in opposite phase in the third. The post script projects VREF on each tone over the one whole 10 kHz period
-* from 30 to 130 us, by which time the loop's answer to the tones' onset and VREF's own
-* settling after the ring starts have died away. It reads 10 kHz from the first run against
-* the mean of the others, in which every part that follows the 1 MHz tone cancels, and
-* 1 MHz from the second against the third. Half the difference is VREF's part and half the
-* sum the residue, which holds the ring's own kick on VREF, five times a ring period and
-* near 1 MHz. AC on this block reads the rejection about the ring's metastable midpoint
-* instead, which the psrr_ac bench keeps.
-
 * block under test with its clock load
 Xdut vdd 0 vref clk bandgap_vco
 Cclock clk 0 50f

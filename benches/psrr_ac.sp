@@ -1,10 +1,5 @@
 * Supply rejection bench by AC analysis
 
-* A unit AC source on VDD gives the rejection as -20 log10 |VREF|. AC linearises the
-* block about its operating point, where the ring stands still at its metastable midpoint
-* and draws crowbar current, a state that never occurs in use. The psrr bench takes the
-* specification's rows with the ring running, and these figures are the project's own rows.
-
 * block under test with its clock load
 Xdut vdd 0 vref clk bandgap_vco
 Vsupply vdd 0 DC {vdd} AC 1

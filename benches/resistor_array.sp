@@ -1,8 +1,5 @@
 * Resistor array ratio bench
 
-* Every group carries the same 1 uA, so each unit drops the same voltage and the ratio
-* reads the units' match rather than the voltage coefficient. The low ends sit at 0.2 V.
-
 * bias the R1 and R2 array
 Xbandgap r1_a r1_b r2_a r2_b 0 resistor_array_w1p41
 Vbandgap_r1 r1_b 0 0.2
@@ -18,7 +15,7 @@ Iequal_ra 0 ra_a 1u
 Iequal_rb 0 rb_a 1u
 
 * bias the bandgap's R1, R2 and R3 array at 0.4 uA a group, near its R3 current, so
-* that R3's 96 units drop no more than about 1.1 V
+* that R3's 48 units drop no more than about 1.1 V
 Xblock r1_a_block r1_b_block r2_a_block r2_b_block r3_a_block r3_b_block 0 resistor_array_bandgap
 Vblock_r1 r1_b_block 0 0.2
 Vblock_r2 r2_b_block 0 0.2

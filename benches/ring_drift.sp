@@ -1,10 +1,5 @@
 * Ring VCO drift bench, the ring alone
 
-* The bandgap only gives its VREF at 27 C for the run's corner. Its supply is then
-* switched off, and a bench source holds that VREF on the ring, so that the ring's
-* frequency drifts by the ring alone. One transient at each of -25, 0, 27, 55 and 80 C,
-* each started from its operating point, with the first ring node pulled to ground at once.
-
 * bandgap for the reference level, loaded by nothing
 Xbandgap bandgap_vdd reference 0 bandgap
 Vbandgap bandgap_vdd 0 {vdd}

@@ -1,10 +1,5 @@
 * Ring VCO supply bench, the ring alone
 
-* The bandgap only gives its VREF at 27 C for the run's corner, and a bench source
-* holds that VREF on the ring. One run then steps VDD through 1.71, 1.8 and 1.89 V at
-* the run's temperature, so that the shift is taken against the 1.8 V frequency. Each
-* transient starts from its operating point, with the first ring node pulled to ground at once.
-
 * bandgap for the reference level, loaded by nothing
 Xbandgap bandgap_vdd reference 0 bandgap
 Vbandgap bandgap_vdd 0 1.8

@@ -1,11 +1,5 @@
 * Loop stability bench
 
-* The ring starts at once from the operating point, as in the current bench. After 40 us
-* a source steps 20 nA into the bandgap's gate line with a 1 ns edge and holds it to the
-* end. The study reads VREF averaged over each whole ring period before and after the step,
-* and the raw VREF and gate line at the step. One transient at -25 C and one at 80 C, each
-* with ngspice's own average of VREF over 25 to 40 us and over 100 to 140 us.
-
 * block under test with its clock load
 Xdut vdd 0 vref clk bandgap_vco
 Vsupply vdd 0 DC {vdd}

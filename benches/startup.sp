@@ -1,9 +1,5 @@
 * Start-up bench
 
-* The block starts from 0 V with a 1 us and a 1 ms supply ramp. The post script
-* holds the final VREF against the DC operating point and the final frequency
-* against five whole periods of the fast run from 30 us on.
-
 * block under test with its clock load
 Xdut vdd 0 vref clk bandgap_vco
 Vsupply vdd 0 DC {vdd} PWL(0 0 {ramp} {vdd})

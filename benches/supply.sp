@@ -1,11 +1,5 @@
 * Supply bench
 
-* One run steps VDD through 1.71, 1.8 and 1.89 V, so that the shift is taken
-* against the 1.8 V frequency of the same sample and temperature. Each transient
-* starts from its operating point, and a switch pulls the first ring node to
-* ground for 100 ns so that the ring runs at once. The post script times five whole periods
-* from 10 us on.
-
 * block under test with its clock load
 Xdut vdd 0 vref clk bandgap_vco
 Vsupply vdd 0 DC {vdd}

@@ -1,11 +1,5 @@
 * Supply dip bench
 
-* The ring starts at once from the operating point, as in the current bench. From 40 us
-* VDD falls from 1.8 to 0.6 V in 1 us, stays there for 20 us and rises back to 1.8 V in
-* 1 us. The study reads VREF averaged over each whole ring period and each period's
-* frequency before the dip and after it, and the time they take to come back, and ngspice
-* prints its own average of VREF over 20 to 40 us and over 120 to 160 us.
-
 * block under test with its clock load
 Xdut vdd 0 vref clk bandgap_vco
 Vsupply vdd 0 PWL(0 1.8 40u 1.8 41u 0.6 61u 0.6 62u 1.8)

@@ -109,6 +109,36 @@ them outside CI, since they gate nothing. Their benches are unchanged.
 
 .. list-table::
    :header-rows: 1
+   :widths: 34 20 46
+
+   * - Rows
+     - Bench
+     - How it measures
+   * - ``bandgap_vref_drift``
+     - ``bandgap_drift``
+     - a DC sweep from -25 to 80 C in 1 C steps, each point against VREF at
+       27 C
+   * - ``bandgap_vref_psrr_10k``, ``bandgap_vref_psrr_1m``
+     - ``bandgap_psrr``
+     - AC about the operating point, as the guide "Supply rejection with the
+       ring running and the spread over 300 samples" gives in its section
+       "Why AC reads lower"
+   * - ``bandgap_vref_sigma``
+     - ``bandgap_mismatch``
+     - the operating point of each mismatch sample, as the same guide gives in
+       its section "Mismatch samples that always solve"
+
+The netlist extracted with wire resistance holds thousands of small wire
+resistors, and without help a few points of the drift sweep converge to a wrong
+solution, from which the sweep goes on, differently at each corner. The bench
+therefore has ngspice solve with KLU and with a 1e14 Ohm shunt on every node,
+which leaks at most 20 fA a node, and these solve every point at tt, ss and ff.
+With M4 of two mirror units the sweep's first point still left the bandgap's
+solution at tt and ss, so the sweep starts from nodesets at the block's nominal
+solution, as the mismatch benches do.
+
+.. list-table:: The bandgap alone, extracted and on the schematic
+   :header-rows: 1
    :widths: 28 12 20 20 20
 
    * - Row

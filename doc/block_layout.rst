@@ -130,6 +130,58 @@ steps each of them out past the array's end to a met3 riser of its own, which
 drops to its net's level in the gap under the array. A test of the generator
 draws the bandgap with R2 at 11 units and runs the layout check on it.
 
+How the benches measure
+-----------------------
+
+Every bench of the block loads CLK with 50 fF. The drift, supply and current
+benches start each transient from the block's operating point, and a switch
+pulls the first ring node to ground through 10 kOhm for the first 100 ns, so
+that the ring runs at once and no node is driven past the rail.
+``latwick.characterisation.block`` then times the ring on the slow falling edge
+of the first ring node over five whole periods from 10 us, and CLK must give as
+many edges.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 40 46
+
+   * - Bench
+     - What it runs
+     - What it gives
+   * - ``drift``
+     - the operating points of the section `VREF from operating points`_,
+       before any transient, then one transient of 54 us at each of -25, 0,
+       27, 55 and 80 C
+     - ``vref_drift_pct`` from the operating points, so that a ring that does
+       not run still leaves it judged, ``freq_drift_pct`` from the
+       transients, and ``startup_leak_na`` from a copy of the start-up switch
+       M6 biased as M6 is
+   * - ``supply``
+     - one transient of 54 us at each of 1.71, 1.8 and 1.89 V in one run
+     - ``freq_shift_pct``, against the 1.8 V frequency of the same sample and
+       temperature
+   * - ``current``
+     - one transient of 54 us
+     - ``idd_ua``, the VDD current averaged over the five periods
+   * - ``startup``
+     - the DC operating point, then the block from 0 V with a supply ramp of
+       1 us and one of 1 ms
+     - ``settle_fast_us`` and ``settle_slow_us``, each printed only where the
+       run's final VREF lies within 1 % of the operating point and its final
+       frequency within 2 % of five whole periods of the fast run from 30 us
+   * - ``headroom``
+     - the operating point at 1.71 V, at 80 C and at -25 C
+     - the room that the weak-inversion tail and the mirror keep, as the input
+       common mode, the tail's VDS, the pair's VGS, the mirror's VSG and M3's
+       VSD, which no row judges and the guide "Design review" reads at ss
+
+The drift and current benches time the same five periods again with ngspice's
+own ``meas`` lines, which the block check holds against the post script's
+figures, as the guide "Block results on the schematic" gives in its section
+"Second measures". The drift bench's ``meas`` lines fail where the ring does
+not run, which its configuration allows, since its post script then leaves
+``freq_drift_pct`` out and the row fails.
+
 VREF from operating points
 --------------------------
 

@@ -221,16 +221,18 @@ and the guide "Whole block layout results" gives each figure's move.
 Why AC reads lower
 ------------------
 
-AC linearises the block about its operating point. There the ring stands at
-its metastable midpoint, with every ring node near 0.76 V and every stage at its
-trip point, a state that never occurs in use. AC reads 2.1 to 3.3 dB less at
-10 kHz than the ring running does in run S3. At 1 MHz the two agree within 0.1
-dB except at tt, where the ring's own kick lies near 1 MHz, and there the ring
-running reads 0.40 and 0.87 dB more at 27 and 80 C. The capacitance between VDD
-and VREF sets the 1 MHz figure. The bandgap alone after extraction, which holds
-no oscillator, reads 45.93 dB by AC at tt and 27 C, 0.64 dB above the whole
-block with the ring running. The loss under AC thus comes with the standing
-ring.
+The bench ``psrr_ac`` drives VDD with a unit AC source and reads the rejection
+as -20 log10 of VREF's magnitude at 10 kHz and 1 MHz, as ``bandgap_psrr`` does
+on the bandgap alone. AC linearises the block about its operating point. There
+the ring stands at its metastable midpoint, with every ring node near 0.76 V
+and every stage at its trip point, a state that never occurs in use. AC reads
+2.1 to 3.3 dB less at 10 kHz than the ring running does in run S3. At 1 MHz the
+two agree within 0.1 dB except at tt, where the ring's own kick lies near 1
+MHz, and there the ring running reads 0.40 and 0.87 dB more at 27 and 80 C. The
+capacitance between VDD and VREF sets the 1 MHz figure. The bandgap alone after
+extraction, which holds no oscillator, reads 45.93 dB by AC at tt and 27 C,
+0.64 dB above the whole block with the ring running. The loss under AC thus
+comes with the standing ring.
 
 Run A2, an AC point at 10 kHz of P2's deck at tt and 27 C by ngspice outside
 signoff, shows each ring node following VDD by 0.73 V/V at that operating
@@ -319,14 +321,19 @@ in run W2 gave a residue of 1.3 % of its signal, so the bench drives 1 MHz at
 Mismatch samples that always solve
 ----------------------------------
 
-``benches/write_bandgap_benches.py`` solves the whole block's nominal operating
-point at tt and 27 C with no mismatch and writes the bandgap's ten nets as a
-``.nodeset`` line into ``benches/mismatch.sp`` and
+Each run of ``mismatch`` or ``bandgap_mismatch`` solves the operating point of
+one mismatch sample at 27 C. Left to find it alone, a sample's first Newton
+attempt can drive a resistor body out of its model's range, and ngspice's error
+then voids the run although source stepping goes on to solve it.
+``benches/write_bandgap_benches.py`` therefore solves the whole block's nominal
+operating point at tt and 27 C with no mismatch and writes the bandgap's ten
+nets as a ``.nodeset`` line into ``benches/mismatch.sp`` and
 ``benches/bandgap_mismatch.sp``. The whole block's bench also takes the five
 ring nodes and CLK. Each sample's operating point starts from there, and gmin
-stepping stays as the fallback. In run M1 all 1800 samples solved at the first
-Newton attempt, with no error and no stepping. Sample 99 at tt on the
-schematic, which before printed "out of range for ^" in a resistor body and
+stepping stays as the fallback. A sample that gmin stepping leaves in the dead
+state reads VREF near zero and fails the row. In run M1 all 1800 samples solved
+at the first Newton attempt, with no error and no stepping. Sample 99 at tt on
+the schematic, which before printed "out of range for ^" in a resistor body and
 voided its run, solved as the others did.
 
 The nodesets of the ring nodes and CLK were added after run M0, which set the

@@ -119,6 +119,14 @@ amplifier, trim the starving length and hang a filter capacitor on VREF". The
 reference level comes from the extracted bandgap in the first and from the
 bandgap's schematic in the second, 1.0014 against 1.0016 V at tt.
 
+Once the bench has taken the bandgap's VREF, it switches the bandgap's supply
+off, so that the frequency moves by the ring alone. ``ring_drift`` runs one
+transient at each of -25, 0, 27, 55 and 80 C. ``ring_supply`` runs one at each
+of 1.71, 1.8 and 1.89 V at the run's temperature and takes the shift against
+the frequency at 1.8 V. Each transient starts the ring and times it as the
+block's benches do, which the guide "Whole block layout results" gives in its
+section "How the benches measure".
+
 .. list-table::
    :header-rows: 1
    :widths: 34 10 18 18 20

@@ -112,11 +112,23 @@ with the array.
 
 | Bench | Figure | What it measures |
 |---|---|---|
-| `benches/pnp_array.sp` | `area_ratio` | the eight outer units share 1 uA, the centre unit runs at 1/8 of that, and the ratio follows from the VEB difference and the centre unit's own ideality |
+| `benches/pnp_array.sp` | `area_ratio` | the centre unit against the eight outer units at the same emitter density, through the centre unit's own ideality |
 | `benches/pnp_array.sp` | `dveb_mv_w0p68`, `dveb_mv_w3p40` | VEB of the centre unit against the outer eight at the same 1 uA |
-| `benches/resistor_array.sp` | `ratio_error_pct` | each group at 1 uA, the group ratio against the drawn ratio, on a netlist extracted with the wire resistance of the series links (`parasitics = "rc"`) |
-| `benches/mirror.sp` | `ratio_error_pct` | D1 diode-connected at 0.5 uA, every other drain held at the voltage of D1, each output against its drawn ratio |
-| `benches/pair.sp` | `offset_w10_l3_mv`, `offset_w4_l1_mv` | both drains at 1.0 V, GA at 0.66 V, and GB set by a high-gain loop until both drains carry the same current |
+| `benches/resistor_array.sp` | `ratio_error_pct` | each group ratio against the drawn ratio, on a netlist extracted with the wire resistance of the series links (`parasitics = "rc"`) |
+| `benches/mirror.sp` | `ratio_error_pct` | each output against its drawn ratio, at the drain voltage of D1 |
+| `benches/pair.sp` | `offset_w10_l3_mv`, `offset_w4_l1_mv` | GB - GA where both drains carry the same current |
+
+The PNP bench runs two copies of each array, with the eight outer units sharing 1 uA in both. The
+first copy runs the centre unit at 1/8 of that, the density of an outer unit, and the second at
+1 uA, as the bandgap runs B1 against B2. The centre unit's VEB at the two currents gives its
+ideality, the first copy gives the area ratio, and the second gives dVEB.
+
+The resistor bench drives every group with the same 1 uA into a low end at 0.2 V, so that each unit
+drops the same voltage and the ratio reads the units' match rather than the voltage coefficient.
+The mirror bench diode-connects D1 at the bandgap's branch current of 0.5 uA and holds every other
+drain at the voltage of D1 through a unit-gain copy, so that each output reads the units' match at
+equal drain voltage. The pair bench holds both drains at 1.0 V and GA at the common mode of 0.66 V,
+and a high-gain loop moves GB until both drains carry the same current.
 
 The mirror and resistor benches also print each output's signed deviation, and the project's own
 stretch rows in `signoff/primitives.toml` take its sigma over 40 fixed-seed mismatch samples at tt,
