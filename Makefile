@@ -8,7 +8,7 @@ SOURCES := $(wildcard latwick/*.py latwick/*/*.py latwick/*/*/*.py)
 SIZES := cells/bandgap_vco.sizes.json
 
 .PHONY: all kit build cells sizes layout-check signoff test parts clean block-checks block-check noise-check crossings timer-energy \
-	jitter-check ring-check rejection-check
+	jitter-check ring-check rejection-check scatter
 
 all: signoff
 
@@ -124,6 +124,10 @@ crossings: build
 		signoff sim signoff/crossings.toml supply_dip --corner $$corner --out build/signoff/dip_$$corner \
 			> build/signoff/dip_$$corner.out 2>&1; done
 	$(PYTHON) -m latwick.studies.crossings build/signoff
+
+# run the current bench's transient on to 250 us at each of its points, outside CI, for the window scatter
+scatter: build
+	signoff sim signoff/scatter.toml scatter --out build/signoff/scatter
 
 # synthesise the wake-up timer and read its switching energy with OpenSTA, outside CI
 timer-energy: kit build/installed

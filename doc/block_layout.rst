@@ -77,11 +77,12 @@ Sign-off
 
 ``signoff/bandgap_vco.toml`` gives ``bandgap``, ``ring_vco`` and ``bandgap_vco``
 their layouts with ``parasitics = "rc"``, so every row of the block is judged on
-the extracted top cell. The extracted block holds about 9000 wire resistors,
-7536 of them in the VSS taps, and ngspice solves it with KLU. On the current
-bench at tt, 27 C and 1.8 V, run four at a time beside other work, one 100 us
-transient took 51 s with KLU and 129 s with the default solver, and the average
-current differed by 0.06 %.
+the extracted top cell, and ngspice solves it with KLU. When the block held
+about 9000 wire resistors, 7536 of them in the VSS taps, one 100 us transient of
+the current bench at tt, 27 C and 1.8 V, run four at a time beside other work,
+took 51 s with KLU and 129 s with the default solver, and the average current
+differed by 0.06 %. With the p-tap rings cut every 10 um it holds 4068, 2859 of
+them on VSS.
 
 The guide "CI run time and budget" gives the time that each bench of the block
 takes in ``.ci/run``, on two processors and on eight.

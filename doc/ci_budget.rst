@@ -23,7 +23,9 @@ more than half of each transient until the bandgap's resistor units were
 lengthened, as the section `Longer resistor units`_ shows. The extracted top
 cell also holds 8642 wire resistors, most of them in a dense mesh on VSS. They
 cost little to load, and factoring the matrix took a quarter of a transient's
-time before the change and two fifths after it.
+time before the change and two fifths after it. The section `Seventy per cent
+of the CPU`_ halves those resistors, and the budget for the benches to come is
+kept in its last part.
 
 Runs behind the figures
 -----------------------
@@ -111,6 +113,18 @@ Runs behind the figures
        processors by ``taskset -c 0,1``, the machine otherwise quiet
      - exit 0 in 53 min 42 s, with 470 tests passed, the three listed misses
        and every fault caught
+   * - P, Q, P2, Q2
+     - "Copy the lock with the receiver's and the trimmed bandgap's limits,
+       and list their open rows" (P and P2), and the commits that contact the
+       p-tap rings every 10 um (Q) and open every bench with its title alone
+       (Q2)
+     - ``.ci/run`` on fresh clones with an empty HOME, two at a time side by
+       side, each pinned to two processors of its own
+     - the section `Seventy per cent of the CPU`_
+   * - S2, T
+     - run P's commit, and the extracted block of runs P and Q
+     - ``make scatter``, and ngspice alone on the current bench's deck
+     - the scatter and the profile in the same section
 
 Whole CI
 --------
@@ -506,8 +520,11 @@ ring and one layout check, well under a minute. The benches still to come do
 not fit in what is left, as the budget below already found before these runs
 grew.
 
-Budget on two processors
-------------------------
+Budget on two processors at run D
+---------------------------------
+
+This budget holds as run D left it. The section `Budget for the benches to
+come`_ replaces it.
 
 The bound is 60 minutes, or 3600 s, of which run D used 2429 s. The remaining
 1171 s hold about 2225 CPU seconds at the 95 % load that the block sign-off
@@ -820,3 +837,404 @@ bandgap's wire capacitance fell from 1307 to 1207 fF. Both drift faults are
 caught in run R, ``pnp_ratio_one_to_one`` at 10.34 to 10.72 % and ``r2_halved``
 at 5.297 to 5.300 %.
 
+Seventy per cent of the CPU
+---------------------------
+
+A fresh-clone run of ``.ci/run`` pinned to two processors of a slow host took
+81 min 2 s, with 7624 CPU seconds of ngspice in the block's rows and 798 in its
+faults, the design review's finding L25. This section takes the block's rows
+and faults to at most 70 % of their CPU seconds, measured side by side on one
+host, with every row, corner, temperature, supply point, sample and measured
+period kept and extraction at "rc".
+
+Runs side by side
+~~~~~~~~~~~~~~~~~
+
+Each pair runs ``.ci/run`` on two fresh clones at once, each with an empty
+HOME and a Python virtual environment of its own, pinned to two processors of
+its own by ``taskset``, the second started 90 s after the first. The clone
+before is the commit "Copy the lock with the receiver's and the trimmed
+bandgap's limits, and list their open rows", whose benches and layouts are
+those of the commit that the repair names, since that commit's lock no
+longer matches and its sign-off would stop there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 40 18 34
+
+   * - Run
+     - Commit
+     - Processors
+     - Result
+   * - P
+     - before, as above
+     - 0 and 1
+     - exit 0 in 38 min 23 s. While P and Q ran, the scatter runs S2 ran on
+       processors 4 and 5 for their first 19 minutes
+   * - Q
+     - "Contact the p-tap guard rings every 10 um, and take the short
+       transients' figures from 10 us and the fast start-up's reference from
+       30 us"
+     - 2 and 3
+     - exit 0 in 26 min 31 s
+   * - P2
+     - before, as above
+     - 2 and 3
+     - exit 0 in 36 min 56 s. While P2 and Q2 ran, the profile runs T ran on
+       processor 4
+   * - Q2
+     - "Open every bench with its title alone, and give each bench's method
+       in the guide that gives its figures", whose benches and layouts are
+       those of Q
+     - 0 and 1
+     - exit 0 in 26 min 37 s
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 12 12 12 22
+
+   * - Bench or fault
+     - P
+     - Q
+     - P2
+     - Q2
+     - Q and Q2 against P and P2
+   * - startup
+     - 875
+     - 673
+     - 850
+     - 644
+     - 0.763
+   * - psrr
+     - 798
+     - 562
+     - 800
+     - 567
+     - 0.707
+   * - current
+     - 481
+     - 250
+     - 450
+     - 285
+     - 0.575
+   * - supply
+     - 398
+     - 241
+     - 379
+     - 240
+     - 0.619
+   * - resistor_tc
+     - 332
+     - 210
+     - 305
+     - 214
+     - 0.666
+   * - jitter
+     - 315
+     - 214
+     - 286
+     - 217
+     - 0.717
+   * - drift
+     - 217
+     - 139
+     - 210
+     - 134
+     - 0.639
+   * - mismatch
+     - 106
+     - 69
+     - 103
+     - 66
+     - 0.646
+   * - psrr_ac
+     - 15
+     - 9
+     - 12
+     - 9
+     - 0.667
+   * - Rows
+     - 3536
+     - 2367
+     - 3394
+     - 2377
+     - 0.685
+   * - fault r2_halved, drift bench
+     - 174
+     - 108
+     - 177
+     - 105
+     - 0.607
+   * - fault pnp_ratio_one_to_one, drift bench
+     - 157
+     - 109
+     - 165
+     - 107
+     - 0.671
+   * - Rows and faults
+     - 3866
+     - 2584
+     - 3735
+     - 2589
+     - 0.681
+
+Each cell is the watcher's count of CPU seconds. The rows and faults take
+0.668 of their CPU seconds in the first pair and 0.693 in the second. The
+specification phase took 1858 s in P, 1234 s in Q, 1774 s in P2 and 1242 s in
+Q2, and the fault phase 206, 138, 212 and 140 s.
+
+What changed
+~~~~~~~~~~~~
+
+The p-tap guard rings take a licon and an mcon cut about every 10 um on each
+side. Every ring stays closed, listed, marked and contacted on each side of its
+opening, the layout check passes on every cell with and without its list, and
+DRC and extraction pass on every primitive and block cell, and LVS on every
+cell that holds a device, in runs Q and Q2.
+The extracted block holds 4068 wire resistors in place of 8642, 2859 of them
+on VSS in place of 7433. The n-tap rings keep the minimum pitch. With them at
+10 um too, an eight-processor sign-off of the work tree caught neither drift
+fault, because Magic's resistance extraction of each fault's layout left one
+PNP unit's collector on a node of its own ("Magic changed the circuit", with
+"port VSS lacks 1 pnp_05v5_w3p40l3p40 collector" under
+``pnp_ratio_one_to_one``). With the n-tap rings at the minimum pitch,
+``signoff extract`` passed on both faults' layouts, and runs Q and Q2 caught
+every fault.
+
+The drift, supply and current benches take their figures over five whole
+periods from the first falling edge after 10 us in place of 20 us and end at
+54 us in place of 64 us, and the start-up bench's fast run takes its reference
+from 30 us in place of 40 us and ends at 75 us in place of 90 us. Read from run
+P's own waveforms, the window from 10 us moves the current by at most 1.37 %,
+the frequency by at most 0.108 % (ff, 27 C) and ``freq_shift_pct`` by at most
+0.058 points against the window from 20 us. The reference from 30 us moves
+the fast run's reference frequency by at most 0.073 % (ff, 80 C) and leaves
+every ``settle_fast_us`` as it was.
+
+Runs T were made with ngspice alone on one processor, one after the other, on
+the current bench's deck at tt, 27 C and 1.8 V with ``rusage all``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Netlist and deck
+     - Analysis
+     - Loading
+     - Factoring
+     - Iterations
+   * - run P's netlist, 64 us
+     - 12.05 s
+     - 5.92 s
+     - 4.64 s
+     - 6621
+   * - run Q's netlist, 64 us
+     - 8.91 s
+     - 5.24 s
+     - 2.37 s
+     - 6673
+   * - run Q's netlist, 54 us
+     - 7.87 s
+     - 4.67 s
+     - 2.06 s
+     - 5795
+
+The rings take 26 % off a transient, nearly all of it in factoring, and the
+shorter run 12 % more. The kit's res_xhigh_po bodies now take about two fifths
+of a transient, 3.7 s of run P's 12 s as a copy of the kit's models with
+constant bodies showed, and the wire resistors a quarter.
+
+Levers weighed and left
+~~~~~~~~~~~~~~~~~~~~~~~
+
+* A short pair of runs for the 1 MHz rejection. The 1 MHz tone and the ring's
+  kick at five times its frequency, 997 kHz at tt, lie too close for a short
+  window to tell apart, so the kick stays in the residue. Read from run P's
+  own runs, a window of 10 to 40 us gives a residue of 12 to 14 % of the signal
+  at tt and 27 C, and of 10 % at -25 and 80 C, past the tenth that the residue
+  check allows, where the window of 100 us gives 6.2 %. At ss and ff every
+  short window stays under 3.4 %. The psrr bench keeps its three runs of
+  130 us.
+* Figures from 5 us. Read from run Q2's own waveforms, they move the current
+  by up to 2.7 % and ``freq_shift_pct`` at ff and 27 C to 0.972 %, 0.200
+  points from run P's 0.772 %, more than that point's window scatter of 0.189
+  points below, so the benches keep 10 us.
+* The start-up bench's slow run. The ring starts 637 to 775 us into the ramp,
+  and until then every time point lies at the run's maximum step of 100 ns,
+  which is no lever. Runs of the slow deck at tt and 27 C, cut at 0.7 and
+  0.85 ms on the netlist with every ring at 10 um, spent 7009 of 8601 time
+  points and 22.7 of 35.1 s before 0.7 ms. The last 50 us hold the five periods
+  after the ramp at 147 kHz with 9 us to spare.
+
+Figures before and after
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+Run P gives the figures before and run Q the figures after. Runs P2 and Q2 gave
+the same figures, but for the jitter draw. Each row gives the worst figure over
+its points and the largest move at one point.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 19 19 38
+
+   * - Row
+     - Run P, worst
+     - Run Q, worst
+     - Largest move, and the scatter of that point
+   * - vref_drift
+     - 0.2095 % at ss
+     - 0.2095 % at ss
+     - -0.0002 points at ff
+   * - vref_sigma
+     - 0.006954 at ss
+     - 0.006951 at ss
+     - -0.000003 at ss
+   * - vref_psrr_10k
+     - 46.89 dB at ss, 80 C
+     - 46.90 dB at ss, 80 C
+     - +0.07 dB at ss, -25 C
+   * - vref_psrr_1m, stretch
+     - 27.07 dB at ff, 80 C
+     - 27.07 dB at ff, 80 C
+     - +0.06 dB at tt, 27 C
+   * - freq_drift
+     - 2.117 % at ff
+     - 2.125 % at ff
+     - +0.008 points at ff
+   * - freq_supply
+     - 0.949 % at ff, 80 C
+     - 1.009 % at ff, 80 C
+     - +0.125 points at ff, 27 C, whose window scatter is 0.189 points
+   * - supply_current
+     - 7.109 uA at ff, 80 C, 1.89 V
+     - 7.066 uA there
+     - -1.76 % at tt, 27 C, 1.71 V, whose window scatter is 1.81 %
+   * - startup_fast
+     - 17.69 us at tt, -25 C
+     - 17.69 us at tt, -25 C
+     - +0.004 us at ff, -25 C
+   * - startup_slow
+     - 0 us
+     - 0 us
+     - none
+   * - vref_drift_resistor_tc
+     - 0.3264 % at tt
+     - 0.3265 % at tt
+     - +0.0001 points at ff
+   * - freq_drift_resistor_tc
+     - 1.453 % at ff
+     - 1.370 % at ff
+     - -0.083 points at ff
+   * - vref_psrr_ac_10k
+     - 43.67 dB at ss, 80 C
+     - 43.67 dB at ss, 80 C
+     - -0.10 dB at ff, 27 C
+   * - vref_psrr_ac_1m
+     - 26.99 dB at ff, 80 C
+     - 26.99 dB at ff, 80 C
+     - -0.07 dB at ff, 27 C
+   * - period_jitter, stretch
+     - 1001.7 ppm
+     - 1012.8 ppm
+     - a fresh draw each run, 921.4 and 944.6 ppm in P2 and Q2
+   * - ring_frequency, stretch
+     - 199.49 kHz
+     - 199.47 kHz
+     - -0.011 kHz
+   * - area, stretch
+     - 28511 um2
+     - 28511 um2
+     - none
+
+Every move lies inside the scatter of its point. The two faults are caught in
+runs Q and Q2 as in P and P2.
+
+Scatter from window to window
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Run S2 is ``make scatter`` on the work tree of run P's commit, with
+``signoff/scatter.toml``: the current bench's transient run on to 250 us at
+each of its 27 points, on two processors. The spreads below are the greatest
+less the least over windows of five whole periods one after the other from
+10 us, 12 windows at ff, 9 at tt and 7 at ss, as
+``latwick.studies.window_scatter`` reads them. The shift is that of the k-th
+window of the 1.71 and 1.89 V runs against the k-th window of the 1.8 V run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - Corner
+     - Frequency, 1.71, 1.8 and 1.89 V
+     - Current, 1.71, 1.8 and 1.89 V
+     - ``freq_shift_pct`` at -25, 27 and 80 C
+   * - tt
+     - 0.030 to 0.128 %
+     - 0.83 to 2.47 %
+     - 0.068, 0.148 and 0.052 points
+   * - ss
+     - 0.012 to 0.026 %
+     - 0.55 to 1.34 %
+     - 0.022, 0.020 and 0.015 points
+   * - ff
+     - 0.082 to 0.336 %
+     - 1.72 to 4.23 %
+     - 0.362, 0.190 and 0.202 points
+
+Budget for the benches to come
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The current bench of runs Q and Q2 costs 0.17 CPU seconds a simulated
+microsecond with the ring running, 250 and 285 CPU seconds over 27 runs of
+54 us, less about 0.6 s a run for the netlist and its operating point, as
+a mismatch sample costs. Each share below is reckoned from that, and 1.3 times
+that where the timer's logic adds time points and devices. The wall time
+follows from the 95 % load that the block sign-off keeps on two processors.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 48 15 15
+
+   * - Item
+     - How it is reckoned
+     - CPU seconds
+     - Wall time
+   * - Run Q2 as it stands
+     - measured, beside run P2
+     - 2589 in the block
+     - 1597 s
+   * - Rail bench
+     - 3 corners of idle and counting at -25, 27 and 80 C, 18 cases of
+       100 us, which hold the full carry and both window edges after the
+       counter's preload, at 1.3 times the cost: 18 x (1 + 100 x 0.17 x 1.3)
+     - 416
+     - 219 s
+   * - Model bench
+     - 3 corners of 23 operating points and 9 transients of 54 us for the
+       frequency at the fitted and the held-out temperatures and supplies:
+       3 x (5 + 9 x 54 x 0.17)
+     - 263
+     - 138 s
+   * - Receiver benches
+     - the architecture's share for the receiver's four benches
+     - 600
+     - 316 s
+   * - Trimmed bandgap benches
+     - the bandgap alone, which holds no ring: about 150 operating points
+       and AC runs of about 1 s each, with room for the search
+     - 200
+     - 105 s
+   * - Whole CI with the benches to come
+     -
+     - 4068
+     - 2375 s, 39 min 35 s
+
+The whole run fits within the bound of 60 minutes on this host with about 20
+minutes to spare. The slow host that measured 81 min 2 s counted 8422 CPU
+seconds in the block's rows and faults, 2.18 and 2.25 times runs P and P2, and
+took 2.11 and 2.19 times their wall time. At 2.19 times, the run above with the
+benches to come would take 86 min 41 s there, within its bound of 90 minutes.
+A rail case of 200 us, which the architecture allows, would add 416 CPU seconds
+and take that host past 90 minutes, so the rail bench is to measure 100 us a
+case. Runs Q and Q2 each shared the machine with another CI run, so their wall
+times stand above what a quiet machine gives.

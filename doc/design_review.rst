@@ -268,8 +268,10 @@ for, L12 by timing ``.ci/run`` on a fresh clone pinned to two
 processors, L15 and L16 by AC runs that added capacitance at one node of
 the extracted bandgap at a time, or fed the ring from a copy of VREF, L17
 and L18 by jitter runs with some or none of the noise sources in place, and
-L19 by a profile of one transient of the extracted block. The table below
-holds the findings whose repair has landed.
+L19 by a profile of one transient of the extracted block. L20 to L24 come
+from the review of the later phase, and L25 from the sixth review, which timed
+``.ci/run`` on a fresh clone pinned to two processors of a slow host. The
+table below holds the findings whose repair has landed.
 
 .. list-table::
    :header-rows: 1
@@ -525,6 +527,22 @@ holds the findings whose repair has landed.
        units, and the same transient takes 4.1 s.
      - The guide "CI run time and budget", section "Longer resistor units",
        with the CPU seconds of every bench before and after.
+   * - L25
+     - On a slow host, ``.ci/run`` on a fresh clone pinned to two processors
+       took 81 min 2 s, with 7624 CPU seconds of ngspice in the block's rows
+       and 798 in its faults, where the developers' host had counted 5065 in
+       the rows. The rail, model, receiver and trimmed-bandgap benches still
+       to come would have put that host near 105 minutes.
+     - The p-tap guard rings take a cut about every 10 um, which halves the
+       extracted block's wire resistors and its matrix factoring, and the
+       drift, supply and current benches take their figures from 10 us in
+       place of 20 us and end at 54 us, with the start-up bench's fast
+       reference from 30 us. Every row, corner, temperature, supply point,
+       sample and measured period stays, and extraction stays at "rc".
+     - The guide "CI run time and budget", section "Seventy per cent of the
+       CPU", with the CPU seconds of every bench of two pairs of runs side by
+       side on one host, the figures before and after against their window
+       scatter, and the budget for the benches still to come.
 
 Cases from the second review of the plan
 ----------------------------------------

@@ -45,7 +45,10 @@ nothing and run outside CI. `make crossings` runs each block's shortest bench an
 benches where process, passives, temperature and supply cross, the loop's step and a supply dip,
 also outside CI, as the guide "Corner crossings, loop stability and a supply dip" under `doc/`
 describes. The guide "CI run time and budget" under `doc/` gives the run time of
-`.ci/run` on two and on eight cores and the share of it that each bench takes.
+`.ci/run` on two and on eight cores, the share of it that each bench takes and the budget for the
+benches still to come. `make scatter` runs the current bench's transient on to 250 us at each of
+its points, outside CI, so that you can see how far a figure moves from one window of whole periods
+to the next.
 
 `make cells` types out the schematics in `cells/` again, the primitives from the catalogue and
 the block from `cells/bandgap_vco.sizes.json`. `make sizes` first copies a fresh sizing into that
@@ -383,11 +386,11 @@ trigger with long channels restores the last stage, and two inverters drive CLK.
 
 The drift, supply and current benches start each transient from the block's operating point, and
 a switch pulls the first ring node to ground through 10 kOhm for 100 ns, so that the ring runs at
-once. Each
-figure is taken over five whole periods from the first falling edge after 20 us, and each
-transient ends at 64 us, which holds the six falling edges from 20 us down to 136 kHz, against 147 kHz
-at the slowest point, ss and 80 C. The frequency is timed on
-the slow falling edge of the first ring node, and the clock must give as many edges.
+once. Each figure is taken over five whole periods from the first falling edge after 10 us, and
+each transient ends at 54 us, which holds the six falling edges from 10 us down to 136 kHz, against
+146 kHz at the slowest crossing and 147 kHz at the slowest sign-off point, ss and 80 C. The
+frequency is timed on the slow falling edge of the first ring node, and the clock must give as
+many edges.
 `latwick.characterisation.block` reads each bench's waveforms and prints its figures. When the ring
 does not run, the drift bench still prints `vref_drift_pct` and leaves `freq_drift_pct` out, so
 that its row fails. The drift bench also leaves the frequency out where VREF over the measured
@@ -421,8 +424,8 @@ the supply plus 0.3 V anywhere in the waveform. A transient of the extracted blo
 can run its ring nodes at tens of volts with no ngspice error, so such a run gives no figure.
 
 The start-up bench holds the final VREF within 1 % of the DC operating point and the final
-frequency within 2 % of five whole periods of its fast run from 40 us on. The final values are
-taken over the last five periods after the ramp. The fast run ends at 90 us and the slow run 50 us
+frequency within 2 % of five whole periods of its fast run from 30 us on. The final values are
+taken over the last five periods after the ramp. The fast run ends at 75 us and the slow run 50 us
 after its ramp. The settle time is counted from the end of the ramp to the start of the last period
 after which every period stays within both bands, and it is 0 when the block has settled before the
 ramp ends.
@@ -519,8 +522,8 @@ met2 at the lower edge, so that CLK and VREF leave at opposite edges. The layout
 it.
 
 `signoff/bandgap_vco.toml` gives all three cells their layouts with `parasitics = "rc"`, so every
-row of the block is judged on the extracted top cell. The extracted block holds about 9000 wire
-resistors, and the configuration has ngspice solve it with KLU, which runs its transients in well
+row of the block is judged on the extracted top cell. The extracted block holds about 4100 wire
+resistors with the p-tap rings cut every 10 um, and the configuration has ngspice solve it with KLU, which runs its transients in well
 under half the time of the default solver. The guide "Whole block layout results" under `doc/`
 gives the block's area and its rows before and after extraction.
 
