@@ -563,13 +563,11 @@ A second review of the plan found one case that the first missed.
        VCO periods in the 500 us of a rail case and bits 7 to 15 never
        toggle. The full carry from 65535 to 0 charges about 320 fF at once
        beside the window edge, and no measured period contains it.
-     - Not built yet
-     - Comes with the shared-rail bench.
-
-The rail bench is to preload the counter a few counts below 65535 and set
-the compare value, so that the full carry and both edges of the listening
-window fall in measured periods. The reasons of the pending rows
-``bandgap_vco:spec:rail_vref_error``, ``rail_freq_error`` and
-``rail_freq_shift`` state this rule, since the rail bench judges all three
-over the same periods. The case stays on the pending list until the rail
-bench exists.
+     - Covered
+     - The shared-rail bench loads the counter with 65533 and opens the
+       window at 65534 for three counts, so that the full carry and both
+       window edges fall in its eight measured counting periods at every
+       corner and temperature. Its post script prints the period of each
+       and fails a run in which any of them falls outside, and
+       ``tests/test_rail.py`` holds a window that closes in the last
+       counting period and one that closes after it.

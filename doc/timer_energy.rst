@@ -25,6 +25,13 @@ The flow takes the Liberty and the cell models from the kit under
 sky130A kit, ``make timer-energy`` stops at once with a message that names the
 variable.
 
+The timer's gated clock also leaves it as the port ``gated_clock``, so that the
+shared-rail bench can load the clock network that it drives. The power script
+holds the pins of the nets ``clk`` and ``gated_clock`` still to read the clock's
+own share, and stops when either net is missing. Before it named the gated net
+so, the port's new name left the script holding only ``clk`` still, which read
+a clock share of 3.7 % in place of 75.5 % with no warning that stopped the run.
+
 Results
 -------
 

@@ -11,13 +11,18 @@ module wakeup_timer (
     input  wire [15:0] window_open,
     input  wire [15:0] window_length,
     output reg  [15:0] count,
-    output reg         window
+    output reg         window,
+    output wire        gated_clock
 );
 
     // Sample the gate's enable while the clock is low, so that the gated clock never glitches.
     // Only this flop sees the free clock, and it toggles only when enable or load changes.
     reg gate_enable;
     wire gated_clk = clk & gate_enable;
+
+    // The gated clock leaves the timer too, so that the shared-rail bench can load the clock
+    // network that it drives.
+    assign gated_clock = gated_clk;
 
     always @(negedge clk or negedge reset_n) begin
         if (!reset_n)

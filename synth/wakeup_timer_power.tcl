@@ -28,8 +28,12 @@ report_power -digits 6
 # Holding every pin off the two clock nets still overrides the run's activity, which leaves the power that the clock
 # draws by itself. That is the clock nets, the clock gate and the flops' internal power at their clock pins.
 set clock_pins {}
-foreach pin [get_pins -of_objects [get_nets {clk gated_clk}]] {
-    lappend clock_pins [get_full_name $pin]
+foreach name {clk gated_clock} {
+    set net [get_nets -quiet $name]
+    if {$net eq ""} { error "clock net $name not found in $netlist" }
+    foreach pin [get_pins -of_objects $net] {
+        lappend clock_pins [get_full_name $pin]
+    }
 }
 set data_pins {}
 foreach pin [get_pins */*] {

@@ -114,3 +114,43 @@ def test_spec_folder_without_drift_runs_fails(tmp_path, capsys):
     print("checking an empty spec folder")
     assert block_check.main([str(tmp_path)]) == 2
     assert "BLOCK CHECK ERROR" in capsys.readouterr().out
+
+
+def rail_case(tmp_path, old=None, new=None):
+    """Check the rail case, with one line of its post log replaced if asked, and return the results."""
+    folder = case_folder(tmp_path, "rail", "tt")
+    if old is not None:
+        post = folder / "post.log"
+        assert old in post.read_text()
+        post.write_text(post.read_text().replace(old, new))
+    results, report = collect()
+    block_check.check_rail(folder, report)
+    for passed, text in results:
+        print(f"  {'pass' if passed else 'FAIL'} {text}")
+    return results
+
+
+def test_rail_figures_agree_with_the_measures(tmp_path):
+    print("rail case from the tt run of the bench")
+    results = rail_case(tmp_path)
+    assert len(results) == 3 and all(passed for passed, _ in results)
+
+
+@pytest.mark.parametrize("old, new, failed", [
+    ("check_period_us = 5.00978", "check_period_us = 5.02", 0),
+    ("check_vref_v = 1.00125", "check_vref_v = 1.0015", 1),
+    ("carry_dip_mv_27 = 11.5316", "carry_dip_mv_27 = 16.6", 2),
+    ("carry_dip_mv_27 = 11.5316", "carry_dip_mv_27 = 4.1", 2),
+])
+def test_rail_figure_off_its_measure_is_caught(old, new, failed, tmp_path):
+    print(f"rail case with {old} replaced by {new}")
+    results = rail_case(tmp_path, old, new)
+    assert [index for index, (passed, _) in enumerate(results) if not passed] == [failed]
+
+
+def test_rail_run_without_its_measures_fails(tmp_path):
+    print("rail case whose run log lost its meas lines")
+    folder = case_folder(tmp_path, "rail", "tt")
+    (folder / "run.log").write_text("ngspice run\n")
+    with pytest.raises(block_check.CheckError, match="no measure check_start"):
+        block_check.check_rail(folder, lambda passed, text: None)

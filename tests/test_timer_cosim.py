@@ -25,7 +25,7 @@ WINDOW_LENGTH = 4
 
 INPUT_PORTS = [("clk", 1), ("reset_n", 1), ("enable", 1), ("load", 1),
                ("load_value", 16), ("window_open", 16), ("window_length", 16)]
-OUTPUT_PORTS = [("window", 1), ("count", 16)]
+OUTPUT_PORTS = [("gated_clock", 1), ("window", 1), ("count", 16)]
 COUNT_BITS = [f"v(count{bit})" for bit in range(15, -1, -1)]
 
 
@@ -80,6 +80,7 @@ def sample(columns):
             "fall_load": level(columns, "v(load)", fall),
             "count": count,
             "window": level(columns, "v(window)", settled),
+            "gated": level(columns, "v(gated_clock)", rise + 0.25 * PERIOD),
         })
     return cycles
 
@@ -103,6 +104,15 @@ def reference(cycles):
         # falling edge samples the gate
         gate = (cycle["fall_enable"] | cycle["fall_load"]) if cycle["fall_reset_n"] else 0
     return expected
+
+
+def gates(cycles):
+    """Return whether the gate lets each rising edge through, by the rules of rtl/wakeup_timer.v."""
+    gate, found = 0, []
+    for cycle in cycles:
+        found.append(gate)
+        gate = (cycle["fall_enable"] | cycle["fall_load"]) if cycle["fall_reset_n"] else 0
+    return found
 
 
 def compare(cycles, expected):
@@ -172,6 +182,15 @@ def test_count_and_window_follow_the_reference(cycles):
     assert (0, 1) in zip(windows, windows[1:]) and (1, 0) in zip(windows, windows[1:])
     held = [index for index in range(1, len(counts)) if counts[index] == counts[index - 1]]
     assert any(index > counts.index(LOAD_VALUE) for index in held)
+
+
+def test_gated_clock_follows_the_gate(cycles):
+    print("the gated clock a quarter period after each rising edge against the gate", flush=True)
+    expected = gates(cycles)
+    for index, (cycle, gate) in enumerate(zip(cycles, expected)):
+        print(f"edge {index:2d} gated clock {cycle['gated']} gate {gate}", flush=True)
+    assert [cycle["gated"] for cycle in cycles] == expected
+    assert 0 in expected[2:] and 1 in expected
 
 
 def test_wrong_expected_value_fails(cycles):

@@ -5,6 +5,7 @@ import re
 import sys
 from pathlib import Path
 
+from latwick.characterisation import rail
 from latwick.characterisation.block import DRIFT_TEMPERATURES, REFERENCE_TEMPERATURE
 from latwick.waveforms import WaveformError, read_wrdata
 from latwick.simulation import SimulationError, model_header, read_printed, run_deck, single
@@ -15,6 +16,12 @@ FREQUENCY_TOLERANCE = 0.005
 DRIFT_TOLERANCE = 0.3
 CURRENT_TOLERANCE = 0.03
 VREF_TOLERANCE = 1e-4
+
+# The rail bench's counting period and its VREF against ngspice's meas of the same waveform,
+# and its dip at the full carry within a factor of the hand estimate
+PERIOD_TOLERANCE = 0.002
+RAIL_VREF_TOLERANCE = 1e-4
+DIP_FACTOR = 2.0
 
 # The solver of the block's runs
 DC_OPTIONS = "klu"
@@ -130,6 +137,30 @@ def check_current(folder, report):
            f"{folder.name} idd_ua: {figure:.4f} uA against {by_meas:.4f} uA by meas")
 
 
+def check_rail(folder, report):
+    """Hold one counting period of the rail bench against meas, and its carry dip against a hand estimate."""
+    measured = read_measures(folder / "run.log", ["check_start", "check_stop", "check_vref"])
+    name = rail.CHECKED
+    figures = read_figures(folder / "post.log", ["check_period_us", "check_vref_v", f"carry_dip_mv_{name}",
+                                                 f"load_edge_ns_{name}"])
+    period = 1e6 * (measured["check_stop"] - measured["check_start"])
+    report(abs(figures["check_period_us"] / period - 1) <= PERIOD_TOLERANCE,
+           f"{folder.name} rail counting period {rail.CHECKED_PERIOD} at {rail.TEMPERATURES[name]:g} C: "
+           f"{figures['check_period_us']:.4f} us against {period:.4f} us by meas")
+    report(abs(figures["check_vref_v"] / measured["check_vref"] - 1) <= RAIL_VREF_TOLERANCE,
+           f"{folder.name} rail VREF over that period: {figures['check_vref_v']:.6f} V against "
+           f"{measured['check_vref']:.6f} V by meas")
+
+    # Sixteen bit loads charge from the rail at the full carry, over about 1.25 times the 10 to 90 % edge
+    charge = rail.BITS * rail.BIT_LOAD * 1.8
+    by_hand = 1e3 * rail.RAIL_OHMS * charge / (1.25 * 1e-9 * figures[f"load_edge_ns_{name}"])
+    dip = figures[f"carry_dip_mv_{name}"]
+    report(by_hand / DIP_FACTOR <= dip <= by_hand * DIP_FACTOR,
+           f"{folder.name} rail dip at the full carry: {dip:.3f} mV against {by_hand:.3f} mV by hand from "
+           f"{1e15 * charge:.0f} fC over a {figures[f'load_edge_ns_{name}']:.3f} ns edge through "
+           f"{rail.RAIL_OHMS:g} Ohm")
+
+
 def run_checks(spec, report):
     """Run every second measure on a sign-off run's spec folder."""
     spec = Path(spec)
@@ -147,6 +178,11 @@ def run_checks(spec, report):
         raise CheckError(f"no current runs at 1.8 V under {spec}")
     for folder in current:
         check_current(folder, report)
+    railed = sorted(path for path in (spec / "rail").glob("*") if path.is_dir())
+    if not railed:
+        raise CheckError(f"no rail runs under {spec}")
+    for folder in railed:
+        check_rail(folder, report)
 
 
 def main(argv=None):

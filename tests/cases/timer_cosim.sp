@@ -30,13 +30,13 @@ atimer [clk_d reset_d enable_d load_d
 + one_d one_d one_d one_d one_d one_d one_d one_d one_d one_d one_d one_d one_d zero_d one_d zero_d
 + one_d one_d one_d one_d one_d one_d one_d one_d one_d one_d one_d one_d one_d one_d one_d zero_d
 + zero_d zero_d zero_d zero_d zero_d zero_d zero_d zero_d zero_d zero_d zero_d zero_d zero_d one_d zero_d zero_d]
-+ [window_d count15_d count14_d count13_d count12_d count11_d count10_d count9_d count8_d
++ [gated_d window_d count15_d count14_d count13_d count12_d count11_d count10_d count9_d count8_d
 + count7_d count6_d count5_d count4_d count3_d count2_d count1_d count0_d] timer
 
 * outputs back to voltages
-aoutputs [window_d count15_d count14_d count13_d count12_d count11_d count10_d count9_d count8_d
+aoutputs [gated_d window_d count15_d count14_d count13_d count12_d count11_d count10_d count9_d count8_d
 + count7_d count6_d count5_d count4_d count3_d count2_d count1_d count0_d]
-+ [window count15 count14 count13 count12 count11 count10 count9 count8
++ [gated_clock window count15 count14 count13 count12 count11 count10 count9 count8
 + count7 count6 count5 count4 count3 count2 count1 count0] output_bridge
 .model output_bridge dac_bridge out_low=0 out_high=1.8 out_undef=0.9 t_rise=1n t_fall=1n
 
@@ -45,7 +45,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran 1n 1640n
-wrdata timer_cosim.out v(clk) v(reset_n) v(enable) v(load) v(window)
+wrdata timer_cosim.out v(clk) v(reset_n) v(enable) v(load) v(gated_clock) v(window)
 + v(count15) v(count14) v(count13) v(count12) v(count11) v(count10) v(count9) v(count8)
 + v(count7) v(count6) v(count5) v(count4) v(count3) v(count2) v(count1) v(count0)
 .endc

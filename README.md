@@ -3,15 +3,17 @@
 latwick is a Python library of SKY130 layout primitives, drawn with klayout.db, and the
 timing block of an always-on wake-up receiver built from them. The block, `bandgap_vco`, is a
 bandgap reference whose output VREF drives a current-starved ring VCO. Its plan is the project's
-architecture document, and its specification is the pair of locked limits files in `signoff/`.
+architecture document, and its specification is the pair of locked limits files in `signoff/`,
+with two more for the receiver front end and the trimmed VREF option of the later phase.
 
 This release holds two parts. The six primitives, the 1:8 PNP array, the res_xhigh_po resistor
 array, the interdigitated mirror, the common-centroid NMOS pair and the p-tap and n-well guard
 rings, are each drawn at two sizes and signed off in DRC and extraction, and in LVS where the cell
 holds a device. The block is sized, its schematic is typed out, and the bandgap, the ring VCO and
 the whole block are laid out and pass DRC, LVS and extraction with wire resistance. Sign-off judges
-every row of the block that has a bench on the extracted block. The shared-rail bench, the
-behavioural model and the hand-over views are not built yet, so the block is not signed off.
+every row of the block that has a bench on the extracted block, the block beside the counting
+wake-up timer on a shared rail among them. The behavioural model and the hand-over views are not
+built yet, nor is the later phase, so the block is not signed off.
 `signoff/pending` lists every part that is still open.
 
 ## What you need
@@ -375,7 +377,7 @@ trigger with long channels restores the last stage, and two inverters drive CLK.
 |---|---|---|
 | `benches/drift.sp` | `vref_drift_pct`, `freq_drift_pct`, `startup_leak_na` | an operating point solved afresh every 5 C from -25 to 80 C and at 27 C, then one transient at each of -25, 0, 27, 55 and 80 C from an operating point solved afresh, every operating point started from nodesets at the nominal solution |
 | `benches/mismatch.sp` | `vref_v` | the operating point of one mismatch sample, started from nodesets at the bandgap's nominal solution, with gmin stepping as the fallback |
-| `benches/psrr.sp` | `psrr_10k_db`, `psrr_1m_db`, and for each the signal, residue and floor in uV | three transients with the ring running and 10 mV tones at 10 kHz and 1 MHz on VDD, each tone in and out of phase |
+| `benches/psrr.sp` | `psrr_10k_db`, `psrr_1m_db`, and for each the signal, residue and floor in uV | three transients with the ring running, 10 mV at 10 kHz and 30 mV at 1 MHz on VDD, each tone in and out of phase |
 | `benches/psrr_ac.sp` | `psrr_10k_db`, `psrr_1m_db` | a unit AC source on VDD, about the operating point where the ring stands still, for the project's own rows `vref_psrr_ac_10k` and `vref_psrr_ac_1m` |
 | `benches/supply.sp` | `freq_shift_pct` | transients at 1.71, 1.8 and 1.89 V in one run |
 | `benches/current.sp` | `idd_ua` | the VDD current over whole VCO periods |
@@ -383,6 +385,20 @@ trigger with long channels restores the last stage, and two inverters drive CLK.
 | `python3 -m latwick.characterisation.resistor_tc` | `probe_ratio_cold`, `probe_ratio_hot`, `vref_drift_pct`, `freq_drift_pct` | the drift bench with the res_xhigh_po coefficients restored |
 | `benches/headroom.sp` | tail, pair and mirror voltages | the operating point at 1.71 V, judged by no row |
 | `benches/jitter.sp` | `period_jitter_ppm`, `period_us`, `period_sigma_ns` | one transient at tt with a trnoise source beside each noisy device, 100 whole periods of CLK from 30 us |
+| `benches/rail.sp` | `vref_error_pct`, `freq_error_pct`, `freq_shift_pct`, `idd_ua`, and at each temperature the idle and counting figures, the rail's dip and the periods of the load, the full carry and both window edges | one transient at each of -25, 27 and 80 C on a 10 Ohm rail that the block shares with the wake-up timer under d_cosim and its transistor-level loads, the timer held in reset and then loaded and counting |
+
+The shared-rail bench is typed out by `benches/write_rail_bench.py`. The ideal supply feeds one
+10 Ohm resistor, and the block's VDD, through a 0 V source that reads its own current, and the
+logic rail both hang from its far end. The timer runs under d_cosim, clocked by CLK through an
+`adc_bridge`, and each of its outputs drives a kit inverter on the logic rail through a
+`dac_bridge`: 340 fF on the gated clock and 12.5 fF on the window and on each count bit, the loads
+that the guide "Wake-up timer switching energy" sizes. The timer is held in reset, with its clock
+gated, for five whole periods from 10 us, then released at 52 us with `load` high until 65 us and
+`enable` high after that. It loads 65533 and opens its window at 65534 for three counts, so the
+window opens, the count wraps from 65535 to 0 and the window closes within the eight whole periods
+from the release that the counting figures take, and `latwick.characterisation.rail` fails a run
+in which any of them falls outside, or in which the count does not step by one from its load. The
+guide "Shared-rail bench" under `doc/` gives the idle and counting figures side by side.
 
 The drift, supply and current benches start each transient from the block's operating point, and
 a switch pulls the first ring node to ground through 10 kOhm for 100 ns, so that the ring runs at
@@ -442,7 +458,11 @@ frequencies and `freq_drift_pct` against ngspice's own `meas` of the clock, `vre
 against separate operating points at 27 C and the worst temperature, each solved after a reset,
 and `idd_ua` against ngspice's average of the supply current. It also holds `startup_leak_na` of
 every drift run under 1 nA, the architecture's bound on the start-up leakage into the gate line.
-It ends in PASS or FAIL, or ERROR with exit status 2.
+For each rail run it holds the second counting period at 27 C and its VREF average against
+ngspice's `meas` of the same waveform, within 0.2 % and 1e-4, and the rail's dip at the full
+carry within a factor of 2 of a hand estimate: sixteen bit loads of 12.5 fF charged to 1.8 V
+through 10 Ohm over 1.25 times the 10 to 90 % edge of one load. It ends in PASS or FAIL, or ERROR
+with exit status 2.
 
 The results on the schematic, with the run that made them, are in the guide "Block results on the
 schematic" under `doc/`, and the rows before and after extraction are in the guide "Whole block
@@ -545,6 +565,7 @@ gate's own changes state while the receiver sleeps.
 | `window_length` | input | 16 | the number of counts for which it stays open, 0 for never |
 | `count` | output | 16 | the count, 65535 wraps to 0 |
 | `window` | output | 1 | high while the count lies within `window_length` counts from `window_open`, across the wrap too |
+| `gated_clock` | output | 1 | the clock that the gate lets through, which drives every counting flop, brought out so that the shared-rail bench can load it |
 
 | Event | Timing |
 |---|---|
@@ -568,7 +589,8 @@ that leaves no library fails, since the script exits 0 even when Verilator stops
 `tests/test_timer_cosim.py` runs the deck `tests/cases/timer_cosim.sp`, which clocks the library
 at 100 ns from a pulse source, loads 65530 and opens a window of 4 counts at 65534, and checks
 the count and the window after each rising edge against a reference in the test, across the wrap
-and both window edges.
+and both window edges, and the gated clock a quarter period after each rising edge against the
+gate.
 
 | Bridge | Setting | Why |
 |---|---|---|
