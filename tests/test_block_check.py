@@ -137,10 +137,10 @@ def test_rail_figures_agree_with_the_measures(tmp_path):
 
 
 @pytest.mark.parametrize("old, new, failed", [
-    ("check_period_us = 5.00978", "check_period_us = 5.02", 0),
+    ("check_period_us = 5.00774", "check_period_us = 5.0179", 0),
     ("check_vref_v = 1.00125", "check_vref_v = 1.0015", 1),
-    ("carry_dip_mv_27 = 11.5316", "carry_dip_mv_27 = 16.6", 2),
-    ("carry_dip_mv_27 = 11.5316", "carry_dip_mv_27 = 4.1", 2),
+    ("carry_dip_mv_27 = 11.3798", "carry_dip_mv_27 = 16.37", 2),
+    ("carry_dip_mv_27 = 11.3798", "carry_dip_mv_27 = 4.08", 2),
 ])
 def test_rail_figure_off_its_measure_is_caught(old, new, failed, tmp_path):
     print(f"rail case with {old} replaced by {new}")

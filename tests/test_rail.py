@@ -34,7 +34,7 @@ def test_figures_follow_a_hand_sum(tmp_path):
 
     # the timer's events and the sixteen bits' dip at the full carry
     assert (found["load_period_27"], found["window_open_period_27"], found["carry_period_27"],
-            found["window_close_period_27"]) == (2, 3, 5, 6)
+            found["window_close_period_27"]) == (1, 2, 4, 5)
     assert found["carry_dip_mv_27"] == pytest.approx(16.0 + 1e3 * rail.RAIL_OHMS * 4.5e-6, rel=1e-6)
     assert found["dip_period_27"] == found["carry_period_27"]
     assert found["load_edge_ns_27"] == pytest.approx(0.8 * 1e9 * cases.EDGE, rel=1e-3)
@@ -43,19 +43,19 @@ def test_figures_follow_a_hand_sum(tmp_path):
 @pytest.mark.parametrize("where", ["m25", "80"])
 @pytest.mark.parametrize("late", [False, True])
 def test_worst_period_is_found_in_either_order(where, late, tmp_path):
-    print(f"case VREF 0.5 % high over one counting period, {'late' if late else 'early'}, at {where}")
-    moment = rail.RELEASE + (30e-6 if late else 7e-6)
-    vref = (lambda time: 1.005 if moment <= time < moment + 5e-6 else 1.0)
-    other = (lambda time: 1.002 if moment <= time < moment + 5e-6 else 1.0)
+    print(f"case VREF 0.5 % high over two counting periods, {'late' if late else 'early'}, at {where}")
+    moment = rail.RELEASE + (28e-6 if late else 3e-6)
+    vref = (lambda time: 1.005 if moment <= time < moment + 10e-6 else 1.0)
+    other = (lambda time: 1.002 if moment <= time < moment + 10e-6 else 1.0)
     names = [name for name in rail.TEMPERATURES if name not in (where, "27")]
     per_temperature = {where: {"vref_counting": vref}, names[0]: {"vref_counting": other}}
     found = figures(cases.write_runs(tmp_path, per_temperature))
     assert found["vref_error_temp"] == rail.TEMPERATURES[where]
-    assert 0.3 < found["vref_error_pct"] <= 0.5
+    assert found["vref_error_pct"] == pytest.approx(0.5, rel=1e-6)
     assert (found["vref_error_period"] >= 5) is late
 
 
-@pytest.mark.parametrize("length, inside", [(5, True), (6, False)])
+@pytest.mark.parametrize("length, inside", [(6, True), (7, False)])
 def test_window_must_close_inside_the_counting_periods(length, inside, tmp_path):
     print(f"case a window {length} counts long, closing {'in' if inside else 'after'} the last counting period")
     directory = cases.write_runs(tmp_path, window_length=length)
@@ -67,7 +67,7 @@ def test_window_must_close_inside_the_counting_periods(length, inside, tmp_path)
 
 
 def test_idle_periods_must_end_before_the_release(tmp_path):
-    print("case an idle ring at 110 kHz, whose five periods from 10 us end after the release")
+    print("case an idle ring at 110 kHz, whose three periods from 10 us end after the release")
     with pytest.raises(WaveformError, match="after the release"):
         rail.rail_figures(cases.write_runs(tmp_path, idle=110e3), SUPPLY)
 

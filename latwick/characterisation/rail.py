@@ -5,7 +5,6 @@ import sys
 from pathlib import Path
 
 from latwick.characterisation.block import (
-    PERIODS,
     RING_NODES,
     SETTLE,
     print_figures,
@@ -20,13 +19,15 @@ from latwick.waveforms import WaveformError, crossings, period_average, whole_pe
 RAIL_OHMS = 10.0
 
 # The timer is held in reset with its clock gated until RELEASE, loaded until LOAD_END and then
-# counts. The idle figures come from PERIODS whole periods from SETTLE, and the counting figures
-# from COUNT_PERIODS whole periods from the first falling ring edge after RELEASE, which hold the
-# full carry and both window edges at every corner. The load must span a falling and then a
-# rising clock edge after the release at the slowest corner, 1.5 periods of 7.4 us.
-RELEASE = 52e-6
-LOAD_END = 65e-6
-STOP = 120e-6
+# counts. The idle figures come from IDLE_PERIODS whole periods from SETTLE, which end before the
+# release down to 143 kHz. The counting figures come from COUNT_PERIODS whole periods from the
+# first falling ring edge after RELEASE, which hold the full carry and both window edges at every
+# corner, and which STOP holds down to 136 kHz. The load must span a falling and then a rising
+# clock edge after the release at the slowest corner, 1.5 periods of 7.4 us.
+IDLE_PERIODS = 3
+RELEASE = 38e-6
+LOAD_END = 51e-6
+STOP = 105e-6
 COUNT_PERIODS = 8
 LOAD_VALUE = 65533
 WINDOW_OPEN = 65534
@@ -156,7 +157,7 @@ def temperature_figures(path, supply):
     times, waves = read_transient(path, COLUMNS, supply)
 
     # idle periods after settling
-    idle = ring_edges(times, waves["ring1"], waves["clk"], supply, SETTLE, PERIODS)
+    idle = ring_edges(times, waves["ring1"], waves["clk"], supply, SETTLE, IDLE_PERIODS)
     release = release_time(times, waves["reset_n"], supply)
     if idle[-1] > release:
         raise WaveformError(f"the idle periods end at {1e6 * idle[-1]:.2f} us, after the release at "
@@ -169,6 +170,7 @@ def temperature_figures(path, supply):
         "idle_vref_v": period_average(times, waves["vref"], idle[0], idle[-1]),
         "count_freq_khz": whole_period_frequency(edges) / 1e3,
         "idd_ua": 1e6 * period_average(times, waves["iblock"], edges[0], edges[-1]),
+        "idle_idd_ua": 1e6 * period_average(times, waves["iblock"], idle[0], idle[-1]),
     }
     if figures["idd_ua"] <= 0:
         raise WaveformError(f"the block's current reads {figures['idd_ua']:.4g} uA while counting")
@@ -196,7 +198,9 @@ def rail_figures(directory, supply):
     runs = {name: temperature_figures(directory / f"rail_{name}", supply) for name in TEMPERATURES}
     reference = runs[REFERENCE][0]
     figures = {}
-    for name, (found, _, _, _, _) in runs.items():
+    for name, (found, vrefs, edges, times, waves) in runs.items():
+        found["count_vref_v"] = period_average(times, waves["vref"], edges[0], edges[-1])
+        found["vref_error_pct"] = 100 * max(abs(vref / reference["idle_vref_v"] - 1) for vref in vrefs)
         figures.update({f"{key}_{name}": value for key, value in found.items()})
 
     # worst counting period against the idle reference

@@ -393,7 +393,7 @@ logic rail both hang from its far end. The timer runs under d_cosim, clocked by 
 `adc_bridge`, and each of its outputs drives a kit inverter on the logic rail through a
 `dac_bridge`: 340 fF on the gated clock and 12.5 fF on the window and on each count bit, the loads
 that the guide "Wake-up timer switching energy" sizes. The timer is held in reset, with its clock
-gated, for five whole periods from 10 us, then released at 52 us with `load` high until 65 us and
+gated, for three whole periods from 10 us, then released at 38 us with `load` high until 51 us and
 `enable` high after that. It loads 65533 and opens its window at 65534 for three counts, so the
 window opens, the count wraps from 65535 to 0 and the window closes within the eight whole periods
 from the release that the counting figures take, and `latwick.characterisation.rail` fails a run
