@@ -8,7 +8,7 @@ SOURCES := $(wildcard latwick/*.py latwick/*/*.py latwick/*/*/*.py)
 SIZES := cells/bandgap_vco.sizes.json
 
 .PHONY: all kit build cells sizes layout-check signoff test parts clean block-checks block-check noise-check crossings timer-energy \
-	jitter-check ring-check rejection-check scatter
+	jitter-check ring-check rejection-check scatter model-fit
 
 all: signoff
 
@@ -22,7 +22,8 @@ build/installed: pyproject.toml
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check ".[test]"
 	mkdir -p build && touch $@
 
-build: kit build/installed $(GDS) $(BLOCK_GDS) build/design/sizes.json build/cosim/wakeup_timer.so
+build: kit build/installed $(GDS) $(BLOCK_GDS) build/design/sizes.json build/cosim/wakeup_timer.so \
+	build/model/bandgap_vco.osdi
 
 # The layouts need no install step, so that a planted fault's copy never reinstalls the package
 build/gds/%.gds: $(SOURCES)
@@ -31,6 +32,18 @@ build/gds/%.gds: $(SOURCES)
 # build the wake-up timer's library for ngspice's d_cosim with the script that ngspice ships
 build/cosim/wakeup_timer.so: rtl/wakeup_timer.v latwick/timer/cosim.py
 	$(PYTHON) -m latwick.timer.cosim --force
+
+# compile the behavioural model with OpenVAF, which exits non-zero on any error
+build/model/bandgap_vco.osdi: model/bandgap_vco.va model/bandgap_vco_coefficients.vams
+	mkdir -p build/model
+	openvaf model/bandgap_vco.va -o $@
+
+# fit the model's coefficients to the extracted block at its fit points, outside CI, and
+# name the run in RUN, for example RUN='signoff sim of the model bench on the work tree of "title"'
+model-fit: build
+	test -n "$(RUN)" || { echo "make model-fit: name the run in RUN"; exit 2; }
+	signoff sim signoff/bandgap_vco.toml model --out build/signoff/model_fit
+	$(PYTHON) -m latwick.characterisation.model_fit --from-run build/signoff/model_fit --run '$(RUN)'
 
 # draw the block's laid-out cells from the committed sizes
 build/gds/bandgap.gds: $(SOURCES) $(SIZES)

@@ -175,11 +175,26 @@ def single(figures, name):
     return values[0]
 
 
+def spice_init(environment=os.environ):
+    """Return ngspice's start-up lines: signoff's own where signoff runs the command, and one thread always.
+
+    signoff names its start-up file's folder in SPICE_USERINIT_DIR. Its ngbehavior=hsa makes the
+    kit's corner files read as in signoff's own decks, and without it the extracted ring ran 1.7 %
+    faster at ss.
+    """
+    folder = environment.get("SPICE_USERINIT_DIR")
+    path = Path(folder) / ".spiceinit" if folder else None
+    lines = path.read_text().splitlines() if path is not None and path.is_file() else []
+    if "set num_threads=1" not in lines:
+        lines.insert(0, "set num_threads=1")
+    return "\n".join(lines) + "\n"
+
+
 def run_deck(text, directory, name):
     """Write one deck into its own folder, run ngspice on one thread and return its printed figures."""
     directory = Path(directory)
     directory.mkdir(parents=True, exist_ok=True)
-    (directory / ".spiceinit").write_text("set num_threads=1\n")
+    (directory / ".spiceinit").write_text(spice_init())
     deck = directory / f"{name}.sp"
     deck.write_text(text)
     log = directory / f"{name}.out"

@@ -5,7 +5,7 @@ import re
 import sys
 from pathlib import Path
 
-from latwick.characterisation import rail
+from latwick.characterisation import model_bench, rail
 from latwick.characterisation.block import DRIFT_TEMPERATURES, REFERENCE_TEMPERATURE
 from latwick.waveforms import WaveformError, read_wrdata
 from latwick.simulation import SimulationError, model_header, read_printed, run_deck, single
@@ -22,6 +22,10 @@ VREF_TOLERANCE = 1e-4
 PERIOD_TOLERANCE = 0.002
 RAIL_VREF_TOLERANCE = 1e-4
 DIP_FACTOR = 2.0
+
+# The model bench's frequency and VREF at one point against a plain deck of the model timed by meas
+MODEL_TOLERANCE = 0.001
+MODEL_POINT = 1
 
 # The solver of the block's runs
 DC_OPTIONS = "klu"
@@ -161,6 +165,52 @@ def check_rail(folder, report):
            f"{rail.RAIL_OHMS:g} Ohm")
 
 
+def model_meas(corner, celsius, supply, directory, model=model_bench.MODEL):
+    """Return the model's period over the bench's count of CLK periods and its VREF, by ngspice's meas."""
+    start = model_bench.MODEL_SETTLE
+    lines = ["* model check", ".control", f"pre_osdi {Path(model).resolve()}", ".endc",
+             "N1 vdd 0 vref clk bandgap_vco_model",
+             f".model bandgap_vco_model bandgap_vco corner={model_bench.CORNERS[corner]} "
+             f"edge_time={model_bench.EDGE_TIME:g}",
+             f"Vsupply vdd 0 DC {supply:g}", "Cclock clk 0 50f", ".control", f"option temp = {celsius:g}",
+             f"tran {model_bench.MODEL_STEP:g} {model_bench.MODEL_STOP:g}",
+             f"meas tran start when v(clk)={supply / 2:g} rise=1 td={start:g}",
+             f"meas tran stop when v(clk)={supply / 2:g} rise={model_bench.PERIODS + 1} td={start:g}",
+             "meas tran level avg v(vref) from=$&start to=$&stop", ".endc", ".end"]
+    try:
+        run_deck("\n".join(lines) + "\n", directory, "model_check")
+    except SimulationError as error:
+        raise CheckError(f"the model check at {corner}: {error}") from None
+    log = (Path(directory) / "model_check.out").read_text(errors="replace")
+    found = {}
+    for name in ("start", "stop", "level"):
+        match = re.search(rf"^\s*{name}\s*=\s*(\S+)", log, re.M)
+        try:
+            found[name] = float(match.group(1)) if match else None
+        except ValueError:
+            raise CheckError(f"the model check at {corner} printed {name} as {match.group(1)!r}") from None
+        if found[name] is None:
+            raise CheckError(f"the model check at {corner} printed no {name}")
+    return (found["stop"] - found["start"]) / model_bench.PERIODS, found["level"]
+
+
+def check_model(folder, report, model=model_bench.MODEL):
+    """Hold the model bench's model figures at one point against a plain deck of the model timed by meas."""
+    corner = folder.name
+    if corner not in model_bench.CORNERS:
+        raise CheckError(f"model run {folder.name} names no known corner")
+    figures = read_figures(folder / "command.log", [f"model_freq_khz_{MODEL_POINT}", f"model_vref_v_{MODEL_POINT}"])
+    celsius, supply = model_bench.POINTS[MODEL_POINT]
+    period, level = model_meas(corner, celsius, supply, folder.parent.parent.parent / "check" / f"model_{corner}",
+                               model)
+    frequency = 1 / period / 1e3
+    report(abs(figures[f"model_freq_khz_{MODEL_POINT}"] / frequency - 1) <= MODEL_TOLERANCE,
+           f"{corner} model frequency at {celsius:g} C and {supply:g} V: {figures[f'model_freq_khz_{MODEL_POINT}']:.4f} "
+           f"kHz against {frequency:.4f} kHz by meas")
+    report(abs(figures[f"model_vref_v_{MODEL_POINT}"] / level - 1) <= MODEL_TOLERANCE,
+           f"{corner} model VREF there: {figures[f'model_vref_v_{MODEL_POINT}']:.6f} V against {level:.6f} V by meas")
+
+
 def run_checks(spec, report):
     """Run every second measure on a sign-off run's spec folder."""
     spec = Path(spec)
@@ -183,6 +233,11 @@ def run_checks(spec, report):
         raise CheckError(f"no rail runs under {spec}")
     for folder in railed:
         check_rail(folder, report)
+    modelled = sorted(path for path in (spec / "model").glob("*") if path.is_dir())
+    if not modelled:
+        raise CheckError(f"no model runs under {spec}")
+    for folder in modelled:
+        check_model(folder, report)
 
 
 def main(argv=None):

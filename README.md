@@ -12,8 +12,9 @@ rings, are each drawn at two sizes and signed off in DRC and extraction, and in 
 holds a device. The block is sized, its schematic is typed out, and the bandgap, the ring VCO and
 the whole block are laid out and pass DRC, LVS and extraction with wire resistance. Sign-off judges
 every row of the block that has a bench on the extracted block, the block beside the counting
-wake-up timer on a shared rail among them. The behavioural model and the hand-over views are not
-built yet, nor is the later phase, so the block is not signed off.
+wake-up timer on a shared rail among them, and a Verilog-A model is held to the extracted block. The
+xschem symbol, the LEF abstract and the datasheet are not built yet, nor is the later phase, so the
+block is not signed off.
 `signoff/pending` lists every part that is still open.
 
 ## What you need
@@ -602,6 +603,56 @@ gate-level netlist through a full wrap and both window edges in Icarus, and read
 OpenSTA at tt, 25 C and 1.8 V. The guide "Wake-up timer switching energy" under `doc/` gives the
 cell count, the area, the energy per count and at the full carry, the clock's share, the hand
 estimate and the loads that stand for the timer on the shared rail.
+
+## Behavioural model
+
+`model/bandgap_vco.va` is a Verilog-A model of the whole block for a system simulation. It gives
+VREF behind the block's output resistance, a full-swing square wave on CLK at the block's
+frequency and the block's current from VDD, each a function of temperature and supply fitted to
+the extracted block at one of the three corners. `make` compiles it with OpenVAF into
+`build/model/bandgap_vco.osdi`, and a compile error fails the build.
+
+| Port | Direction | Model |
+|---|---|---|
+| VDD | supply | draws the fitted current |
+| VSS | ground | the reference of every other port |
+| VREF | analog output | the fitted VREF behind the fitted output resistance |
+| CLK | digital output | VDD times a square wave at the fitted frequency, with ideal drive |
+
+| Parameter | Default | Meaning |
+|---|---|---|
+| `corner` | 0 | the fitted corner, 0 for tt, 1 for ss and 2 for ff |
+| `edge_time` | 5 ns | the 10 to 90 % time of each CLK edge |
+
+You load the compiled model in the deck's control section, or with the line `osdi FILE` in your
+`.spiceinit`, and place it as an `N` instance of a model card:
+
+```
+.control
+pre_osdi build/model/bandgap_vco.osdi
+.endc
+N1 vdd 0 vref clk timing_block
+.model timing_block bandgap_vco corner=0 edge_time=5n
+```
+
+The model integrates the frequency into a phase, so CLK follows a supply that moves. At the
+operating point the phase rests at 0 and CLK sits at half the supply. VREF, the frequency and the
+current are each offset + slope dT + curve dT^2 + supply dV about 27 C and 1.8 V, and
+`model/bandgap_vco_coefficients.vams` holds the values of each corner with VREF's output
+resistance. `python3 -m latwick.characterisation.model_fit` writes that include from
+`model/bandgap_vco_figures.csv`, the extracted block's figures at the five fit points, by least
+squares, and a test holds the committed include equal to a fresh fit. `make model-fit
+RUN='...'` runs the model bench outside CI, takes the block's figures from it into the figures file
+with RUN as the name of the run, and fits again.
+
+The bench `model`, a command bench, runs the extracted block and the model at the run's corner at
+five points that the fit uses, -25, 27 and 80 C at 1.8 V and 27 C at 1.71 and 1.89 V, and three
+that it does not, 0 and 55 C at 1.8 V and 80 C at 1.75 V. It prints `vref_error_pct` and
+`freq_error_pct`, the model's worst error against the block, and the worst of each group, and it
+reads VREF's output resistance from a 10 nA load at 27 C and 1.8 V. The block check holds the
+bench's model frequency and VREF at 27 C and 1.8 V against a plain deck of the model timed by
+ngspice's `meas`, within 0.1 %. The guide "Behavioural model" under `doc/` gives model and block
+side by side.
 
 ## Planted faults of the block
 
