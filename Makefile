@@ -8,7 +8,7 @@ SOURCES := $(wildcard latwick/*.py latwick/*/*.py latwick/*/*/*.py)
 SIZES := cells/bandgap_vco.sizes.json
 
 .PHONY: all kit build cells sizes layout-check signoff test parts clean block-checks block-check noise-check crossings timer-energy \
-	jitter-check ring-check rejection-check scatter model-fit
+	jitter-check ring-check rejection-check scatter model-fit datasheet-check datasheet
 
 all: signoff
 
@@ -23,7 +23,7 @@ build/installed: pyproject.toml
 	mkdir -p build && touch $@
 
 build: kit build/installed $(GDS) $(BLOCK_GDS) build/design/sizes.json build/cosim/wakeup_timer.so \
-	build/model/bandgap_vco.osdi
+	build/model/bandgap_vco.osdi build/lef/bandgap_vco.lef
 
 # The layouts need no install step, so that a planted fault's copy never reinstalls the package
 build/gds/%.gds: $(SOURCES)
@@ -44,6 +44,14 @@ model-fit: build
 	test -n "$(RUN)" || { echo "make model-fit: name the run in RUN"; exit 2; }
 	signoff sim signoff/bandgap_vco.toml model --out build/signoff/model_fit
 	$(PYTHON) -m latwick.characterisation.model_fit --from-run build/signoff/model_fit --run '$(RUN)'
+
+# write the block's abstract from its layout with Magic, which views/bandgap_vco.lef must equal
+build/lef/bandgap_vco.lef: build/gds/bandgap_vco.gds views/write_lef.tcl
+	mkdir -p build/lef
+	rm -f $@
+	LEF_GDS=build/gds/bandgap_vco.gds LEF_OUTPUT=$@ magic -dnull -noconsole \
+		-rcfile $$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc views/write_lef.tcl > build/lef/magic.log 2>&1
+	test -s $@ || { echo "make: Magic wrote no $@, see build/lef/magic.log"; exit 2; }
 
 # draw the block's laid-out cells from the committed sizes
 build/gds/bandgap.gds: $(SOURCES) $(SIZES)
@@ -91,7 +99,22 @@ test: build
 	$(MAKE) -j2 --output-sync=target block-checks
 
 # hold the block's figures against second measures and hand estimates, two at a time
-block-checks: block-check noise-check jitter-check ring-check rejection-check
+block-checks: block-check noise-check jitter-check ring-check rejection-check datasheet-check
+
+# write a datasheet from this run and hold every figure of it against the run's report
+datasheet-check:
+	mkdir -p build/datasheet
+	$(PYTHON) -m latwick.characterisation.datasheet collect build/signoff/bandgap_vco --run "this sign-off run" \
+		--output build/datasheet/source.json
+	$(PYTHON) -m latwick.characterisation.datasheet write build/datasheet/source.json --output build/datasheet/datasheet.md
+	$(PYTHON) -m latwick.characterisation.datasheet check build/datasheet/source.json --datasheet build/datasheet/datasheet.md
+
+# write doc/datasheet.md and its plots from the block's last sign-off run, named in RUN
+datasheet:
+	test -n "$(RUN)" || { echo "make datasheet: name the run in RUN"; exit 2; }
+	$(PYTHON) -m latwick.characterisation.datasheet collect build/signoff/bandgap_vco --run '$(RUN)' \
+		--output doc/datasheet_source.json
+	$(PYTHON) -m latwick.characterisation.datasheet write doc/datasheet_source.json --output doc/datasheet.md
 
 block-check:
 	$(PYTHON) -m latwick.characterisation.block_check build/signoff/bandgap_vco/spec

@@ -12,9 +12,9 @@ rings, are each drawn at two sizes and signed off in DRC and extraction, and in 
 holds a device. The block is sized, its schematic is typed out, and the bandgap, the ring VCO and
 the whole block are laid out and pass DRC, LVS and extraction with wire resistance. Sign-off judges
 every row of the block that has a bench on the extracted block, the block beside the counting
-wake-up timer on a shared rail among them, and a Verilog-A model is held to the extracted block. The
-xschem symbol, the LEF abstract and the datasheet are not built yet, nor is the later phase, so the
-block is not signed off.
+wake-up timer on a shared rail among them, and a Verilog-A model is held to the extracted block. An
+xschem symbol, a LEF abstract and a datasheet hand the block over. The later phase is not built yet,
+so the block is not signed off.
 `signoff/pending` lists every part that is still open.
 
 ## What you need
@@ -653,6 +653,32 @@ reads VREF's output resistance from a 10 nA load at 27 C and 1.8 V. The block ch
 bench's model frequency and VREF at 27 C and 1.8 V against a plain deck of the model timed by
 ngspice's `meas`, within 0.1 %. The guide "Behavioural model" under `doc/` gives model and block
 side by side.
+
+## Hand-over views
+
+| View | File | Written by |
+|---|---|---|
+| xschem symbol | `views/bandgap_vco.sym` | hand-written |
+| LEF abstract | `views/bandgap_vco.lef` | Magic's `lef write -hide` on the block's layout, through `views/write_lef.tcl` |
+| Datasheet | `doc/datasheet.md`, with its plots `doc/datasheet_*.png` | `python3 -m latwick.characterisation.datasheet` from `doc/datasheet_source.json` |
+
+The symbol places an instance of the subcircuit `bandgap_vco` with the ports VDD, VSS, VREF and
+CLK in the order of `cells/bandgap_vco.spice`, VDD and VSS as inout and VREF and CLK as outputs.
+You add `views/` to `XSCHEM_LIBRARY_PATH` and include the subcircuit, the schematic or the
+extracted netlist, in your deck. A test netlists a small schematic that places the symbol with
+xschem and holds its instance line against the subcircuit's ports, and a copy of the symbol with
+two pins swapped must fail it.
+
+`make` writes the LEF from the block's layout into `build/lef/bandgap_vco.lef`. Each port is a
+pin on the metal where the top cell labels it, CLK on met2, VREF and VSS on met3 and VDD on met4,
+and all other metal lies under obstructions. `signoff/bandgap_vco.toml` names the committed LEF
+for signoff's lef check and in a `[[rebuilt]]` entry, so that it must equal the one just built.
+
+`make datasheet RUN='...'` collects the figures of the block's last sign-off run into
+`doc/datasheet_source.json` and writes the datasheet and its plots from it, with RUN as the name
+of the run. `make test` writes a datasheet from its own sign-off run into `build/datasheet/` and
+holds every figure of it against that run's report, and tests hold the committed datasheet equal
+to a fresh write of its source and every figure of it against that source.
 
 ## Planted faults of the block
 
