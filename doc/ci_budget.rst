@@ -1211,7 +1211,7 @@ follows from the 95 % load that the block sign-off keeps on two processors.
      - 219 s
    * - Model bench
      - 3 corners of 23 operating points and 9 transients of 54 us for the
-       frequency at the fitted and the held-out temperatures and supplies:
+       frequency at the temperatures and supplies of the fit and at others:
        3 x (5 + 9 x 54 x 0.17)
      - 263
      - 138 s
@@ -1238,3 +1238,88 @@ A rail case of 200 us, which the architecture allows, would add 416 CPU seconds
 and take that host past 90 minutes, so the rail bench is to measure 100 us a
 case. Runs Q and Q2 each shared the machine with another CI run, so their wall
 times stand above what a quiet machine gives.
+
+With the rail and model benches
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Run W is ``.ci/run`` on a fresh clone of the commit that adds the shared-rail
+bench, and run A1 on a fresh clone of the commit that adds the model bench,
+each with an empty HOME and pinned to two processors of this host, and neither
+beside another CI run. They ended with exit 0 in 33 min 44 s and 41 min 19 s.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Bench or fault
+     - Run W
+     - Run A1
+     - Share
+   * - startup
+     - 742
+     - 804
+     -
+   * - psrr
+     - 604
+     - 744
+     -
+   * - rail
+     - 454
+     - 468
+     - 416
+   * - current
+     - 280
+     - 404
+     -
+   * - supply
+     - 268
+     - 325
+     -
+   * - jitter
+     - 232
+     - 324
+     -
+   * - model
+     -
+     - 252
+     - 263
+   * - resistor_tc
+     - 230
+     - 244
+     -
+   * - drift
+     - 151
+     - 182
+     -
+   * - mismatch
+     - 72
+     - 101
+     -
+   * - psrr_ac
+     - 10
+     - 10
+     -
+   * - faults r2_halved and pnp_ratio_one_to_one
+     - 243
+     - 251
+     -
+
+The rail bench of run A1 releases the timer after three idle periods in place
+of five, and its transients are 15 us shorter. Yet every bench that both runs
+hold counted more in run A1, 21 % in all, so this host ran slower through run
+A1 than through run W, and its wall time and CPU seconds only compare with a run
+beside it. Scaled to run W's speed by those benches, the rail bench would have
+counted about 386 CPU seconds, within its share, as the guide "Shared-rail
+bench" gives. The model bench took 252 against its share of 263.
+
+Two parts still to come remain: the receiver's benches at the architecture's
+share of 600 CPU seconds and the trimmed bandgap at 200, about 421 s at the
+95 % load on two processors. Run A1 with them would take about 2900 s, 48 min
+20 s, within the bound of 60 minutes by 11 minutes at run A1's speed.
+
+The slow host of the finding L25 counted 8422 CPU seconds in the block's rows
+and faults before the cuts. At the side-by-side ratio of 0.681 the same benches
+after the cuts would count 5735 there. Run A1 counted 3390 in them, the rows
+less the rail and model benches and the two faults, so the slow host runs at
+1.69 times run A1's CPU seconds. At that factor, run A1 with the parts still to
+come would take about 81 min 40 s there, within 90 minutes.

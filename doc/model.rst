@@ -250,6 +250,16 @@ by up to 0.22 %, the size of the block's own window scatter of the frequency
 at ff, which the guide "CI run time and budget" gives. The current moves by up
 to 4 % from one window to the next at ff, so its fit is as good as its figures.
 
+What the bench costs
+--------------------
+
+Run A1 of the guide "CI run time and budget", a fresh-clone ``.ci/run`` of the
+commit that adds the model, pinned to two processors, counted 81, 74 and 98 CPU
+seconds at tt, ss and ff, 252 in all, against the model bench's share of 263 in
+that guide's section "Budget for the benches to come". Nearly all of it is the
+eight transients of the extracted block, and the model's own runs take about a
+second.
+
 Checks
 ------
 

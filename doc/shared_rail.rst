@@ -30,10 +30,11 @@ Runs behind the figures
        give the shared-rail figures side by side", in its work tree
      - ``signoff sim signoff/bandgap_vco.toml rail`` on three processors, the
        extracted block at tt, ss and ff
-   * - Z
-     - the same commit
+   * - A1
+     - "Hold a Verilog-A model of the block against the extracted block,
+       fitted by least squares at five points", whose rail deck is run Y's
      - ``.ci/run`` on a fresh clone with an empty HOME, pinned to two
-       processors by ``taskset -c 0,1``
+       processors by ``taskset -c 0,1``: exit 0 in 41 min 19 s
 
 Rows
 ----
@@ -238,15 +239,22 @@ simulated microsecond, 2.9 times the current bench's 0.146 s.
      - 105 CPU s
      - 199 CPU s
      - 454 CPU s
-   * - Z, released at 38 us, 105 us a transient
-     - RAIL_TT
-     - RAIL_SS
-     - RAIL_FF
-     - RAIL_ALL
+   * - A1, released at 38 us, 105 us a transient
+     - 154 CPU s
+     - 100 CPU s
+     - 215 CPU s
+     - 468 CPU s
 
 Each run holds the three temperatures of one corner. The ff corner costs most,
 since its ring runs fastest and each of its edges adds time points. Run W took
 454 CPU seconds against the rail bench's share of 416 in the guide "CI run time
 and budget", section "Budget for the benches to come", so the idle part was cut
 from five whole periods to three and the transient from 120 to 105 us, which
-keeps every counting period and every event. RAIL_SUMMARY
+keeps every counting period and every event. Run A1 then counted 468, but the
+benches that runs W and A1 share counted 21 % more in run A1 in all, up to 44 %
+more for the current bench, so the host ran slower through run A1 and the cut
+does not show in its count. Against the benches beside it, the rail bench took
+12.1 % of run A1's CPU seconds in the block's rows and 14.9 % of run W's.
+Scaled to run W's speed by the benches that both runs share, run A1's rail
+bench would have counted about 386 CPU seconds, within its share. No two runs
+of the two rail decks side by side were made.

@@ -91,16 +91,22 @@ def test_resistor_array_without_its_ring_fails(tmp_path):
     assert "sits inside no closed p-tap ring" in result.stdout
 
 
-def test_guard_ring_cuts_every_pitch_on_each_side():
-    print("a 40 x 20 um p-tap guard ring, its licon and mcon cuts side by side")
-    cell = ptap_guard_ring(40.0, 20.0)
+def ring_cuts(cell):
+    """Return each cut layer's boxes of a 40 x 20 um ring cell and the gaps between those on its lower side."""
     layout = cell.layout()
+    found = {}
     for name in ("licon", "mcon"):
-        index = layout.find_layer(*tech.LAYERS[name])
-        boxes = [shape.dbox for shape in cell.shapes(index).each()]
+        boxes = [shape.dbox for shape in cell.shapes(layout.find_layer(*tech.LAYERS[name])).each()]
         lower = sorted(box.center().x for box in boxes if box.center().y < 1.0)
         gaps = [later - earlier for earlier, later in zip(lower, lower[1:])]
-        print(f"  {name}: {len(boxes)} cuts, {len(lower)} on the lower side, gaps {min(gaps):.2f} to {max(gaps):.2f} um")
+        print(f"  {name}: {len(boxes)} cuts, {len(lower)} on the lower side, gaps {min(gaps):.3f} to {max(gaps):.3f} um")
+        found[name] = boxes, lower, gaps
+    return found
+
+
+def test_guard_ring_cuts_every_pitch_on_each_side():
+    print("a 40 x 20 um p-tap guard ring, its licon and mcon cuts side by side")
+    for boxes, lower, gaps in ring_cuts(ptap_guard_ring(40.0, 20.0)).values():
         assert len(lower) >= 4
         assert all(CUT_PITCH - 0.01 <= gap <= CUT_PITCH + 0.5 for gap in gaps)
         for side in (lambda box: box.center().x < 1.0, lambda box: box.center().y > 19.0):
@@ -109,14 +115,7 @@ def test_guard_ring_cuts_every_pitch_on_each_side():
 
 def test_nwell_ring_keeps_the_minimum_cut_pitch():
     print("a 40 x 20 um n-well guard ring, its licon and mcon cuts side by side")
-    cell = nwell_guard_ring(40.0, 20.0)
-    layout = cell.layout()
-    for name in ("licon", "mcon"):
-        index = layout.find_layer(*tech.LAYERS[name])
-        boxes = [shape.dbox for shape in cell.shapes(index).each()]
-        lower = sorted(box.center().x for box in boxes if box.center().y < 1.0)
-        gaps = [later - earlier for earlier, later in zip(lower, lower[1:])]
+    for name, (_, lower, gaps) in ring_cuts(nwell_guard_ring(40.0, 20.0)).items():
         pitch = tech.rule(f"{name}.size") + tech.rule(f"{name}.space")
-        print(f"  {name}: {len(lower)} cuts on the lower side, gaps {min(gaps):.3f} to {max(gaps):.3f} um")
         assert min(gaps) == pytest.approx(pitch, abs=0.006)
         assert len(lower) >= 0.9 * 40.0 / pitch

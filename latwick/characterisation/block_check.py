@@ -223,21 +223,13 @@ def run_checks(spec, report):
         check_drift_frequency(folder, report)
         check_leakage(folder, report)
         check_drift_vref(folder, report)
-    current = sorted(path for path in (spec / "current").glob("*_vdd_1.8") if path.is_dir())
-    if not current:
-        raise CheckError(f"no current runs at 1.8 V under {spec}")
-    for folder in current:
-        check_current(folder, report)
-    railed = sorted(path for path in (spec / "rail").glob("*") if path.is_dir())
-    if not railed:
-        raise CheckError(f"no rail runs under {spec}")
-    for folder in railed:
-        check_rail(folder, report)
-    modelled = sorted(path for path in (spec / "model").glob("*") if path.is_dir())
-    if not modelled:
-        raise CheckError(f"no model runs under {spec}")
-    for folder in modelled:
-        check_model(folder, report)
+    for bench, pattern, check in (("current", "*_vdd_1.8", check_current), ("rail", "*", check_rail),
+                                  ("model", "*", check_model)):
+        folders = sorted(path for path in (spec / bench).glob(pattern) if path.is_dir())
+        if not folders:
+            raise CheckError(f"no {bench} runs matching {pattern} under {spec}")
+        for folder in folders:
+            check(folder, report)
 
 
 def main(argv=None):

@@ -20,7 +20,7 @@ ROOT = Path(__file__).resolve().parents[2]
 MODEL = ROOT / "build" / "model" / "bandgap_vco.osdi"
 CORNERS = {"tt": 0, "ss": 1, "ff": 2}
 
-# The fit takes the first five points, and the last three are held out of it
+# The fit takes the first five points, and not the last three
 FIT = [(-25.0, 1.8), (27.0, 1.8), (80.0, 1.8), (27.0, 1.71), (27.0, 1.89)]
 HELD = [(0.0, 1.8), (55.0, 1.8), (80.0, 1.75)]
 POINTS = FIT + HELD
