@@ -198,7 +198,10 @@ Events in the counting periods
      - period 6
 
 The load spans two or three rising edges where the ring runs fast, and the
-count then steps by one from 65533 through the wrap at every point. The rail's
+count then steps by one from 65533 through the wrap at every point. The bench
+also prints the count at each window edge, and run Y's waveforms, read again by
+the post script of the commit that adds those lines, give 65534 where the
+window opens and 1 where it closes at every point. The rail's
 deepest dip falls in the period of the full carry at every point, where all
 sixteen count bits fall at once and their loads charge from the rail.
 

@@ -35,6 +35,7 @@ def test_figures_follow_a_hand_sum(tmp_path):
     # the timer's events and the sixteen bits' dip at the full carry
     assert (found["load_period_27"], found["window_open_period_27"], found["carry_period_27"],
             found["window_close_period_27"]) == (1, 2, 4, 5)
+    assert (found["window_open_count_27"], found["window_close_count_27"]) == (65534, 1)
     assert found["carry_dip_mv_27"] == pytest.approx(16.0 + 1e3 * rail.RAIL_OHMS * 4.5e-6, rel=1e-6)
     assert found["dip_period_27"] == found["carry_period_27"]
     assert found["load_edge_ns_27"] == pytest.approx(0.8 * 1e9 * cases.EDGE, rel=1e-3)

@@ -134,8 +134,10 @@ def count_events(counts, edges, release):
             events["carry_count_edge"] = rise
         if (window_before, window_after) == (0, 1):
             events["window_open_period"] = period_of(edges, rise)
+            events["window_open_count"] = later
         if (window_before, window_after) == (1, 0):
             events["window_close_period"] = period_of(edges, rise)
+            events["window_close_count"] = later
     for name in ("load_period", "carry_period", "window_open_period", "window_close_period"):
         if events.get(name) is None:
             raise WaveformError(f"the {name.replace('_period', '').replace('_', ' ')} falls in no measured "

@@ -397,8 +397,9 @@ that the guide "Wake-up timer switching energy" sizes. The timer is held in rese
 gated, for three whole periods from 10 us, then released at 38 us with `load` high until 51 us and
 `enable` high after that. It loads 65533 and opens its window at 65534 for three counts, so the
 window opens, the count wraps from 65535 to 0 and the window closes within the eight whole periods
-from the release that the counting figures take, and `latwick.characterisation.rail` fails a run
-in which any of them falls outside, or in which the count does not step by one from its load. The
+from the release that the counting figures take. `latwick.characterisation.rail` prints the period
+of each and the count at each window edge, and fails a run in which any of them falls outside, or
+in which the count does not step by one from its load. The
 guide "Shared-rail bench" under `doc/` gives the idle and counting figures side by side.
 
 The drift, supply and current benches start each transient from the block's operating point, and
