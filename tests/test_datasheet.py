@@ -106,3 +106,12 @@ def test_committed_datasheet_is_a_fresh_write_of_its_source(tmp_path):
 def test_committed_datasheet_agrees_with_its_source(capsys):
     assert datasheet.main(["check", str(ROOT / "doc" / "datasheet_source.json")]) == 0
     print(capsys.readouterr().out)
+
+
+def test_rows_named_with_restored_coefficients_are_specification_rows(tmp_path):
+    _, output = written(tmp_path)
+    opening = output.read_text().split("## Function")[0]
+    names = {row["name"] for row in datasheet.read_rows()}
+    for name in ("vref_drift_resistor_tc", "freq_drift_resistor_tc"):
+        print(f"opening names {name}")
+        assert f"`{name}`" in opening and name in names

@@ -162,7 +162,9 @@ def markdown(source, rows, plots_folder="."):
         "",
         f"Written by `{GENERATOR}` from {source['run']}, with signoff {source['signoff']}, whose verdict was "
         f"`SIGNOFF {source['verdict']}`. Do not edit. Every figure is the block's after extraction with wire "
-        "resistance.",
+        "resistance. Except in the rows `vref_drift_resistor_tc` and `freq_drift_resistor_tc`, the poly resistors' "
+        "temperature coefficients are left out, as ngspice drops them, so the figures away from 27 C are not those "
+        "of silicon.",
         "",
         "## Function",
         "",

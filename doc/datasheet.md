@@ -1,6 +1,6 @@
 # bandgap_vco datasheet
 
-Written by `python3 -m latwick.characterisation.datasheet` from run A1 of the guide "CI run time and budget", a fresh-clone `.ci/run` of the commit "Hold a Verilog-A model of the block against the extracted block, fitted by least squares at five points", pinned to two processors, with signoff 1.6c, whose verdict was `SIGNOFF PASS`. Do not edit. Every figure is the block's after extraction with wire resistance.
+Written by `python3 -m latwick.characterisation.datasheet` from run A1 of the guide "CI run time and budget", a fresh-clone `.ci/run` of the commit "Hold a Verilog-A model of the block against the extracted block, fitted by least squares at five points", pinned to two processors, with signoff 1.6c, whose verdict was `SIGNOFF PASS`. Do not edit. Every figure is the block's after extraction with wire resistance. Except in the rows `vref_drift_resistor_tc` and `freq_drift_resistor_tc`, the poly resistors' temperature coefficients are left out, as ngspice drops them, so the figures away from 27 C are not those of silicon.
 
 ## Function
 
